@@ -1,0 +1,38 @@
+# ifguard library
+
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+SIGNOFF ?= signoff
+CONFIG := signoff/ifguard.toml
+
+# Print a stage's wall time after it
+timed = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: all generate draw abstract views test check-env clean
+
+all: abstract
+
+generate: check-env
+	@$(call timed,$(PYTHON) -m ifguard generate,generate)
+
+draw: generate
+	@$(call timed,$(PYTHON) -m ifguard draw,draw)
+
+abstract: draw
+	@$(call timed,$(PYTHON) -m ifguard abstract,abstract)
+
+# Copy the built views to their committed paths; CI never runs this
+views: all
+	$(PYTHON) -m ifguard views
+
+test: all
+	@$(call timed,$(PYTHON) -m pytest -q tests,pytest)
+	@$(call timed,$(SIGNOFF) run $(CONFIG),signoff)
+
+check-env:
+	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2"; exit 1; }
+	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT=$$PDK_ROOT has no ihp-sg13g2"; exit 1; }
+	@$(PYTHON) -c "import klayout.db" || { echo "$(PYTHON) has no klayout module"; exit 1; }
+	@command -v magic >/dev/null || { echo "magic is not on PATH"; exit 1; }
+
+clean:
+	rm -rf build

@@ -1,0 +1,77 @@
+"""ifguard build stages"""
+
+import argparse
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from .cells import GENERATORS
+from .magic import BuildError, layout_of, run_magic, tcl
+
+BUILD = Path("build")
+
+
+def generate(cells):
+    for cell in cells:
+        layout = layout_of(cell)
+        path = BUILD / "tcl" / f"{cell}.tcl"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(tcl(layout))
+        print(f"generate: {cell} -> {path}", flush=True)
+
+
+def draw(cells):
+    from .finish import finish
+    for cell in cells:
+        script = BUILD / "tcl" / f"{cell}.tcl"
+        if not script.is_file():
+            raise BuildError(f"{cell}: missing Tcl {script}; run the generate stage first")
+        started = time.time()
+        magic_gds = run_magic(cell, script, BUILD / "magic")
+        out = finish(layout_of(cell), magic_gds, BUILD / "gds" / f"{cell}.gds")
+        print(f"draw: {cell} -> {out} and build/magic/{cell}.lef ({time.time() - started:.1f} s)", flush=True)
+
+
+def abstract(cells):
+    from .abstract import write_cell_lef, write_site_lef
+    path = write_site_lef(BUILD / "lef" / "ifguard_site.lef")
+    print(f"abstract: site -> {path}", flush=True)
+    for cell in cells:
+        path = write_cell_lef(layout_of(cell), BUILD / "magic" / f"{cell}.lef", BUILD / "lef" / f"{cell}.lef")
+        print(f"abstract: {cell} -> {path}", flush=True)
+
+
+def views(cells):
+    """Copy the built Tcl and LEF to their committed paths."""
+    copies = [(BUILD / "lef" / "ifguard_site.lef", Path("lef/ifguard_site.lef"))]
+    for cell in cells:
+        copies.append((BUILD / "tcl" / f"{cell}.tcl", Path("cells") / cell / f"{cell}.tcl"))
+        copies.append((BUILD / "lef" / f"{cell}.lef", Path("lef") / f"{cell}.lef"))
+    for built, committed in copies:
+        if not built.is_file():
+            raise BuildError(f"missing {built}; run make first")
+        committed.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(built, committed)
+        print(f"views: {built} -> {committed}", flush=True)
+
+
+STAGES = {"generate": generate, "draw": draw, "abstract": abstract, "views": views}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ifguard")
+    parser.add_argument("stage", choices=sorted(STAGES))
+    parser.add_argument("cells", nargs="*", help="default: every cell")
+    args = parser.parse_args(argv)
+    cells = args.cells or sorted(GENERATORS)
+    try:
+        STAGES[args.stage](cells)
+    except BuildError as error:
+        print(f"{args.stage}: FAILED: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
