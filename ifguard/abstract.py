@@ -42,6 +42,8 @@ def read_magic_lef(path, cell):
             target.setdefault(layer, [])
         elif words[0] == "RECT" and target is not None:
             try:
+                if len(words) != 5:
+                    raise ValueError(line)
                 target[layer].append(tuple(float(value) for value in words[1:5]))
             except (ValueError, KeyError):
                 raise BuildError(f"{cell}: {path}:{number}: unreadable RECT: {line}")

@@ -73,11 +73,14 @@ class Layout:
     def contacts(self, kind, xc, y_lo, y_hi):
         """Paint as many contacts as fit between y_lo and y_hi, centred on xc, spread evenly."""
         t = self.template
-        size, space = t.contact, t.contact_space
-        count = int((y_hi - y_lo + space) // (size + space) + 1e-9)
+        # Count in whole grid steps, since float division drops a cut on an exact fit
+        size, space = round(t.contact / GRID), round(t.contact_space / GRID)
+        span = round((y_hi - y_lo) / GRID)
+        count = (span + space) // (size + space)
         if count < 1:
             raise ValueError(f"{self.name}: no room for a contact between y {y_lo} and {y_hi}")
-        steps = round((y_hi - y_lo - size) / GRID)
+        steps = span - size
+        size = t.contact
         cuts = []
         for index in range(count):
             # Round each offset down on the grid, so that no gap falls under Cnt.b

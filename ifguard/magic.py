@@ -1,6 +1,7 @@
 """Magic Tcl writer and runner"""
 
 import os
+import re
 import subprocess
 import time
 from pathlib import Path
@@ -9,6 +10,7 @@ from .cells import GENERATORS
 from .template import TEMPLATE
 
 DONE = "ifguard: magic finished"
+REFUSED = re.compile(r"^(error|unrecognized|unknown|usage|invalid command|couldn't|can't|bad |no such)|error:", re.I)
 
 
 class BuildError(RuntimeError):
@@ -109,7 +111,8 @@ def run_magic(cell, script, workdir, timeout=120):
         raise BuildError(f"{cell}: magic exited with status {result.returncode}")
     if not gds.is_file() or gds.stat().st_mtime < started - 1:
         raise BuildError(f"{cell}: magic wrote no GDS at {gds}")
+    # Fail on a command that Magic refused, since it carries on to the end marker
     for line in (result.stdout + result.stderr).splitlines():
-        if line.startswith("Error") or "error:" in line.lower():
-            raise BuildError(f"{cell}: magic reported an error: {line.strip()}")
+        if REFUSED.search(line):
+            raise BuildError(f"{cell}: magic refused a command: {line.strip()}")
     return gds

@@ -1,0 +1,183 @@
+Design review
+=============
+
+This table follows every finding on the plan of ifguard, with its failing case, its severity, the
+fix that the project carries, and the test or run that covers it today. Where that run does not
+exist yet, the row names the line of ``signoff/pending`` that keeps it open.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 38
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The committed views were overwritten in place by the build, so ``rebuilt`` compared each
+       file with itself and passed while git kept stale views.
+     - high
+     - Every stage writes only under ``build/``. ``make views`` copies to the committed paths, and
+       CI never runs it.
+     - ``rebuilt`` in ``signoff run``, which pairs ``lef/*.lef`` with ``build/lef/*.lef`` and each
+       ``cells/CELL/CELL.tcl`` with ``build/tcl/CELL.tcl``. Liberty, Verilog and datasheets are
+       not built yet (``view:liberty``, ``view:verilog``, ``view:datasheets``).
+   * - R2
+     - The kit's ``run_drc.py`` logs a failed deck as "generated an exception", skips a report it
+       cannot parse, keeps old reports in ``--run_dir`` and exits 1 for both violations and
+       crashes.
+     - high
+     - The wrapper empties its run folder, requires the exact report and every category, fails on
+       those log lines and reads exit status 1 from the log.
+     - Not built yet: ``check:run_drc_wrapper``.
+   * - R3
+     - The kit deck merges its own defaults over ``--drc_json``, so a tightened LU_b is never
+       applied, and LU.a runs only in the extra-rules deck.
+     - high
+     - HR.lu carries the tightened values in the project's deck. The wrapper reports every key of
+       ``rules/tightened.json`` as applied, not applied or not run.
+     - Not built yet: ``check:run_drc_wrapper``, ``check:tightened_values`` and
+       ``ifguard:spec:unapplied_tightened``.
+   * - R4
+     - Two 0.15 um half bars in one 0.48 um site leave a 0.18 um notch under Act.b, so every
+       ifg_fill_1 placement would fail.
+     - high
+     - One-site cells draw solid tie plates in both bands. Side bars are 0.15 um halves. The pSD
+       over a p+ side bar is a strip centred on the cell edge.
+     - ``drc`` and ``abutment`` in ``signoff run``, whose array puts ifg_fill_1 between every pair
+       of cells in every flip. Sign-off never places ifg_fill_1 at a row end, so
+       ``tests/test_row_ends.py`` runs the kit's DRC on rows that end in it
+       (``abutment:ifg_fill_1_row_end``).
+   * - R5
+     - A wave 1 block with reset or constants needs wave 2 cells, and the kit platform names kit
+       cells.
+     - high
+     - The wave 1 block is a Johnson counter and shift register with no reset or constants, and
+       the generated platform names only ifguard cells.
+     - Not built yet: ``ifguard:routed`` and ``stage:platform``.
+   * - R6
+     - The stages added up to more than the CI limit, hardening and the upset study ran twice, and
+       ngspice took two cores per run.
+     - high
+     - Hardening and the study run once, as sign-off benches. One ngspice process covers a table
+       row with one thread. The budget is set for 2 cores.
+     - ``reports/ci-time.md``, the stage times of a real ``.ci/run``. No ngspice run exists yet.
+   * - R7
+     - Rings drawn as plain psd and nsd give no ptap1 or ntap1, yet sign-off's LVS matches,
+       because it treats both as wires.
+     - medium
+     - Every cell carries ``sub!`` on the Substrate marker and ``well`` on NWell, on the TEXT
+       layer. An own check extracts each cell with the kit's ``run_lvs.py --net_only``.
+     - The texts: ``tests/test_build.py`` and ``tests/test_layout.py``. The tap check and its
+       planted psd ring are not built yet (``check:tap_devices``, ``fault:psd_ring``).
+   * - R8
+     - A 0.13 um gate cannot carry the 0.30 um of poly that its contact needs.
+     - medium
+     - The gate over Activ is a straight 0.13 um rectangle, and one rectangular head outside Activ
+       carries the contact.
+     - ``drc`` and ``lvs`` of every cell in ``signoff run``, and the Gat.d and Cnt.e cases of
+       ``tests/test_template.py``.
+   * - R9
+     - One pSD edge either makes the NMOS P+ or the p+ bars N+.
+     - medium
+     - The template holds pSD as named rectangles, each with its rule, and the draw stage writes
+       exactly those rectangles.
+     - ``drc`` and ``lvs`` of every cell, the pSD cases of ``tests/test_template.py``, and
+       ``tests/test_build.py``, which compares the GDS's pSD with the named rectangles. The tap
+       check is not built yet (``check:tap_devices``).
+   * - R10
+     - With an empty HOME and ``$PDK`` naming another kit, ngspice finds no PSP model.
+     - medium
+     - The characteriser loads the model by path under ``$PDK_ROOT/ihp-sg13g2``. The Magic runner
+       likewise sets ``PDK=ihp-sg13g2`` for the kit's start-up file.
+     - ``.ci/run``, which runs everything with an empty HOME. No ngspice run exists yet
+       (``view:liberty``).
+
+Found while settling the row template
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 38
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A 0.31 um pSD strip centred on the cell edge covers a 0.15 um half bar by only 0.005 um,
+       under pSD.c1 (0.03 um).
+     - high
+     - The strip is 0.36 um wide, centred on the edge, which is 0.03 um past the half bar on both
+       sides and wider than pSD.a.
+     - The pSD.c1 strip case of ``tests/test_template.py``, and ``drc`` and ``abutment``.
+   * - T2
+     - Magic's ``ntap`` type writes nBuLay (32/0) over all of the NWell that it touches, which
+       adds a buried layer to every cell and broke NBL.a and NBL.f in the tie plates.
+     - high
+     - The n+ bars and plates are painted as ``nsd``, which gives the same N+ Activ in NWell
+       without nBuLay. The kit's LVS still sees ntap1 from NWell and the ``well`` text.
+     - ``drc`` of every cell.
+   * - T3
+     - Magic derives pSD from its paint and cannot draw the strips that reach past the cell edge.
+     - medium
+     - The draw stage replaces Magic's pSD with the template's named rectangles.
+     - ``tests/test_build.py`` and ``drc``.
+   * - T4
+     - The plan kept each gate head 0.14 um from Activ, which leaves the PMOS band 1.50 um wide.
+     - low
+     - The head sits Gat.d (0.07 um) from Activ, so its contact is exactly Cnt.e (0.14 um) away,
+       and the PMOS band is 1.78 um wide.
+     - The Gat.d and Cnt.e cases of ``tests/test_template.py``, and ``drc``.
+   * - T5
+     - A Metal1 strap across a middle bar would block the input and output columns that must
+       cross it.
+     - medium
+     - Each middle bar is contacted and strapped to its rail by a Metal1 strap 0.09 um inside
+       each side edge, so that neighbours' straps stay M1.b apart.
+     - ``drc`` and ``abutment``.
+
+Cases of the second review
+--------------------------
+
+These cases came from a second reading of the plan and the specification. Each concerns a part
+that is not built yet, so none has been simulated. The rule that each asks for stands in the
+pending row named beside it, and it will be built into that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Case
+     - Failing case
+     - Rule for the part, and its pending row
+   * - S1
+     - A strike on a local clock or reset node can open a latch's access devices and write a wrong
+       bit, while the bench strikes storage nodes only.
+     - The strike bench strikes every internal node with D opposite to the stored bit, and the
+       flip-flops split their local clock and reset nodes (``seu:inner_nodes``).
+   * - S2
+     - HR.dice.a measures same-type drains only, yet an N drain and a P drain of neighbouring DICE
+       nodes struck together can flip the latch.
+     - HR.dice.a also measures N to P drain pairs of neighbouring nodes at 2.50 um or more
+       (``hardening:dice_np_pairs``).
+   * - S3
+     - A master strike just before CLK falls can be captured by a transparent slave, and the bench
+       holds the clock still.
+     - Each slave node is driven from its own master node, and the study strikes with CLK falling
+       at several times during recovery (``seu:clock_edge_strikes``).
+   * - S4
+     - A bench that cannot flip anything, through a swapped sense or a wrong clock level, passes
+       every upset row.
+     - The kit's latch and flip-flop must flip on every storage node within the range, or the
+       study fails (``seu:kit_reference_gate``).
+   * - S5
+     - ifg_dice_dffr_1 gets no recovery, removal or reset pulse width, so its reset paths go
+       unchecked in timing analysis.
+     - The characteriser writes recovery, removal and minimum reset-low width to Liberty and to
+       the Verilog timing checks (``characterise:dffr_reset_timing``).

@@ -1,0 +1,56 @@
+"""ifguard test fixtures"""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+# Import the package from this checkout, whatever folder pytest starts in
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from ifguard.finish import finish  # noqa: E402
+from ifguard.magic import layout_of, run_magic, tcl  # noqa: E402
+
+
+def cli_env():
+    """Return an environment in which `python -m ifguard` imports this checkout."""
+    env = dict(os.environ)
+    env["PYTHONPATH"] = os.pathsep.join(filter(None, (str(ROOT), env.get("PYTHONPATH"))))
+    return env
+
+
+def build_cell(cell, folder):
+    """Generate, draw and finish one cell under folder; return its layout and paths."""
+    started = time.time()
+    folder = Path(folder)
+    layout = layout_of(cell)
+
+    # Write the Tcl and run Magic on it
+    script = folder / "tcl" / f"{cell}.tcl"
+    script.parent.mkdir(parents=True, exist_ok=True)
+    script.write_text(tcl(layout))
+    magic_gds = run_magic(cell, script, folder / "magic", timeout=60)
+
+    # Finish the GDS with pSD and the tap texts
+    gds = finish(layout, magic_gds, folder / "gds" / f"{cell}.gds")
+    print(f"build: {cell} -> {gds} ({time.time() - started:.1f} s)", flush=True)
+    return {
+        "layout": layout,
+        "tcl": script,
+        "magic_gds": magic_gds,
+        "magic_lef": folder / "magic" / f"{cell}.lef",
+        "gds": gds,
+    }
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """ifg_inv_2 and ifg_fill_1, built once for the session in a temporary folder."""
+    folder = tmp_path_factory.mktemp("build")
+    return {cell: build_cell(cell, folder) for cell in ("ifg_inv_2", "ifg_fill_1")}

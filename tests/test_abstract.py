@@ -1,0 +1,82 @@
+"""LEF abstracts"""
+
+import re
+
+import pytest
+
+from conftest import CASES
+from ifguard.abstract import read_magic_lef, write_cell_lef, write_site_lef
+from ifguard.magic import BuildError, layout_of
+
+
+def pin_blocks(text):
+    """Return {pin: its lines} and the pins in the order the LEF lists them."""
+    blocks = {name: body for name, body in re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", text, re.M | re.S)}
+    order = re.findall(r"^  PIN (\S+)$", text, re.M)
+    return blocks, order
+
+
+def test_missing_magic_lef(tmp_path):
+    with pytest.raises(BuildError, match="ifg_inv_2: missing Magic LEF"):
+        write_cell_lef(layout_of("ifg_inv_2"), tmp_path / "ifg_inv_2.lef", tmp_path / "out" / "ifg_inv_2.lef")
+    assert not (tmp_path / "out").exists()
+
+
+def test_garbled_rect(tmp_path):
+    case = CASES / "ifg_inv_2_garbled_rect.lef"
+    with pytest.raises(BuildError, match=r"ifg_inv_2: .*unreadable RECT") as caught:
+        write_cell_lef(layout_of("ifg_inv_2"), case, tmp_path / "ifg_inv_2.lef")
+    assert f"{case.name}:24:" in str(caught.value)
+    assert not (tmp_path / "ifg_inv_2.lef").exists()
+
+
+def test_short_rect(tmp_path):
+    case = CASES / "ifg_inv_2_short_rect.lef"
+    with pytest.raises(BuildError, match=r"ifg_inv_2: .*unreadable RECT"):
+        write_cell_lef(layout_of("ifg_inv_2"), case, tmp_path / "ifg_inv_2.lef")
+
+
+def test_missing_pin(tmp_path):
+    case = CASES / "ifg_inv_2_no_pin_y.lef"
+    with pytest.raises(BuildError, match="ifg_inv_2: Magic's LEF has no pin Y"):
+        write_cell_lef(layout_of("ifg_inv_2"), case, tmp_path / "ifg_inv_2.lef")
+    assert not (tmp_path / "ifg_inv_2.lef").exists()
+
+
+def test_magic_lef_read(built):
+    pins, _ = read_magic_lef(built["ifg_inv_2"]["magic_lef"], "ifg_inv_2")
+    assert sorted(pins) == ["A", "VDD", "VSS", "Y"]
+    assert all(len(rect) == 4 for pin in pins.values() for rects in pin["layers"].values() for rect in rects)
+
+
+def test_cell_lef(built, tmp_path):
+    out = write_cell_lef(built["ifg_inv_2"]["layout"], built["ifg_inv_2"]["magic_lef"], tmp_path / "ifg_inv_2.lef")
+    text = out.read_text()
+    print(f"abstract: ifg_inv_2 -> {out}", flush=True)
+
+    # Check the macro header
+    macro = re.search(r"^MACRO ifg_inv_2\n(.*?)^END ifg_inv_2$", text, re.M | re.S)
+    assert macro, text
+    header = macro.group(1).split("  PIN ")[0]
+    for line in ("CLASS CORE ;", "SITE IfgSite ;", "SYMMETRY X Y ;", "SIZE 1.92 BY 6.3 ;"):
+        assert f"\n  {line}\n" in f"\n{header}", f"no `{line}` in\n{header}"
+
+    # Check the pins and their order
+    blocks, order = pin_blocks(text)
+    assert order == ["A", "Y", "VDD", "VSS"]
+    for name in ("VDD", "VSS"):
+        assert "    SHAPE ABUTMENT ;\n" in blocks[name], blocks[name]
+    for name in ("A", "Y"):
+        assert "SHAPE" not in blocks[name], blocks[name]
+
+    # Keep only routing layers
+    assert "GatPoly" not in text
+    assert set(re.findall(r"LAYER (\S+) ;", text)) <= {"Metal1", "Metal2", "Via1"}
+
+
+def test_site_lef(tmp_path):
+    text = write_site_lef(tmp_path / "ifguard_site.lef").read_text()
+    site = re.search(r"^SITE IfgSite\n(.*?)^END IfgSite$", text, re.M | re.S)
+    assert site, text
+    assert "  SIZE 0.48 BY 6.3 ;\n" in site.group(1)
+    assert "  CLASS CORE ;\n" in site.group(1)

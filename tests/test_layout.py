@@ -1,0 +1,87 @@
+"""Cell layout geometry"""
+
+import pytest
+
+from ifguard.cells import GENERATORS
+from ifguard.layout import Layout
+from ifguard.template import GRID, TEMPLATE
+
+CUT = TEMPLATE.contact
+SPACE = TEMPLATE.contact_space
+ACTIV_PAINT = ("ndiff", "pdiff", "ptap", "nsd", "ndc", "pdc", "ptapc", "nsc")
+
+# y_lo, y_hi, cuts expected (0: no room, must raise)
+SPANS = [
+    pytest.param(0.55, 2.01, 4, id="ifg_inv_2 NMOS drain"),
+    pytest.param(4.11, 5.75, 5, id="ifg_inv_2 PMOS drain"),
+    pytest.param(0.0, 0.84, 3, id="three cuts exactly"),
+    pytest.param(0.0, 0.50, 2, id="two cuts exactly"),
+    pytest.param(0.0, 0.495, 1, id="just short of two cuts"),
+    pytest.param(0.0, 0.16, 1, id="one cut exactly"),
+    pytest.param(0.0, 0.155, 0, id="short of one cut"),
+    pytest.param(1.51, 2.01, 2, id="two cuts exactly below the NMOS top"),
+    pytest.param(0.165, 1.005, 3, id="three cuts exactly off the origin"),
+    pytest.param(0.405, 0.565, 1, id="one cut exactly off the origin"),
+]
+
+
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+def most_cuts(span):
+    """Count the cuts of Cnt.a at Cnt.b pitch that fit in span, in whole grid steps."""
+    steps, cut, pitch = round(span / GRID), round(CUT / GRID), round((CUT + SPACE) / GRID)
+    return (steps - cut) // pitch + 1 if steps >= cut else 0
+
+
+@pytest.mark.parametrize("y_lo, y_hi, count", SPANS)
+def test_contacts_fill_span(y_lo, y_hi, count):
+    layout = Layout("ifg_contacts", 2)
+    assert most_cuts(y_hi - y_lo) == count
+
+    # Expect a refusal where not even one cut fits
+    if count == 0:
+        with pytest.raises(ValueError, match="no room"):
+            layout.contacts("ndc", 0.48, y_lo, y_hi)
+        return
+
+    cuts = layout.contacts("ndc", 0.48, y_lo, y_hi)
+    assert len(cuts) == count
+
+    # Check the cut size, the span and the gaps
+    for cut in cuts:
+        assert (cut.width, cut.height) == (CUT, CUT)
+        assert y_lo - 1e-9 <= cut.y0 and cut.y1 <= y_hi + 1e-9
+    gaps = [round(upper.y0 - lower.y1, 3) for lower, upper in zip(cuts, cuts[1:])]
+    assert all(gap >= SPACE for gap in gaps), f"gaps under Cnt.b {SPACE} um: {gaps}"
+
+
+@pytest.mark.parametrize("cell", sorted(GENERATORS))
+def test_shapes_on_grid(cell):
+    layout = GENERATORS[cell](TEMPLATE)
+    rects = [(kind, rect) for kind, rect in layout.paint]
+    rects += [(f"port {port.name}", port.rect) for port in layout.ports]
+    rects += [(f"pSD {name}", rect) for name, rect in layout.psd.items()]
+    off = [(kind, rect) for kind, rect in rects if not all(on_grid(v) for v in (rect.x0, rect.y0, rect.x1, rect.y1))]
+    off += [(f"text {text}", (x, y)) for text, x, y in layout.texts if not (on_grid(x) and on_grid(y))]
+    assert off == [], f"{cell}: off the {GRID} um grid: {off}"
+
+
+@pytest.mark.parametrize("cell", sorted(GENERATORS))
+def test_activ_inside_side_edges(cell):
+    layout = GENERATORS[cell](TEMPLATE)
+    outside = [(kind, rect) for kind, rect in layout.paint
+               if kind in ACTIV_PAINT and (rect.x0 < 0 or rect.x1 > layout.width)]
+    assert outside == [], f"{cell}: Activ paint past a side edge (0 to {layout.width} um): {outside}"
+
+
+@pytest.mark.parametrize("cell", sorted(GENERATORS))
+def test_tap_texts(cell):
+    layout = GENERATORS[cell](TEMPLATE)
+    texts = {text: (x, y) for text, x, y in layout.texts}
+    assert set(texts) >= {"sub!", "well"}, f"{cell}: texts {sorted(texts)}"
+
+    # Keep each text inside the cell, on its rail
+    assert 0 < texts["sub!"][0] < layout.width and texts["sub!"][1] == 0.0
+    assert 0 < texts["well"][0] < layout.width and texts["well"][1] == TEMPLATE.height

@@ -1,0 +1,110 @@
+"""Kit DRC of rows that end in ifg_fill_1"""
+
+import os
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ET
+from collections import Counter
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+TOP = "ifg_row_ends"
+DRC_TIMEOUT = 300
+PASSED = "No DRC violations detected"
+DECKS = ("main", "sg13g2_maximal")
+
+# Cells of a row from left to right, as (cell, mirrored about the y axis)
+ROW = [("ifg_fill_1", False), ("ifg_inv_2", False), ("ifg_fill_1", False), ("ifg_inv_2", True), ("ifg_fill_1", False)]
+
+
+def place_rows(built, path):
+    """Write two rows of ROW that share the VDD rail, the upper one flipped about y = height."""
+    array = db.Layout()
+    array.dbu = 0.001
+    for cell in {cell for cell, _ in ROW}:
+        array.read(str(built[cell]["gds"]))
+    top = array.create_cell(TOP)
+    height = round(built["ifg_inv_2"]["layout"].template.height / array.dbu)
+
+    # Place row 0 upright and row 1 with y mapped to 2 * height - y
+    for row in (0, 1):
+        x = 0
+        for cell, mirrored in ROW:
+            width = round(built[cell]["layout"].width / array.dbu)
+            if row == 0:
+                trans = db.Trans(db.Trans.M90, x + width, 0) if mirrored else db.Trans(db.Trans.R0, x, 0)
+            else:
+                trans = db.Trans(db.Trans.R180, x + width, 2 * height) if mirrored else db.Trans(db.Trans.M0, x, 2 * height)
+            top.insert(db.CellInstArray(array.cell(cell).cell_index(), trans))
+            x += width
+
+    array.write(str(path))
+    return top.bbox(), array.dbu
+
+
+def lyrdb_items(run_dir):
+    """Return the category of every item in the run's result databases."""
+    reports = sorted(Path(run_dir).glob("*.lyrdb"))
+    if not reports:
+        pytest.fail(f"DRC wrote no .lyrdb in {run_dir}")
+    categories = []
+    for report in reports:
+        try:
+            items = ET.parse(report).getroot().find("items")
+        except ET.ParseError as error:
+            pytest.fail(f"unreadable DRC result {report}: {error}")
+        if items is None:
+            pytest.fail(f"DRC result {report} has no items section")
+        categories += [(item.findtext("category") or "?").strip("'") for item in items.findall("item")]
+    return reports, categories
+
+
+def test_rows_ending_in_fill(built, tmp_path):
+    pdk_root = os.environ.get("PDK_ROOT")
+    assert pdk_root, "PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2"
+    run_drc = Path(pdk_root) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
+    assert run_drc.is_file(), f"no kit DRC at {run_drc}"
+    python = os.environ.get("PYTHON_EXE") or sys.executable
+
+    # Place the rows
+    gds = tmp_path / f"{TOP}.gds"
+    bbox, dbu = place_rows(built, gds)
+    print(f"row ends: {' '.join(cell + (' (mirrored)' if mirrored else '') for cell, mirrored in ROW)}", flush=True)
+    print(f"row ends: two rows sharing VDD, {bbox.width() * dbu:.2f} um by {bbox.height() * dbu:.2f} um -> {gds}", flush=True)
+
+    # Run the kit's DRC on the array
+    run_dir = tmp_path / "drc"
+    command = [python, str(run_drc), f"--path={gds}", f"--run_dir={run_dir}",
+               "--no_density", "--run_mode=flat", f"--topcell={TOP}"]
+    print(f"row ends: kit DRC in {run_dir}, up to {DRC_TIMEOUT} s", flush=True)
+    started = time.time()
+    try:
+        result = subprocess.run(command, cwd=tmp_path, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True, timeout=DRC_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"kit DRC did not finish in {DRC_TIMEOUT} s")
+    output = (result.stdout + result.stderr).strip().splitlines()
+    print(f"row ends: kit DRC exited {result.returncode} after {time.time() - started:.1f} s", flush=True)
+
+    # Collect the items, then judge the status and the log
+    reports, categories = lyrdb_items(run_dir)
+    print(f"row ends: {len(categories)} items in {', '.join(report.name for report in reports)}", flush=True)
+    counts = Counter(categories)
+    assert not counts, "DRC items by rule: " + ", ".join(f"{rule} ({count})" for rule, count in sorted(counts.items()))
+    assert result.returncode == 0, f"kit DRC exited {result.returncode}: " + "\n".join(output[-10:])
+    logs = sorted(run_dir.glob("drc_run_*.log"))
+    assert len(logs) == 1, f"expected one run log in {run_dir}, found {[log.name for log in logs]}"
+    log = logs[0].read_text()
+    errors = [line for line in log.splitlines() if "| ERROR" in line]
+    assert not errors, f"{logs[0].name} logs errors: " + "\n".join(errors)
+    assert PASSED in log, f"{logs[0].name} does not say '{PASSED}': " + "\n".join(output[-10:])
+
+    # Require every deck to have run to its end, since the kit merges whatever reports it finds
+    for deck in DECKS:
+        deck_log = run_dir / f"{gds.stem}_{TOP}_{deck}.log"
+        assert deck_log.is_file(), f"no log of the {deck} deck in {run_dir}"
+        assert "completed in" in deck_log.read_text(), f"the {deck} deck did not complete: {deck_log}"
+    print(f"row ends: decks {', '.join(DECKS)} completed; {PASSED.lower()}", flush=True)

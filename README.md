@@ -1,0 +1,68 @@
+# ifguard
+
+ifguard is a library of upset-hardened standard cells for IHP SG13G2 at 1.2 V. Every cell sits on a
+6.30 um row of its own (15 Metal1 tracks, site IfgSite of 0.48 um). Its NMOS are enclosed by a p+
+guard ring tied to VSS and its PMOS by an n+ guard ring tied to VDD. The storage cells will be DICE
+latches and flip-flops. The layouts are generated from Python sources alone and drawn with Magic.
+
+## Cells
+
+| cell | function | sites | state |
+| --- | --- | --- | --- |
+| ifg_inv_2 | Y = !A | 4 | drawn; drc, abutment, lvs, pex, lef and original pass in sign-off |
+| ifg_tap | well and substrate ties | 2 | drawn; drc, abutment, lvs, pex and lef pass in sign-off |
+| ifg_fill_1 | filler, one site | 1 | drawn; drc, abutment, lvs, pex and lef pass in sign-off |
+
+The other cells of the plan (ifg_buf_4, ifg_dice_dff_1 and the wave 2 cells) are not drawn yet.
+Each is listed in `signoff/pending`, with every check, view, study and fault that is still open.
+
+## Building and testing
+
+You need the IHP SG13G2 kit (0.3.0) under `$PDK_ROOT/ihp-sg13g2`, Magic 8.3, a Python with the
+`klayout` module (set `PYTHON_EXE` to it, or `python3` is used), GNU make, and the `signoff` command.
+Two commands do everything on a fresh machine:
+
+    make          # build the library from source into build/
+    make test     # build, run the project's tests, then `signoff run signoff/ifguard.toml`
+
+`make test` fails when either the tests or the sign-off fail. The sign-off is the `signoff`
+command, which this project needs and does not provide. Only a run whose last line reads
+`SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, because every item that fails is
+on the pending list, and no release may be cut while `signoff/pending` holds a row.
+
+`.ci/run` installs what the project uses (the Debian packages make and patch, and the Python
+packages in `requirements.txt`), runs `make test` with an empty HOME, prints `signoff/pending` and
+the wall time of each stage. Every package that the project asked for was served, so nothing
+stands in for a missing one.
+
+## Build stages
+
+Every stage writes only under `build/`, which git ignores.
+
+| target | writes | tool |
+| --- | --- | --- |
+| `make generate` | `build/tcl/CELL.tcl` | Python, from `ifguard/template.py` and `ifguard/cells.py` |
+| `make draw` | `build/magic/CELL.gds`, `.lef`, `.mag`; `build/gds/CELL.gds` | `magic -dnull -noconsole`, then KLayout's Python module |
+| `make abstract` | `build/lef/CELL.lef`, `build/lef/ifguard_site.lef` | Python |
+| `make views` | `cells/CELL/CELL.tcl`, `lef/` | copies the built views to their committed paths |
+
+CI never runs `make views`. The sign-off's `rebuilt` check compares each committed view with its
+twin under `build/`, so a view that you forgot to regenerate fails. After a change to the template
+or a generator, run `make views` and commit the views with the change.
+
+The draw stage runs the generated Tcl in Magic, and then writes the cell's final GDS with two
+additions that Magic cannot make: the pSD rectangles that the template names, in place of the pSD
+that Magic derives, and the `sub!` and `well` texts on the TEXT layer that let the kit's KLayout
+LVS see the rings as ptap1 and ntap1.
+
+## Folders
+
+| folder | holds |
+| --- | --- |
+| `ifguard/` | the template, the layout generators, the Magic runner, the GDS finish and the LEF writer |
+| `cells/CELL/` | the CDL schematic, written apart from the layout, and the generated Tcl |
+| `lef/` | committed LEF views |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests, with `cases/`, `fixtures/` and `faults/` |
+| `doc/` | `design_review.rst`, the project's table of review findings |
+| `reports/` | short committed reports, such as the CI stage times |
