@@ -21,7 +21,7 @@ ROW = [("ifg_fill_1", False), ("ifg_inv_2", False), ("ifg_fill_1", False), ("ifg
 
 
 def place_rows(built, path):
-    """Write two rows of ROW that share the VDD rail, the upper one flipped about y = height."""
+    """Write three rows of ROW: the middle one flipped, sharing VDD with the lower and VSS with the upper."""
     array = db.Layout()
     array.dbu = 0.001
     for cell in {cell for cell, _ in ROW}:
@@ -29,13 +29,14 @@ def place_rows(built, path):
     top = array.create_cell(TOP)
     height = round(built["ifg_inv_2"]["layout"].template.height / array.dbu)
 
-    # Place row 0 upright and row 1 with y mapped to 2 * height - y
-    for row in (0, 1):
+    # Place rows 0 and 2 upright and row 1 with y mapped to 2 * height - y
+    for row in (0, 1, 2):
         x = 0
         for cell, mirrored in ROW:
             width = round(built[cell]["layout"].width / array.dbu)
-            if row == 0:
-                trans = db.Trans(db.Trans.M90, x + width, 0) if mirrored else db.Trans(db.Trans.R0, x, 0)
+            if row != 1:
+                base = row * height
+                trans = db.Trans(db.Trans.M90, x + width, base) if mirrored else db.Trans(db.Trans.R0, x, base)
             else:
                 trans = db.Trans(db.Trans.R180, x + width, 2 * height) if mirrored else db.Trans(db.Trans.M0, x, 2 * height)
             top.insert(db.CellInstArray(array.cell(cell).cell_index(), trans))
@@ -73,7 +74,7 @@ def test_rows_ending_in_fill(built, tmp_path):
     gds = tmp_path / f"{TOP}.gds"
     bbox, dbu = place_rows(built, gds)
     print(f"row ends: {' '.join(cell + (' (mirrored)' if mirrored else '') for cell, mirrored in ROW)}", flush=True)
-    print(f"row ends: two rows sharing VDD, {bbox.width() * dbu:.2f} um by {bbox.height() * dbu:.2f} um -> {gds}", flush=True)
+    print(f"row ends: three rows sharing VDD and VSS, {bbox.width() * dbu:.2f} um by {bbox.height() * dbu:.2f} um -> {gds}", flush=True)
 
     # Run the kit's DRC on the array
     run_dir = tmp_path / "drc"
