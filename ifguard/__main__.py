@@ -12,25 +12,27 @@ from .magic import BuildError, layout_of, run_magic, tcl
 BUILD = Path("build")
 
 
-def generate(cells):
+def generate(cells, build=BUILD):
+    """Write each cell's Magic Tcl under build/tcl."""
     for cell in cells:
         layout = layout_of(cell)
-        path = BUILD / "tcl" / f"{cell}.tcl"
+        path = build / "tcl" / f"{cell}.tcl"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(tcl(layout))
         print(f"generate: {cell} -> {path}", flush=True)
 
 
-def draw(cells):
+def draw(cells, build=BUILD):
+    """Run each cell's Tcl in Magic under build/magic, then finish its GDS into build/gds."""
     from .finish import finish
     for cell in cells:
-        script = BUILD / "tcl" / f"{cell}.tcl"
+        script = build / "tcl" / f"{cell}.tcl"
         if not script.is_file():
             raise BuildError(f"{cell}: missing Tcl {script}; run the generate stage first")
         started = time.time()
-        magic_gds = run_magic(cell, script, BUILD / "magic")
-        out = finish(layout_of(cell), magic_gds, BUILD / "gds" / f"{cell}.gds")
-        print(f"draw: {cell} -> {out} and build/magic/{cell}.lef ({time.time() - started:.1f} s)", flush=True)
+        magic_gds = run_magic(cell, script, build / "magic")
+        out = finish(layout_of(cell), magic_gds, build / "gds" / f"{cell}.gds")
+        print(f"draw: {cell} -> {out} and {build / 'magic' / cell}.lef ({time.time() - started:.1f} s)", flush=True)
 
 
 def abstract(cells):

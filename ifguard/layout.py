@@ -74,12 +74,12 @@ class Layout:
         """Paint as many contacts as fit between y_lo and y_hi, centred on xc, spread evenly."""
         t = self.template
         # Count in whole grid steps, since float division drops a cut on an exact fit
-        size, space = round(t.contact / GRID), round(t.contact_space / GRID)
-        span = round((y_hi - y_lo) / GRID)
-        count = (span + space) // (size + space)
+        cut_steps, space_steps = round(t.contact / GRID), round(t.contact_space / GRID)
+        span_steps = round((y_hi - y_lo) / GRID)
+        count = (span_steps + space_steps) // (cut_steps + space_steps)
         if count < 1:
             raise ValueError(f"{self.name}: no room for a contact between y {y_lo} and {y_hi}")
-        steps = span - size
+        steps = span_steps - cut_steps
         size = t.contact
         cuts = []
         for index in range(count):

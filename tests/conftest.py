@@ -14,8 +14,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from ifguard.finish import finish  # noqa: E402
-from ifguard.magic import layout_of, run_magic, tcl  # noqa: E402
+from ifguard.__main__ import draw, generate  # noqa: E402
+from ifguard.magic import layout_of  # noqa: E402
 
 
 def cli_env():
@@ -26,26 +26,18 @@ def cli_env():
 
 
 def build_cell(cell, folder):
-    """Generate, draw and finish one cell under folder; return its layout and paths."""
+    """Generate, draw and finish one cell under folder by the build stages; return its layout and paths."""
     started = time.time()
     folder = Path(folder)
-    layout = layout_of(cell)
-
-    # Write the Tcl and run Magic on it
-    script = folder / "tcl" / f"{cell}.tcl"
-    script.parent.mkdir(parents=True, exist_ok=True)
-    script.write_text(tcl(layout))
-    magic_gds = run_magic(cell, script, folder / "magic", timeout=60)
-
-    # Finish the GDS with pSD and the tap texts
-    gds = finish(layout, magic_gds, folder / "gds" / f"{cell}.gds")
-    print(f"build: {cell} -> {gds} ({time.time() - started:.1f} s)", flush=True)
+    generate([cell], folder)
+    draw([cell], folder)
+    print(f"build: {cell} in {folder} ({time.time() - started:.1f} s)", flush=True)
     return {
-        "layout": layout,
-        "tcl": script,
-        "magic_gds": magic_gds,
+        "layout": layout_of(cell),
+        "tcl": folder / "tcl" / f"{cell}.tcl",
+        "magic_gds": folder / "magic" / f"{cell}.gds",
         "magic_lef": folder / "magic" / f"{cell}.lef",
-        "gds": gds,
+        "gds": folder / "gds" / f"{cell}.gds",
     }
 
 

@@ -80,17 +80,10 @@ def test_draw_missing_tcl(tmp_path):
     assert "ifg_inv_2" in result.stderr and "Tcl" in result.stderr, result.stderr
 
 
-def test_draw_writes_finished_gds(tmp_path):
-    layout = layout_of("ifg_inv_2")
-
-    # Write the Tcl, run Magic and finish its GDS
-    script = tmp_path / "tcl" / "ifg_inv_2.tcl"
-    script.parent.mkdir()
-    script.write_text(tcl(layout))
-    magic_gds = run_magic("ifg_inv_2", script, tmp_path / "magic", timeout=60)
-    out = finish(layout, magic_gds, tmp_path / "gds" / "ifg_inv_2.gds")
-    assert out == tmp_path / "gds" / "ifg_inv_2.gds" and out.is_file()
-    assert ROOT not in out.parents
+def test_draw_writes_finished_gds(built):
+    layout = built["ifg_inv_2"]["layout"]
+    out = built["ifg_inv_2"]["gds"]
+    assert out.is_file() and ROOT not in out.parents
     print(f"draw: ifg_inv_2 -> {out}", flush=True)
 
     # Read it back
