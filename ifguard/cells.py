@@ -60,22 +60,12 @@ def ifg_inv_2(template):
 
 
 def ifg_tap(template):
-    layout = frame(Layout("ifg_tap", 2, template), plates=True)
-    t = layout.template
-    half = t.contact / 2
-    xc = snap(layout.width / 2)
-
-    # Strap each plate to its rail through a column of contacts
-    clear = t.contact / 2 + t.contact_space
-    p_cuts = layout.contacts("ptapc", xc, clear, t.pbar[1] - t.contact_in_activ)
-    n_cuts = layout.contacts("nsc", xc, t.nbar[0] + t.contact_in_activ, t.height - clear)
-    layout.add("m1", xc - half, 0, xc + half, p_cuts[-1].y1 + t.m1_endcap)
-    layout.add("m1", xc - half, n_cuts[0].y0 - t.m1_endcap, xc + half, t.height)
-    return layout
+    return frame(Layout("ifg_tap", 2, template, lef_class="CORE WELLTAP"))
 
 
 def ifg_fill_1(template):
-    return frame(Layout("ifg_fill_1", 1, template), plates=True)
+    # Leave the side bars to the neighbours, since two halves in one site would leave a notch under Act.b
+    return frame(Layout("ifg_fill_1", 1, template, lef_class="CORE SPACER"), sides=False)
 
 
 GENERATORS = {

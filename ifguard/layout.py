@@ -50,6 +50,8 @@ class Layout:
     labels: list = field(default_factory=list)     # (text, magic type, Rect), not ports
     psd: dict = field(default_factory=dict)        # name -> Rect, the template's pSD
     texts: list = field(default_factory=list)      # (text, x, y) on TEXT
+    lef_class: str = "CORE"
+    closed_rings: bool = True                      # False where the side bars are left to the neighbours
 
     @property
     def width(self):
@@ -90,28 +92,28 @@ class Layout:
         return cuts
 
 
-def frame(layout, plates=False, strapped=True):
-    """Draw rails, the two guard rings (or solid tie plates), NWell, pSD and tap texts."""
+def frame(layout, sides=True):
+    """Draw rails, the four ring bars (closed by half side bars unless sides is False), NWell, pSD and tap texts."""
     t = layout.template
     width = layout.width
     half = t.half_bar
     bottom, top = t.bottom_bar, t.top_bar
+    layout.closed_rings = sides
     pbar, nbar = t.pbar, t.nbar
 
     # NWell over the PMOS band, past both side edges
     layout.add("nwell", -t.nwell_overhang, t.nwell_edge, width + t.nwell_overhang, t.nwell_top)
 
-    # p+ ring or plate
-    if plates:
-        layout.add("ptap", 0, bottom[0], width, pbar[1])
-        layout.add("nsd", 0, nbar[0], width, top[1])
-    else:
-        layout.add("ptap", 0, bottom[0], width, bottom[1])
-        layout.add("ptap", 0, pbar[0], width, pbar[1])
+    # Ring bars across the cell
+    layout.add("ptap", 0, bottom[0], width, bottom[1])
+    layout.add("ptap", 0, pbar[0], width, pbar[1])
+    layout.add("nsd", 0, nbar[0], width, nbar[1])
+    layout.add("nsd", 0, top[0], width, top[1])
+
+    # Half side bars, which merge with a neighbour's into one bar
+    if sides:
         layout.add("ptap", 0, bottom[0], half, pbar[1])
         layout.add("ptap", width - half, bottom[0], width, pbar[1])
-        layout.add("nsd", 0, nbar[0], width, nbar[1])
-        layout.add("nsd", 0, top[0], width, top[1])
         layout.add("nsd", 0, nbar[0], half, top[1])
         layout.add("nsd", width - half, nbar[0], width, top[1])
 
@@ -127,29 +129,37 @@ def frame(layout, plates=False, strapped=True):
     layout.port("VDD", "m1", vdd, "inout", "power")
     layout.port("VSS", "m1", vss, "inout", "ground")
 
-    # Straps from each rail to its middle bar, inside both side edges
-    if strapped and not plates:
-        for x0 in (t.strap_x, width - t.strap_x - t.contact):
-            x1 = x0 + t.contact
-            pc = layout.add("ptapc", x0, pbar[0] + t.contact_in_activ, x1, pbar[0] + t.contact_in_activ + t.contact)
-            nc = layout.add("nsc", x0, nbar[0] + t.contact_in_activ, x1, nbar[0] + t.contact_in_activ + t.contact)
-            layout.add("m1", x0, 0, x1, pc.y1 + t.m1_endcap)
-            layout.add("m1", x0, nc.y0 - t.m1_endcap, x1, t.height)
+    # Strap each rail to its middle bar, inside both side edges or, in one site, on its centre
+    if layout.sites == 1:
+        straps = [snap(width / 2 - t.contact / 2)]
+    else:
+        straps = [t.strap_x, width - t.strap_x - t.contact]
+    for x0 in straps:
+        x1 = x0 + t.contact
+        pc = layout.add("ptapc", x0, pbar[0] + t.contact_in_activ, x1, pbar[0] + t.contact_in_activ + t.contact)
+        nc = layout.add("nsc", x0, nbar[0] + t.contact_in_activ, x1, nbar[0] + t.contact_in_activ + t.contact)
+        layout.add("m1", x0, 0, x1, pc.y1 + t.m1_endcap)
+        layout.add("m1", x0, nc.y0 - t.m1_endcap, x1, t.height)
 
     # pSD as the template's named rectangles
     strip = t.strip_half
     p_top = pbar[1] + t.psd_over_ptap
     p_bottom = bottom[0] - t.psd_over_ptap
-    if plates:
-        layout.psd["p plate"] = Rect(-strip, p_bottom, width + strip, p_top)
-    else:
+    if sides:
         layout.psd["bottom bar"] = Rect(-strip, p_bottom, width + strip, bottom[1] + t.psd_over_ptap)
         layout.psd["middle bar"] = Rect(-strip, pbar[0] - t.psd_over_ptap, width + strip, p_top)
         layout.psd["left strip"] = Rect(-strip, p_bottom, strip, p_top)
         layout.psd["right strip"] = Rect(width - strip, p_bottom, width + strip, p_top)
         layout.psd["PFET island"] = Rect(t.island_side, t.island_bottom, width - t.island_side, t.island_top)
+    else:
+        # Cover the open band whole, since two edge strips in one site would sit under pSD.b
+        layout.psd["p band"] = Rect(-strip, p_bottom, width + strip, p_top)
 
     # Texts that let the kit's LVS see the rings as ptap1 and ntap1
     layout.texts.append(("sub!", snap(width / 2), 0.0))
     layout.texts.append(("well", snap(width / 2), t.height))
+
+    # Mark the open p+ middle bar as a tap too, or the kit's LVS takes it as a plain tie that shorts VSS to the substrate
+    if not sides:
+        layout.texts.append(("sub!", snap(width / 2), snap((pbar[0] + pbar[1]) / 2)))
     return layout

@@ -108,6 +108,25 @@ class Template:
     def pmos_width(self):
         return round(self.pmos_top - self.pmos_bottom, 3)
 
+    def ring(self, band, width, sides=True):
+        """Return the area (um2) and perimeter (um) of a cell's p+ or n+ ring Activ, as the kit's LVS gives its tap."""
+        if band == "p":
+            outer, inner = (self.bottom_bar[0], self.pbar[1]), (self.bottom_bar[1], self.pbar[0])
+        elif band == "n":
+            outer, inner = (self.nbar[0], self.top_bar[1]), (self.nbar[1], self.top_bar[0])
+        else:
+            raise TemplateError(f"no ring band {band!r}; the bands are p and n")
+
+        # A closed ring is its outline less its hole; open bars are two separate pieces
+        if sides:
+            hole_width, hole_height = width - 2 * self.half_bar, inner[1] - inner[0]
+            area = width * (outer[1] - outer[0]) - hole_width * hole_height
+            perimeter = 2 * (width + outer[1] - outer[0]) + 2 * (hole_width + hole_height)
+        else:
+            area = 2 * width * self.bar
+            perimeter = 2 * 2 * (width + self.bar)
+        return round(area, 6), round(perimeter, 6)
+
     def rules(self):
         """Yield (rule, measured, bound, 'min' or 'max' or 'eq') for every bound in the table."""
         bottom_psd_top = self.bottom_bar[1] + self.psd_over_ptap

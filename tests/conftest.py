@@ -15,6 +15,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from ifguard.__main__ import draw, generate  # noqa: E402
+from ifguard.cells import GENERATORS  # noqa: E402
 from ifguard.magic import layout_of  # noqa: E402
 
 
@@ -43,6 +44,6 @@ def build_cell(cell, folder):
 
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
-    """ifg_inv_2 and ifg_fill_1, built once for the session in a temporary folder."""
+    """Every cell, built once for the session in a temporary folder."""
     folder = tmp_path_factory.mktemp("build")
-    return {cell: build_cell(cell, folder) for cell in ("ifg_inv_2", "ifg_fill_1")}
+    return {cell: build_cell(cell, folder) for cell in sorted(GENERATORS)}

@@ -80,3 +80,15 @@ def test_site_lef(tmp_path):
     assert site, text
     assert "  SIZE 0.48 BY 6.3 ;\n" in site.group(1)
     assert "  CLASS CORE ;\n" in site.group(1)
+
+
+# The class a flow reads to place taps and fill apart from the netlist
+CLASSES = [("ifg_inv_2", "CORE"), ("ifg_tap", "CORE WELLTAP"), ("ifg_fill_1", "CORE SPACER")]
+
+
+@pytest.mark.parametrize("cell, lef_class", CLASSES)
+def test_cell_class(built, tmp_path, cell, lef_class):
+    out = write_cell_lef(layout_of(cell), built[cell]["magic_lef"], tmp_path / f"{cell}.lef")
+    classes = re.findall(r"^  CLASS (.+) ;$", out.read_text(), re.M)
+    print(f"abstract: {cell} CLASS {classes}", flush=True)
+    assert classes == [lef_class]

@@ -79,9 +79,15 @@ def test_activ_inside_side_edges(cell):
 @pytest.mark.parametrize("cell", sorted(GENERATORS))
 def test_tap_texts(cell):
     layout = GENERATORS[cell](TEMPLATE)
-    texts = {text: (x, y) for text, x, y in layout.texts}
-    assert set(texts) >= {"sub!", "well"}, f"{cell}: texts {sorted(texts)}"
+    texts = [(text, x, y) for text, x, y in layout.texts]
+    assert {text for text, _, _ in texts} >= {"sub!", "well"}, f"{cell}: texts {texts}"
 
-    # Keep each text inside the cell, on its rail
-    assert 0 < texts["sub!"][0] < layout.width and texts["sub!"][1] == 0.0
-    assert 0 < texts["well"][0] < layout.width and texts["well"][1] == TEMPLATE.height
+    # Keep one of each on its rail
+    assert ("sub!", layout.width / 2, 0.0) in texts, f"{cell}: no sub! on the VSS rail: {texts}"
+    assert ("well", layout.width / 2, TEMPLATE.height) in texts, f"{cell}: no well on the VDD rail: {texts}"
+
+    # Keep every sub! on a p+ bar and every well on an n+ bar, inside the cell
+    bars = {"sub!": (TEMPLATE.bottom_bar, TEMPLATE.pbar), "well": (TEMPLATE.nbar, TEMPLATE.top_bar)}
+    for text, x, y in texts:
+        assert 0 < x < layout.width, f"{cell}: {text} at x {x} is outside the cell"
+        assert any(low <= y <= high for low, high in bars[text]), f"{cell}: {text} at y {y} is on no bar of its ring"

@@ -1,7 +1,7 @@
 * ifg_fill_1 filler, one site
 .SUBCKT ifg_fill_1 VDD VSS
 *.PININFO VDD:B VSS:B
-* Tie plates that continue the rings
-XPPLATE VSS VSS ptap1
-XNPLATE VDD VDD ntap1
+* Ring bars as the kit's tap devices, two bars in each band, area and perimeter from the row template
+RPBARS VSS sub ptap1 A=0.288p P=3.12u
+RNBARS VDD well ntap1 A=0.288p P=3.12u
 .ENDS ifg_fill_1

@@ -6,9 +6,13 @@ load ifg_fill_1 -silent
 # Paint
 box values -0.240um 3.060um 0.720um 6.690um
 paint nwell
-box values 0.000um -0.150um 0.480um 2.820um
+box values 0.000um -0.150um 0.480um 0.150um
 paint ptap
-box values 0.000um 3.300um 0.480um 6.450um
+box values 0.000um 2.520um 0.480um 2.820um
+paint ptap
+box values 0.000um 3.300um 0.480um 3.600um
+paint nsd
+box values 0.000um 6.150um 0.480um 6.450um
 paint nsd
 box values 0.160um -0.080um 0.320um 0.080um
 paint ptapc
@@ -17,6 +21,14 @@ paint nsc
 box values 0.000um -0.300um 0.480um 0.300um
 paint m1
 box values 0.000um 6.000um 0.480um 6.600um
+paint m1
+box values 0.160um 2.590um 0.320um 2.750um
+paint ptapc
+box values 0.160um 3.370um 0.320um 3.530um
+paint nsc
+box values 0.160um 0.000um 0.320um 2.800um
+paint m1
+box values 0.160um 3.320um 0.320um 6.300um
 paint m1
 
 # Ports

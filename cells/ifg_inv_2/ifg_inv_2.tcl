@@ -10,14 +10,14 @@ box values 0.000um -0.150um 1.920um 0.150um
 paint ptap
 box values 0.000um 2.520um 1.920um 2.820um
 paint ptap
-box values 0.000um -0.150um 0.150um 2.820um
-paint ptap
-box values 1.770um -0.150um 1.920um 2.820um
-paint ptap
 box values 0.000um 3.300um 1.920um 3.600um
 paint nsd
 box values 0.000um 6.150um 1.920um 6.450um
 paint nsd
+box values 0.000um -0.150um 0.150um 2.820um
+paint ptap
+box values 1.770um -0.150um 1.920um 2.820um
+paint ptap
 box values 0.000um 3.300um 0.150um 6.450um
 paint nsd
 box values 1.770um 3.300um 1.920um 6.450um

@@ -1,7 +1,7 @@
 * ifg_tap well and substrate ties
 .SUBCKT ifg_tap VDD VSS
 *.PININFO VDD:B VSS:B
-* Tie plates
-XPPLATE VSS VSS ptap1
-XNPLATE VDD VDD ntap1
+* Guard rings as the kit's tap devices, area and perimeter from the row template
+RPRING VSS sub ptap1 A=1.287p P=13.92u
+RNRING VDD well ntap1 A=1.341p P=14.64u
 .ENDS ifg_tap

@@ -6,9 +6,21 @@ load ifg_tap -silent
 # Paint
 box values -0.240um 3.060um 1.200um 6.690um
 paint nwell
-box values 0.000um -0.150um 0.960um 2.820um
+box values 0.000um -0.150um 0.960um 0.150um
 paint ptap
-box values 0.000um 3.300um 0.960um 6.450um
+box values 0.000um 2.520um 0.960um 2.820um
+paint ptap
+box values 0.000um 3.300um 0.960um 3.600um
+paint nsd
+box values 0.000um 6.150um 0.960um 6.450um
+paint nsd
+box values 0.000um -0.150um 0.150um 2.820um
+paint ptap
+box values 0.810um -0.150um 0.960um 2.820um
+paint ptap
+box values 0.000um 3.300um 0.150um 6.450um
+paint nsd
+box values 0.810um 3.300um 0.960um 6.450um
 paint nsd
 box values 0.160um -0.080um 0.320um 0.080um
 paint ptapc
@@ -22,39 +34,21 @@ box values 0.000um -0.300um 0.960um 0.300um
 paint m1
 box values 0.000um 6.000um 0.960um 6.600um
 paint m1
-box values 0.400um 0.260um 0.560um 0.420um
+box values 0.090um 2.590um 0.250um 2.750um
 paint ptapc
-box values 0.400um 0.645um 0.560um 0.805um
-paint ptapc
-box values 0.400um 1.035um 0.560um 1.195um
-paint ptapc
-box values 0.400um 1.425um 0.560um 1.585um
-paint ptapc
-box values 0.400um 1.810um 0.560um 1.970um
-paint ptapc
-box values 0.400um 2.200um 0.560um 2.360um
-paint ptapc
-box values 0.400um 2.590um 0.560um 2.750um
-paint ptapc
-box values 0.400um 3.370um 0.560um 3.530um
+box values 0.090um 3.370um 0.250um 3.530um
 paint nsc
-box values 0.400um 3.725um 0.560um 3.885um
-paint nsc
-box values 0.400um 4.085um 0.560um 4.245um
-paint nsc
-box values 0.400um 4.445um 0.560um 4.605um
-paint nsc
-box values 0.400um 4.800um 0.560um 4.960um
-paint nsc
-box values 0.400um 5.160um 0.560um 5.320um
-paint nsc
-box values 0.400um 5.520um 0.560um 5.680um
-paint nsc
-box values 0.400um 5.880um 0.560um 6.040um
-paint nsc
-box values 0.400um 0.000um 0.560um 2.800um
+box values 0.090um 0.000um 0.250um 2.800um
 paint m1
-box values 0.400um 3.320um 0.560um 6.300um
+box values 0.090um 3.320um 0.250um 6.300um
+paint m1
+box values 0.710um 2.590um 0.870um 2.750um
+paint ptapc
+box values 0.710um 3.370um 0.870um 3.530um
+paint nsc
+box values 0.710um 0.000um 0.870um 2.800um
+paint m1
+box values 0.710um 3.320um 0.870um 6.300um
 paint m1
 
 # Ports
