@@ -7,7 +7,7 @@ CONFIG := signoff/ifguard.toml
 # Print a stage's wall time after it
 timed = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all generate draw abstract views test check-env clean
+.PHONY: all generate draw abstract views reports taps test check-env clean
 
 all: abstract
 
@@ -24,8 +24,19 @@ abstract: draw
 views: all
 	$(PYTHON) -m ifguard views
 
+# Measure Activ and GatPoly density into reports/density.md
+reports: all
+	@$(call timed,$(PYTHON) -m ifguard.density report,reports)
+
+# Run the kit's LVS on every cell and count its tap devices; the sign-off bench clears TAPS_ARGS
+TAPS_ARGS ?= --gate
+taps:
+	@$(call timed,$(PYTHON) -m ifguard.taps $(TAPS_ARGS),taps)
+
 test: all
 	@$(call timed,$(PYTHON) -m pytest -q tests,pytest)
+	@$(MAKE) --no-print-directory taps
+	@$(call timed,$(PYTHON) -m ifguard.density report --out build/reports/density.md,density)
 	@$(call timed,$(SIGNOFF) run $(CONFIG),signoff)
 
 check-env:
