@@ -46,8 +46,10 @@ Findings of the first review
      - Two 0.15 um half bars in one 0.48 um site leave a 0.18 um notch under Act.b, so every
        ifg_fill_1 placement would fail.
      - high
-     - One-site cells draw solid tie plates in both bands. Side bars are 0.15 um halves. The pSD
-       over a p+ side bar is a strip centred on the cell edge.
+     - One-site cells draw no side bars of their own. ifg_fill_1 continues the four ring bars
+       across its site and leaves its middle open, so each neighbour's ring is closed by its own
+       half bars. Side bars are 0.15 um halves. The pSD over a p+ side bar is a strip centred on
+       the cell edge, and ifg_fill_1 covers its whole p band with one pSD rectangle.
      - ``drc`` and ``abutment`` in ``signoff run``, whose array puts ifg_fill_1 between every pair
        of cells in every flip. Sign-off never places ifg_fill_1 at a row end, so
        ``tests/test_row_ends.py`` runs the kit's DRC on rows that end in it
@@ -72,8 +74,13 @@ Findings of the first review
      - medium
      - Every cell carries ``sub!`` on the Substrate marker and ``well`` on NWell, on the TEXT
        layer. An own check extracts each cell with the kit's ``run_lvs.py --net_only``.
-     - The texts: ``tests/test_build.py`` and ``tests/test_layout.py``. The tap check and its
-       planted psd ring are not built yet (``check:tap_devices``, ``fault:psd_ring``).
+     - The texts: ``tests/test_build.py`` and ``tests/test_layout.py``. The tap check,
+       ``make taps``, runs the kit's ``run_lvs.py`` in compare mode on every cell in ``make test``
+       and fails unless each cell matches and each ring gives exactly one tap. The planted psd ring
+       (``tests/faults/psd_ring.patch``) is caught by it in the ``faults`` check of ``signoff
+       run``. ``tests/test_taps.py`` holds its cases. The bench rows ``tap_unmatched_cells`` and
+       ``tap_missing_taps`` give no value under sign-off and stand as ``tool:`` rows of
+       ``signoff/pending``.
    * - R8
      - A 0.13 um gate cannot carry the 0.30 um of poly that its contact needs.
      - medium
@@ -87,8 +94,8 @@ Findings of the first review
      - The template holds pSD as named rectangles, each with its rule, and the draw stage writes
        exactly those rectangles.
      - ``drc`` and ``lvs`` of every cell, the pSD cases of ``tests/test_template.py``, and
-       ``tests/test_build.py``, which compares the GDS's pSD with the named rectangles. The tap
-       check is not built yet (``check:tap_devices``).
+       ``tests/test_build.py``, which compares the GDS's pSD with the named rectangles, and the
+       tap check (``make taps``).
    * - R10
      - With an empty HOME and ``$PDK`` naming another kit, ngspice finds no PSP model.
      - medium
@@ -120,7 +127,7 @@ Found while settling the row template
      - Magic's ``ntap`` type writes nBuLay (32/0) over all of the NWell that it touches, which
        adds a buried layer to every cell and broke NBL.a and NBL.f in the tie plates.
      - high
-     - The n+ bars and plates are painted as ``nsd``, which gives the same N+ Activ in NWell
+     - The n+ bars are painted as ``nsd``, which gives the same N+ Activ in NWell
        without nBuLay. The kit's LVS still sees ntap1 from NWell and the ``well`` text.
      - ``drc`` of every cell.
    * - T3
@@ -141,6 +148,51 @@ Found while settling the row template
      - Each middle bar is contacted and strapped to its rail by a Metal1 strap 0.09 um inside
        each side edge, so that neighbours' straps stay M1.b apart.
      - ``drc`` and ``abutment``.
+
+Found by running the kit's own decks
+------------------------------------
+
+These findings came from running the kit's ``run_lvs.py`` on the first row cells and from a probe
+of a row of them through OpenROAD-flow-scripts and the kit's density deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 38
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The kit's LVS (flat and deep) reported "Netlists don't match" on ifg_inv_2, ifg_tap and
+       ifg_fill_1 while sign-off's lvs passed them. The schematics tied the bodies to the rails and
+       wrote the rings as ``X... ptap1`` calls, which the kit's reader does not take as devices,
+       and ``run_lvs.py`` exits 0 on a mismatch.
+     - high
+     - Every schematic puts the NMOS bodies on ``sub`` and the PMOS bodies on ``well`` and writes
+       each ring as ``R... VSS sub ptap1`` and ``R... VDD well ntap1``, with the area and perimeter
+       that ``Template.ring`` gives from the row template. The kit's LVS compares both exactly.
+       ifg_fill_1 carries a second ``sub!`` text on its open p+ middle bar, because that bar is a
+       separate piece of Activ and the kit takes an unmarked one as a plain tie that shorts VSS
+       to the substrate.
+     - ``make taps`` in ``make test``, which reads the kit's log and result database and never its
+       exit status, and ``tests/test_schematics.py``, which holds each schematic's tap lines to the
+       template. The kit's LVS matched all three cells in flat and deep mode at commit eea1197.
+   * - K2
+     - ifg_tap and ifg_fill_1 were ``CLASS CORE``, so the flow wrote 2,515 of them into the final
+       netlist of a 200-inverter probe and counted them in utilisation. Their solid tie plates
+       covered 92.4% of their area with Activ, and a block of ifg_inv_2 with the rest in fill and
+       taps broke AFil.g1 and AFil.g3 at 67.6% in the kit's density deck.
+     - high
+     - ifg_tap is ``CLASS CORE WELLTAP`` and ifg_fill_1 ``CLASS CORE SPACER``. ifg_tap is a
+       closed pair of rings, strapped like every cell, and ifg_fill_1 continues the four ring bars
+       with its middle open, at 38.69% and 14.29% Activ. No cell is over 55%, so no mix of cells
+       and fill can break AFil.g1 or AFil.g3. GatPoly stays under GFil.g in the rows and must be
+       met outside them.
+     - ``lef`` in ``signoff run`` and ``tests/test_abstract.py`` for the classes. The density
+       measurement (``python -m ifguard.density``) runs in ``make test`` and fails on a cell over
+       55% Activ, and ``make reports`` writes ``reports/density.md``.
 
 Cases of the second review
 --------------------------

@@ -9,9 +9,9 @@ latches and flip-flops. The layouts are generated from Python sources alone and 
 
 | cell | function | sites | state |
 | --- | --- | --- | --- |
-| ifg_inv_2 | Y = !A | 4 | drawn; drc, abutment, lvs, pex, lef and original pass in sign-off |
-| ifg_tap | well and substrate ties | 2 | drawn; drc, abutment, lvs, pex and lef pass in sign-off |
-| ifg_fill_1 | filler, one site | 1 | drawn; drc, abutment, lvs, pex and lef pass in sign-off |
+| ifg_inv_2 | Y = !A | 4 | drawn; drc, abutment, lvs, pex, lef and original pass in sign-off; the kit's LVS matches |
+| ifg_tap | well and substrate ties, LEF `CLASS CORE WELLTAP` | 2 | drawn; drc, abutment, lvs, pex and lef pass in sign-off; the kit's LVS matches |
+| ifg_fill_1 | filler, one site, LEF `CLASS CORE SPACER` | 1 | drawn; drc, abutment, lvs, pex and lef pass in sign-off; the kit's LVS matches |
 
 The other cells of the plan (ifg_buf_4, ifg_dice_dff_1 and the wave 2 cells) are not drawn yet.
 Each is listed in `signoff/pending`, with every check, view, study and fault that is still open.
@@ -25,7 +25,8 @@ Two commands do everything on a fresh machine:
     make          # build the library from source into build/
     make test     # build, run the project's tests, then `signoff run signoff/ifguard.toml`
 
-`make test` fails when either the tests or the sign-off fail. The sign-off is the `signoff`
+`make test` runs pytest, the tap check, the density measurement and then the sign-off, and fails
+when any of them fails. The sign-off is the `signoff`
 command, which this project needs and does not provide. Only a run whose last line reads
 `SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, because every item that fails is
 on the pending list, and no release may be cut while `signoff/pending` holds a row.
@@ -45,6 +46,8 @@ Every stage writes only under `build/`, which git ignores.
 | `make draw` | `build/magic/CELL.gds`, `.lef`, `.mag`; `build/gds/CELL.gds` | `magic -dnull -noconsole`, then KLayout's Python module |
 | `make abstract` | `build/lef/CELL.lef`, `build/lef/ifguard_site.lef` | Python |
 | `make views` | `cells/CELL/CELL.tcl`, `lef/` | copies the built views to their committed paths |
+| `make taps` | `build/taps/CELL/` | the kit's `run_lvs.py`, judged by `ifguard/taps.py` |
+| `make reports` | `reports/density.md` | Python, from `build/gds/` and the kit's GDS |
 
 CI never runs `make views`. The sign-off's `rebuilt` check compares each committed view with its
 twin under `build/`, so a view that you forgot to regenerate fails. After a change to the template
@@ -55,14 +58,39 @@ additions that Magic cannot make: the pSD rectangles that the template names, in
 that Magic derives, and the `sub!` and `well` texts on the TEXT layer that let the kit's KLayout
 LVS see the rings as ptap1 and ntap1.
 
+## Guard rings in the schematics
+
+Every schematic writes its rings as the kit's tap devices, in the form that the kit's KLayout LVS
+reads. The NMOS bodies sit on a net `sub` and the PMOS bodies on a net `well`, and the rings are
+
+    RPRING VSS sub ptap1 A=1.863p P=17.76u
+    RNRING VDD well ntap1 A=1.917p P=18.48u
+
+with the area and perimeter of the ring's Activ that `Template.ring` gives from the row template
+(these are ifg_inv_2's). The kit's LVS compares both values exactly. Sign-off's lvs treats ptap1
+and ntap1 as wires, so it passes a schematic that the kit's LVS refuses. `make taps` therefore runs
+the kit's `run_lvs.py` on every cell and fails unless the kit's own log says that the netlists
+match and the extracted netlist holds exactly one ptap1 from the substrate to VSS and one ntap1
+from NWell to VDD, with every transistor's body behind its ring's tap. It reads the log and the
+`.lvsdb`, never the exit status, which is 0 on a mismatch.
+
+## Density
+
+Guard rings are Activ, so every cell is held to at most 55% Activ (AFil.g1 of the SG13G2 Layout
+Rules). No mix of cells and fill can then break AFil.g1 or AFil.g3 in a block. ifg_fill_1
+continues the four ring bars and leaves its middle open. `reports/density.md` lists the Activ and
+GatPoly coverage of every cell beside its nearest kit cell. GatPoly stays well under GFil.g (at
+least 15%) inside the rows, where the rings leave no room for GatPoly filler, so you must meet
+GFil.g elsewhere on the chip.
+
 ## Folders
 
 | folder | holds |
 | --- | --- |
-| `ifguard/` | the template, the layout generators, the Magic runner, the GDS finish and the LEF writer |
+| `ifguard/` | the template, the layout generators, the Magic runner, the GDS finish, the LEF writer, the tap check and the density measurement |
 | `cells/CELL/` | the CDL schematic, written apart from the layout, and the generated Tcl |
 | `lef/` | committed LEF views |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, with `cases/`, `fixtures/` and `faults/` |
 | `doc/` | `design_review.rst`, the project's table of review findings |
-| `reports/` | short committed reports, such as the CI stage times |
+| `reports/` | short committed reports: CI stage times and cell density |
