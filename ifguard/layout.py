@@ -98,8 +98,8 @@ def frame(layout, sides=True):
     width = layout.width
     half = t.half_bar
     bottom, top = t.bottom_bar, t.top_bar
-    layout.closed_rings = sides
     pbar, nbar = t.pbar, t.nbar
+    layout.closed_rings = sides
 
     # NWell over the PMOS band, past both side edges
     layout.add("nwell", -t.nwell_overhang, t.nwell_edge, width + t.nwell_overhang, t.nwell_top)
