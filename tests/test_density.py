@@ -303,3 +303,12 @@ def test_built_cells(built):
     inv = measure(read_gds(path, "ifg_inv_2"), "ifg_inv_2", path, "ifg_inv_2")
     print(f"density: ifg_inv_2 Activ {inv.activ_pct:.3f}%, from its drawn rectangles {expected:.3f}%", flush=True)
     assert abs(inv.activ_pct - expected) <= 0.01
+
+    # Second calculation of ifg_inv_2's GatPoly from its drawn poly
+    poly = db.Region()
+    for kind, rect in layout.paint:
+        if kind == "poly":
+            poly.insert(db.Box(dbu(rect.x0), dbu(rect.y0), dbu(rect.x1), dbu(rect.y1)))
+    expected = 100 * (poly.merged() & db.Region(boundary)).area() / boundary.area()
+    print(f"density: ifg_inv_2 GatPoly {inv.gatpoly_pct:.3f}%, from its drawn poly {expected:.3f}%", flush=True)
+    assert expected > 0 and abs(inv.gatpoly_pct - expected) <= 0.01

@@ -9,7 +9,7 @@ import pytest
 
 from conftest import CASES, ROOT
 from ifguard.cells import GENERATORS
-from ifguard.taps import MATCH, MISMATCH, TapCheckError, check_cell, judge, run_lvs
+from ifguard.taps import MATCH, MISMATCH, TapCheckError, check_cell, judge, ring_problems, run_lvs
 
 ACTIV, PSD, SUBSTRATE, TEXT = (1, 0), (14, 0), (40, 0), (63, 0)
 
@@ -175,3 +175,70 @@ def test_missing_layout(tmp_path):
 def test_missing_schematic(built, tmp_path):
     with pytest.raises(TapCheckError, match="ifg_inv_2: missing schematic"):
         run_lvs("ifg_inv_2", built["ifg_inv_2"]["gds"], tmp_path / "ifg_inv_2.cdl", tmp_path / "run")
+
+
+def extracted(taps, bodies):
+    """Build an extracted netlist with pins A, VDD and VSS from (model, tie, well) taps and {mos model: body net}."""
+    netlist = db.Netlist()
+    circuit = db.Circuit()
+    circuit.name = "ifg_inv_2"
+    netlist.add(circuit)
+    nets = {}
+
+    def net(name):
+        if name not in nets:
+            nets[name] = circuit.create_net(name)
+            if name in ("A", "VDD", "VSS"):
+                circuit.connect_pin(circuit.create_pin(name), nets[name])
+        return nets[name]
+
+    for name in ("A", "VDD", "VSS"):
+        net(name)
+    classes = {}
+    for model in ("ptap1", "ntap1"):
+        classes[model] = db.DeviceClass()
+        classes[model].name = model
+        classes[model].add_terminal(db.DeviceTerminalDefinition("TIE"))
+        classes[model].add_terminal(db.DeviceTerminalDefinition("WELL"))
+    for model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        classes[model] = db.DeviceClassMOS4Transistor()
+        classes[model].name = model
+    for device_class in classes.values():
+        netlist.add(device_class)
+
+    for index, (model, tie, well) in enumerate(taps):
+        device = circuit.create_device(classes[model], f"R{index}")
+        device.connect_terminal("TIE", net(tie))
+        device.connect_terminal("WELL", net(well))
+    for model, body in bodies.items():
+        device = circuit.create_device(classes[model], f"M{model}")
+        for terminal, name in (("G", "A"), ("B", body)):
+            device.connect_terminal(terminal, net(name))
+
+    # Return the netlist too, since the circuit is destroyed with it
+    return netlist, circuit
+
+
+GOOD_TAPS = [("ptap1", "VSS", "sub"), ("ntap1", "VDD", "well")]
+GOOD_BODIES = {"sg13_lv_nmos": "sub", "sg13_lv_pmos": "well"}
+
+# Extracted rings and the ring each must fault, or None
+RINGS = [
+    pytest.param(GOOD_TAPS, GOOD_BODIES, None, None, id="one tap per ring"),
+    pytest.param([("ptap1", "VDD", "sub"), GOOD_TAPS[1]], GOOD_BODIES, "ptap1", "between VDD and sub", id="ptap1 tied to VDD"),
+    pytest.param([GOOD_TAPS[0], ("ntap1", "VDD", "A")], {"sg13_lv_nmos": "sub", "sg13_lv_pmos": "A"}, "ntap1",
+                 "between VDD and A", id="ntap1 body on a pin"),
+    pytest.param(GOOD_TAPS, {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "well"}, "ptap1", "bodies off", id="NMOS body on VSS"),
+    pytest.param(GOOD_TAPS + [("ntap1", "VDD", "well")], GOOD_BODIES, "ntap1", "2 ntap1", id="two ntap1 on one net"),
+]
+
+
+@pytest.mark.parametrize("taps, bodies, ring, words", RINGS)
+def test_ring_problems(taps, bodies, ring, words):
+    netlist, circuit = extracted(taps, bodies)
+    problems = ring_problems(circuit)
+    print(f"taps: {problems}", flush=True)
+    if ring is None:
+        assert problems == {}
+    else:
+        assert list(problems) == [ring] and words in problems[ring], problems
