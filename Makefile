@@ -7,9 +7,9 @@ CONFIG := signoff/ifguard.toml
 # Print a stage's wall time after it
 timed = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all generate draw abstract views reports taps test check-env clean
+.PHONY: all generate draw abstract extract characterise model views reports taps test check-env clean
 
-all: abstract
+all: model
 
 generate: check-env
 	@$(call timed,$(PYTHON) -m ifguard generate,generate)
@@ -20,13 +20,23 @@ draw: generate
 abstract: draw
 	@$(call timed,$(PYTHON) -m ifguard abstract,abstract)
 
+extract: abstract
+	@$(call timed,$(PYTHON) -m ifguard extract,extract)
+
+characterise: extract
+	@$(call timed,$(PYTHON) -m ifguard.characterise,characterise)
+
+model: characterise
+	@$(call timed,$(PYTHON) -m ifguard.verilog,model)
+
 # Copy the built views to their committed paths; CI never runs this
 views: all
 	$(PYTHON) -m ifguard views
 
-# Measure Activ and GatPoly density into reports/density.md
+# Write reports/density.md and reports/characterisation.md from this build
 reports: all
-	@$(call timed,$(PYTHON) -m ifguard.density report,reports)
+	@$(call timed,$(PYTHON) -m ifguard.density report,density report)
+	@$(call timed,$(PYTHON) -m ifguard.characterise.report,characterisation report)
 
 # Run the kit's LVS on every cell and count its tap devices; the sign-off bench clears TAPS_ARGS
 TAPS_ARGS ?= --gate
@@ -44,6 +54,8 @@ check-env:
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT=$$PDK_ROOT has no ihp-sg13g2"; exit 1; }
 	@$(PYTHON) -c "import klayout.db" || { echo "$(PYTHON) has no klayout module"; exit 1; }
 	@command -v magic >/dev/null || { echo "magic is not on PATH"; exit 1; }
+	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "$(SIGNOFF) is not on PATH"; exit 1; }
 
 clean:
 	rm -rf build

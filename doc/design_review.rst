@@ -24,8 +24,9 @@ Findings of the first review
      - Every stage writes only under ``build/``. ``make views`` copies to the committed paths, and
        CI never runs it.
      - ``rebuilt`` in ``signoff run``, which pairs ``lef/*.lef`` with ``build/lef/*.lef`` and each
-       ``cells/CELL/CELL.tcl`` with ``build/tcl/CELL.tcl``. Liberty, Verilog and datasheets are
-       not built yet (``view:liberty``, ``view:verilog``, ``view:datasheets``).
+       ``cells/CELL/CELL.tcl`` with ``build/tcl/CELL.tcl``, ``lib/*.lib`` with
+       ``build/lib/*.lib`` and ``verilog/ifguard.v`` with ``build/verilog/ifguard.v``. Datasheets
+       are not built yet (``view:datasheets``).
    * - R2
      - The kit's ``run_drc.py`` logs a failed deck as "generated an exception", skips a report it
        cannot parse, keeps old reports in ``--run_dir`` and exits 1 for both violations and
@@ -99,10 +100,11 @@ Findings of the first review
    * - R10
      - With an empty HOME and ``$PDK`` naming another kit, ngspice finds no PSP model.
      - medium
-     - The characteriser loads the model by path under ``$PDK_ROOT/ihp-sg13g2``. The Magic runner
-       likewise sets ``PDK=ihp-sg13g2`` for the kit's start-up file.
-     - ``.ci/run``, which runs everything with an empty HOME. No ngspice run exists yet
-       (``view:liberty``).
+     - The characteriser loads the PSP model by path under ``$PDK_ROOT/ihp-sg13g2`` with
+       ``pre_osdi`` in each deck, and runs ngspice with HOME set to the run's own folder. The Magic
+       runner likewise sets ``PDK=ihp-sg13g2`` for the kit's start-up file.
+     - ``.ci/run``, which runs everything with an empty HOME, characterisation included, and
+       ``tests/test_characterise.py``, which runs ngspice on decks of the characteriser's header.
 
 Found while settling the row template
 -------------------------------------

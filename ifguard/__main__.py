@@ -2,6 +2,7 @@
 
 import argparse
 import shutil
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -44,9 +45,30 @@ def abstract(cells):
         print(f"abstract: {cell} -> {path}", flush=True)
 
 
+def extract(cells):
+    """Have sign-off extract each cell's layout into build/extracted, the netlist that the characteriser reads."""
+    for cell in cells:
+        out = BUILD / "extracted" / f"{cell}.spice"
+        out.unlink(missing_ok=True)
+        command = ["signoff", "extract", "signoff/ifguard.toml", cell]
+        try:
+            result = subprocess.run(command, capture_output=True, text=True, timeout=600)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise BuildError(f"{cell}: {' '.join(command)} failed: {error}")
+        if result.returncode != 0 or not out.is_file():
+            detail = (result.stdout + result.stderr).strip().splitlines()[-3:]
+            raise BuildError(f"{cell}: {' '.join(command)} wrote no {out} (exit {result.returncode}): {' / '.join(detail)}")
+        print(f"extract: {cell} -> {out}", flush=True)
+
+
 def views(cells):
-    """Copy the built Tcl and LEF to their committed paths."""
-    copies = [(BUILD / "lef" / "ifguard_site.lef", Path("lef/ifguard_site.lef"))]
+    """Copy the built Tcl, LEF, Liberty and Verilog to their committed paths."""
+    copies = [(BUILD / "lef" / "ifguard_site.lef", Path("lef/ifguard_site.lef")),
+              (BUILD / "verilog" / "ifguard.v", Path("verilog/ifguard.v"))]
+    for lib in sorted((BUILD / "lib").glob("*.lib")):
+        copies.append((lib, Path("lib") / lib.name))
+    if len(copies) < 4:
+        raise BuildError(f"no Liberty under {BUILD / 'lib'}; run make first")
     for cell in cells:
         copies.append((BUILD / "tcl" / f"{cell}.tcl", Path("cells") / cell / f"{cell}.tcl"))
         copies.append((BUILD / "lef" / f"{cell}.lef", Path("lef") / f"{cell}.lef"))
@@ -58,7 +80,7 @@ def views(cells):
         print(f"views: {built} -> {committed}", flush=True)
 
 
-STAGES = {"generate": generate, "draw": draw, "abstract": abstract, "views": views}
+STAGES = {"generate": generate, "draw": draw, "abstract": abstract, "extract": extract, "views": views}
 
 
 def main(argv=None):

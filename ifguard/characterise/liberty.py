@@ -1,0 +1,301 @@
+"""Liberty reader and writer"""
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class LibertyError(ValueError):
+    pass
+
+
+@dataclass
+class Group:
+    kind: str
+    args: list
+    attributes: dict = field(default_factory=dict)   # simple attributes, name -> text
+    complex: dict = field(default_factory=dict)      # complex attributes, name -> list of argument lists
+    groups: list = field(default_factory=list)
+
+    @property
+    def name(self):
+        return self.args[0] if self.args else ""
+
+    def children(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+    def child(self, kind, name=None):
+        for group in self.groups:
+            if group.kind == kind and (name is None or group.name == name):
+                return group
+        return None
+
+    def cell(self, name):
+        return self.child("cell", name)
+
+    def first_table(self, kind):
+        """Return the first table of this kind anywhere below, as a Table."""
+        for group in self.walk():
+            if group.kind == kind:
+                return Table.of(group)
+        return None
+
+    def walk(self):
+        yield self
+        for group in self.groups:
+            yield from group.walk()
+
+
+@dataclass
+class Table:
+    index_1: list
+    index_2: list
+    values: list        # rows by index_1, columns by index_2
+
+    @classmethod
+    def of(cls, group):
+        try:
+            index_1 = numbers(group.complex["index_1"][0][0])
+            index_2 = numbers(group.complex["index_2"][0][0]) if "index_2" in group.complex else []
+            rows = [numbers(row) for row in group.complex["values"][0]]
+        except KeyError as error:
+            raise LibertyError(f"table {group.kind} has no {error.args[0]}")
+        width = len(index_2) or len(index_1)
+        if len(rows) != (len(index_1) if index_2 else 1) or any(len(row) != width for row in rows):
+            raise LibertyError(f"table {group.kind}: {len(rows)} rows do not fit its index")
+        return cls(index_1, index_2, rows)
+
+    def at(self, slew, load):
+        """Return the value at a grid point of the table."""
+        try:
+            return self.values[self.index_1.index(slew)][self.index_2.index(load)]
+        except ValueError:
+            raise LibertyError(f"slew {slew} and load {load} is no grid point of the table")
+
+
+def numbers(text):
+    try:
+        return [float(word) for word in text.replace(",", " ").split()]
+    except ValueError:
+        raise LibertyError(f"unreadable numbers: {text!r}")
+
+
+TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.DOTALL)
+
+
+def tokens(text):
+    position = 0
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match or match.end() == position:
+            if text[position:].strip() == "":
+                return
+            line = text.count("\n", 0, position) + 1
+            raise LibertyError(f"line {line}: unreadable text {text[position:position + 30]!r}")
+        position = match.end()
+        comment, string, punctuation, _, word = match.groups()
+        if comment or (string is None and punctuation is None and word is None):
+            continue
+        if string is not None:
+            yield ("string", string[1:-1].replace("\\\n", ""))
+        elif punctuation is not None:
+            yield ("punct", punctuation)
+        else:
+            yield ("word", word)
+
+
+def parse(text):
+    """Parse Liberty text into its library group."""
+    stream = list(tokens(text))
+    position = 0
+
+    def take(expected=None):
+        nonlocal position
+        if position >= len(stream):
+            raise LibertyError("unexpected end of file")
+        token = stream[position]
+        if expected is not None and token[1] != expected:
+            raise LibertyError(f"expected {expected!r}, found {token[1]!r} at token {position}")
+        position += 1
+        return token
+
+    def body(group):
+        while True:
+            kind, text = take()
+            if (kind, text) == ("punct", "}"):
+                return group
+            if kind != "word":
+                raise LibertyError(f"expected a name, found {text!r} in {group.kind} {group.name}")
+            next_kind, next_text = take()
+            if next_text == ":" and next_kind == "punct":
+                value = []
+                while stream[position][1] != ";":
+                    token = take()
+                    if token[0] == "punct" and token[1] in ":{}":
+                        raise LibertyError(f"attribute {text} of {group.kind} {group.name} runs into {token[1]!r}; "
+                                           "a ';' is missing")
+                    value.append(token[1])
+                take(";")
+                group.attributes[text] = " ".join(value)
+            elif next_text == "(" and next_kind == "punct":
+                args = []
+                while stream[position][1] != ")":
+                    token = take()
+                    if token[1] != ",":
+                        args.append(token[1])
+                take(")")
+                if stream[position][1] == "{":
+                    take("{")
+                    group.groups.append(body(Group(text, args)))
+                else:
+                    take(";")
+                    group.complex.setdefault(text, []).append(args)
+            else:
+                raise LibertyError(f"unexpected {next_text!r} after {text!r} in {group.kind} {group.name}")
+
+    kind, text = take()
+    if text != "library":
+        raise LibertyError("the file does not begin with a library group")
+    take("(")
+    name = take()[1]
+    take(")")
+    take("{")
+    library = body(Group("library", [name]))
+    if position != len(stream):
+        raise LibertyError("text after the end of the library group")
+    return library
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"missing Liberty file {path}")
+    try:
+        return parse(path.read_text())
+    except LibertyError as error:
+        raise LibertyError(f"{path}: {error}")
+
+
+_cache = {}
+
+
+def read_cached(path):
+    key = str(Path(path).resolve())
+    if key not in _cache:
+        _cache[key] = read(path)
+    return _cache[key]
+
+
+# Writer
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def index_text(values):
+    return ", ".join(number(value) for value in values)
+
+
+def table_lines(kind, template, index_1, index_2, rows, indent):
+    pad = " " * indent
+    lines = [f"{pad}{kind} ({template}) {{",
+             f'{pad}  index_1 ("{index_text(index_1)}");',
+             f'{pad}  index_2 ("{index_text(index_2)}");',
+             f"{pad}  values ( \\"]
+    for number_, row in enumerate(rows):
+        end = ", \\" if number_ < len(rows) - 1 else " \\"
+        lines.append(f'{pad}    "{index_text(row)}"{end}')
+    lines += [f"{pad}  );", f"{pad}}}"]
+    return lines
+
+
+def library_text(name, corner, cells, slews, loads, generator):
+    """Return the Liberty text of a library at one corner; cells are dicts as the characteriser builds them."""
+    lines = [
+        f"/* {name}: written by {generator}; do not edit */",
+        f"library ({name}) {{",
+        "  delay_model : table_lookup;",
+        "  capacitive_load_unit (1,pf);",
+        '  current_unit : "1uA";',
+        '  leakage_power_unit : "1pW";',
+        '  pulling_resistance_unit : "1kohm";',
+        '  time_unit : "1ns";',
+        '  voltage_unit : "1V";',
+        "  default_cell_leakage_power : 0;",
+        "  default_fanout_load : 1;",
+        "  default_inout_pin_cap : 0.006;",
+        "  default_input_pin_cap : 0.006;",
+        "  default_output_pin_cap : 0;",
+        f"  default_max_transition : {number(slews[-1])};",
+        "  input_threshold_pct_fall : 50;",
+        "  input_threshold_pct_rise : 50;",
+        "  output_threshold_pct_fall : 50;",
+        "  output_threshold_pct_rise : 50;",
+        "  slew_derate_from_library : 1;",
+        "  slew_lower_threshold_pct_fall : 20;",
+        "  slew_lower_threshold_pct_rise : 20;",
+        "  slew_upper_threshold_pct_fall : 80;",
+        "  slew_upper_threshold_pct_rise : 80;",
+        "  nom_process : 1;",
+        f"  nom_temperature : {number(corner.temp)};",
+        f"  nom_voltage : {number(corner.vdd)};",
+        f"  operating_conditions ({name}) {{",
+        "    process : 1;",
+        f"    temperature : {number(corner.temp)};",
+        f"    voltage : {number(corner.vdd)};",
+        "  }",
+        f"  default_operating_conditions : {name};",
+        "  lu_table_template (delay_7x7) {",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{index_text(slews)}");',
+        f'    index_2 ("{index_text(loads)}");',
+        "  }",
+        "  power_lut_template (energy_7x7) {",
+        "    variable_1 : input_transition_time;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{index_text(slews)}");',
+        f'    index_2 ("{index_text(loads)}");',
+        "  }",
+    ]
+    for cell in cells:
+        lines += cell_lines(cell)
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def cell_lines(cell):
+    lines = [f"  cell ({cell['name']}) {{",
+             f"    area : {number(cell['area'])};",
+             f"    cell_leakage_power : {number(sum(v for _, v in cell['leakage']) / len(cell['leakage']))};"]
+    for when, value in cell["leakage"]:
+        lines += ["    leakage_power () {", f"      value : {number(value)};", f'      when : "{when}";', "    }"]
+    for pin, output in cell["outputs"].items():
+        lines += [f"    pin ({pin}) {{", '      direction : "output";', f'      function : "{output["function"]}";',
+                  f"      max_capacitance : {number(output['max_capacitance'])};"]
+        for arc in output["arcs"]:
+            lines += ["      timing () {", f'        related_pin : "{arc["pin"]}";',
+                      f"        timing_sense : {arc['sense']};", "        timing_type : combinational;"]
+            if arc["when"]:
+                lines += [f'        when : "{arc["when"]}";']
+            for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                lines += table_lines(kind, "delay_7x7", arc["slews"], arc["loads"], arc[kind], 8)
+            lines.append("      }")
+            lines += ["      internal_power () {", f'        related_pin : "{arc["pin"]}";']
+            if arc["when"]:
+                lines += [f'        when : "{arc["when"]}";']
+            for kind in ("rise_power", "fall_power"):
+                lines += table_lines(kind, "energy_7x7", arc["slews"], arc["loads"], arc[kind], 8)
+            lines.append("      }")
+        lines.append("    }")
+    for pin, data in cell["inputs"].items():
+        lines += [f"    pin ({pin}) {{", '      direction : "input";',
+                  f"      max_transition : {number(data['max_transition'])};",
+                  f"      capacitance : {number(data['capacitance'])};",
+                  f"      rise_capacitance : {number(data['rise_capacitance'])};",
+                  f"      rise_capacitance_range ({number(data['rise_range'][0])}, {number(data['rise_range'][1])});",
+                  f"      fall_capacitance : {number(data['fall_capacitance'])};",
+                  f"      fall_capacitance_range ({number(data['fall_range'][0])}, {number(data['fall_range'][1])});",
+                  "    }"]
+    lines.append("  }")
+    return lines

@@ -1,0 +1,131 @@
+"""ngspice decks and runs"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# Model files of the kit, loaded by path because $PDK names another kit on this machine
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not path.is_dir():
+        raise SimulationError(f"no ngspice models under {path}")
+    return path
+
+
+OSDI = ("psp103.osdi", "psp103_nqs.osdi")
+OPTIONS = "method=gear reltol=1e-4 abstol=1e-12 chgtol=1e-16 trtol=1"
+TIMEOUT = 600
+
+# Lines of an ngspice log that void a run
+FATAL = re.compile(
+    r"^\s*(error|fatal)\b|unable to find|simulation interrupted|timestep too small|"
+    r"no simulations run|singular matrix|could not find|aborted|unknown (model|subckt)",
+    re.IGNORECASE)
+
+
+def header(title, corner, netlist):
+    """Return the first lines of a deck: title, model loads, corner section, temperature and netlist."""
+    models = kit_root()
+    lines = [f"* {title}", ".control"]
+    for name in OSDI:
+        osdi = models / "osdi" / name
+        if not osdi.is_file():
+            raise SimulationError(f"missing kit model {osdi}")
+        lines.append(f"pre_osdi {osdi}")
+    lines += [
+        ".endc",
+        f".lib {models / 'models' / 'cornerMOSlv.lib'} mos_{corner['process']}",
+        f".temp {corner['temp']}",
+        f".option {OPTIONS}",
+        f'.include "{Path(netlist).resolve()}"',
+    ]
+    return lines
+
+
+def run(deck, folder, timeout=TIMEOUT):
+    """Run one deck in batch mode in its own folder, with one thread and HOME pointing at that folder."""
+    folder = Path(folder)
+    deck_path = folder / "deck.sp"
+    deck_path.write_text("\n".join(deck) + "\n")
+    env = dict(os.environ, HOME=str(folder.resolve()), OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
+                                capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH")
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice took longer than {timeout} s in {folder}")
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited with {result.returncode} in {folder}: {first_fatal(log)}")
+    fatal = first_fatal(log)
+    if fatal:
+        raise SimulationError(f"ngspice reported '{fatal}' in {folder}")
+    return log
+
+
+def first_fatal(log):
+    for line in log.splitlines():
+        if FATAL.search(line):
+            return line.strip()
+    return ""
+
+
+def read_table(path, columns):
+    """Read a wrdata file of one time column and the named vectors; every line must parse."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"ngspice wrote no {path}; the run stopped early")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise SimulationError(f"{path} is empty")
+    names = lines[0].split()
+    if names != ["time"] + list(columns):
+        raise SimulationError(f"{path}: header {names} is not time {' '.join(columns)}")
+    data = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        try:
+            if len(words) != len(names):
+                raise ValueError
+            values = [float(word) for word in words]
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: unreadable line: {line.strip()}")
+        for name, value in zip(names, values):
+            data[name].append(value)
+    if len(data["time"]) < 2:
+        raise SimulationError(f"{path} holds fewer than two samples")
+    return data
+
+
+PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+
+def read_printed(log, names):
+    """Return the named values that the deck printed as 'name = number', each exactly once."""
+    found = {}
+    for line in log.splitlines():
+        match = PRINTED.match(line.strip())
+        if not match or match.group(1) not in names:
+            continue
+        name, text = match.groups()
+        if name in found:
+            raise SimulationError(f"{name} printed twice")
+        try:
+            found[name] = float(text)
+        except ValueError:
+            raise SimulationError(f"unreadable value of {name}: {line.strip()}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"ngspice printed no {', '.join(missing)}")
+    return found

@@ -1,0 +1,23 @@
+// ifguard cell models: written by make model (python -m ifguard.verilog) from build/lib/ifguard_typ_1p20V_25C.lib; do not edit
+// Every specify delay is the typ_1p20V_25C table entry at the input slew and load named above it.
+`timescale 1ns/1ps
+
+// ifg_fill_1: it has no logic
+module ifg_fill_1 ();
+endmodule
+
+module ifg_inv_2 (Y, A);
+  output Y;
+  input A;
+
+  assign Y = ~A;
+
+  specify
+    // cell_rise and cell_fall at input slew 0.0966 ns, load 0.0468 pF
+    (A -=> Y) = (0.1350, 0.0947);
+  endspecify
+endmodule
+
+// ifg_tap: it has no logic
+module ifg_tap ();
+endmodule
