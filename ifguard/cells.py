@@ -1,6 +1,6 @@
 """ifguard cell generators"""
 
-from .layout import Layout, frame, snap
+from .layout import Layout, frame, gate, head, snap
 
 
 def track_x(layout, index):
@@ -21,7 +21,6 @@ def ifg_inv_2(template):
     source_x = gate_x0 - t.contact_to_gate - half
     activ_x0 = source_x - half - t.contact_in_activ
     activ_x1 = y_x + half + t.contact_in_activ
-    head_x0 = a_x - half - t.contact_in_poly
     if activ_x0 < t.device_x_min or gate_x0 < t.gate_x_min:
         raise ValueError("ifg_inv_2: devices too near the left edge")
     if layout.width - activ_x1 < t.device_x_min:
@@ -29,15 +28,13 @@ def ifg_inv_2(template):
 
     # NMOS, one finger of the whole band
     layout.add("ndiff", activ_x0, t.nmos_bottom, activ_x1, t.nmos_top)
-    layout.add("poly", gate_x0, t.nmos_bottom - t.endcap, gate_x1, t.nhead[1])
-    layout.add("poly", head_x0, t.nhead[0], gate_x1, t.nhead[1])
-    n_head = layout.add("pc", a_x - half, t.nhead[0] + t.contact_in_poly, a_x + half, t.nhead[0] + t.contact_in_poly + t.contact)
+    gate(layout, "n", gate_x0)
+    n_head = head(layout, "n", a_x, gate_x0, gate_x1)
 
     # PMOS, one finger of the whole band
     layout.add("pdiff", activ_x0, t.pmos_bottom, activ_x1, t.pmos_top)
-    layout.add("poly", gate_x0, t.phead[0], gate_x1, t.pmos_top + t.endcap)
-    layout.add("poly", head_x0, t.phead[0], gate_x1, t.phead[1])
-    p_head = layout.add("pc", a_x - half, t.phead[0] + t.contact_in_poly, a_x + half, t.phead[0] + t.contact_in_poly + t.contact)
+    gate(layout, "p", gate_x0)
+    p_head = head(layout, "p", a_x, gate_x0, gate_x1)
 
     # Input column between the heads
     a_pin = layout.add("m1", a_x - t.pin_width / 2, n_head.y0 - t.m1_endcap, a_x + t.pin_width / 2, p_head.y1 + t.m1_endcap)
@@ -59,6 +56,81 @@ def ifg_inv_2(template):
     return layout
 
 
+def ifg_buf_4(template):
+    layout = frame(Layout("ifg_buf_4", 7, template))
+    t = layout.template
+    half = t.contact / 2
+    pitch = t.contact + 2 * t.contact_to_gate + t.gate_length
+
+    # Place the input column on Metal2 track 1 and the output drain on track 4
+    a_x = track_x(layout, 1)
+    x_x = track_x(layout, 4)
+
+    # Place the diffusions net1, rail, X and rail with one gate between each pair
+    net1_x = snap(a_x + t.pin_width / 2 + t.m1_space + half)
+    rail_x = snap(x_x - pitch)
+    outer_x = snap(x_x + pitch)
+    gates = [snap(x + half + t.contact_to_gate) for x in (net1_x, rail_x, x_x)]
+    activ_x0 = net1_x - half - t.contact_in_activ
+    activ_x1 = outer_x + half + t.contact_in_activ
+    if rail_x - net1_x < pitch:
+        raise ValueError("ifg_buf_4: no room for the input gate between net1 and the rail")
+    if activ_x0 < t.device_x_min or gates[0] < t.gate_x_min:
+        raise ValueError("ifg_buf_4: devices too near the left edge")
+    if layout.width - activ_x1 < t.device_x_min or layout.width - gates[-1] - t.gate_length < t.gate_x_min:
+        raise ValueError("ifg_buf_4: devices too near the right edge")
+
+    # Centre the output gates' head contact between the input head (Gat.b) and the output column (M1.b)
+    head_lo = gates[0] + t.gate_length + t.poly_space + t.contact_in_poly + half
+    head_hi = x_x - t.pin_width / 2 - t.m1_space - half
+    if head_lo > head_hi:
+        raise ValueError("ifg_buf_4: no room for the output gates' head contact")
+    g_x = snap((head_lo + head_hi) / 2)
+
+    # NMOS, the input finger and two output fingers on one strip
+    layout.add("ndiff", activ_x0, t.nmos_bottom, activ_x1, t.nmos_top)
+    for x0 in gates:
+        gate(layout, "n", x0)
+    n_a = head(layout, "n", a_x, gates[0], gates[0] + t.gate_length)
+    n_g = head(layout, "n", g_x, gates[1], gates[2] + t.gate_length)
+
+    # PMOS, the same fingers
+    layout.add("pdiff", activ_x0, t.pmos_bottom, activ_x1, t.pmos_top)
+    for x0 in gates:
+        gate(layout, "p", x0)
+    p_a = head(layout, "p", a_x, gates[0], gates[0] + t.gate_length)
+    p_g = head(layout, "p", g_x, gates[1], gates[2] + t.gate_length)
+
+    # Input column between the heads
+    a_pin = layout.add("m1", a_x - t.pin_width / 2, n_a.y0 - t.m1_endcap, a_x + t.pin_width / 2, p_a.y1 + t.m1_endcap)
+    layout.port("A", "m1", a_pin, "input")
+
+    # Output drain contacts and the output column
+    n_lo, n_hi = t.nmos_bottom + t.contact_in_activ, t.nmos_top - t.contact_in_activ
+    p_lo, p_hi = t.pmos_bottom + t.contact_in_activ, t.pmos_top - t.contact_in_activ
+    n_drain = layout.contacts("ndc", x_x, n_lo, n_hi)
+    p_drain = layout.contacts("pdc", x_x, p_lo, p_hi)
+    x_pin = layout.add("m1", x_x - t.pin_width / 2, n_drain[0].y0 - t.m1_endcap, x_x + t.pin_width / 2, p_drain[-1].y1 + t.m1_endcap)
+    layout.port("X", "m1", x_pin, "output")
+
+    # Join the net1 drains and run net1 through both head rows to the output gates
+    n_net1 = layout.contacts("ndc", net1_x, n_lo, n_hi)
+    p_net1 = layout.contacts("pdc", net1_x, p_lo, p_hi)
+    layout.add("m1", net1_x - half, n_net1[0].y0 - t.m1_endcap, net1_x + half, p_net1[-1].y1 + t.m1_endcap)
+    n_strap = layout.add("m1", net1_x - half, n_g.y0 - t.m1_endcap, g_x + half, n_g.y1 + t.m1_endcap)
+    p_strap = layout.add("m1", net1_x - half, p_g.y0 - t.m1_endcap, g_x + half, p_g.y1 + t.m1_endcap)
+
+    # Tie the sources to the rails, the inner ones kept M1.b clear of the net1 straps
+    n_inner = layout.contacts("ndc", rail_x, n_lo, n_strap.y0 - t.m1_space - t.m1_endcap)
+    p_inner = layout.contacts("pdc", rail_x, p_strap.y1 + t.m1_space + t.m1_endcap, p_hi)
+    n_outer = layout.contacts("ndc", outer_x, n_lo, n_hi)
+    p_outer = layout.contacts("pdc", outer_x, p_lo, p_hi)
+    for x, n_source, p_source in ((rail_x, n_inner, p_inner), (outer_x, n_outer, p_outer)):
+        layout.add("m1", x - half, 0, x + half, n_source[-1].y1 + t.m1_endcap)
+        layout.add("m1", x - half, p_source[0].y0 - t.m1_endcap, x + half, t.height)
+    return layout
+
+
 def ifg_tap(template):
     return frame(Layout("ifg_tap", 2, template, lef_class="CORE WELLTAP"))
 
@@ -70,6 +142,7 @@ def ifg_fill_1(template):
 
 GENERATORS = {
     "ifg_inv_2": ifg_inv_2,
+    "ifg_buf_4": ifg_buf_4,
     "ifg_tap": ifg_tap,
     "ifg_fill_1": ifg_fill_1,
 }

@@ -163,3 +163,20 @@ def frame(layout, sides=True):
     if not sides:
         layout.texts.append(("sub!", snap(width / 2), snap((pbar[0] + pbar[1]) / 2)))
     return layout
+
+
+def gate(layout, band, x0):
+    """Paint a gate of L across the band's devices, from its endcap to the far edge of its head row."""
+    t = layout.template
+    if band == "n":
+        return layout.add("poly", x0, t.nmos_bottom - t.endcap, x0 + t.gate_length, t.nhead[1])
+    return layout.add("poly", x0, t.phead[0], x0 + t.gate_length, t.pmos_top + t.endcap)
+
+
+def head(layout, band, xc, x0, x1):
+    """Paint a poly head in the band's head row over x0 to x1 and a contact centred on xc; return the contact."""
+    t = layout.template
+    y0, y1 = t.nhead if band == "n" else t.phead
+    half = t.contact / 2
+    layout.add("poly", min(x0, xc - half - t.contact_in_poly), y0, max(x1, xc + half + t.contact_in_poly), y1)
+    return layout.add("pc", xc - half, y0 + t.contact_in_poly, xc + half, y0 + t.contact_in_poly + t.contact)

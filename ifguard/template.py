@@ -31,6 +31,7 @@ class Template:
     contact_in_poly: float = 0.07   # Cnt.d
     contact_to_gate: float = 0.11   # Cnt.f
     gate_length: float = 0.13     # Gat.a1, Gat.a2
+    poly_space: float = 0.18      # Gat.b
     endcap: float = 0.18          # Gat.c
     poly_to_activ: float = 0.07   # Gat.d
     activ_space: float = 0.21     # Act.b
@@ -143,6 +144,7 @@ class Template:
         yield "Cnt.d", self.contact_in_poly, 0.07, "min"
         yield "Cnt.f", self.contact_to_gate, 0.11, "min"
         yield "Gat.a1", self.gate_length, 0.13, "min"
+        yield "Gat.b", self.poly_space, 0.18, "min"
         yield "Gat.c", self.endcap, 0.18, "min"
         yield "Gat.d", self.poly_to_activ, 0.07, "min"
         yield "Act.b", self.activ_space, 0.21, "min"

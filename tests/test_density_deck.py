@@ -18,7 +18,7 @@ DRC_TIMEOUT = 600
 
 # What each block must show, and what it shows today
 BLOCKS = {
-    "ifg_inv_2": {"must_pass": ("AFil.g1", "AFil.g3"), "expected": ("GFil.g",)},
+    "ifg_buf_4": {"must_pass": ("AFil.g1", "AFil.g3"), "expected": ("GFil.g",)},
     "ifg_fill_1": {"must_pass": ("AFil.g2",), "expected": ("GFil.g",)},
 }
 
@@ -84,9 +84,9 @@ def categories(blocks, cell):
 
 
 def test_densest_cell_keeps_activ_maxima(blocks):
-    found = categories(blocks, "ifg_inv_2")
-    assert not found & set(BLOCKS["ifg_inv_2"]["must_pass"]), f"ifg_inv_2 block breaks {sorted(found)}"
-    assert set(BLOCKS["ifg_inv_2"]["expected"]) <= found, "GFil.g passed inside the rows, so the deck or the block is not what it seems"
+    found = categories(blocks, "ifg_buf_4")
+    assert not found & set(BLOCKS["ifg_buf_4"]["must_pass"]), f"ifg_buf_4 block breaks {sorted(found)}"
+    assert set(BLOCKS["ifg_buf_4"]["expected"]) <= found, "GFil.g passed inside the rows, so the deck or the block is not what it seems"
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss density:fill_block_activ_min: ifg_fill_1 is 14.29% Activ, "

@@ -9,11 +9,14 @@ from ifguard.template import GRID, TEMPLATE
 CUT = TEMPLATE.contact
 SPACE = TEMPLATE.contact_space
 ACTIV_PAINT = ("ndiff", "pdiff", "ptap", "nsd", "ndc", "pdc", "ptapc", "nsc")
+CNT_E = 0.14
 
 # y_lo, y_hi, cuts expected (0: no room, must raise)
 SPANS = [
     pytest.param(0.55, 2.01, 4, id="ifg_inv_2 NMOS drain"),
     pytest.param(4.11, 5.75, 5, id="ifg_inv_2 PMOS drain"),
+    pytest.param(0.55, 1.94, 4, id="ifg_buf_4 inner NMOS source"),
+    pytest.param(4.18, 5.75, 5, id="ifg_buf_4 inner PMOS source"),
     pytest.param(0.0, 0.84, 3, id="three cuts exactly"),
     pytest.param(0.0, 0.50, 2, id="two cuts exactly"),
     pytest.param(0.0, 0.495, 1, id="just short of two cuts"),
@@ -91,3 +94,42 @@ def test_tap_texts(cell):
     for text, x, y in texts:
         assert 0 < x < layout.width, f"{cell}: {text} at x {x} is outside the cell"
         assert any(low <= y <= high for low, high in bars[text]), f"{cell}: {text} at y {y} is on no bar of its ring"
+
+
+def space(a, b):
+    """Return the Euclidean space between two rectangles, 0 where they touch or overlap."""
+    dx = max(a.x0 - b.x1, b.x0 - a.x1, 0)
+    dy = max(a.y0 - b.y1, b.y0 - a.y1, 0)
+    return round((dx * dx + dy * dy) ** 0.5, 4)
+
+
+@pytest.mark.parametrize("cell", sorted(GENERATORS))
+def test_signal_pins_on_metal2_tracks(cell):
+    layout = GENERATORS[cell](TEMPLATE)
+    for port in (port for port in layout.ports if port.use == "signal"):
+        centre = (port.rect.x0 + port.rect.x1) / 2
+        track = (centre - TEMPLATE.m2_offset) / TEMPLATE.m2_pitch
+        print(f"layout: {cell} pin {port.name} at x {centre:.3f} um, Metal2 track {track:.2f}", flush=True)
+        assert abs(track - round(track)) < 1e-6, f"{cell}: pin {port.name} centred at x {centre} um, off the Metal2 tracks"
+        assert port.rect.width >= TEMPLATE.pin_width, f"{cell}: pin {port.name} is {port.rect.width} um wide"
+
+
+@pytest.mark.parametrize("cell", sorted(GENERATORS))
+def test_gates_straight_across_activ(cell):
+    layout = GENERATORS[cell](TEMPLATE)
+    devices = [rect for kind, rect in layout.paint if kind in ("ndiff", "pdiff")]
+    activ = [rect for kind, rect in layout.paint if kind in ACTIV_PAINT + ("ndiff", "pdiff")]
+
+    # Require L and both endcaps on every poly rectangle over a device
+    for kind, rect in layout.paint:
+        if kind != "poly":
+            continue
+        for device in (device for device in devices if space(rect, device) == 0):
+            assert rect.width == TEMPLATE.gate_length, f"{cell}: gate {rect} is not {TEMPLATE.gate_length} um long"
+            assert rect.y0 <= device.y0 - TEMPLATE.endcap + 1e-9 and rect.y1 >= device.y1 + TEMPLATE.endcap - 1e-9, \
+                f"{cell}: gate {rect} does not cross {device} with its endcaps"
+
+    # Keep every head contact Cnt.e clear of Activ
+    heads = [rect for kind, rect in layout.paint if kind == "pc"]
+    near = [(head, other) for head in heads for other in activ if space(head, other) < CNT_E]
+    assert near == [], f"{cell}: head contacts under {CNT_E} um from Activ: {near}"

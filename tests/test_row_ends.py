@@ -17,7 +17,8 @@ PASSED = "No DRC violations detected"
 DECKS = ("main", "sg13g2_maximal")
 
 # Cells of a row from left to right, as (cell, mirrored about the y axis)
-ROW = [("ifg_fill_1", False), ("ifg_inv_2", False), ("ifg_fill_1", False), ("ifg_inv_2", True), ("ifg_fill_1", False)]
+ROW = [("ifg_fill_1", False), ("ifg_inv_2", False), ("ifg_fill_1", False), ("ifg_inv_2", True), ("ifg_fill_1", False),
+       ("ifg_buf_4", False), ("ifg_buf_4", True), ("ifg_fill_1", False)]
 
 
 def place_rows(built, path):

@@ -43,6 +43,14 @@ def test_inverter_ring_by_hand():
     assert TEMPLATE.ring("p", 0.48, sides=False) == (pytest.approx(0.288), pytest.approx(3.12))
 
 
+def test_buffer_ring_by_hand():
+    # p ring of 7 sites: 3.36 by 2.97 outline, less a 3.06 by 2.37 hole
+    assert TEMPLATE.ring("p", 3.36) == (pytest.approx(2.727), pytest.approx(23.52))
+
+    # n ring: 3.36 by 3.15 outline, less a 3.06 by 2.55 hole
+    assert TEMPLATE.ring("n", 3.36) == (pytest.approx(2.781), pytest.approx(24.24))
+
+
 def test_ring_of_unknown_band():
     with pytest.raises(TemplateError, match="nokit"):
         TEMPLATE.ring("nokit", 1.92)
@@ -74,3 +82,13 @@ def test_rings_are_tap_devices(cell):
         bodies = {words[0]: words[4] for words in lines if words[0][0] in "Mm" and words[5] == mos}
         wrong = {device: net for device, net in bodies.items() if net != body}
         assert not wrong, f"{cell}: bodies off the {model} net {body}: {wrong}"
+
+
+@pytest.mark.parametrize("cell", sorted(GENERATORS))
+def test_fingers_written_one_a_line(cell):
+    # Keep each finger on its own line, since the kit's LVS and sign-off merge parallel devices themselves
+    lines = read_cdl(cell)
+    multiplied = [" ".join(words) for words in lines
+                  if any(word.lower().startswith("m=") or (word.lower().startswith("ng=") and word[3:] != "1") for word in words)]
+    print(f"schematic: {cell}, {sum(words[0][0] in 'Mm' for words in lines)} transistors", flush=True)
+    assert multiplied == [], f"{cell}: lines with m= or ng over 1: {multiplied}"

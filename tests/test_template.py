@@ -26,6 +26,7 @@ CASES = [
     ("contact_in_poly", 0.07, 0.065, "Cnt.d"),
     ("contact_to_gate", 0.11, 0.105, "Cnt.f"),
     ("gate_length", 0.13, 0.125, "Gat.a1"),
+    ("poly_space", 0.18, 0.175, "Gat.b"),
     ("endcap", 0.18, 0.175, "Gat.c"),
     ("poly_to_activ", 0.07, 0.065, "Gat.d"),
     ("activ_space", 0.21, 0.205, "Act.b"),
