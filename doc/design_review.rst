@@ -180,7 +180,8 @@ of a row of them through OpenROAD-flow-scripts and the kit's density deck.
        to the substrate.
      - ``make taps`` in ``make test``, which reads the kit's log and result database and never its
        exit status, and ``tests/test_schematics.py``, which holds each schematic's tap lines to the
-       template. The kit's LVS matched all three cells in flat and deep mode at commit eea1197.
+       template. The kit's LVS matched all three cells in flat and deep mode at commit eea1197,
+       and ifg_buf_4 in flat mode, as ``make taps`` runs it, when it was drawn.
    * - K2
      - ifg_tap and ifg_fill_1 were ``CLASS CORE``, so the flow wrote 2,515 of them into the final
        netlist of a 200-inverter probe and counted them in utilisation. Their solid tie plates
@@ -191,10 +192,43 @@ of a row of them through OpenROAD-flow-scripts and the kit's density deck.
        closed pair of rings, strapped like every cell, and ifg_fill_1 continues the four ring bars
        with its middle open, at 38.69% and 14.29% Activ. No cell is over 55%, so no mix of cells
        and fill can break AFil.g1 or AFil.g3. GatPoly stays under GFil.g in the rows and must be
-       met outside them.
+       met outside them. The 55% bound set ifg_buf_4 at 7 sites, because at 6 its rings and
+       shortest strips reach about 56.5%. At 7 it is the densest cell, at 51.36%.
      - ``lef`` in ``signoff run`` and ``tests/test_abstract.py`` for the classes. The density
        measurement (``python -m ifguard.density``) runs in ``make test`` and fails on a cell over
-       55% Activ, and ``make reports`` writes ``reports/density.md``.
+       55% Activ, ``tests/test_density_deck.py`` runs the kit's density deck on a block of
+       ifg_buf_4, and ``make reports`` writes ``reports/density.md``.
+
+Found while characterising
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 38
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Sign-off's arcs check compares a cell's rise plus fall energy with ngspice within a factor
+       of 1.35, at an input slew of 18.6 ps and a load of 1 fF. There the load's CV2 (1.44 fJ) is
+       about a fifth of ifg_inv_2's 6.4 fJ, so an energy table that kept the load's CV2, or
+       subtracted it on the falling edge, would still pass.
+     - medium
+     - The characteriser's energy code is held to a hand calculation of its own.
+     - ``tests/test_characterise.py``, whose synthetic edges draw supply charge only into the load
+       and must give zero energy on both edges, and 2 fF times VDD squared where 2 fF more is
+       drawn.
+   * - C2
+     - The kit's Liberty tables do not agree with sign-off's ngspice. A sign-off arcs run on the
+       kit's sg13g2_inv_2 tables, renamed to ifg_inv_2, missed 5 of 8 delay and slew items, by
+       up to 23% (fall delay at 174 ps and 216 fF, typical corner).
+     - low
+     - The kit's tables serve only as a comparison. The characteriser takes from the kit only
+       its index values.
+     - ``reports/characterisation.md``, which says so beside its comparison.
 
 Cases of the second review
 --------------------------

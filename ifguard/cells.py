@@ -8,6 +8,24 @@ def track_x(layout, index):
     return snap(t.m2_offset + index * t.m2_pitch)
 
 
+def input_column(layout, name, x, n_head, p_head):
+    """Draw an input pin column on Metal1 from the NMOS head contact to the PMOS one."""
+    t = layout.template
+    pin = layout.add("m1", x - t.pin_width / 2, n_head.y0 - t.m1_endcap, x + t.pin_width / 2, p_head.y1 + t.m1_endcap)
+    layout.port(name, "m1", pin, "input")
+    return pin
+
+
+def output_column(layout, name, x):
+    """Draw drain contacts down both bands at x and join them in an output pin column."""
+    t = layout.template
+    n_drain = layout.contacts("ndc", x, t.nmos_bottom + t.contact_in_activ, t.nmos_top - t.contact_in_activ)
+    p_drain = layout.contacts("pdc", x, t.pmos_bottom + t.contact_in_activ, t.pmos_top - t.contact_in_activ)
+    pin = layout.add("m1", x - t.pin_width / 2, n_drain[0].y0 - t.m1_endcap, x + t.pin_width / 2, p_drain[-1].y1 + t.m1_endcap)
+    layout.port(name, "m1", pin, "output")
+    return pin
+
+
 def ifg_inv_2(template):
     layout = frame(Layout("ifg_inv_2", 4, template))
     t = layout.template
@@ -36,17 +54,10 @@ def ifg_inv_2(template):
     gate(layout, "p", gate_x0)
     p_head = head(layout, "p", a_x, gate_x0, gate_x1)
 
-    # Input column between the heads
-    a_pin = layout.add("m1", a_x - t.pin_width / 2, n_head.y0 - t.m1_endcap, a_x + t.pin_width / 2, p_head.y1 + t.m1_endcap)
-    layout.port("A", "m1", a_pin, "input")
-
-    # Drain contacts and the output column
-    n_lo, n_hi = t.nmos_bottom + t.contact_in_activ, t.nmos_top - t.contact_in_activ
-    p_lo, p_hi = t.pmos_bottom + t.contact_in_activ, t.pmos_top - t.contact_in_activ
-    n_drain = layout.contacts("ndc", y_x, n_lo, n_hi)
-    p_drain = layout.contacts("pdc", y_x, p_lo, p_hi)
-    y_pin = layout.add("m1", y_x - t.pin_width / 2, n_drain[0].y0 - t.m1_endcap, y_x + t.pin_width / 2, p_drain[-1].y1 + t.m1_endcap)
-    layout.port("Y", "m1", y_pin, "output")
+    # Input column between the heads, output column on the drain
+    a_pin = input_column(layout, "A", a_x, n_head, p_head)
+    output_column(layout, "Y", y_x)
+    n_lo, p_hi = t.nmos_bottom + t.contact_in_activ, t.pmos_top - t.contact_in_activ
 
     # Source contacts, kept M1.b clear of the input column, tied to the rails
     n_source = layout.contacts("ndc", source_x, n_lo, a_pin.y0 - t.m1_space - t.m1_endcap)
@@ -101,17 +112,11 @@ def ifg_buf_4(template):
     p_a = head(layout, "p", a_x, gates[0], gates[0] + t.gate_length)
     p_g = head(layout, "p", g_x, gates[1], gates[2] + t.gate_length)
 
-    # Input column between the heads
-    a_pin = layout.add("m1", a_x - t.pin_width / 2, n_a.y0 - t.m1_endcap, a_x + t.pin_width / 2, p_a.y1 + t.m1_endcap)
-    layout.port("A", "m1", a_pin, "input")
-
-    # Output drain contacts and the output column
+    # Input column between the heads, output column on the output drain
+    input_column(layout, "A", a_x, n_a, p_a)
+    output_column(layout, "X", x_x)
     n_lo, n_hi = t.nmos_bottom + t.contact_in_activ, t.nmos_top - t.contact_in_activ
     p_lo, p_hi = t.pmos_bottom + t.contact_in_activ, t.pmos_top - t.contact_in_activ
-    n_drain = layout.contacts("ndc", x_x, n_lo, n_hi)
-    p_drain = layout.contacts("pdc", x_x, p_lo, p_hi)
-    x_pin = layout.add("m1", x_x - t.pin_width / 2, n_drain[0].y0 - t.m1_endcap, x_x + t.pin_width / 2, p_drain[-1].y1 + t.m1_endcap)
-    layout.port("X", "m1", x_pin, "output")
 
     # Join the net1 drains and run net1 through both head rows to the output gates
     n_net1 = layout.contacts("ndc", net1_x, n_lo, n_hi)

@@ -35,13 +35,125 @@ library (ifguard_slow_1p08V_125C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+    index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
   }
   power_lut_template (energy_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+    index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+  }
+  cell (ifg_buf_4) {
+    area : 21.168;
+    cell_leakage_power : 1672.25;
+    leakage_power () {
+      value : 1863.55;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 1480.94;
+      when : "A";
+    }
+    pin (X) {
+      direction : "output";
+      function : "A";
+      max_capacitance : 1.2;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.059315, 0.192536, 0.278825, 0.421282, 0.659677, 1.05693, 1.71897", \
+            "0.0939199, 0.2267, 0.313171, 0.45578, 0.69428, 1.09159, 1.75367", \
+            "0.122058, 0.255315, 0.341816, 0.484491, 0.723058, 1.12042, 1.78254", \
+            "0.161768, 0.297684, 0.383941, 0.526513, 0.765058, 1.16243, 1.82457", \
+            "0.213312, 0.355801, 0.441983, 0.584432, 0.822631, 1.21983, 1.88187", \
+            "0.27477, 0.432313, 0.517744, 0.659649, 0.897731, 1.29457, 1.95619", \
+            "0.341366, 0.528773, 0.613809, 0.755046, 0.992432, 1.38879, 2.05019" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0177754, 0.19827, 0.321456, 0.525226, 0.866448, 1.43517, 2.38304", \
+            "0.0182594, 0.198272, 0.321457, 0.525226, 0.866449, 1.43517, 2.38304", \
+            "0.0221305, 0.198278, 0.321458, 0.525227, 0.866449, 1.43517, 2.38304", \
+            "0.0298132, 0.199122, 0.321799, 0.52523, 0.866449, 1.43517, 2.38304", \
+            "0.0428214, 0.20148, 0.323422, 0.526315, 0.866866, 1.43517, 2.38304", \
+            "0.0626686, 0.207522, 0.326658, 0.52872, 0.868617, 1.43625, 2.38332", \
+            "0.092945, 0.226863, 0.337249, 0.534616, 0.872719, 1.43914, 2.38507" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0770816, 0.164439, 0.213942, 0.295159, 0.430794, 0.656639, 1.03292", \
+            "0.110997, 0.198274, 0.247826, 0.329077, 0.464735, 0.690594, 1.06688", \
+            "0.143782, 0.231803, 0.281383, 0.362659, 0.498336, 0.724208, 1.1005", \
+            "0.192525, 0.287051, 0.336539, 0.417627, 0.553186, 0.77899, 1.15525", \
+            "0.259423, 0.365386, 0.41549, 0.496905, 0.632277, 0.857597, 1.23356", \
+            "0.349287, 0.474663, 0.525888, 0.607064, 0.742285, 0.967897, 1.34334", \
+            "0.472464, 0.628142, 0.683878, 0.766606, 0.901634, 1.12653, 1.50191" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0205484, 0.113081, 0.1773, 0.284711, 0.465234, 0.766307, 1.26816", \
+            "0.0206689, 0.113101, 0.177307, 0.284713, 0.465234, 0.766308, 1.26816", \
+            "0.0236481, 0.113273, 0.17736, 0.284722, 0.465235, 0.766308, 1.26816", \
+            "0.0325423, 0.116136, 0.178669, 0.284995, 0.46525, 0.766308, 1.26816", \
+            "0.0469506, 0.123987, 0.184132, 0.288368, 0.466933, 0.766779, 1.26816", \
+            "0.0684593, 0.139656, 0.194494, 0.29481, 0.471431, 0.76998, 1.27", \
+            "0.100563, 0.171417, 0.218699, 0.310423, 0.480315, 0.7759, 1.27475" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.00909812, 0.0104643, 0.0105292, 0.0105615, 0.0105768, 0.0105836, 0.0105861", \
+            "0.0086126, 0.009806, 0.00995866, 0.0100623, 0.0101259, 0.0101616, 0.0101807", \
+            "0.00854724, 0.00959424, 0.00978128, 0.00992599, 0.0100257, 0.0100882, 0.0101248", \
+            "0.0087808, 0.00958805, 0.00979182, 0.00997024, 0.0101103, 0.0102079, 0.0102703", \
+            "0.00967852, 0.0101101, 0.0103043, 0.0104976, 0.0106689, 0.0108031, 0.0108979", \
+            "0.0119935, 0.011802, 0.0119552, 0.0121328, 0.0123141, 0.0124752, 0.0126025", \
+            "0.0173028, 0.0159872, 0.0160562, 0.0161783, 0.0163338, 0.0164971, 0.0166453" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0165992, 0.0177655, 0.0178189, 0.0178501, 0.0178683, 0.0178788, 0.0178847", \
+            "0.0161556, 0.0172426, 0.0173376, 0.0173983, 0.0174358, 0.0174582, 0.0174714", \
+            "0.0161514, 0.0171277, 0.0172561, 0.0173446, 0.0174023, 0.0174381, 0.0174598", \
+            "0.0164894, 0.0171987, 0.017356, 0.0174754, 0.0175589, 0.0176132, 0.0176471", \
+            "0.0175342, 0.0177405, 0.0179069, 0.0180498, 0.0181596, 0.0182359, 0.0182857", \
+            "0.0200097, 0.0193646, 0.0195045, 0.0196488, 0.0197756, 0.0198729, 0.0199408", \
+            "0.0253769, 0.0233864, 0.0234452, 0.0235501, 0.0236689, 0.023776, 0.0238598" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00626862;
+      rise_capacitance : 0.00626809;
+      rise_capacitance_range (0.00626731, 0.00626996);
+      fall_capacitance : 0.00626915;
+      fall_capacitance_range (0.00626915, 0.00627016);
+    }
   }
   cell (ifg_inv_2) {
     area : 12.096;

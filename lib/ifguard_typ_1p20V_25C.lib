@@ -35,13 +35,125 @@ library (ifguard_typ_1p20V_25C) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+    index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
   }
   power_lut_template (energy_7x7) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-    index_2 ("0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6");
+    index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+  }
+  cell (ifg_buf_4) {
+    area : 21.168;
+    cell_leakage_power : 332.524;
+    leakage_power () {
+      value : 361.287;
+      when : "!A";
+    }
+    leakage_power () {
+      value : 303.761;
+      when : "A";
+    }
+    pin (X) {
+      direction : "output";
+      function : "A";
+      max_capacitance : 1.2;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0395656, 0.124229, 0.178958, 0.269283, 0.420416, 0.672243, 1.09192", \
+            "0.0701816, 0.154794, 0.20965, 0.300103, 0.451332, 0.703225, 1.12295", \
+            "0.0900753, 0.175818, 0.230594, 0.321024, 0.472272, 0.724183, 1.14392", \
+            "0.116787, 0.205289, 0.260073, 0.350387, 0.501521, 0.753387, 1.17311", \
+            "0.149991, 0.244707, 0.299092, 0.389279, 0.540433, 0.792054, 1.21163", \
+            "0.188019, 0.295507, 0.349508, 0.439294, 0.590012, 0.841577, 1.261", \
+            "0.225975, 0.356464, 0.411494, 0.501672, 0.652919, 0.904471, 1.32359" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0113509, 0.127559, 0.206928, 0.338222, 0.558082, 0.924528, 1.53528", \
+            "0.0135782, 0.127564, 0.206929, 0.338224, 0.558083, 0.924528, 1.53528", \
+            "0.0172684, 0.127911, 0.207019, 0.338224, 0.558083, 0.924528, 1.53528", \
+            "0.0235598, 0.128981, 0.207751, 0.338654, 0.558166, 0.924528, 1.53528", \
+            "0.0331683, 0.131144, 0.209051, 0.339706, 0.558959, 0.924923, 1.53528", \
+            "0.0479064, 0.138406, 0.212797, 0.341868, 0.560547, 0.926023, 1.53604", \
+            "0.0712265, 0.159075, 0.226118, 0.350176, 0.566388, 0.929821, 1.53812" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.05115, 0.105285, 0.135297, 0.184397, 0.266326, 0.402707, 0.629908", \
+            "0.0834286, 0.137783, 0.16784, 0.216972, 0.298924, 0.43532, 0.66253", \
+            "0.10747, 0.165032, 0.195058, 0.24413, 0.326043, 0.462417, 0.689615", \
+            "0.141119, 0.204351, 0.234816, 0.284174, 0.36585, 0.502028, 0.729108", \
+            "0.187103, 0.259565, 0.290519, 0.339742, 0.421642, 0.558078, 0.784732", \
+            "0.250725, 0.337833, 0.370719, 0.420506, 0.502146, 0.638122, 0.865078", \
+            "0.340854, 0.449702, 0.488081, 0.541481, 0.624956, 0.761888, 0.988834" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0130061, 0.0696062, 0.108583, 0.173916, 0.283884, 0.467369, 0.773232", \
+            "0.0143769, 0.0697153, 0.108621, 0.173924, 0.283885, 0.467369, 0.773232", \
+            "0.0188387, 0.0710249, 0.109162, 0.17403, 0.283894, 0.467369, 0.773232", \
+            "0.0259263, 0.075066, 0.112093, 0.175706, 0.284634, 0.467424, 0.773232", \
+            "0.0365385, 0.08237, 0.116927, 0.178944, 0.287015, 0.469116, 0.77401", \
+            "0.0523795, 0.0971115, 0.127827, 0.185717, 0.29075, 0.471852, 0.776237", \
+            "0.0768735, 0.125404, 0.152588, 0.204627, 0.303717, 0.480071, 0.78135" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.0111136, 0.0128874, 0.0129947, 0.0130522, 0.013082, 0.0130966, 0.0131041", \
+            "0.0106073, 0.0119957, 0.0122372, 0.012418, 0.0125383, 0.0126145, 0.0126619", \
+            "0.0108601, 0.011946, 0.0122135, 0.0124377, 0.0126103, 0.0127254, 0.0127979", \
+            "0.0118536, 0.0124648, 0.0127245, 0.0129746, 0.0131891, 0.0133511, 0.013463", \
+            "0.0144727, 0.0143115, 0.0145237, 0.0147619, 0.0149967, 0.015198, 0.0153522", \
+            "0.0205698, 0.0190536, 0.0191614, 0.0193353, 0.0195462, 0.0197591, 0.0199454", \
+            "0.0336865, 0.0298176, 0.0297285, 0.0297537, 0.0298692, 0.0300375, 0.0302203" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
+          values ( \
+            "0.020677, 0.0221633, 0.0222417, 0.0222885, 0.0223166, 0.0223331, 0.022343", \
+            "0.0203614, 0.0216258, 0.0217841, 0.0218919, 0.0219619, 0.0220055, 0.0220321", \
+            "0.0207986, 0.021743, 0.0219361, 0.0220784, 0.0221758, 0.0222386, 0.0222778", \
+            "0.0220864, 0.0224096, 0.0226204, 0.0227932, 0.0229211, 0.0230079, 0.023064", \
+            "0.0250935, 0.024351, 0.024543, 0.0247268, 0.0248793, 0.0249918, 0.0250682", \
+            "0.0315115, 0.0290913, 0.0292053, 0.0293592, 0.0295143, 0.0296447, 0.0297419", \
+            "0.0447782, 0.0397708, 0.0397007, 0.0397442, 0.0398484, 0.039968, 0.0400741" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.00648806;
+      rise_capacitance : 0.00648722;
+      rise_capacitance_range (0.00648678, 0.00649026);
+      fall_capacitance : 0.0064889;
+      fall_capacitance_range (0.0064889, 0.00649022);
+    }
   }
   cell (ifg_inv_2) {
     area : 12.096;

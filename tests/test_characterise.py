@@ -179,6 +179,13 @@ def test_corner_missing_from_the_limits_file_fails():
         characterise.pick_corners(["nokit_1p20V_25C"], ROOT / "signoff" / "ifguard.limits.toml")
 
 
+def test_corner_without_its_temperature_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "typ_1p20V_25C"\nprocess = "tt"\nvdd = 1.2\nlib = ["lib/a.lib"]\n')
+    with pytest.raises(CharacteriseError, match="a corner has no temp"):
+        characterise.read_corners(limits)
+
+
 def test_missing_limits_file_fails(tmp_path):
     with pytest.raises(CharacteriseError, match="missing limits file"):
         characterise.read_corners(tmp_path / "none.toml")
@@ -186,7 +193,7 @@ def test_missing_limits_file_fails(tmp_path):
 
 def test_missing_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(characterise, "BUILD", tmp_path)
-    with pytest.raises(CharacteriseError, match="ifg_inv_2: missing extracted netlist"):
+    with pytest.raises(CharacteriseError, match="ifg_inv_2, every corner and arc: missing extracted netlist"):
         characterise.plan(["ifg_inv_2"], [CORNER])
 
 
@@ -215,6 +222,18 @@ def test_run_that_stops_early_fails(tmp_path):
     ngspice.run(deck, tmp_path)
     with pytest.raises(SimulationError, match="stopped early"):
         ngspice.read_table(tmp_path / "out.txt", ["v(y)"])
+
+
+def test_row_that_stops_early_names_cell_corner_and_arc(tmp_path, monkeypatch):
+    # Let ngspice "run" without writing any data, as a deck that quits early would
+    monkeypatch.setattr(characterise, "BUILD", tmp_path)
+    monkeypatch.setattr(ngspice, "run", lambda deck, folder, timeout=0: "ngspice-45 done\n")
+    arc = Arc("ifg_inv_2", "A", "Y", {}, "negative_unate")
+    job = characterise.Job("ifg_inv_2", CORNER, "row", "arc0_slew0", arc=arc, slew_index=0)
+    setup = {"netlist": tmp_path / "none.spice", "ports": ["A", "Y", "VDD", "VSS"], "slews": [0.0186], "loads": [0.001]}
+    characterise.execute(job, setup)
+    assert job.error.startswith("ifg_inv_2 typ_1p20V_25C A->Y: ")
+    assert "stopped early" in job.error
 
 
 def test_garbled_data_line_fails():

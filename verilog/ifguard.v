@@ -2,6 +2,18 @@
 // Every specify delay is the typ_1p20V_25C table entry at the input slew and load named above it.
 `timescale 1ns/1ps
 
+module ifg_buf_4 (X, A);
+  output X;
+  input A;
+
+  assign X = A;
+
+  specify
+    // cell_rise and cell_fall at input slew 0.0966 ns, load 0.0936 pF
+    (A +=> X) = (0.1548, 0.1378);
+  endspecify
+endmodule
+
 // ifg_fill_1: it has no logic
 module ifg_fill_1 ();
 endmodule

@@ -200,7 +200,7 @@ def ports_of(netlist, cell):
 def netlist_of(cell):
     path = BUILD / "extracted" / f"{cell}.spice"
     if not path.is_file():
-        raise CharacteriseError(f"{cell}: missing extracted netlist {path}; run make extract "
+        raise CharacteriseError(f"{cell}, every corner and arc: missing extracted netlist {path}; run make extract "
                                 f"(signoff extract signoff/ifguard.toml {cell})")
     return path
 

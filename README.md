@@ -9,11 +9,12 @@ latches and flip-flops. The layouts are generated from Python sources alone and 
 
 | cell | function | sites | state |
 | --- | --- | --- | --- |
-| ifg_inv_2 | Y = !A | 4 | drawn; drc, abutment, lvs, pex, lef and original pass in sign-off; the kit's LVS matches |
-| ifg_tap | well and substrate ties, LEF `CLASS CORE WELLTAP` | 2 | drawn; drc, abutment, lvs, pex and lef pass in sign-off; the kit's LVS matches |
-| ifg_fill_1 | filler, one site, LEF `CLASS CORE SPACER` | 1 | drawn; drc, abutment, lvs, pex and lef pass in sign-off; the kit's LVS matches |
+| ifg_inv_2 | Y = !A | 4 | drawn and characterised; every drawn check, logic, liberty and arcs pass in sign-off; the kit's LVS matches |
+| ifg_buf_4 | X = A | 7 | drawn and characterised; every drawn check, logic, liberty and arcs pass in sign-off; the kit's LVS matches |
+| ifg_tap | well and substrate ties, LEF `CLASS CORE WELLTAP` | 2 | drawn; drc, abutment, lvs, pex and lef pass in sign-off; the kit's LVS matches; no logic, so no Liberty |
+| ifg_fill_1 | filler, one site, LEF `CLASS CORE SPACER` | 1 | drawn; drc, abutment, lvs, pex and lef pass in sign-off; the kit's LVS matches; no logic, so no Liberty |
 
-The other cells of the plan (ifg_buf_4, ifg_dice_dff_1 and the wave 2 cells) are not drawn yet.
+The other cells of the plan (ifg_dice_dff_1 and the wave 2 cells) are not drawn yet.
 Each is listed in `signoff/pending`, with every check, view, study and fault that is still open.
 
 ## Building and testing
@@ -45,9 +46,12 @@ Every stage writes only under `build/`, which git ignores.
 | `make generate` | `build/tcl/CELL.tcl` | Python, from `ifguard/template.py` and `ifguard/cells.py` |
 | `make draw` | `build/magic/CELL.gds`, `.lef`, `.mag`; `build/gds/CELL.gds` | `magic -dnull -noconsole`, then KLayout's Python module |
 | `make abstract` | `build/lef/CELL.lef`, `build/lef/ifguard_site.lef` | Python |
-| `make views` | `cells/CELL/CELL.tcl`, `lef/` | copies the built views to their committed paths |
+| `make extract` | `build/extracted/CELL.spice` | `signoff extract signoff/ifguard.toml CELL` |
+| `make characterise` | `build/lib/ifguard_typ_1p20V_25C.lib`, `build/lib/ifguard_slow_1p08V_125C.lib` | `ifguard/characterise`, with ngspice 45 |
+| `make model` | `build/verilog/ifguard.v` | `ifguard/verilog.py`, from the typical Liberty |
+| `make views` | `cells/CELL/CELL.tcl`, `lef/`, `lib/`, `verilog/` | copies the built views to their committed paths |
 | `make taps` | `build/taps/CELL/` | the kit's `run_lvs.py`, judged by `ifguard/taps.py` |
-| `make reports` | `reports/density.md` | Python, from `build/gds/` and the kit's GDS |
+| `make reports` | `reports/density.md`, `reports/characterisation.md` | Python, from `build/` and the kit's GDS and Liberty |
 
 CI never runs `make views`. The sign-off's `rebuilt` check compares each committed view with its
 twin under `build/`, so a view that you forgot to regenerate fails. After a change to the template
@@ -74,6 +78,41 @@ match and the extracted netlist holds exactly one ptap1 from the substrate to VS
 from NWell to VDD, with every transistor's body behind its ring's tap. It reads the log and the
 `.lvsdb`, never the exit status, which is 0 on a mismatch.
 
+## Characterisation
+
+`make characterise` simulates the netlist that `signoff extract` writes for each logic cell, so the
+Liberty describes the same extracted circuit that sign-off simulates again. It runs at the corners
+of `signoff/ifguard.limits.toml`, which it reads, with the kit's `cornerMOSlv.lib` section of each
+corner (`mos_tt`, `mos_ss`). Each deck loads the kit's PSP model by path with `pre_osdi`, and
+ngspice runs with one thread and with HOME set to the run's own folder, so nothing is read from
+your HOME.
+
+| figure | how it is measured |
+| --- | --- |
+| delay | 50% of the input to 50% of the output |
+| slew | 20% to 80% of the output, both as in the kit's Liberty |
+| table grid | 7 input slews by 7 loads, the index values of the nearest kit cell at the same corner |
+| input edge | a straight ramp whose 20% to 80% time is the table's slew |
+| energy | supply energy of one edge, less leakage and less the load's CV2 where the cell charges it |
+| pin capacitance | input charge over the swing, quoted at a slew of 96.6 ps and the smallest load, with the range over the table |
+| leakage | power of every source at each input state, with `when` |
+
+One ngspice process covers one row of a table (every load at one slew, input rising and falling),
+and a pool runs as many processes as there are cores, each in its own folder under
+`build/characterise/`. A missing netlist, a corner that the limits file does not name, an ngspice
+error, a run that stops early, an output that does not settle or a line that does not parse fails
+the run with the cell, corner and arc, and no Liberty is written.
+
+`make model` writes one Verilog module per cell. Every specify delay is the typical corner's table
+entry at an input slew of 96.6 ps and the second load of the cell's grid, and the file names that
+point above each delay. ifg_tap and ifg_fill_1 have no logic and no Liberty. The bench
+`benches/no_logic_leakage.sp` stands in for their logic and arcs checks, and sign-off holds the
+supply leakage of each to at most 1 pW at both corners. Their extracted netlists hold only a wiring
+capacitor, so both read 0 pW.
+
+`reports/characterisation.md` lists the run counts and times, and the delay, slew, input
+capacitance, leakage and area of ifg_inv_2 and ifg_buf_4 beside sg13g2_inv_2 and sg13g2_buf_4.
+
 ## Density
 
 Guard rings are Activ, so every cell is held to at most 55% Activ (AFil.g1 of the SG13G2 Layout
@@ -87,10 +126,11 @@ GFil.g elsewhere on the chip.
 
 | folder | holds |
 | --- | --- |
-| `ifguard/` | the template, the layout generators, the Magic runner, the GDS finish, the LEF writer, the tap check and the density measurement |
+| `ifguard/` | the template, the layout generators, the Magic runner, the GDS finish, the LEF writer, the tap check, the density measurement, the characteriser and the Verilog writer |
 | `cells/CELL/` | the CDL schematic, written apart from the layout, and the generated Tcl |
-| `lef/` | committed LEF views |
+| `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views |
+| `benches/` | ngspice decks of the sign-off benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, with `cases/`, `fixtures/` and `faults/` |
 | `doc/` | `design_review.rst`, the project's table of review findings |
-| `reports/` | short committed reports: CI stage times and cell density |
+| `reports/` | short committed reports: CI stage times, cell density and characterisation |
