@@ -53,9 +53,6 @@ class Corner:
     temp: float
     lib: Path
 
-    def __getitem__(self, key):
-        return getattr(self, key)
-
 
 @dataclass
 class Arc:

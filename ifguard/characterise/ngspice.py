@@ -43,8 +43,8 @@ def header(title, corner, netlist):
         lines.append(f"pre_osdi {osdi}")
     lines += [
         ".endc",
-        f".lib {models / 'models' / 'cornerMOSlv.lib'} mos_{corner['process']}",
-        f".temp {corner['temp']}",
+        f".lib {models / 'models' / 'cornerMOSlv.lib'} mos_{corner.process}",
+        f".temp {corner.temp}",
         f".option {OPTIONS}",
         f'.include "{Path(netlist).resolve()}"',
     ]

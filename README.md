@@ -19,7 +19,7 @@ Each is listed in `signoff/pending`, with every check, view, study and fault tha
 
 ## Building and testing
 
-You need the IHP SG13G2 kit (0.3.0) under `$PDK_ROOT/ihp-sg13g2`, Magic 8.3, a Python with the
+You need the IHP SG13G2 kit (0.3.0) under `$PDK_ROOT/ihp-sg13g2`, Magic 8.3, ngspice 45, a Python with the
 `klayout` module (set `PYTHON_EXE` to it, or `python3` is used), GNU make, and the `signoff` command.
 Two commands do everything on a fresh machine:
 
