@@ -184,7 +184,8 @@ def commit():
         return result.stdout
 
     head = git("rev-parse", "--short", "HEAD").strip()
-    return f"{head} plus uncommitted changes" if git("status", "--porcelain").strip() else head
+    # Leave out reports/, which the reports themselves rewrite
+    return f"{head} plus uncommitted changes" if git("status", "--porcelain", "--", ".", ":!reports").strip() else head
 
 
 def render(rows, gds_dir, kit_gds, revision):
