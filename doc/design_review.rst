@@ -68,7 +68,9 @@ Findings of the first review
      - high
      - Hardening and the study run once, as sign-off benches. One ngspice process covers a table
        row with one thread. The budget is set for 2 cores.
-     - ``reports/ci-time.md``, the stage times of a real ``.ci/run``. No ngspice run exists yet.
+     - ``reports/ci-time.md``, the stage times of a real ``.ci/run``. At commit dfd1a2f the
+       characterisation of ifg_inv_2 and ifg_buf_4 at both corners took 41 s on 2 cores, with one
+       thread per ngspice process. The study and the block flow are not built yet.
    * - R7
      - Rings drawn as plain psd and nsd give no ptap1 or ntap1, yet sign-off's LVS matches,
        because it treats both as wires.
@@ -221,14 +223,6 @@ Found while characterising
      - ``tests/test_characterise.py``, whose synthetic edges draw supply charge only into the load
        and must give zero energy on both edges, and 2 fF times VDD squared where 2 fF more is
        drawn.
-   * - C2
-     - The kit's Liberty tables do not agree with sign-off's ngspice. A sign-off arcs run on the
-       kit's sg13g2_inv_2 tables, renamed to ifg_inv_2, missed 5 of 8 delay and slew items, by
-       up to 23% (fall delay at 174 ps and 216 fF, typical corner).
-     - low
-     - The kit's tables serve only as a comparison. The characteriser takes from the kit only
-       its index values.
-     - ``reports/characterisation.md``, which says so beside its comparison.
 
 Cases of the second review
 --------------------------

@@ -101,9 +101,9 @@ def render(corners, timing, revision):
                 ratio = mine[key] / theirs[key] if theirs[key] else float("nan")
                 lines.append(f"| {label}, {unit} | {mine[key] * scale:.4g} | {theirs[key] * scale:.4g} | {ratio:.2f} |")
             lines.append("")
-    lines += ["The kit's figures are read from its Liberty. Its tables for sg13g2_inv_2 missed sign-off's "
-              "ngspice in 5 of 8 delay and slew items, by up to 23% (finding C2 of the design review), so they "
-              "are a comparison and not a reference.", ""]
+    lines += ["The kit's figures are read from its Liberty, which was characterised on the kit's own netlists. "
+              "No run of this project simulated those netlists, so the kit's figures are a comparison and not a "
+              "reference.", ""]
     return "\n".join(lines)
 
 
