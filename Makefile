@@ -7,7 +7,7 @@ CONFIG := signoff/ifguard.toml
 # Print a stage's wall time after it
 timed = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all generate draw abstract extract characterise model views reports taps test check-env clean
+.PHONY: all generate draw abstract extract characterise model views reports taps seu-schematic test check-env clean
 
 all: model
 
@@ -42,6 +42,10 @@ reports: all
 TAPS_ARGS ?= --gate
 taps:
 	@$(call timed,$(PYTHON) -m ifguard.taps $(TAPS_ARGS),taps)
+
+# Strike every node of the flip-flop's schematic and of the kit's, into doc/dice_dff_strikes.rst; CI does not run it
+seu-schematic: check-env
+	@$(call timed,$(PYTHON) -m ifguard.seu schematic,seu-schematic)
 
 test: all
 	@$(call timed,$(PYTHON) -m pytest -q tests,pytest)

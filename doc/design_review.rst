@@ -224,12 +224,75 @@ Found while characterising
        and must give zero energy on both edges, and 2 fF times VDD squared where 2 fF more is
        drawn.
 
+Review of the DICE storage change
+--------------------------------
+
+A reading of the plan's DICE storage, with small ngspice runs of a DICE loop at tt and 27 C on
+schematic netlists, gave the findings below. They are kept here in the project's words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 38
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A latch whose writes were split into two groups of two neighbouring nodes, each group on
+       its own local clock, lost its bit when one group's clock was struck open with D opposite.
+       Holding X0 and X1 at the new data for 20 to 300 ps turned 0101 into 1010. Opening only
+       the NMOS or only the PMOS half of the writes did the same.
+     - high
+     - No node outside a latch's loop reaches the write of more than one of its storage nodes.
+       Each storage node of ifg_dice_dff_1 has its own clocked inverter, a local inverter of CLK
+       that no other node of its latch uses, and its own data (D itself, or an inverter of D of
+       its own). Each local clock serves one master node and the slave node that it feeds.
+     - ``make seu-schematic``, which strikes every local clock, data and stack node of the
+       schematic at 20, 100 and 1000 fC in both clock phases and across CLK rising, with D
+       opposite (``doc/dice_dff.rst``). The upset study repeats it on the extracted netlist.
+   * - D2
+     - With D equal to the held value, a strike on one shared D buffer held two master nodes
+       wrong across CLK rising, and the master closed on the wrong bit. A study that strikes data
+       nodes only while the latch holds would have called them immune.
+     - medium
+     - Each master node has its own data path, and every node outside the loops is struck
+       across CLK rising as well as while holding.
+     - The ``edge`` runs of ``make seu-schematic``, which start the strike 50 ps before CLK rises
+       and require the new bit to be taken.
+   * - D3
+     - The full strike grid (every node, 8 charges, both values, four CLK times, three
+       temperatures) came to 14 to 24 minutes of ngspice on 2 cores for ifg_dice_dff_1 alone.
+     - high
+     - CI runs storage nodes on the 8-point grid at three temperatures, other nodes at 20 and
+       1000 fC at 27 C, and CLK falling at 100 and 300 ps. ``make seu-corners`` and
+       ``make seu-150`` run the rest.
+     - Not built yet: ``study:seu``. The schematic run of ``make seu-schematic`` is not in CI.
+   * - D4
+     - The kit reference checked storage-node runs only, so a bench with D left at the captured
+       value, or with CLK falling after the strike window, would pass every DICE node unflipped.
+     - medium
+     - The kit's flip-flop must flip in each kind of run, a storage node holding, an enable
+       node with D opposite and a master node with CLK falling 100 ps or later.
+     - ``make seu-schematic``, which fails unless sg13g2_dfrbpq_1 flips in each kind. The gate
+       of the upset study and its fault are not built yet (``seu:kit_reference_gate``).
+   * - D5
+     - Bisection to 2% can stop on the flipping end of its bracket, and a window that ends 1 ns
+       after the strike delivers 99.25% of Q, so a correct source could read 2.7% high against
+       C times VDD/2.
+     - low
+     - ``seu_capacitor`` bisects to 0.2% and runs at least 7 tf past the strike.
+     - Not built yet: ``spec:strike_charge_check``. ``tests/test_seu.py`` holds the source's
+       integral to Q within 0.5% in ngspice and holds the 99.25% to its closed form.
+
 Cases of the second review
 --------------------------
 
 These cases came from a second reading of the plan and the specification. Each concerns a part
-that is not built yet, so none has been simulated. The rule that each asks for stands in the
-pending row named beside it, and it will be built into that part.
+that was not built when it was found. The rule that each asks for stands in the pending row named
+beside it until that part is built and run. S1 and S3 have been run on the schematic of
+ifg_dice_dff_1 only.
 
 .. list-table::
    :header-rows: 1
@@ -242,7 +305,11 @@ pending row named beside it, and it will be built into that part.
      - A strike on a local clock or reset node can open a latch's access devices and write a wrong
        bit, while the bench strikes storage nodes only.
      - The strike bench strikes every internal node with D opposite to the stored bit, and the
-       flip-flops split their local clock and reset nodes (``seu:inner_nodes``).
+       flip-flops split their local clock and reset nodes (``seu:inner_nodes``). ifg_dice_dff_1
+       has one inverter of CLK for each master node, shared with the slave node that the master
+       node feeds, and ``make seu-schematic`` struck each of them on the schematic
+       (``doc/dice_dff.rst``). The study on the extracted netlist is not
+       built yet.
    * - S2
      - HR.dice.a measures same-type drains only, yet an N drain and a P drain of neighbouring DICE
        nodes struck together can flip the latch.
@@ -252,7 +319,9 @@ pending row named beside it, and it will be built into that part.
      - A master strike just before CLK falls can be captured by a transparent slave, and the bench
        holds the clock still.
      - Each slave node is driven from its own master node, and the study strikes with CLK falling
-       at several times during recovery (``seu:clock_edge_strikes``).
+       at several times during recovery (``seu:clock_edge_strikes``). ifg_dice_dff_1 writes Si
+       from M(-i mod 4), and ``make seu-schematic`` struck every master node with CLK falling 0,
+       100, 300 and 600 ps after the strike started, on the schematic only.
    * - S4
      - A bench that cannot flip anything, through a swapped sense or a wrong clock level, passes
        every upset row.

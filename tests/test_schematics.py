@@ -56,9 +56,22 @@ def test_ring_of_unknown_band():
         TEMPLATE.ring("nokit", 1.92)
 
 
-@pytest.mark.parametrize("cell", sorted(GENERATORS))
+# Cells whose schematic comes before their layout, with the width in sites that the schematic's rings assume
+PLANNED_SITES = {"ifg_dice_dff_1": 40}
+SCHEMATICS = sorted(GENERATORS) + sorted(set(PLANNED_SITES) - set(GENERATORS))
+
+
+def ring_width(cell):
+    """Return the width and the closed-ring flag of the cell's layout, or of its plan before it is drawn."""
+    if cell in GENERATORS:
+        layout = GENERATORS[cell](TEMPLATE)
+        return layout.width, layout.closed_rings
+    return PLANNED_SITES[cell] * TEMPLATE.site_width, True
+
+
+@pytest.mark.parametrize("cell", SCHEMATICS)
 def test_rings_are_tap_devices(cell):
-    layout = GENERATORS[cell](TEMPLATE)
+    width, closed = ring_width(cell)
     lines = read_cdl(cell)
     print(f"schematic: {cell}, {len(lines)} device lines", flush=True)
 
@@ -74,7 +87,7 @@ def test_rings_are_tap_devices(cell):
 
         # Take area and perimeter from the row template
         given = dict(param.split("=", 1) for param in params)
-        area, perimeter = TEMPLATE.ring(band, layout.width, layout.closed_rings)
+        area, perimeter = TEMPLATE.ring(band, width, closed)
         assert value(given["A"]) == pytest.approx(area * 1e-12, rel=1e-9), f"{cell}: {name} A={given['A']}, template {area} um2"
         assert value(given["P"]) == pytest.approx(perimeter * 1e-6, rel=1e-9), f"{cell}: {name} P={given['P']}, template {perimeter} um"
 
@@ -84,7 +97,7 @@ def test_rings_are_tap_devices(cell):
         assert not wrong, f"{cell}: bodies off the {model} net {body}: {wrong}"
 
 
-@pytest.mark.parametrize("cell", sorted(GENERATORS))
+@pytest.mark.parametrize("cell", SCHEMATICS)
 def test_fingers_written_one_a_line(cell):
     # Keep each finger on its own line, since the kit's LVS and sign-off merge parallel devices themselves
     lines = read_cdl(cell)

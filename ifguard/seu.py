@@ -1,0 +1,467 @@
+"""Single-event strike bench"""
+
+import argparse
+import math
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .characterise import Corner, read_corners
+from .characterise import measure, ngspice
+from .characterise.ngspice import SimulationError
+
+# Double-exponential pulse of the plan's upset study, carrying exactly Q
+RISE = 20e-12
+FALL = 200e-12
+
+BUILD = Path("build/seu")
+KIT_CDL = "ihp-sg13g2/libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
+HIGH, LOW = 0.8, 0.2        # logic levels as shares of VDD
+EDGE = 50e-12               # CLK and D edges
+RECOVER = 3e-9              # time from the strike to the read
+MAX_STEP = 2e-12
+CHARGES = (20e-15, 100e-15, 1000e-15)
+CLK_FALL_DELAYS = (0.0, 100e-12, 300e-12, 600e-12)
+
+
+class StrikeError(RuntimeError):
+    pass
+
+
+# Netlists
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    nodes: list             # internal nodes, as written
+    text: str               # the subcircuit, ready for ngspice
+    storage: list           # nodes read after a strike, with Q
+    master: list            # master storage nodes
+    slave: list             # slave storage nodes
+    ties: dict = field(default_factory=dict)    # other inputs held at a level, 0 or 1
+
+    def has(self, node):
+        return node.lower() in {name.lower() for name in self.nodes + self.ports}
+
+    def node_ref(self, node):
+        """Return the node's name in the top level of a deck."""
+        return node.lower() if node in self.ports else f"xdut.{node.lower()}"
+
+
+def read_subckt(path, cell):
+    """Return the lines of one subcircuit of a CDL file, continuation lines joined."""
+    path = Path(path)
+    if not path.is_file():
+        raise StrikeError(f"{cell}: missing netlist {path}")
+    lines, inside = [], False
+    for raw in path.read_text().splitlines():
+        words = raw.split()
+        if words and words[0].upper() == ".SUBCKT" and len(words) > 1 and words[1] == cell:
+            inside = True
+        if inside:
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:].strip()
+            else:
+                lines.append(raw.strip())
+            if words and words[0].upper() == ".ENDS":
+                return lines
+    raise StrikeError(f"{cell}: no complete .SUBCKT {cell} in {path}")
+
+
+def spice_of_cdl(lines, cell):
+    """Turn CDL lines into an ngspice subcircuit; return (text, ports, internal nodes)."""
+    header = lines[0].split()
+    ports = header[2:]
+    out = [f".subckt {cell} {' '.join(ports)}"]
+    nodes = []
+    for line in lines[1:-1]:
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        kind = words[0][0].upper()
+        if kind == "M":
+            # The kit's MOS models are subcircuits
+            terminals, model, params = words[1:5], words[5], words[6:]
+            out.append(f"X{words[0]} {' '.join(terminals)} {model} {' '.join(params)}")
+            nets = terminals
+        elif kind == "R" and len(words) > 3 and words[3] in ("ptap1", "ntap1"):
+            # A ring ties its body net to the rail
+            out.append(f"V{words[0]} {words[2]} {words[1]} 0")
+            nets = words[1:3]
+        else:
+            raise StrikeError(f"{cell}: unexpected netlist line: {line}")
+        for net in nets:
+            if net not in ports and net not in nodes:
+                nodes.append(net)
+    out.append(f".ends {cell}")
+    internal = [net for net in nodes if net.lower() not in ("sub", "well")]
+    return "\n".join(out) + "\n", ports, internal
+
+
+def own_cell(root=Path(".")):
+    cell = "ifg_dice_dff_1"
+    text, ports, nodes = spice_of_cdl(read_subckt(root / "cells" / cell / f"{cell}.cdl", cell), cell)
+    master = [f"M{i}" for i in range(4)]
+    slave = [f"S{i}" for i in range(4)]
+    return Cell(cell, ports, nodes, text, master + slave + ["Q"], master, slave)
+
+
+def kit_cell():
+    cell = "sg13g2_dfrbpq_1"
+    path = Path(os.environ.get("PDK_ROOT", "")) / KIT_CDL
+    text, ports, nodes = spice_of_cdl(read_subckt(path, cell), cell)
+    # Master net6 and net4, slave net5 and net2, read as the kit's CDL connects them
+    return Cell(cell, ports, nodes, text, ["net6", "net4", "net5", "net2", "Q"], ["net6", "net4"], ["net5", "net2"],
+                ties={"RESET_B": 1})
+
+
+# Runs
+
+@dataclass
+class Run:
+    kind: str               # hold_clk_high, hold_clk_low, edge, clk_fall
+    bit: int                # value stored before the strike
+    delay: float = 0.0      # CLK falling after the strike starts, for clk_fall
+
+    @property
+    def name(self):
+        suffix = f"_{round(self.delay * 1e12)}ps" if self.kind == "clk_fall" else ""
+        return f"{self.kind}{suffix}_bit{self.bit}"
+
+    def stimulus(self):
+        """Return (CLK points, D points, strike time, end time, expected Q)."""
+        b, other = self.bit, 1 - self.bit
+        if self.kind == "hold_clk_high":
+            strike = 1.6e-9
+            return [(0, 0), (1.0e-9, 1)], [(0, b), (1.3e-9, other)], strike, strike + RECOVER, b
+        if self.kind == "hold_clk_low":
+            strike = 2.1e-9
+            return [(0, 0), (1.0e-9, 1), (1.5e-9, 0)], [(0, b), (1.3e-9, other)], strike, strike + RECOVER, b
+        if self.kind == "edge":
+            strike = 2.5e-9
+            clk = [(0, 0), (1.0e-9, 1), (1.5e-9, 0), (strike + 50e-12, 1)]
+            return clk, [(0, b), (1.3e-9, other)], strike, strike + 50e-12 + RECOVER, other
+        if self.kind == "clk_fall":
+            strike = 1.6e-9
+            fall = strike + self.delay
+            return [(0, 0), (1.0e-9, 1), (fall, 0)], [(0, b)], strike, fall + RECOVER, b
+        raise StrikeError(f"unknown run kind {self.kind}")
+
+
+def pwl(points, vdd):
+    """Return a PWL of level changes at the given times, each edge EDGE long."""
+    values = [0.0, points[0][1] * vdd]
+    for when, level in points[1:]:
+        values += [when, values[-1], when + EDGE, level * vdd]
+    values += [1.0, values[-1]]
+    return " ".join(f"{value:.6g}" for value in values)
+
+
+def strike_source(node, sense, start):
+    """Return a B-source that pulls node down (sense +1) or up (sense -1) by the charge in parameter q."""
+    if sense not in (1, -1):
+        raise StrikeError(f"{node}: sense must be +1 or -1, not {sense}")
+    return (f"bstrike {node} 0 i = {sense} * q * (exp(-(time - {start:.6g}) / {FALL:g}) - "
+            f"exp(-(time - {start:.6g}) / {RISE:g})) / ({FALL:g} - {RISE:g}) * u(time - {start:.6g})")
+
+
+def pulse_charge(window):
+    """Return the share of Q that the pulse delivers within window seconds of its start."""
+    return 1 - (FALL * math.exp(-window / FALL) - RISE * math.exp(-window / RISE)) / (FALL - RISE)
+
+
+def instance(cell):
+    return f"xdut {' '.join(port.lower() for port in cell.ports)} {cell.name}"
+
+
+def probe(cell, node):
+    return f"v({cell.node_ref(node)})"
+
+
+def deck(cell, corner, run, netlist, node=None, sense=1, charges=(0.0,)):
+    """Return a deck of one run: the stimulus, and one transient for each charge on node."""
+    clk, data, strike, end, _ = run.stimulus()
+    vdd = corner.vdd
+    title = f"{cell.name} {run.name}" + (f" strike on {node}" if node else " reference")
+    lines = ngspice.header(title, corner, netlist)
+    lines += [".param q=0", instance(cell), f"vvdd vdd 0 {vdd}", "vvss vss 0 0",
+              f"vclk clk 0 pwl({pwl(clk, vdd)})", f"vd d 0 pwl({pwl(data, vdd)})", "cq q 0 2f"]
+    for pin, level in cell.ties.items():
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {level * vdd}")
+    lines.append(strike_source(cell.node_ref(node) if node else "strike_open", sense, strike))
+    if not node:
+        lines.append("rstrike strike_open 0 1k")
+    watched = [probe(cell, name) for name in (cell.nodes + ["Q"] if not node else cell.storage)]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for number, charge in enumerate(charges):
+        lines += [f"alterparam q = {charge:.6g}", "reset", f"tran {MAX_STEP / 4:g} {end:.6g} 0 {MAX_STEP:g}",
+                  f"wrdata strike_{number}.txt {' '.join(watched)}", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return lines, watched, strike, end
+
+
+def level(value, vdd, what):
+    if value >= HIGH * vdd:
+        return 1
+    if value <= LOW * vdd:
+        return 0
+    raise StrikeError(f"{what} ends at {value:.3f} V, neither 0 nor 1")
+
+
+# Results
+
+@dataclass
+class Outcome:
+    cell: str
+    node: str
+    run: str
+    bit: int
+    charge: float
+    flipped: bool
+    wrong: list
+
+
+def reference(cell, corner, run, folder, netlist):
+    """Run the stimulus with no strike; return the voltage of every node at the strike and the read state."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines, watched, strike, _ = deck(cell, corner, run, netlist)
+    ngspice.run(lines, folder)
+    data = ngspice.read_table(folder / "strike_0.txt", watched)
+    index = next(i for i, t in enumerate(data["time"]) if t >= strike)
+    at_strike = {name: data[probe(cell, name)][index] for name in cell.nodes + ["Q"]}
+    state = {name: level(data[probe(cell, name)][-1], corner.vdd, f"{cell.name} {run.name} reference: {name}")
+             for name in cell.storage}
+    expected = run.stimulus()[4]
+    if state["Q"] != expected:
+        raise StrikeError(f"{cell.name} {run.name} reference: Q ends at {state['Q']}, not {expected}; "
+                          "the stimulus does not store what the run needs")
+    return at_strike, state
+
+
+def strike_node(cell, corner, run, node, sense, state, folder, netlist, charges):
+    """Strike one node at each charge in turn in one ngspice process; return an Outcome for each."""
+    if not cell.has(node):
+        raise StrikeError(f"{cell.name} {run.name}: node {node} is not in the netlist "
+                          f"(charges {', '.join(f'{c * 1e15:g} fC' for c in charges)})")
+    folder.mkdir(parents=True, exist_ok=True)
+    lines, watched, _, _ = deck(cell, corner, run, netlist, node, sense, charges)
+    try:
+        ngspice.run(lines, folder)
+    except SimulationError as error:
+        raise StrikeError(f"{cell.name} {run.name} strike on {node} at "
+                          f"{', '.join(f'{c * 1e15:g}' for c in charges)} fC: {error}")
+    outcomes = []
+    for number, charge in enumerate(charges):
+        what = f"{cell.name} {run.name} strike on {node} at {charge * 1e15:g} fC"
+        try:
+            data = ngspice.read_table(folder / f"strike_{number}.txt", watched)
+            read = {name: level(data[probe(cell, name)][-1], corner.vdd, f"{what}: {name}") for name in cell.storage}
+        except SimulationError as error:
+            raise StrikeError(f"{what}: {error}")
+        wrong = [name for name in cell.storage if read[name] != state[name]]
+        outcomes.append(Outcome(cell.name, node, run.name, run.bit, charge, bool(wrong), wrong))
+    return outcomes
+
+
+def plan(cell):
+    """Return (run, nodes) pairs: every node in both clock phases while the cell holds its bit, the
+    nodes outside the loops across CLK rising with D opposite, and master nodes with CLK falling
+    during recovery."""
+    storage = cell.master + cell.slave
+    every = storage + [node for node in cell.nodes if node not in storage]
+    others = [node for node in cell.nodes if node not in storage]
+    pairs = []
+    for bit in (0, 1):
+        pairs.append((Run("hold_clk_high", bit), every + ["Q"]))
+        pairs.append((Run("hold_clk_low", bit), every + ["Q"]))
+        pairs.append((Run("edge", bit), others + ["Q"]))
+        for delay in CLK_FALL_DELAYS:
+            pairs.append((Run("clk_fall", bit, delay), cell.master))
+    return pairs
+
+
+def sweep(cell, corner, workers, charges=CHARGES):
+    folder = BUILD / cell.name
+    netlist = folder / f"{cell.name}.spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(f"* {cell.name}, written by python -m ifguard.seu from its CDL\n" + cell.text)
+    pairs = plan(cell)
+
+    # Reference runs, then one process per node and run
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        references = dict(zip([run.name for run, _ in pairs],
+                              pool.map(lambda pair: reference(cell, corner, pair[0], folder / pair[0].name / "reference",
+                                                              netlist), pairs)))
+        jobs = []
+        for run, nodes in pairs:
+            at_strike, state = references[run.name]
+            for node in nodes:
+                sense = 1 if at_strike[node] > corner.vdd / 2 else -1
+                jobs.append((run, node, sense, state))
+        print(f"seu: {cell.name}: {len(jobs)} ngspice processes, {len(jobs) * len(charges)} strikes", flush=True)
+
+        def one(job):
+            run, node, sense, state = job
+            result = strike_node(cell, corner, run, node, sense, state, folder / run.name / node, netlist, charges)
+            flips = [outcome for outcome in result if outcome.flipped]
+            print(f"seu: {cell.name} {run.name} {node}: "
+                  f"{'FLIP at ' + ', '.join(f'{o.charge * 1e15:g} fC' for o in flips) if flips else 'kept'}", flush=True)
+            return result
+
+        return [outcome for result in pool.map(one, jobs) for outcome in result]
+
+
+# Function of the flip-flop: D changes while CLK is high and is taken only at the next rising edge
+CAPTURE_CLK = [(0, 0), (1.0e-9, 1), (2.0e-9, 0), (3.0e-9, 1), (4.0e-9, 0), (5.0e-9, 1)]
+CAPTURE_D = [(0, 1), (1.3e-9, 0), (3.3e-9, 1)]
+CAPTURE_READS = [(0.9e-9, None), (1.9e-9, 1), (2.9e-9, 1), (3.9e-9, 0), (4.9e-9, 0), (5.9e-9, 1)]
+
+
+def capture(cell, corner, folder, netlist):
+    """Simulate three rising edges; return the clock-to-Q delay of each, or fail if Q is wrong anywhere."""
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = corner.vdd
+    lines = ngspice.header(f"{cell.name} capture at {corner.name}", corner, netlist)
+    lines += [instance(cell), f"vvdd vdd 0 {vdd}", "vvss vss 0 0", f"vclk clk 0 pwl({pwl(CAPTURE_CLK, vdd)})",
+              f"vd d 0 pwl({pwl(CAPTURE_D, vdd)})", "cq q 0 2f"]
+    lines += [f"v{pin.lower()} {pin.lower()} 0 {level_ * vdd}" for pin, level_ in cell.ties.items()]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran {MAX_STEP / 4:g} 6.2e-9 0 {MAX_STEP:g}", "wrdata capture.txt v(clk) v(q)", "quit", ".endc", ".end"]
+    ngspice.run(lines, folder)
+    data = ngspice.read_table(folder / "capture.txt", ["v(clk)", "v(q)"])
+    times = data["time"]
+
+    # Read Q before each edge and after it
+    for when, expected in CAPTURE_READS:
+        index = next(i for i, t in enumerate(times) if t >= when)
+        value = level(data["v(q)"][index], vdd, f"{cell.name} capture at {corner.name}: Q at {when * 1e9:g} ns")
+        if expected is not None and value != expected:
+            raise StrikeError(f"{cell.name} capture at {corner.name}: Q is {value} at {when * 1e9:g} ns, not {expected}")
+
+    # Time each rising CLK edge to the Q edge that follows it
+    delays = []
+    for edge_time, _ in [point for point in CAPTURE_CLK if point[1] == 1]:
+        clk = [t for t, sense in measure.crossings(times, data["v(clk)"], vdd / 2) if sense > 0 and t >= edge_time]
+        q = [(t, sense) for t, sense in measure.crossings(times, data["v(q)"], vdd / 2) if t >= clk[0]]
+        if not q or q[0][0] > edge_time + 0.9e-9:
+            raise StrikeError(f"{cell.name} capture at {corner.name}: Q does not move after CLK rises at "
+                              f"{edge_time * 1e9:g} ns")
+        delays.append(("rise" if q[0][1] > 0 else "fall", q[0][0] - clk[0]))
+    return delays
+
+
+# Kinds of run that the kit flip-flop must flip in, which shows that the bench can flip a cell
+KIT_KINDS = {
+    "storage node holding": lambda o, cell: o.node in cell.master + cell.slave and o.run.startswith("hold"),
+    "enable node with D opposite": lambda o, cell: o.node.lower() in ("clkneg", "clkpos") and o.run.startswith("hold"),
+    "master node with CLK falling 100 ps or later": lambda o, cell: (
+        o.node in cell.master and o.run.startswith("clk_fall") and not o.run.startswith("clk_fall_0ps")),
+}
+
+
+def run_label(run):
+    return run.replace("_bit0", "").replace("_bit1", "")
+
+
+def table(cell, outcomes, charges=CHARGES):
+    """Return an RST table of node, run, stored bit and the outcome at each charge."""
+    rows = {}
+    for o in outcomes:
+        key = (o.node, run_label(o.run), o.bit)
+        rows.setdefault(key, {})[o.charge] = "FLIP" if o.flipped else "kept"
+    lines = [f".. list-table:: {cell}, {len(outcomes)} strikes", "   :header-rows: 1", "",
+             "   * - node", "     - run", "     - stored bit"]
+    lines += [f"     - {charge * 1e15:g} fC" for charge in charges]
+    for (node, run, bit), cells in rows.items():
+        lines += [f"   * - {node}", f"     - {run}", f"     - {bit}"]
+        lines += [f"     - {cells.get(charge, 'not run')}" for charge in charges]
+    return lines
+
+
+def typical_corner(temp=27.0):
+    corners = [corner for corner in read_corners() if corner.process == "tt"]
+    if not corners:
+        raise StrikeError("the limits file has no tt corner")
+    c = corners[0]
+    return Corner(c.name, c.process, c.vdd, temp, c.lib)
+
+
+def workers():
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def schematic(args):
+    corner = typical_corner()
+    started = time.time()
+    own, kit = own_cell(), kit_cell()
+    results = {}
+    for cell in (own, kit):
+        results[cell.name] = sweep(cell, corner, args.jobs)
+    seconds = time.time() - started
+
+    own_flips = [o for o in results[own.name] if o.flipped]
+    kit_missing = [kind for kind, match in KIT_KINDS.items()
+                   if not any(o.flipped and match(o, kit) for o in results[kit.name])]
+
+    # Write the tables for the user guide
+    lines = [f".. Generated by make seu-schematic (python -m ifguard.seu schematic) at {corner.process}, "
+             f"{corner.vdd} V, {corner.temp:g} C, on the CDL schematics; do not edit.", ""]
+    for cell in (own, kit):
+        found = results[cell.name]
+        flips = sum(o.flipped for o in found)
+        lines += [f"{cell.name}: {len(found)} strikes, {flips} of them flip the stored bit.", ""]
+        lines += table(cell.name, found) + [""]
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text("\n".join(lines))
+
+    print(f"seu: {len(results[own.name])} strikes on {own.name}, {len(own_flips)} flips; "
+          f"{len(results[kit.name])} on {kit.name}, {sum(o.flipped for o in results[kit.name])} flips; "
+          f"{seconds:.0f} s on {args.jobs} workers; tables in {args.out}", flush=True)
+    for o in own_flips:
+        print(f"seu: FLIP {own.name} {o.run} {o.node} at {o.charge * 1e15:g} fC: {', '.join(o.wrong)} wrong", flush=True)
+    for kind in kit_missing:
+        print(f"seu: FAILED: {kit.name} never flips in a run of kind '{kind}', so the bench is not shown to flip a cell",
+              flush=True)
+    return 1 if own_flips or kit_missing else 0
+
+
+def capture_corners(args):
+    cell = own_cell() if args.cell == "own" else kit_cell()
+    folder = BUILD / cell.name / "capture"
+    netlist = folder / f"{cell.name}.spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(f"* {cell.name}, written by python -m ifguard.seu from its CDL\n" + cell.text)
+    for corner in read_corners():
+        delays = capture(cell, corner, folder / corner.name, netlist)
+        text = ", ".join(f"{edge} {delay * 1e12:.1f} ps" for edge, delay in delays)
+        print(f"capture: {cell.name} {corner.name}: D taken at every rising CLK edge; clock to Q {text}", flush=True)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ifguard.seu")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("schematic", help="strike every internal node of ifg_dice_dff_1 and sg13g2_dfrbpq_1")
+    run.add_argument("--jobs", type=int, default=workers())
+    run.add_argument("--out", type=Path, default=Path("doc/dice_dff_strikes.rst"))
+    check = commands.add_parser("capture", help="simulate ifg_dice_dff_1 taking D at rising CLK, typical and slow")
+    check.add_argument("--cell", choices=["own", "kit"], default="own")
+    args = parser.parse_args(argv)
+    try:
+        if args.command == "capture":
+            return capture_corners(args)
+        return schematic(args)
+    except (StrikeError, SimulationError) as error:
+        print(f"seu: FAILED: {error}", file=sys.stderr, flush=True)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -14,7 +14,8 @@ latches and flip-flops. The layouts are generated from Python sources alone and 
 | ifg_tap | well and substrate ties, LEF `CLASS CORE WELLTAP` | 2 | drawn; drc, abutment, lvs, pex and lef pass in sign-off; the kit's LVS matches; no logic, so no Liberty |
 | ifg_fill_1 | filler, one site, LEF `CLASS CORE SPACER` | 1 | drawn; drc, abutment, lvs, pex and lef pass in sign-off; the kit's LVS matches; no logic, so no Liberty |
 
-The other cells of the plan (ifg_dice_dff_1 and the wave 2 cells) are not drawn yet.
+The circuit of ifg_dice_dff_1 is settled in `cells/ifg_dice_dff_1/ifg_dice_dff_1.cdl` and described
+in `doc/dice_dff.rst`, and its layout is not drawn yet. The wave 2 cells are not drawn yet either.
 Each is listed in `signoff/pending`, with every check, view, study and fault that is still open.
 
 ## Building and testing
@@ -52,6 +53,7 @@ Every stage writes only under `build/`, which git ignores.
 | `make views` | `cells/CELL/CELL.tcl`, `lef/`, `lib/`, `verilog/` | copies the built views to their committed paths |
 | `make taps` | `build/taps/CELL/` | the kit's `run_lvs.py`, judged by `ifguard/taps.py` |
 | `make reports` | `reports/density.md`, `reports/characterisation.md` | Python, from `build/` and the kit's GDS and Liberty |
+| `make seu-schematic` | `build/seu/`, `doc/dice_dff_strikes.rst` | `ifguard/seu.py`, strikes on the schematic of ifg_dice_dff_1 and of sg13g2_dfrbpq_1 |
 
 CI never runs `make views`. The sign-off's `rebuilt` check compares each committed view with its
 twin under `build/`, so a view that you forgot to regenerate fails. After a change to the template
@@ -132,5 +134,5 @@ GFil.g elsewhere on the chip.
 | `benches/` | ngspice decks of the sign-off benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | `design_review.rst`, the project's table of review findings |
+| `doc/` | `design_review.rst`, the project's table of review findings, and `dice_dff.rst`, the flip-flop's circuit with its generated strike tables |
 | `reports/` | short committed reports: CI stage times, cell density and characterisation |
