@@ -66,8 +66,8 @@ Write paths
 -----------
 
 The circuit follows one rule: no node outside a latch's own loop reaches the write path of more
-than one of that latch's storage nodes. Every storage node therefore has its own write, its own
-local clock and its own data.
+than one of that latch's storage nodes. Every storage node therefore has its own write, a local
+clock that no other node of its latch uses, and its own data.
 
 - Each node is written by a clocked inverter of four transistors. One enable of each write is
   gated by the CLK pin itself: the PMOS of a master write and the NMOS of a slave write.
