@@ -182,16 +182,21 @@ def probe(cell, node):
     return f"v({cell.node_ref(node)})"
 
 
+def bench(cell, corner, title, netlist, clk, data):
+    """Return the deck's header, the cell, its supplies, CLK, D, the held inputs and the load on Q."""
+    vdd = corner.vdd
+    lines = ngspice.header(title, corner, netlist)
+    lines += [instance(cell), f"vvdd vdd 0 {vdd}", "vvss vss 0 0", f"vclk clk 0 pwl({pwl(clk, vdd)})",
+              f"vd d 0 pwl({pwl(data, vdd)})", "cq q 0 2f"]
+    lines += [f"v{pin.lower()} {pin.lower()} 0 {held * vdd}" for pin, held in cell.ties.items()]
+    return lines
+
+
 def deck(cell, corner, run, netlist, node=None, sense=1, charges=(0.0,)):
     """Return a deck of one run: the stimulus, and one transient for each charge on node."""
     clk, data, strike, end, _ = run.stimulus()
-    vdd = corner.vdd
     title = f"{cell.name} {run.name}" + (f" strike on {node}" if node else " reference")
-    lines = ngspice.header(title, corner, netlist)
-    lines += [".param q=0", instance(cell), f"vvdd vdd 0 {vdd}", "vvss vss 0 0",
-              f"vclk clk 0 pwl({pwl(clk, vdd)})", f"vd d 0 pwl({pwl(data, vdd)})", "cq q 0 2f"]
-    for pin, level in cell.ties.items():
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 {level * vdd}")
+    lines = bench(cell, corner, title, netlist, clk, data) + [".param q=0"]
     lines.append(strike_source(cell.node_ref(node) if node else "strike_open", sense, strike))
     if not node:
         lines.append("rstrike strike_open 0 1k")
@@ -325,10 +330,7 @@ def capture(cell, corner, folder, netlist):
     """Simulate three rising edges; return the clock-to-Q delay of each, or fail if Q is wrong anywhere."""
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner.vdd
-    lines = ngspice.header(f"{cell.name} capture at {corner.name}", corner, netlist)
-    lines += [instance(cell), f"vvdd vdd 0 {vdd}", "vvss vss 0 0", f"vclk clk 0 pwl({pwl(CAPTURE_CLK, vdd)})",
-              f"vd d 0 pwl({pwl(CAPTURE_D, vdd)})", "cq q 0 2f"]
-    lines += [f"v{pin.lower()} {pin.lower()} 0 {level_ * vdd}" for pin, level_ in cell.ties.items()]
+    lines = bench(cell, corner, f"{cell.name} capture at {corner.name}", netlist, CAPTURE_CLK, CAPTURE_D)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran {MAX_STEP / 4:g} 6.2e-9 0 {MAX_STEP:g}", "wrdata capture.txt v(clk) v(q)", "quit", ".endc", ".end"]
     ngspice.run(lines, folder)
@@ -390,13 +392,6 @@ def typical_corner(temp=27.0):
     return Corner(c.name, c.process, c.vdd, temp, c.lib)
 
 
-def workers():
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
-
-
 def schematic(args):
     corner = typical_corner()
     started = time.time()
@@ -449,7 +444,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ifguard.seu")
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("schematic", help="strike every internal node of ifg_dice_dff_1 and sg13g2_dfrbpq_1")
-    run.add_argument("--jobs", type=int, default=workers())
+    run.add_argument("--jobs", type=int, default=ngspice.cores())
     run.add_argument("--out", type=Path, default=Path("doc/dice_dff_strikes.rst"))
     check = commands.add_parser("capture", help="simulate ifg_dice_dff_1 taking D at rising CLK, typical and slow")
     check.add_argument("--cell", choices=["own", "kit"], default="own")

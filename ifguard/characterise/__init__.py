@@ -263,7 +263,7 @@ def measure_edge(data, arc, corner, load, rising):
 
 
 def run_row(job, folder, netlist, ports, slews, loads):
-    log = ngspice.run(row_deck(job, netlist, ports, slews, loads), folder)
+    ngspice.run(row_deck(job, netlist, ports, slews, loads), folder)
     columns = [f"v({job.arc.pin.lower()})", f"v({job.arc.output.lower()})", "i(vin)", "i(vvdd)"]
     result = {}
     for index, load in enumerate(loads):
@@ -273,7 +273,7 @@ def run_row(job, folder, netlist, ports, slews, loads):
                 result[(edge, index)] = measure_edge(data, job.arc, job.corner, load, rising)
             except measure.MeasureError as error:
                 raise measure.MeasureError(f"input {edge}, load {load} pF: {error}")
-    return result, log
+    return result
 
 
 def states_of(inputs):
@@ -311,7 +311,7 @@ def run_leakage(job, folder, netlist, ports, inputs):
         if value <= 0:
             raise measure.MeasureError(f"leakage of state {state} is {value} W, not above zero")
         result[tuple(sorted(state.items()))] = value
-    return result, log
+    return result
 
 
 def folder_of(job):
@@ -327,9 +327,9 @@ def execute(job, setup):
     try:
         folder = folder_of(job)
         if job.kind == "row":
-            job.result, _ = run_row(job, folder, setup["netlist"], setup["ports"], setup["slews"], setup["loads"])
+            job.result = run_row(job, folder, setup["netlist"], setup["ports"], setup["slews"], setup["loads"])
         else:
-            job.result, _ = run_leakage(job, folder, setup["netlist"], setup["ports"], setup["inputs"])
+            job.result = run_leakage(job, folder, setup["netlist"], setup["ports"], setup["inputs"])
     except (ngspice.SimulationError, measure.MeasureError, OSError) as error:
         what = job.arc.label if job.arc else job.kind
         job.error = f"{job.cell} {job.corner.name} {what}: {error}"

@@ -2,29 +2,22 @@
 
 import argparse
 import json
-import os
 import sys
 import time
 
 from . import BUILD, CharacteriseError, characterise, pick_corners, write_libraries
+from . import ngspice
 from ..cells import GENERATORS
 from .liberty import LibertyError
 
 COMMAND = "make characterise (python -m ifguard.characterise)"
 
 
-def workers():
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ifguard.characterise")
     parser.add_argument("cells", nargs="*", help="default: every cell")
     parser.add_argument("--corner", action="append", default=[], help="default: every corner of the limits file")
-    parser.add_argument("--jobs", type=int, default=workers(), help="ngspice processes at once (default: cores)")
+    parser.add_argument("--jobs", type=int, default=ngspice.cores(), help="ngspice processes at once (default: cores)")
     args = parser.parse_args(argv)
     cells = args.cells or sorted(GENERATORS)
     started = time.time()

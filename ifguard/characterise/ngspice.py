@@ -74,6 +74,14 @@ def run(deck, folder, timeout=TIMEOUT):
     return log
 
 
+def cores():
+    """Return the cores that this process may run on, the size of an ngspice pool."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def first_fatal(log):
     for line in log.splitlines():
         if FATAL.search(line):
