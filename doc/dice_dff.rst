@@ -5,7 +5,7 @@ ifg_dice_dff_1 is a rising-edge D flip-flop with one output, Q. It holds its bit
 master latch and a slave latch, and each latch holds it on four nodes in a dual interlocked
 storage cell (DICE). A strike on any one node of the cell does not change the stored bit. The
 schematic is ``cells/ifg_dice_dff_1/ifg_dice_dff_1.cdl``. It is written apart from the layout,
-which is not drawn yet (pending row ``cell:ifg_dice_dff_1``).
+which is not finished yet (pending row ``cell:ifg_dice_dff_1``, and the section Layout below).
 
 .. list-table:: Pins
    :header-rows: 1
@@ -190,6 +190,45 @@ simulation at both corners of the specification and fails if Q is wrong at any r
 
 These are schematic figures with no wiring, for comparing the circuits. The Liberty of the
 flip-flop comes from its extracted layout.
+
+Layout
+------
+
+The layout is not finished, so the cell has no GDS, LEF or Liberty yet and cannot be placed. Its
+generator, ``ifguard/dice.py``, places the transistors and gives every gate its contact head. It
+does not yet route them.
+
+The placement puts the cell in four groups, one for each local clock CKBi. A group holds the
+inverter that makes CKBi, the master node Mi with its write and keepers, and the slave node
+S(-i mod 4) that Mi writes, with its write and keepers. The NMOS sit along the bottom of the NMOS
+band, the PMOS along the top of the PMOS band, and the N and P transistor of each position share
+one x. The output inverter that drives Q ends the cell. ``tests/test_dice.py`` checks the
+placement against the CDL transistor by transistor (gate net, width and the two nets beside each
+gate), and checks the drain diffusions of the storage nodes against both spacings of the section
+Storage.
+
+.. list-table:: Placement of ``tests/test_dice.py`` (44 sites)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - width
+     - 44 sites, 21.12 um
+   * - area
+     - 133.06 um2, 2.72 times sg13g2_dfrbpq_1 (48.99 um2); the project aims at 1.8 times
+   * - nearest same-bit drains of one type (HR.dice.a)
+     - 9.31 um (M1 to M3, S1 to S3), one group apart
+   * - nearest N drain of Xi to P drain of X(i-1) (HR.dice.b)
+     - 5.34 um (M3 to M2, S2 to S1)
+
+Routing sets the width. Each latch is a ring of four nodes, so two of its node nets always span
+most of the cell, and both latches, CLK and D cross the middle of the cell together: about 12
+nets at one place, on Metal1 and Metal2 only. Every drain that joins the NMOS band to the PMOS band
+needs a Metal1 riser between the gate heads, and the heads beside it must keep 0.34 um away,
+which widens the cell by about one head pitch for each riser. With every riser given that room,
+the grid router of ``ifguard/route.py`` still left 350 to 800 grid nodes too close to another
+net after 30 to 60 rounds at 40, 44 and 48 sites. A routed cell will need a floorplan with fewer
+nets across its middle, or heads in two rows so that the risers have room.
 
 Strikes
 -------

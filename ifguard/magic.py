@@ -45,6 +45,11 @@ def tcl(layout, command="make generate"):
     for kind, rect in layout.paint:
         lines += [box(rect), f"paint {kind}"]
 
+    if layout.labels:
+        lines += ["", "# Labels"]
+        for text, kind, rect in layout.labels:
+            lines += [box(rect), f"label {text} c {kind}"]
+
     lines += ["", "# Ports"]
     for index, port in enumerate(layout.port_order, 1):
         lines += [

@@ -1,0 +1,514 @@
+"""DICE flip-flop layout"""
+
+import math
+from dataclasses import dataclass, field
+
+from .layout import Layout, Rect, frame, snap
+from .route import PAD_HALF, STEP, Grid, RouteError, rectangles, route
+
+# Storage nodes of the two loops, in loop order
+LOOPS = (("M0", "M1", "M2", "M3"), ("S0", "S1", "S2", "S3"))
+SAME_BIT_SPACE = 2.50           # HR.dice.a
+NP_PAIR_SPACE = 2.50            # HR.dice.b
+
+# Diffusion pieces along a strip, in um
+END = 0.34                      # Cnt.c 0.07 + contact + Cnt.f 0.11
+INNER = 0.38                    # Cnt.f + contact + Cnt.f
+STACK = 0.38                    # as wide as a contacted region, so that heads fit either side of a riser
+GAP = 0.21                      # Act.b between strips
+PULL_BACK = 0.07                # Gat.d from a short gate to its taller neighbour's diffusion
+
+# Rows of the flip-flop, in um; contacts and heads sit on the routing grid
+N_CONTACT_Y = 0.68              # Cnt.c above nmos_bottom
+P_CONTACT_Y = 5.61              # Cnt.c below pmos_top
+N_HEAD_Y = 2.295                # head 2.145 to 2.445: Gat.d to the p+ bar, Cnt.e 0.145
+P_HEAD_Y = 3.825                # head 3.675 to 3.975: Gat.d to the n+ bar, Cnt.e 0.145
+RISER_CLEAR = 0.34              # M1.b between a head pad and a Metal1 riser, both 0.16 wide
+HEAD_REACH = 0.255              # how far a head's contact may sit from its gate
+
+
+class DiceError(ValueError):
+    pass
+
+
+class NoHeadRoom(DiceError):
+    def __init__(self, device, message):
+        super().__init__(message)
+        self.device = device
+
+
+@dataclass
+class Device:
+    name: str                   # the CDL's instance name
+    band: str                   # n or p
+    gate: str
+    width: float
+    x0: float = 0.0             # gate's left edge
+    head_x: float = 0.0
+
+
+@dataclass
+class Region:
+    band: str
+    net: str
+    x0: float
+    x1: float
+    height: float               # full height of its contacted part
+    key: tuple = ()
+    rects: list = field(default_factory=list)
+
+
+def group(index):
+    """Return the N and P sequences of group index: its local clock, master node Mi and slave node S(-i)."""
+    i = index
+    j = (-i) % 4
+    data = "D" if i % 2 == 0 else f"MD{i}"
+    master, slave = f"M{i}", f"S{j}"
+    clock = f"CKB{i}"
+
+    def sequence(band):
+        n = band == "n"
+        keeper_gate = f"M{(i + 1) % 4}" if n else f"M{(i - 1) % 4}"
+        slave_keeper_gate = f"S{(j + 1) % 4}" if n else f"S{(j - 1) % 4}"
+        write = 0.84 if n else 1.2
+        clock_inverter = 0.42 if n else 0.64
+        rail = "VSS" if n else "VDD"
+        letter = "N" if n else "P"
+        items = [
+            ("d", clock),
+            ("g", "CLK", clock_inverter, f"M{letter}C{i}"),
+            ("d", rail),
+            ("g", data, write, f"M{letter}MW{i}"),
+            ("d", f"M{'WN' if n else 'WP'}{i}"),
+            ("g", clock if n else "CLK", write, f"M{letter}ME{i}"),
+            ("d", master),
+            ("g", keeper_gate, 0.42, f"M{letter}MK{i}"),
+            ("d", rail),
+            ("g", slave_keeper_gate, 0.42, f"M{letter}SK{j}"),
+            ("d", slave),
+            ("g", "CLK" if n else clock, write, f"M{letter}SE{j}"),
+            ("d", f"S{'WN' if n else 'WP'}{j}"),
+            ("g", master, write, f"M{letter}SW{j}"),
+            ("d", rail),
+        ]
+        if i % 2:
+            items += [("g", "D", 0.42 if n else 0.64, f"M{letter}MD{i}"), ("d", data)]
+        return items
+
+    return sequence("n"), sequence("p")
+
+
+def output_stage():
+    return ([("d", "VSS"), ("g", "S1", 0.8, "MNQ"), ("d", "Q")],
+            [("d", "VDD"), ("g", "S1", 1.2, "MPQ"), ("d", "Q")])
+
+
+STACK_NETS = ("MWN", "MWP", "SWN", "SWP")
+
+
+def is_stack(net):
+    return net.startswith(STACK_NETS)
+
+
+def on_grid(value):
+    return round(math.ceil(round(value / STEP, 6)) * STEP, 3)
+
+
+def place(template, groups, sites, extra=None):
+    """Place both strips of every group and the output stage; return devices, regions and the width used.
+
+    extra maps (strip, position) of an inner region to width added on its gate's side of the contact.
+    """
+    extra = extra or {}
+    strips = [group(index) for index in groups] + [output_stage()]
+    devices, regions = [], []
+    x = template.device_x_min
+    for strip, (n_items, p_items) in enumerate(strips):
+        if [item[0] for item in n_items] != [item[0] for item in p_items]:
+            raise DiceError("the N and P sequences of a strip differ in shape")
+        for position, (n_item, p_item) in enumerate(zip(n_items, p_items)):
+            last = position == len(n_items) - 1
+            if n_item[0] == "d":
+                if is_stack(n_item[1]):
+                    width = STACK
+                elif position == 0 or last:
+                    width = END
+                else:
+                    width = INNER + extra.get((strip, position), 0.0)
+                regions.append(Region("n", n_item[1], x, x + width, 0.0, key=(strip, position)))
+                regions.append(Region("p", p_item[1], x, x + width, 0.0, key=(strip, position)))
+                x += width
+            else:
+                devices.append(Device(n_item[3], "n", n_item[1], n_item[2], x))
+                devices.append(Device(p_item[3], "p", p_item[1], p_item[2], x))
+                x += template.gate_length
+        x += GAP
+    x -= GAP
+    used = x + template.device_x_min
+    return devices, regions, used
+
+
+def solve_heads(devices, template, width, fixed=()):
+    """Give every gate a head contact on the grid, within reach of its gate, with Gat.b between heads.
+
+    Each row is solved as a shortest path over the few grid places that every head may take.
+    """
+    half_head = template.head / 2
+
+    def extent(device, x):
+        return min(device.x0, x - half_head), max(device.x0 + template.gate_length, x + half_head)
+
+    for band in "np":
+        row = sorted((d for d in devices if d.band == band), key=lambda d: d.x0)
+        options = []
+        keep_clear = list(fixed.get(band, ())) if isinstance(fixed, dict) else list(fixed)
+        for device in row:
+            centre = device.x0 + template.gate_length / 2
+            places = []
+            x = on_grid(centre - HEAD_REACH)
+            while x <= centre + HEAD_REACH + 1e-9:
+                if all(abs(x - f) >= gap - 1e-9 for f, gap in keep_clear) and x - half_head >= template.gate_x_min - 1e-9 \
+                        and x + half_head <= width - template.gate_x_min + 1e-9:
+                    places.append(x)
+                x = round(x + STEP, 3)
+            if not places:
+                raise DiceError(f"no room for the head of {device.name} near x = {centre:.3f} um")
+            options.append(places)
+
+        # Keep the cheapest chain of places, where a place costs its distance from the gate
+        costs = {x: abs(x - (row[0].x0 + template.gate_length / 2)) for x in options[0]}
+        back = [{x: None for x in options[0]}]
+        for index in range(1, len(row)):
+            device, previous = row[index], row[index - 1]
+            centre = device.x0 + template.gate_length / 2
+            new_costs, links = {}, {}
+            for x in options[index]:
+                left = extent(device, x)[0]
+                for x_before, cost in costs.items():
+                    if left - extent(previous, x_before)[1] >= template.poly_space - 1e-9:
+                        total = cost + abs(x - centre)
+                        if total < new_costs.get(x, float("inf")):
+                            new_costs[x], links[x] = total, x_before
+            if not new_costs:
+                raise NoHeadRoom(device, f"no room for the head of {device.name} near x = {centre:.3f} um")
+            costs = new_costs
+            back.append(links)
+        x = min(costs, key=costs.get)
+        for index in range(len(row) - 1, -1, -1):
+            row[index].head_x = x
+            x = back[index][x]
+
+
+def shape_regions(devices, regions, template):
+    """Give each region its diffusion rectangles: a base as tall as its shorter gate, the rest pulled back."""
+    bottom, top = template.nmos_bottom, template.pmos_top
+    for band in "np":
+        row = [r for r in regions if r.band == band]
+        gates = sorted((d for d in devices if d.band == band), key=lambda d: d.x0)
+        for region in row:
+            left = next((g for g in gates if abs(g.x0 + template.gate_length - region.x0) < 1e-6), None)
+            right = next((g for g in gates if abs(g.x0 - region.x1) < 1e-6), None)
+            widths = [g.width for g in (left, right) if g]
+            low, high = min(widths), max(widths)
+            region.height = high
+            pieces = [(region.x0, region.x1, low)]
+            if high > low + 1e-9:
+                if left and left.width < high:
+                    pieces.append((region.x0 + PULL_BACK, region.x1, high))
+                else:
+                    pieces.append((region.x0, region.x1 - PULL_BACK, high))
+            for x0, x1, height in pieces:
+                if band == "n":
+                    region.rects.append(Rect(x0, bottom, x1, bottom + height))
+                else:
+                    region.rects.append(Rect(x0, top - height, x1, top))
+
+
+def storage_regions(regions):
+    """Return {(node, band): [Rect]}, the drain diffusion of every storage node, failing on a missing node."""
+    found = {}
+    for region in regions:
+        if any(region.net in loop for loop in LOOPS):
+            found.setdefault((region.net, region.band), []).extend(region.rects)
+    for loop in LOOPS:
+        for node in loop:
+            for band in "np":
+                if (node, band) not in found:
+                    raise DiceError(f"storage node {node} has no {'N' if band == 'n' else 'P'} drain in the placement")
+    return found
+
+
+def rect_distance(a, b):
+    dx = max(a.x0 - b.x1, b.x0 - a.x1, 0.0)
+    dy = max(a.y0 - b.y1, b.y0 - a.y1, 0.0)
+    return math.hypot(dx, dy)
+
+
+def spacing(first, second):
+    return min(rect_distance(a, b) for a in first for b in second)
+
+
+def dice_pairs():
+    """Yield (rule, node a, band a, node b, band b) for every pair that HR.dice.a and HR.dice.b name."""
+    for loop in LOOPS:
+        for index, node in enumerate(loop):
+            same_bit = loop[(index + 2) % 4]
+            if index < 2:
+                for band in "np":
+                    yield "HR.dice.a", node, band, same_bit, band
+            yield "HR.dice.b", node, "n", loop[(index - 1) % 4], "p"
+
+
+def check_spacing(drains, same_bit=SAME_BIT_SPACE, np_pair=NP_PAIR_SPACE):
+    """Return [(rule, a, b, distance)] for every pair, or raise naming the first pair under its spacing."""
+    measured = []
+    for rule, node_a, band_a, node_b, band_b in dice_pairs():
+        distance = round(spacing(drains[(node_a, band_a)], drains[(node_b, band_b)]), 4)
+        bound = same_bit if rule == "HR.dice.a" else np_pair
+        label_a = f"{'N' if band_a == 'n' else 'P'} drain of {node_a}"
+        label_b = f"{'N' if band_b == 'n' else 'P'} drain of {node_b}"
+        if distance < bound - 1e-9:
+            raise DiceError(f"{rule}: {label_a} and {label_b} are {distance:.3f} um apart, under {bound:.2f} um")
+        measured.append((rule, label_a, label_b, distance))
+    return measured
+
+
+def floorplan(t, groups, sites, width):
+    """Place the strips, spread the spare width, put Q on a track and give every gate its head.
+
+    Where a head finds no room, the inner region left of its gate grows by two grid steps and all is placed again.
+    """
+    extra_width = {}
+    for _ in range(40):
+        devices, regions, used = place(t, groups, sites, extra_width)
+        if used > width + 1e-9:
+            raise DiceError(f"the strips need {used:.3f} um, over the {width:.3f} um of {sites} sites")
+        spread(devices, regions, (width - used) / (len(groups) + 1))
+        snap_strips(devices, regions)
+        q_x = place_output(devices, regions, t, sites, width)
+
+        # Keep heads an M1 riser's space from every drain that must cross its head row
+        clear = {band: [(q_x, 0.425)] for band in "np"}
+        for region in regions:
+            if region.net not in ("VSS", "VDD", "Q") and not is_stack(region.net):
+                clear[region.band].append((contact_x(devices, region, t), RISER_CLEAR))
+        try:
+            solve_heads(devices, t, width, fixed=clear)
+            return devices, regions, q_x
+        except NoHeadRoom as error:
+            inner = [r for r in regions if r.band == error.device.band and r.x1 <= error.device.x0 + 1e-9
+                     and r.key and not is_stack(r.net)]
+            inner = [r for r in inner if any(abs(d.x0 + t.gate_length - r.x0) < 1e-6 for d in devices if d.band == r.band)]
+            if not inner:
+                raise
+            key = max(inner, key=lambda r: r.x0).key
+            extra_width[key] = round(extra_width.get(key, 0.0) + 2 * STEP, 3)
+    raise DiceError("no head placement after 40 widenings")
+
+
+def move_strip(devices, regions, start, stop, move):
+    for item in devices + regions:
+        if start - 1e-9 <= item.x0 <= stop + 1e-9:
+            item.x0 = round(item.x0 + move, 3)
+            if isinstance(item, Region):
+                item.x1 = round(item.x1 + move, 3)
+
+
+def spread(devices, regions, extra):
+    """Move strip k right by k times extra, rounded onto the grid."""
+    bounds = strip_bounds(devices, regions)
+    for index, (start, stop) in reversed(list(enumerate(bounds))):
+        if index:
+            move_strip(devices, regions, start, stop, on_grid(index * extra - 1e-9) if index * extra > STEP else 0.0)
+
+
+def place_output(devices, regions, t, sites, width):
+    """Move the output strip so that Q sits on the last Metal2 track clear of the right strap; return Q's x."""
+    start, stop = strip_bounds(devices, regions)[-1]
+    q_region = next(r for r in regions if r.net == "Q" and r.band == "n")
+    q_x = contact_x(devices, q_region, t)
+    limit = width - t.strap_x - t.contact - t.m1_space - t.pin_width / 2
+    track = max(k for k in range(sites) if t.m2_offset + k * t.m2_pitch <= limit + 1e-9)
+    move = round(t.m2_offset + track * t.m2_pitch - q_x, 3)
+    previous = max(r.x1 for r in regions if r.x1 < start - 1e-9)
+    if start + move - previous < GAP - 1e-9 or q_region.x1 + move > width - t.device_x_min + 1e-9:
+        raise DiceError(f"no Metal2 track for Q between the last strip and the right edge of {sites} sites")
+    move_strip(devices, regions, start, stop, move)
+    return contact_x(devices, q_region, t)
+
+
+def ifg_dice_dff_1(template, sites=44, groups=(0, 1, 2, 3), log=None):
+    layout = frame(Layout("ifg_dice_dff_1", sites, template))
+    t = layout.template
+    width = layout.width
+    half = t.contact / 2
+
+    devices, regions, q_x = floorplan(t, groups, sites, width)
+    shape_regions(devices, regions, t)
+    drains = storage_regions(regions)
+    check_spacing(drains)
+
+    # Diffusion, gates and heads
+    nets = {}
+    for region in regions:
+        kind = "ndiff" if region.band == "n" else "pdiff"
+        for rect in region.rects:
+            layout.add(kind, rect.x0, rect.y0, rect.x1, rect.y1)
+    for device in devices:
+        gate_x1 = device.x0 + t.gate_length
+        if device.band == "n":
+            layout.add("poly", device.x0, t.nmos_bottom - t.endcap, gate_x1, N_HEAD_Y - t.head / 2)
+            head_y = N_HEAD_Y
+        else:
+            layout.add("poly", device.x0, P_HEAD_Y + t.head / 2, gate_x1, t.pmos_top + t.endcap)
+            head_y = P_HEAD_Y
+        layout.add("poly", min(device.x0, device.head_x - t.head / 2), head_y - t.head / 2,
+                   max(gate_x1, device.head_x + t.head / 2), head_y + t.head / 2)
+        layout.add("pc", device.head_x - half, head_y - half, device.head_x + half, head_y + half)
+        nets.setdefault(device.gate, []).append(("head", device.band, device.head_x, head_y))
+
+    # Contacts: rails get stubs, the Q drains a pin column, other drains a pad
+    grid_nets = {}
+    for region in regions:
+        if is_stack(region.net):
+            continue
+        n = region.band == "n"
+        x = contact_x(devices, region, t)
+        y = N_CONTACT_Y if n else P_CONTACT_Y
+        layout.add("ndc" if n else "pdc", x - half, y - half, x + half, y + half)
+        if region.net in ("VSS", "VDD"):
+            if n:
+                layout.add("m1", x - half, 0, x + half, y + half + t.m1_endcap)
+            else:
+                layout.add("m1", x - half, y - half - t.m1_endcap, x + half, t.height)
+            continue
+        if region.net == "Q":
+            continue
+        nets.setdefault(region.net, []).append(("drain", region.band, x, y))
+
+    # Q pin column over both drains
+    q_pin = layout.add("m1", q_x - t.pin_width / 2, N_CONTACT_Y - half - t.m1_endcap, q_x + t.pin_width / 2, P_CONTACT_Y + half + t.m1_endcap)
+    layout.port("Q", "m1", q_pin, "output")
+
+    # Routing grid with every fixed Metal1 shape
+    grid = Grid(width, t.height, m2_rows=(round(0.68 / STEP), round(5.61 / STEP)))
+    for kind, rect in layout.paint:
+        if kind == "m1":
+            owner = "Q" if rect is q_pin else "rail"
+            grid.keep_out(0, owner, rect.x0, rect.y0, rect.x1, rect.y1)
+    # Keep routing inside the cell and clear of its side edges
+    edge = 0.43
+    grid.block_wire[:, : int(edge / STEP) + 1, :] = True
+    grid.block_pad[:, : int(edge / STEP) + 1, :] = True
+    grid.block_wire[:, int((width - edge) / STEP):, :] = True
+    grid.block_pad[:, int((width - edge) / STEP):, :] = True
+
+    terminals = {}
+    for net, points in sorted(nets.items()):
+        for kind, band, x, y in points:
+            if kind == "head":
+                pad = Rect(x - half, y - half - t.m1_endcap, x + half, y + half + t.m1_endcap)
+            else:
+                pad = Rect(x - half, y - half - t.m1_endcap, x + half, y + half + t.m1_endcap)
+            layout.add("m1", pad.x0, pad.y0, pad.x1, pad.y1)
+            grid.keep_out(0, net, pad.x0, pad.y0, pad.x1, pad.y1)
+            terminals.setdefault(net, []).append([(x, y)])
+
+    # Input pins, on Metal2 tracks in the middle of the cell near their gates
+    for name in ("CLK", "D"):
+        heads = [p for p in nets[name] if p[0] == "head"]
+        centre = sum(p[2] for p in heads) / len(heads)
+        pin = pin_column(layout, grid, centre, taken=[p.rect for p in layout.ports])
+        layout.port(name, "m1", pin, "input")
+        grid.keep_out(0, name, pin.x0, pin.y0, pin.x1, pin.y1)
+        inside = [(round(i * STEP, 3), round(j * STEP, 3))
+                  for i in range(math.ceil(pin.x0 / STEP), int(pin.x1 / STEP) + 1)
+                  for j in range(math.ceil(pin.y0 / STEP), int(pin.y1 / STEP) + 1)
+                  if pin.x0 <= i * STEP <= pin.x1 and pin.y0 <= j * STEP <= pin.y1]
+        terminals[name].append(inside)
+
+    trees = route(grid, terminals, log=log)
+    for net in sorted(trees):
+        wires, vias = rectangles(trees[net])
+        for layer, x0, y0, x1, y1 in wires:
+            layout.add("m1" if layer == 0 else "m2", x0, y0, x1, y1)
+        for x, y in vias:
+            layout.add("m1", x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF)
+            layout.add("m2", x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF)
+            layout.add("via1", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+    # Name the storage nodes on their N drain pads
+    for loop in LOOPS:
+        for node in loop:
+            points = [p for p in nets[node] if p[0] == "drain" and p[1] == "n"]
+            if len(points) != 1:
+                raise DiceError(f"storage node {node} has {len(points)} N drain contacts; its label needs exactly one")
+            _, _, x, y = points[0]
+            layout.labels.append((node, "m1", Rect(x - half, y - half, x + half, y + half)))
+    check_labels(layout)
+
+    layout.devices = devices
+    layout.drains = drains
+    return layout
+
+
+def contact_x(devices, region, template):
+    """Return the centre of a region's contact: mid region, or Cnt.f from the gate of an end region."""
+    gate_left = any(d.band == region.band and abs(d.x0 + template.gate_length - region.x0) < 1e-6 for d in devices)
+    gate_right = any(d.band == region.band and abs(d.x0 - region.x1) < 1e-6 for d in devices)
+    offset = template.contact_to_gate + template.contact / 2
+    if gate_left:
+        return snap(region.x0 + offset)
+    return snap(region.x1 - offset)
+
+
+def strip_bounds(devices, regions):
+    """Return the (start, stop) x of every strip, in order."""
+    n_regions = sorted((r for r in regions if r.band == "n"), key=lambda r: r.x0)
+    bounds, start, previous = [], n_regions[0].x0, n_regions[0]
+    for region in n_regions[1:]:
+        if region.x0 - previous.x1 > 1e-6 and not any(abs(d.x0 - previous.x1) < 1e-6 for d in devices):
+            bounds.append((start, previous.x1))
+            start = region.x0
+        previous = region
+    bounds.append((start, previous.x1))
+    return bounds
+
+
+def snap_strips(devices, regions):
+    """Move each strip right so that its first contact centre lies on the routing grid."""
+    for start, stop in strip_bounds(devices, regions):
+        first_contact = start + 0.07 + 0.08
+        move = round(on_grid(first_contact) - first_contact, 3)
+        for item in devices + regions:
+            if start - 1e-9 <= item.x0 <= stop + 1e-9:
+                item.x0 = round(item.x0 + move, 3)
+                if isinstance(item, Region):
+                    item.x1 = round(item.x1 + move, 3)
+
+
+def pin_column(layout, grid, centre, taken):
+    """Draw an input pin column on the Metal2 track nearest centre that is clear of the pins already drawn."""
+    t = layout.template
+    tracks = sorted(range(layout.sites), key=lambda k: abs(t.m2_offset + k * t.m2_pitch - centre))
+    for k in tracks:
+        x = snap(t.m2_offset + k * t.m2_pitch)
+        rect = Rect(x - t.pin_width / 2, 2.94 - t.m1_width / 2, x + t.pin_width / 2, 3.36 + t.m1_width / 2)
+        if x < 0.6 or x > layout.width - 0.6:
+            continue
+        if all(abs(x - (other.x0 + other.x1) / 2) > 0.9 for other in taken):
+            layout.add("m1", rect.x0, rect.y0, rect.x1, rect.y1)
+            return rect
+    raise DiceError("no Metal2 track is free for an input pin")
+
+
+def check_labels(layout):
+    """Fail on a storage node label that is missing or given twice."""
+    names = [text for text, _, _ in layout.labels]
+    for loop in LOOPS:
+        for node in loop:
+            count = names.count(node)
+            if count == 0:
+                raise DiceError(f"storage node {node} has no label")
+            if count > 1:
+                raise DiceError(f"storage node {node} is labelled {count} times")

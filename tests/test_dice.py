@@ -1,0 +1,154 @@
+"""DICE flip-flop placement and its spacing checks"""
+
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from ifguard import dice
+from ifguard.layout import Layout, Rect
+from ifguard.route import STEP, Grid, RouteError, route
+from ifguard.template import TEMPLATE
+
+CDL = Path(__file__).resolve().parent.parent / "cells/ifg_dice_dff_1/ifg_dice_dff_1.cdl"
+SITES = 44
+
+
+def far_drains():
+    """Return drains of every storage node, each a 0.3 um square, all at least 10 um from each other."""
+    drains = {}
+    for loop_index, loop in enumerate(dice.LOOPS):
+        for index, node in enumerate(loop):
+            for band_index, band in enumerate("np"):
+                x = 20.0 * (loop_index * 4 + index)
+                y = 40.0 * band_index
+                drains[(node, band)] = [Rect(x, y, x + 0.3, y + 0.3)]
+    return drains
+
+
+def put(drains, node, band, near, near_band, gap, side):
+    """Place node's drain gap um beside near's drain, to the right (side 1) or the left (side -1)."""
+    other = drains[(near, near_band)][0]
+    if side > 0:
+        drains[(node, band)] = [Rect(other.x1 + gap, other.y0, other.x1 + gap + 0.3, other.y1)]
+    else:
+        drains[(node, band)] = [Rect(other.x0 - gap - 0.3, other.y0, other.x0 - gap, other.y1)]
+
+
+def cdl_devices():
+    devices = {}
+    for line in CDL.read_text().splitlines():
+        if line.startswith("M"):
+            name, drain, gate, source, _, model, *rest = line.split()
+            width = float(re.search(r"w=([\d.]+)u", line).group(1))
+            devices[name] = (drain, gate, source, "n" if "nmos" in model else "p", width)
+    return devices
+
+
+@pytest.fixture(scope="module")
+def placed():
+    print(f"placing ifg_dice_dff_1 on {SITES} sites", flush=True)
+    devices, regions, q_x = dice.floorplan(TEMPLATE, (0, 1, 2, 3), SITES, round(SITES * TEMPLATE.site_width, 3))
+    dice.shape_regions(devices, regions, TEMPLATE)
+    return devices, regions
+
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("pair", [("M0", "M2", "n"), ("M3", "M1", "p"), ("S2", "S0", "p"), ("S1", "S3", "n")])
+def test_same_bit_spacing_limit(pair, side):
+    node, near, band = pair
+    drains = far_drains()
+    put(drains, node, band, near, band, 2.505, side)
+    dice.check_spacing(drains)
+    put(drains, node, band, near, band, 2.495, side)
+    with pytest.raises(dice.DiceError, match=rf"HR\.dice\.a: .*drain of ({node}|{near}) and .*drain of ({node}|{near}) are 2\.495 um"):
+        dice.check_spacing(drains)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("pair", [("M1", "M0"), ("M0", "M3"), ("S2", "S1"), ("S0", "S3")])
+def test_np_pair_spacing_limit(pair, side):
+    node, before = pair
+    drains = far_drains()
+    put(drains, node, "n", before, "p", 2.505, side)
+    dice.check_spacing(drains)
+    put(drains, node, "n", before, "p", 2.495, side)
+    with pytest.raises(dice.DiceError, match=rf"HR\.dice\.b: N drain of {node} and P drain of {before} are 2\.495 um"):
+        dice.check_spacing(drains)
+
+
+def test_np_pair_rule_names_only_the_previous_node():
+    # The P drain of X(i+1) always recovers, so it may sit close
+    drains = far_drains()
+    put(drains, "M1", "n", "M2", "p", 0.5, 1)
+    dice.check_spacing(drains)
+
+
+def test_missing_storage_drain_fails(placed):
+    _, regions = placed
+    kept = [region for region in regions if not (region.net == "S3" and region.band == "p")]
+    with pytest.raises(dice.DiceError, match="storage node S3 has no P drain"):
+        dice.storage_regions(kept)
+
+
+@pytest.mark.parametrize("labels, message", [
+    ([node for loop in dice.LOOPS for node in loop if node != "M2"], "storage node M2 has no label"),
+    ([node for loop in dice.LOOPS for node in loop] + ["S1"], "storage node S1 is labelled 2 times"),
+])
+def test_bad_labels_fail(labels, message):
+    layout = Layout("ifg_dice_dff_1", SITES, TEMPLATE)
+    layout.labels = [(text, "m1", Rect(0, 0, 0.16, 0.16)) for text in labels]
+    with pytest.raises(dice.DiceError, match=message):
+        dice.check_labels(layout)
+
+
+def test_placement_meets_both_spacings(placed):
+    _, regions = placed
+    measured = dice.check_spacing(dice.storage_regions(regions))
+    print("placement spacings:", ", ".join(f"{a} to {b} {d:.2f} um" for _, a, b, d in measured))
+    assert len(measured) == 16
+
+
+def test_placement_follows_the_schematic(placed):
+    # Every transistor of the CDL is placed once, with its gate, width and the two nets either side
+    devices, regions = placed
+    schematic = cdl_devices()
+    assert sorted(d.name for d in devices) == sorted(schematic)
+    for device in devices:
+        drain, gate, source, band, width = schematic[device.name]
+        left = [r.net for r in regions if r.band == device.band and abs(r.x1 - device.x0) < 1e-6]
+        right = [r.net for r in regions if r.band == device.band and abs(r.x0 - device.x0 - TEMPLATE.gate_length) < 1e-6]
+        assert (device.band, device.gate, device.width) == (band, gate, width), device.name
+        assert sorted(left + right) == sorted([drain, source]), device.name
+
+
+def test_placed_contacts_and_heads_sit_on_the_routing_grid(placed):
+    devices, regions = placed
+    for region in regions:
+        if region.net not in ("VSS", "VDD", "Q") and not dice.is_stack(region.net):
+            x = dice.contact_x(devices, region, TEMPLATE)
+            assert abs(x / STEP - round(x / STEP)) < 1e-6, (region.net, x)
+    for device in devices:
+        assert abs(device.head_x / STEP - round(device.head_x / STEP)) < 1e-6, device.name
+
+
+def test_router_crosses_two_nets_on_two_layers():
+    grid = Grid(3.4, 3.4, m2_rows=(0, 40))
+    nets = {"A": [[(6 * STEP, 20 * STEP)], [(34 * STEP, 20 * STEP)]],
+            "B": [[(20 * STEP, 6 * STEP)], [(20 * STEP, 34 * STEP)]]}
+    trees = route(grid, nets, log=print)
+    layers = {net: {node[0] for path in paths for node in path} for net, paths in trees.items()}
+    assert {0, 1} in (layers["A"], layers["B"])
+
+
+def test_router_refuses_a_one_terminal_net():
+    with pytest.raises(RouteError, match="net A has fewer than two terminals"):
+        route(Grid(2.0, 2.0), {"A": [[(0.51, 0.51)]]})
+
+
+def test_router_refuses_a_terminal_under_another_nets_shape():
+    grid = Grid(2.0, 2.0)
+    grid.keep_out(0, "B", 0.4, 0.4, 0.7, 0.7)
+    with pytest.raises(RouteError, match="net A: terminal near"):
+        route(grid, {"A": [[(0.51, 0.51)], [(1.53, 1.53)]], "B": [[(0.51, 1.53)], [(1.53, 0.51)]]})
