@@ -114,7 +114,7 @@ def on_grid(value):
     return round(math.ceil(round(value / STEP, 6)) * STEP, 3)
 
 
-def place(template, groups, sites, extra=None):
+def place(template, groups, extra=None):
     """Place both strips of every group and the output stage; return devices, regions and the width used.
 
     extra maps (strip, position) of an inner region to width added on its gate's side of the contact.
@@ -280,7 +280,7 @@ def floorplan(t, groups, sites, width):
     """
     extra_width = {}
     for _ in range(40):
-        devices, regions, used = place(t, groups, sites, extra_width)
+        devices, regions, used = place(t, groups, extra_width)
         if used > width + 1e-9:
             raise DiceError(f"the strips need {used:.3f} um, over the {width:.3f} um of {sites} sites")
         spread(devices, regions, (width - used) / (len(groups) + 1))
