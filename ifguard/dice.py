@@ -53,7 +53,6 @@ class Region:
     net: str
     x0: float
     x1: float
-    height: float               # full height of its contacted part
     key: tuple = ()
     rects: list = field(default_factory=list)
 
@@ -135,8 +134,8 @@ def place(template, groups, extra=None):
                     width = END
                 else:
                     width = INNER + extra.get((strip, position), 0.0)
-                regions.append(Region("n", n_item[1], x, x + width, 0.0, key=(strip, position)))
-                regions.append(Region("p", p_item[1], x, x + width, 0.0, key=(strip, position)))
+                regions.append(Region("n", n_item[1], x, x + width, key=(strip, position)))
+                regions.append(Region("p", p_item[1], x, x + width, key=(strip, position)))
                 x += width
             else:
                 devices.append(Device(n_item[3], "n", n_item[1], n_item[2], x))
@@ -148,9 +147,10 @@ def place(template, groups, extra=None):
     return devices, regions, used
 
 
-def solve_heads(devices, template, width, fixed=()):
+def solve_heads(devices, template, width, fixed):
     """Give every gate a head contact on the grid, within reach of its gate, with Gat.b between heads.
 
+    fixed maps a band to (x, gap) pairs that its heads keep clear of.
     Each row is solved as a shortest path over the few grid places that every head may take.
     """
     half_head = template.head / 2
@@ -161,7 +161,7 @@ def solve_heads(devices, template, width, fixed=()):
     for band in "np":
         row = sorted((d for d in devices if d.band == band), key=lambda d: d.x0)
         options = []
-        keep_clear = list(fixed.get(band, ())) if isinstance(fixed, dict) else list(fixed)
+        keep_clear = fixed.get(band, ())
         for device in row:
             centre = device.x0 + template.gate_length / 2
             places = []
@@ -210,7 +210,6 @@ def shape_regions(devices, regions, template):
             right = next((g for g in gates if abs(g.x0 - region.x1) < 1e-6), None)
             widths = [g.width for g in (left, right) if g]
             low, high = min(widths), max(widths)
-            region.height = high
             pieces = [(region.x0, region.x1, low)]
             if high > low + 1e-9:
                 if left and left.width < high:
@@ -284,7 +283,7 @@ def floorplan(t, groups, sites, width):
         if used > width + 1e-9:
             raise DiceError(f"the strips need {used:.3f} um, over the {width:.3f} um of {sites} sites")
         spread(devices, regions, (width - used) / (len(groups) + 1))
-        snap_strips(devices, regions)
+        snap_strips(devices, regions, t)
         q_x = place_output(devices, regions, t, sites, width)
 
         # Keep heads an M1 riser's space from every drain that must cross its head row
@@ -418,7 +417,7 @@ def ifg_dice_dff_1(template, sites=44, groups=(0, 1, 2, 3), log=None):
     for name in ("CLK", "D"):
         heads = [p for p in nets[name] if p[0] == "head"]
         centre = sum(p[2] for p in heads) / len(heads)
-        pin = pin_column(layout, grid, centre, taken=[p.rect for p in layout.ports])
+        pin = pin_column(layout, centre, taken=[p.rect for p in layout.ports])
         layout.port(name, "m1", pin, "input")
         grid.keep_out(0, name, pin.x0, pin.y0, pin.x1, pin.y1)
         inside = [(round(i * STEP, 3), round(j * STEP, 3))
@@ -453,9 +452,8 @@ def ifg_dice_dff_1(template, sites=44, groups=(0, 1, 2, 3), log=None):
 
 
 def contact_x(devices, region, template):
-    """Return the centre of a region's contact: mid region, or Cnt.f from the gate of an end region."""
+    """Return the centre of a region's contact, Cnt.f from the gate on its left, or from the gate on its right at a strip's start."""
     gate_left = any(d.band == region.band and abs(d.x0 + template.gate_length - region.x0) < 1e-6 for d in devices)
-    gate_right = any(d.band == region.band and abs(d.x0 - region.x1) < 1e-6 for d in devices)
     offset = template.contact_to_gate + template.contact / 2
     if gate_left:
         return snap(region.x0 + offset)
@@ -475,19 +473,14 @@ def strip_bounds(devices, regions):
     return bounds
 
 
-def snap_strips(devices, regions):
+def snap_strips(devices, regions, template):
     """Move each strip right so that its first contact centre lies on the routing grid."""
     for start, stop in strip_bounds(devices, regions):
-        first_contact = start + 0.07 + 0.08
-        move = round(on_grid(first_contact) - first_contact, 3)
-        for item in devices + regions:
-            if start - 1e-9 <= item.x0 <= stop + 1e-9:
-                item.x0 = round(item.x0 + move, 3)
-                if isinstance(item, Region):
-                    item.x1 = round(item.x1 + move, 3)
+        first_contact = start + template.contact_in_activ + template.contact / 2
+        move_strip(devices, regions, start, stop, round(on_grid(first_contact) - first_contact, 3))
 
 
-def pin_column(layout, grid, centre, taken):
+def pin_column(layout, centre, taken):
     """Draw an input pin column on the Metal2 track nearest centre that is clear of the pins already drawn."""
     t = layout.template
     tracks = sorted(range(layout.sites), key=lambda k: abs(t.m2_offset + k * t.m2_pitch - centre))
