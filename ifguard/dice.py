@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass, field
 
 from .layout import Layout, Rect, frame, snap
-from .route import PAD_HALF, STEP, Grid, RouteError, rectangles, route
+from .route import CUT_HALF, PAD_HALF, STEP, Grid, RouteError, rectangles, route
 
 # Storage nodes of the two loops, in loop order
 LOOPS = (("M0", "M1", "M2", "M3"), ("S0", "S1", "S2", "S3"))
@@ -434,7 +434,7 @@ def ifg_dice_dff_1(template, sites=44, groups=(0, 1, 2, 3), log=None):
         for x, y in vias:
             layout.add("m1", x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF)
             layout.add("m2", x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF)
-            layout.add("via1", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+            layout.add("via1", x - CUT_HALF, y - CUT_HALF, x + CUT_HALF, y + CUT_HALF)
 
     # Name the storage nodes on their N drain pads
     for loop in LOOPS:

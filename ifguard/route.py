@@ -64,7 +64,7 @@ class Grid:
         return i, j
 
     def keep_out(self, layer, net, x0, y0, x1, y1):
-        """Record a fixed shape of net on layer and block the nodes of every other net that come too close."""
+        """Record a fixed shape of net on layer; blocks_for keeps every other net clear of it."""
         self.fixed.append((layer, net, x0, y0, x1, y1))
 
     def box_block(self, layer, x0, y0, x1, y1, kind):
