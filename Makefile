@@ -38,10 +38,9 @@ reports: all
 	@$(call timed,$(PYTHON) -m ifguard.density report,density report)
 	@$(call timed,$(PYTHON) -m ifguard.characterise.report,characterisation report)
 
-# Run the kit's LVS on every cell and count its tap devices; the sign-off bench clears TAPS_ARGS
-TAPS_ARGS ?= --gate
+# Run the kit's LVS on every cell and fail unless each matches with one tap device per ring
 taps:
-	@$(call timed,$(PYTHON) -m ifguard.taps $(TAPS_ARGS),taps)
+	@$(call timed,$(PYTHON) -m ifguard.taps,taps)
 
 # Strike every node of the flip-flop's schematic and of the kit's, into doc/dice_dff_strikes.rst; CI does not run it
 seu-schematic: check-env

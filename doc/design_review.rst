@@ -41,8 +41,9 @@ Findings of the first review
      - high
      - HR.lu carries the tightened values in the project's deck. The wrapper reports every key of
        ``rules/tightened.json`` as applied, not applied or not run.
-     - Not built yet: ``check:run_drc_wrapper``, ``check:tightened_values`` and
-       ``ifguard:spec:unapplied_tightened``.
+     - Not built yet: ``check:run_drc_wrapper`` and ``check:tightened_values``. Each key that
+       the wrapper finds not applied or not run will stand in ``signoff/pending`` as a listed
+       miss.
    * - R4
      - Two 0.15 um half bars in one 0.48 um site leave a 0.18 um notch under Act.b, so every
        ifg_fill_1 placement would fail.
@@ -81,9 +82,8 @@ Findings of the first review
        ``make taps``, runs the kit's ``run_lvs.py`` in compare mode on every cell in ``make test``
        and fails unless each cell matches and each ring gives exactly one tap. The planted psd ring
        (``tests/faults/psd_ring.patch``) is caught by it in the ``faults`` check of ``signoff
-       run``. ``tests/test_taps.py`` holds its cases. The bench rows ``tap_unmatched_cells`` and
-       ``tap_missing_taps`` give no value under sign-off and stand as ``tool:`` rows of
-       ``signoff/pending``.
+       run``. ``tests/test_taps.py`` holds its cases. The tap check is a gate of ``make test``
+       and not a sign-off bench (finding L1).
    * - R8
      - A 0.13 um gate cannot carry the 0.30 um of poly that its contact needs.
      - medium
@@ -283,8 +283,9 @@ schematic netlists, gave the findings below. They are kept here in the project's
        C times VDD/2.
      - low
      - ``seu_capacitor`` bisects to 0.2% and runs at least 7 tf past the strike.
-     - Not built yet: ``spec:strike_charge_check``. ``tests/test_seu.py`` holds the source's
-       integral to Q within 0.5% in ngspice and holds the 99.25% to its closed form.
+     - Not built yet: the capacitor test of the strike core (``study:seu_capacitor``), a pytest
+       test since finding L1. ``tests/test_seu.py`` holds the source's integral to Q within 0.5%
+       in ngspice and holds the 99.25% to its closed form.
 
 Cases of the second review
 --------------------------
@@ -332,3 +333,93 @@ ifg_dice_dff_1 only.
        unchecked in timing analysis.
      - The characteriser writes recovery, removal and minimum reset-low width to Liberty and to
        the Verilog timing checks (``characterise:dffr_reset_timing``).
+
+Third review: the first landings
+--------------------------------
+
+The landings of the tap repair, the characteriser and the flip-flop circuit were measured from a
+fresh clone, and the changed plan was read against the requirements. These findings changed the
+plan and are kept here in the project's words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 38
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Sign-off refused the figures of the tap bench, because its command never read the cell's
+       extracted netlist. The hardening rows and the capacitor row would have met the same answer.
+     - high
+     - The hardening deck and the tap check are gates of ``make test`` of their own, their values
+       locked in ``rules/hardening.json`` and ``rules/tightened.json``, their faults ``[[fault]]``
+       entries with a command. The capacitor check is a pytest test.
+     - ``signoff lock`` in ``signoff run``, which compares the three locked files. ``make taps``
+       in ``make test`` and the ``psd_ring`` fault. The hardening deck, its faults and the
+       capacitor test are not built yet (``check:hardening_deck``, ``fault:open_ring``,
+       ``fault:dff_same_bit_spacing``, ``study:seu_capacitor``).
+   * - L2
+     - The one-row flip-flop cannot be routed on Metal1 and Metal2. At least 10 nets cross its
+       middle against 6 Metal1 tracks along the whole row.
+     - high
+     - The storage nets run on Metal3 trunks with assigned tracks.
+     - Not built yet: ``cell:ifg_dice_dff_1``.
+   * - L3
+     - Q from one slave node was wrong for 0.84 to 1.18 ns after a 1000 fC strike on S1 while the
+       cell held its bit.
+     - high
+     - Q is driven by a C-element of S1 and S3 with no inner node.
+     - Not built yet: ``ifguard:spec:dff_q_glitch_storage``.
+   * - L4
+     - Abutted rings are one tap device to the kit's LVS, so a block schematic of cell instances
+       does not match there.
+     - medium
+     - None in the cells. The user guide tells you to write one merged tap device per band.
+     - Not built yet: ``view:user_guide``.
+   * - L5
+     - ngspice on the kit's own extracted inverter and buffer is 8.5 to 14.8% faster than the
+       kit's Liberty, so a ratio against the kit's tables flatters the project.
+     - medium
+     - Datasheets and reports compare both cells on one bench, with the kit's tables as a second
+       column.
+     - Not built yet: ``view:datasheets``.
+   * - R3.1
+     - The generator checks both DICE spacings before it draws, so a patch that moves a pair
+       stops the build, which sign-off counts as a crash. HR.dice.b cannot be reached by moving
+       drains, because N and P drains are at least 3.30 um apart.
+     - high
+     - The HR.dice.a patch also drops the generator's check in its copy. HR.dice.b is covered by
+       the deck's own cases at 2.495 and 2.505 um.
+     - Not built yet: ``fault:dff_same_bit_spacing`` and ``hardening:dice_np_pairs``.
+   * - R3.2
+     - With trunks on Metal3, a P drain joins its label only through Via2 and Metal3.
+     - high
+     - The deck connects through Via2 and Metal3 and fails on a label whose net lacks an N or a
+       P drain.
+     - Not built yet: ``check:hardening_deck``.
+   * - R3.3
+     - Terminals of different storage nets lie 0.34 um apart, under Metal2's 0.41 um pitch.
+     - high
+     - Drop columns on the 0.48 um Metal2 grid, reached by Metal1 jogs, after a demand table.
+     - Not built yet: ``cell:ifg_dice_dff_1``.
+   * - R3.4
+     - A C-element with an inner node and an inverter left Q wrong for 0.88 to 1.35 ns after a
+       strike on the inner node.
+     - medium
+     - The C-element of S1 and S3 drives Q itself.
+     - Not built yet: ``ifguard:spec:dff_q_glitch_storage``.
+   * - R3.5
+     - With the strike sense swapped, only the kit reference trips, and it had no row.
+     - medium
+     - The locked row ``dff_kit_reference_misses`` on a figure that the bench prints.
+     - Not built yet: ``ifguard:spec:dff_kit_reference_misses`` and ``fault:seu_sense_swapped``.
+   * - R3.6
+     - One straight Metal3 trunk per storage net cannot be assigned, because N and P heads of
+       same-bit partners share an x twice with the rows swapped.
+     - high
+     - Trunks may dogleg through a Metal2 column, heads may move apart, and the assignment is
+       solved exactly with a proof of infeasibility when it fails.
+     - Not built yet: ``cell:ifg_dice_dff_1``.

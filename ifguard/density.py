@@ -1,8 +1,6 @@
 """Activ and GatPoly density"""
 
 import argparse
-import os
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .cells import GENERATORS
+from .sources import KIT_GDS, KIT_NEIGHBOURS, SourceError, commit, kit_path, shown_kit
 from .template import TEMPLATE
 
 ACTIV = (1, 0)
@@ -19,23 +18,6 @@ ACTIV_LIMIT_PCT = 55
 HAND_TOLERANCE_PCT = 0.01
 BUILD_GDS = Path("build/gds")
 REPORT = Path("reports/density.md")
-KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
-ROOT = Path(__file__).resolve().parents[1]
-
-# Nearest kit cell of each cell; None where the kit has no counterpart
-KIT_NEIGHBOURS = {
-    "ifg_inv_2": "sg13g2_inv_2",
-    "ifg_tap": None,
-    "ifg_fill_1": "sg13g2_fill_1",
-    "ifg_buf_4": "sg13g2_buf_4",
-    "ifg_dice_dff_1": "sg13g2_dfrbpq_1",
-    "ifg_tiehi": "sg13g2_tiehi",
-    "ifg_tielo": "sg13g2_tielo",
-    "ifg_fill_4": "sg13g2_fill_4",
-    "ifg_dice_lat_1": "sg13g2_dlhq_1",
-    "ifg_dice_dffr_1": "sg13g2_dfrbpq_1",
-}
-
 
 class DensityError(RuntimeError):
     pass
@@ -110,24 +92,6 @@ def measure(layout, cell, path, owner):
     return Density(cell, layout.dbu, boundary.area(), covered["activ"], covered["gatpoly"])
 
 
-def kit_path():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise DensityError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
-    return Path(pdk_root) / KIT_GDS
-
-
-def shown_kit(path):
-    """Write the kit path with $PDK_ROOT in place of its value."""
-    pdk_root = os.environ.get("PDK_ROOT")
-    if pdk_root:
-        try:
-            return "$PDK_ROOT/" + Path(path).resolve().relative_to(Path(pdk_root).resolve()).as_posix()
-        except ValueError:
-            pass
-    return str(path)
-
-
 def pct(value):
     return f"{value:.2f}"
 
@@ -171,21 +135,6 @@ def fill_hand_calculation(template=TEMPLATE):
     ]
     activ = t.site_width * sum(height for _, height in heights)
     return heights, activ, t.site_width * t.height
-
-
-def commit():
-    def git(*args):
-        try:
-            result = subprocess.run(["git", "-C", str(ROOT), *args], capture_output=True, text=True, timeout=30)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise DensityError(f"git {' '.join(args)} failed in {ROOT}: {error}")
-        if result.returncode != 0:
-            raise DensityError(f"git {' '.join(args)} failed in {ROOT}: {result.stderr.strip()}")
-        return result.stdout
-
-    head = git("rev-parse", "--short", "HEAD").strip()
-    # Leave out reports/, which the reports themselves rewrite
-    return f"{head} plus uncommitted changes" if git("status", "--porcelain", "--", ".", ":!reports").strip() else head
 
 
 def render(rows, gds_dir, kit_gds, revision):
@@ -331,7 +280,7 @@ def main(argv=None):
         if args.kit is None:
             args.kit = str(kit_path())
         failures = {"bench": bench, "report": report}[args.command](args)
-    except DensityError as error:
+    except (DensityError, SourceError) as error:
         print(f"{args.command}: FAILED: {error}", file=sys.stderr, flush=True)
         return 1
     for failure in failures:

@@ -9,9 +9,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .characterise import Corner, read_corners
-from .characterise import measure, ngspice
-from .characterise.ngspice import SimulationError
+from . import ngspice
+from .characterise import measure
+from .ngspice import Corner, CornerError, SimulationError, read_corners
 
 # Double-exponential pulse of the plan's upset study, carrying exactly Q
 RISE = 20e-12
@@ -453,7 +453,7 @@ def main(argv=None):
         if args.command == "capture":
             return capture_corners(args)
         return schematic(args)
-    except (StrikeError, SimulationError) as error:
+    except (StrikeError, SimulationError, CornerError) as error:
         print(f"seu: FAILED: {error}", file=sys.stderr, flush=True)
         return 1
 

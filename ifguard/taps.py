@@ -187,8 +187,7 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(prog="python -m ifguard.taps")
     parser.add_argument("cells", nargs="*", help="default: every cell")
-    parser.add_argument("--work", default=os.path.join(os.environ.get("SIGNOFF_DIR", "build"), "taps"))
-    parser.add_argument("--gate", action="store_true", help="exit 1 unless every cell matches with one tap per ring")
+    parser.add_argument("--work", default="build/taps")
     args = parser.parse_args(argv)
     cells = args.cells or sorted(GENERATORS)
 
@@ -203,8 +202,8 @@ def main(argv=None):
     print(f"unmatched_cells = {len(unmatched)}")
     print(f"missing_taps = {len(missing)}")
 
-    # Gate on both counts where asked, as the stand-in for sign-off's rows
-    if args.gate and (unmatched or missing):
+    # Fail on either count
+    if unmatched or missing:
         print(f"taps: FAILED: unmatched cells: {', '.join(unmatched) or 'none'}; "
               f"rings without exactly one tap: {', '.join(missing) or 'none'}", file=sys.stderr, flush=True)
         return 1

@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 from .cells import GENERATORS
-from .characterise import NO_LOGIC, CharacteriseError, read_corners
+from .characterise import NO_LOGIC
+from .ngspice import CornerError, read_corners
 from .characterise.liberty import LibertyError, Table, read
 
 OUT = Path("build/verilog/ifguard.v")
@@ -111,7 +112,7 @@ def main(argv=None):
         if not corner:
             raise ModelError(f"the limits file has no corner {CORNER}")
         write(args.cells or sorted(GENERATORS), corner[0].lib)
-    except (ModelError, LibertyError, CharacteriseError) as error:
+    except (ModelError, LibertyError, CornerError) as error:
         print(f"model: FAILED: {error}", file=sys.stderr, flush=True)
         return 1
     return 0

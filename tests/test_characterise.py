@@ -7,9 +7,10 @@ import pytest
 
 from conftest import CASES, ROOT
 import ifguard.characterise as characterise
-from ifguard.characterise import Arc, CharacteriseError, Corner, measure, ngspice
+from ifguard import ngspice
+from ifguard.characterise import Arc, CharacteriseError, measure
 from ifguard.characterise.measure import MeasureError
-from ifguard.characterise.ngspice import SimulationError
+from ifguard.ngspice import Corner, CornerError, SimulationError
 
 VDD = 1.2
 RC = 50e-12
@@ -167,7 +168,7 @@ def test_function_naming_no_input_fails():
 # Refusals of inputs
 
 def test_corners_come_from_the_limits_file():
-    corners = characterise.read_corners(ROOT / "signoff" / "ifguard.limits.toml")
+    corners = ngspice.read_corners(ROOT / "signoff" / "ifguard.limits.toml")
     assert [(c.name, c.process, c.vdd, c.temp) for c in corners] == [
         ("typ_1p20V_25C", "tt", 1.2, 25.0), ("slow_1p08V_125C", "ss", 1.08, 125.0)]
     assert [c.lib.as_posix() for c in corners] == ["build/lib/ifguard_typ_1p20V_25C.lib",
@@ -182,13 +183,13 @@ def test_corner_missing_from_the_limits_file_fails():
 def test_corner_without_its_temperature_fails(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text('[[corner]]\nname = "typ_1p20V_25C"\nprocess = "tt"\nvdd = 1.2\nlib = ["lib/a.lib"]\n')
-    with pytest.raises(CharacteriseError, match="a corner has no temp"):
-        characterise.read_corners(limits)
+    with pytest.raises(CornerError, match="a corner has no temp"):
+        ngspice.read_corners(limits)
 
 
 def test_missing_limits_file_fails(tmp_path):
-    with pytest.raises(CharacteriseError, match="missing limits file"):
-        characterise.read_corners(tmp_path / "none.toml")
+    with pytest.raises(CornerError, match="missing limits file"):
+        ngspice.read_corners(tmp_path / "none.toml")
 
 
 def test_missing_netlist_fails(tmp_path, monkeypatch):

@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from ifguard import seu
-from ifguard.characterise import Corner, measure, ngspice, read_corners
-from ifguard.characterise.ngspice import SimulationError
+from ifguard import ngspice, seu
+from ifguard.characterise import measure
+from ifguard.ngspice import Corner, SimulationError, read_corners
 from ifguard.seu import StrikeError
 
 CORNER = Corner("typ_1p20V_25C", "tt", 1.2, 27.0, Path("build/lib/ifguard_typ_1p20V_25C.lib"))

@@ -5,15 +5,15 @@ import os
 import re
 import shutil
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..density import KIT_NEIGHBOURS
-from . import liberty, measure, ngspice
+from .. import ngspice
+from ..ngspice import LIMITS, Corner, read_corners
+from ..sources import KIT_NEIGHBOURS
+from . import liberty, measure
 
-LIMITS = Path("signoff/ifguard.limits.toml")
 BUILD = Path("build")
 KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 
@@ -46,15 +46,6 @@ class CharacteriseError(RuntimeError):
 
 
 @dataclass
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-    lib: Path
-
-
-@dataclass
 class Arc:
     cell: str
     pin: str
@@ -84,30 +75,6 @@ class Job:
     started: float = 0.0
     seconds: float = 0.0
     error: str = ""
-
-
-def read_corners(path=LIMITS):
-    """Return the corners of the locked limits file, each with the path of its built Liberty."""
-    path = Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"missing limits file {path}")
-    try:
-        limits = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CharacteriseError(f"{path}: {error}")
-    corners = []
-    for entry in limits.get("corner", []):
-        try:
-            libs = entry["lib"]
-            if len(libs) != 1:
-                raise CharacteriseError(f"{path}: corner {entry['name']} names {len(libs)} Liberty files, not one")
-            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                                  BUILD / "lib" / Path(libs[0]).name))
-        except KeyError as error:
-            raise CharacteriseError(f"{path}: a corner has no {error.args[0]}")
-    if not corners:
-        raise CharacteriseError(f"{path} names no corner")
-    return corners
 
 
 def pick_corners(names, path=LIMITS):

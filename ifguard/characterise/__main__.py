@@ -5,8 +5,8 @@ import json
 import sys
 import time
 
+from .. import ngspice
 from . import BUILD, CharacteriseError, characterise, pick_corners, write_libraries
-from . import ngspice
 from ..cells import GENERATORS
 from .liberty import LibertyError
 
@@ -25,7 +25,7 @@ def main(argv=None):
         corners = pick_corners(args.corner)
         jobs, setups = characterise(cells, corners, max(1, args.jobs))
         write_libraries(cells, corners, jobs, setups, COMMAND)
-    except (CharacteriseError, LibertyError) as error:
+    except (CharacteriseError, ngspice.CornerError, LibertyError) as error:
         print(f"characterise: FAILED:\n{error}", file=sys.stderr, flush=True)
         return 1
 

@@ -6,8 +6,9 @@ import os
 import sys
 from pathlib import Path
 
-from ..density import KIT_NEIGHBOURS, DensityError, commit
-from . import BUILD, KIT_LIBERTY, CharacteriseError, LOGIC, read_corners
+from ..ngspice import CornerError, read_corners
+from ..sources import KIT_NEIGHBOURS, SourceError, commit
+from . import BUILD, KIT_LIBERTY, CharacteriseError, LOGIC
 from .liberty import LibertyError, Table, read
 
 REPORT = Path("reports/characterisation.md")
@@ -116,7 +117,7 @@ def main(argv=None):
             raise ReportError(f"missing {TIMING}; run make characterise first")
         timing = json.loads(TIMING.read_text())
         text = render(read_corners(), timing, commit())
-    except (ReportError, CharacteriseError, LibertyError, DensityError, json.JSONDecodeError, KeyError) as error:
+    except (ReportError, CharacteriseError, CornerError, LibertyError, SourceError, json.JSONDecodeError, KeyError) as error:
         print(f"report: FAILED: {error}", file=sys.stderr, flush=True)
         return 1
     args.out.parent.mkdir(parents=True, exist_ok=True)

@@ -1,13 +1,55 @@
-"""ngspice decks and runs"""
+"""ngspice decks, runs and corners"""
 
 import os
 import re
 import subprocess
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
+
+LIMITS = Path("signoff/ifguard.limits.toml")
+BUILT_LIB = Path("build/lib")
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+class CornerError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    lib: Path
+
+
+def read_corners(path=LIMITS):
+    """Return the corners of the locked limits file, each with the path of its built Liberty."""
+    path = Path(path)
+    if not path.is_file():
+        raise CornerError(f"missing limits file {path}")
+    try:
+        limits = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"{path}: {error}")
+    corners = []
+    for entry in limits.get("corner", []):
+        try:
+            libs = entry["lib"]
+            if len(libs) != 1:
+                raise CornerError(f"{path}: corner {entry['name']} names {len(libs)} Liberty files, not one")
+            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                  BUILT_LIB / Path(libs[0]).name))
+        except KeyError as error:
+            raise CornerError(f"{path}: a corner has no {error.args[0]}")
+    if not corners:
+        raise CornerError(f"{path} names no corner")
+    return corners
 
 
 # Model files of the kit, loaded by path because $PDK names another kit on this machine

@@ -28,9 +28,8 @@ Two commands do everything on a fresh machine:
     make test     # build, run the project's tests, then `signoff run signoff/ifguard.toml`
 
 `make test` runs pytest, the tap check, the density measurement and then the sign-off, and fails
-when any of them fails. The sign-off is the `signoff`
-command, which this project needs and does not provide. Only a run whose last line reads
-`SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, because every item that fails is
+when any of them fails. The sign-off is the `signoff` command, which this project needs and does
+not provide. Only a run whose last line reads `SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, because every item that fails is
 on the pending list, and no release may be cut while `signoff/pending` holds a row.
 
 `.ci/run` installs what the project uses (the Debian packages make and patch, and the Python
@@ -78,7 +77,10 @@ and ntap1 as wires, so it passes a schematic that the kit's LVS refuses. `make t
 the kit's `run_lvs.py` on every cell and fails unless the kit's own log says that the netlists
 match and the extracted netlist holds exactly one ptap1 from the substrate to VSS and one ntap1
 from NWell to VDD, with every transistor's body behind its ring's tap. It reads the log and the
-`.lvsdb`, never the exit status, which is 0 on a mismatch.
+`.lvsdb`, never the exit status, which is 0 on a mismatch. The tap check is a gate of `make test`
+of its own and not a sign-off bench, because sign-off takes a bench's figures only from a run on a
+cell's extracted netlist, and this check reads layouts and simulates nothing. The planted psd ring
+of `tests/faults/psd_ring.patch` must fail it, and sign-off's `faults` check runs that patch.
 
 ## Characterisation
 
@@ -124,15 +126,25 @@ GatPoly coverage of every cell beside its nearest kit cell. GatPoly stays well u
 least 15%) inside the rows, where the rings leave no room for GatPoly filler, so you must meet
 GFil.g elsewhere on the chip.
 
+## Locked files
+
+Three files are locked copies of the specification: `signoff/ifguard.limits.toml` (corners and the
+rows of the upset study), `rules/hardening.json` (the values of the hardening rules HR.dice.a,
+HR.dice.b, HR.lu.a and HR.lu.b) and `rules/tightened.json` (the tightened kit rule values, in the
+kit's own format). Sign-off's lock check compares them with the specification's copy, and a file
+that differs fails it. Never edit them here. The hardening deck and `make hardening`, which will
+read `rules/`, are not written yet (`signoff/pending`).
+
 ## Folders
 
 | folder | holds |
 | --- | --- |
-| `ifguard/` | the template, the layout generators, the Magic runner, the GDS finish, the LEF writer, the tap check, the density measurement, the characteriser and the Verilog writer |
+| `ifguard/` | the template, the layout generators, the Magic runner, the GDS finish, the LEF writer, the tap check, the density measurement, the ngspice runner and corner reader (`ngspice.py`), the kit paths and report commits (`sources.py`), the characteriser, the strike bench and the Verilog writer |
 | `cells/CELL/` | the CDL schematic, written apart from the layout, and the generated Tcl |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views |
 | `benches/` | ngspice decks of the sign-off benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `rules/` | the locked hardening rule values and tightened kit rule values |
 | `tests/` | pytest tests, with `cases/`, `fixtures/` and `faults/` |
 | `doc/` | `design_review.rst`, the project's table of review findings, and `dice_dff.rst`, the flip-flop's circuit with its generated strike tables |
 | `reports/` | short committed reports: CI stage times, cell density and characterisation |
