@@ -372,7 +372,10 @@ plan and are kept here in the project's words.
        cell held its bit.
      - high
      - Q is driven by a C-element of S1 and S3 with no inner node.
-     - Not built yet: ``ifguard:spec:dff_q_glitch_storage``.
+     - ``make seu-schematic`` and ``make seu-stages`` on the schematic (``doc/dice_dff.rst``,
+       sections Strikes and Output stages compared): no storage-node strike leaves Q wrong, at tt
+       27 C and ss 125 C with 1 fF on Q. The extracted run is not built yet
+       (``ifguard:spec:dff_q_glitch_storage``).
    * - L4
      - Abutted rings are one tap device to the kit's LVS, so a block schematic of cell instances
        does not match there.
@@ -410,7 +413,9 @@ plan and are kept here in the project's words.
        strike on the inner node.
      - medium
      - The C-element of S1 and S3 drives Q itself.
-     - Not built yet: ``ifguard:spec:dff_q_glitch_storage``.
+     - ``make seu-stages``: its slower clock to Q is 1.25 times the inverter's at tt and ss, its
+       rising edge 1.45 times. Strikes on its own inner nodes QPA and QPB at 1000 fC still leave
+       Q wrong for 460 ps (``doc/dice_dff.rst``, section Output stage).
    * - R3.5
      - With the strike sense swapped, only the kit reference trips, and it had no row.
      - medium

@@ -60,7 +60,7 @@ is low and the slave while CLK is high.
      - M3 and M1, through a clocked inverter of its own
    * - Q
      - D
-     - an inverter of S1
+     - a C-element of S1 and S3 (section Output stage)
 
 Write paths
 -----------
@@ -90,14 +90,46 @@ clock that no other node of its latch uses, and its own data.
 
 The first form of the circuit had a separate inverter of CLK for every storage node, eight in
 all and 70 transistors. Sharing each master node's local clock with the slave node that it feeds
-meets the same rule with 62 transistors. Both forms went through the strike run of the last
-section with no flip. That run struck the storage nodes only while their own latch held, 630
+meets the same rule with 62 transistors, and the C-element that drives Q (section Output stage)
+brings the cell to 68. The first two forms, with Q from an inverter of S1, went through the strike
+run of the last section with no flip. That run struck the storage nodes only while their own latch held, 630
 strikes on the first form and 558 on the one built. The run below also strikes them in the other
 clock phase.
 
 A strike on CLK, D or Q outside the cell is a transient of the driving cell and of the net, which
-no storage cell can mask. Q itself is driven from S1 alone, so a strike on S1 is seen on Q as a
-glitch while the slave restores S1. The stored bit is kept.
+no storage cell can mask.
+
+Output stage
+------------
+
+Q is driven by a C-element of S1 and S3, the two slave nodes that store not D. Its PMOS stack
+pulls Q up only while S1 and S3 are both low, and its NMOS stack pulls Q down only while both are
+high. The stage has no node of its own that drives Q through a further gate, so it has no node
+whose strike alone can drive Q wrong.
+
+A strike on one slave node moves only that node. It turns off the transistor that it gates in the
+stack that holds Q and turns on one transistor of the other stack, whose second transistor stays
+off. Neither stack then drives Q, and Q floats on its load and its own diffusion for as long as the
+slave takes to restore the struck node. It keeps its level, apart from the charge that it shares
+with the inner node of the stack that the strike half opens and the charge that couples through
+the gates of the struck node. The largest move of Q while it floats is measured at the smallest
+load of the Liberty grid (1 fF), where it is largest, and is given in ``doc/dice_dff_stages.rst``.
+
+Each stack is twice the width of the inverter of S1 that drove Q before (0.8 um NMOS and 1.2 um
+PMOS), so that Q is driven as strongly. Each stack is drawn as two stacks of the inverter's
+widths in parallel, mirrored about the Q drain, so that every transistor fits its band in one
+finger. Their inner nodes (QNA and QNB, QPA and QPB) are not joined.
+
+The stage costs clock to Q, because S1 and S3 now carry twice the gate width of the inverter
+between them and Q carries twice the drain. A strike against the write just before CLK rises
+delays Q on S1, S3 and their neighbours, where it delayed Q on S1 alone before, because Q now
+waits for both S1 and S3. The comparison of both stages is in the section Output stages compared
+below.
+
+The stage's own nodes are not storage nodes and can still move Q. A strike of 1000 fC on QPA or
+QPB while the cell holds 1 pulls Q down through the PMOS that S3 holds on, and left Q past VDD/2
+for 460 ps in the schematic run (section Strikes). A strike on Q itself is a strike on the
+output net, as with any output stage.
 
 Transistor sizes
 ----------------
@@ -143,20 +175,20 @@ from the CDL.
      - 6.72
      - 9.60
      - 16.32
-   * - output inverter, 0.8n and 1.2p
-     - 2
-     - 0.80
-     - 1.20
-     - 2.00
+   * - output C-element, two stacks of 0.8n and 1.2p in parallel
+     - 8
+     - 3.20
+     - 4.80
+     - 8.00
    * - all
-     - 62
-     - 20.12
-     - 27.60
-     - 47.72
+     - 68
+     - 22.52
+     - 31.20
+     - 53.72
 
 sg13g2_dfrbpq_1 has 32 transistors and 19.32 um of channel width, with its reset. The rule of one
 write, one local clock and one data path for each node costs the four local clock inverters (8
-transistors, 4.24 um) and the two data inverters (4 transistors, 2.12 um). The writes are 68% of
+transistors, 4.24 um) and the two data inverters (4 transistors, 2.12 um). The writes are 61% of
 the width, because each is a stack of two that must overcome a keeper. The keepers are small, so
 that a write wins against them, and their NMOS and PMOS are equal, so that the NMOS of a loop
 neighbour wins the contention that a strike starts.
@@ -168,7 +200,8 @@ in a band (two NMOS of 0.42 um with 0.21 um of Act.b between them use 1.05 um).
 Function
 --------
 
-``python -m ifguard.seu capture`` simulates the CDL with a 2 fF load on Q. D changes while CLK is
+``python -m ifguard.seu capture`` simulates the CDL with 1 fF on Q, the smallest load of the
+flip-flop's Liberty grid. D changes while CLK is
 high and is taken only at the next rising edge. The test ``tests/test_seu.py`` runs the same
 simulation at both corners of the specification and fails if Q is wrong at any read.
 
@@ -180,13 +213,13 @@ simulation at both corners of the specification and fails if Q is wrong at any r
      - Q falling, ps
      - sg13g2_dfrbpq_1, Q rising and falling, ps
    * - typ_1p20V_25C
-     - 84.9 and 88.3
-     - 112.5
-     - 154.4 and 149.7
+     - 116.0 and 115.2
+     - 135.9
+     - 150.7 and 146.4
    * - slow_1p08V_125C
-     - 132.2 and 138.2
-     - 174.2
-     - 238.2 and 233.2
+     - 180.2 and 178.9
+     - 210.0
+     - 232.5 and 227.8
 
 These are schematic figures with no wiring, for comparing the circuits. The Liberty of the
 flip-flop comes from its extracted layout.
@@ -202,24 +235,30 @@ The placement puts the cell in four groups, one for each local clock CKBi. A gro
 inverter that makes CKBi, the master node Mi with its write and keepers, and the slave node
 S(-i mod 4) that Mi writes, with its write and keepers. The NMOS sit along the bottom of the NMOS
 band, the PMOS along the top of the PMOS band, and the N and P transistor of each position share
-one x. The output inverter that drives Q ends the cell. ``tests/test_dice.py`` checks the
+one x. The output C-element that drives Q ends the cell, with its two stacks mirrored about the Q
+drain. ``tests/test_dice.py`` checks the
 placement against the CDL transistor by transistor (gate net, width and the two nets beside each
 gate), and checks the drain diffusions of the storage nodes against both spacings of the section
 Storage.
 
-.. list-table:: Placement of ``tests/test_dice.py`` (44 sites)
+.. list-table:: Placement of ``tests/test_dice.py`` (50 sites)
    :header-rows: 1
 
    * - figure
      - value
    * - width
-     - 44 sites, 21.12 um
+     - 50 sites, 24.00 um
    * - area
-     - 133.06 um2, 2.72 times sg13g2_dfrbpq_1 (48.99 um2); the project aims at 1.8 times
+     - 151.20 um2, 3.09 times sg13g2_dfrbpq_1 (48.99 um2); the project aims at 1.8 times
    * - nearest same-bit drains of one type (HR.dice.a)
-     - 9.31 um (M1 to M3, S1 to S3), one group apart
+     - 9.82 um (M0 to M2, M1 to M3, S0 to S2, S1 to S3), one group apart
    * - nearest N drain of Xi to P drain of X(i-1) (HR.dice.b)
-     - 5.34 um (M3 to M2, S2 to S1)
+     - 5.54 um (M1 to M0, M3 to M2, S0 to S3, S2 to S1)
+
+The C-element strip is 2.72 um wide against 0.81 um for the inverter, and the fewest sites on
+which this placement finds room for every gate head is 50, against 44 with the inverter. The
+heads of the two S3 gates beside Q must keep clear of the Q pin column, so the inner nodes of the
+stacks are 0.55 um wide.
 
 Routing sets the width. Each latch is a ring of four nodes, so two of its node nets always span
 most of the cell, and both latches, CLK and D cross the middle of the cell together: about 12
@@ -234,9 +273,17 @@ Strikes
 -------
 
 ``make seu-schematic`` strikes every internal node of the schematic with the double-exponential
-current of the upset study (rise 20 ps, fall 200 ps), at 20, 100 and 1000 fC, at tt and 27 C. A
-node at 1 is pulled down and a node at 0 up. The stored bit is read from every storage node and Q
-3 ns after the strike, and a strike flips if any of them differs from a run with no strike.
+current of the upset study (rise 20 ps, fall 200 ps), at 20, 100 and 1000 fC, at tt and 27 C, with
+1 fF on Q. A node at 1 is pulled down and a node at 0 up, except across CLK rising, where a
+storage node or Q is pushed against the level that the write brings. The stored bit is read from
+every storage node and Q 3 ns after the strike, and a strike flips if any of them differs from a
+run with no strike.
+
+The same runs give two figures of Q. Where the cell holds its bit, the Q wrong time is the time
+within 3 ns of the strike that Q spends past VDD/2 on the wrong side, with Q's largest move
+towards that side as a share of VDD. In the edge runs, clock to Q runs from CLK's rising crossing
+of VDD/2 to Q's last crossing towards the new bit. Both are read from the same waveform as the
+flip, and a waveform that lacks Q or ends before the window fails the strike.
 
 .. list-table:: Runs
    :header-rows: 1
@@ -252,7 +299,7 @@ node at 1 is pulled down and a node at 0 up. The stored bit is read from every s
      - every node
    * - edge
      - bit stored, CLK low, D opposite; the strike starts 50 ps before CLK rises
-     - every node outside the loops; the new bit must be taken
+     - every node; the new bit must be taken
    * - clk_fall_0ps to clk_fall_600ps
      - bit stored, D equal to it, CLK falls 0, 100, 300 or 600 ps after the strike starts
      - master nodes
@@ -262,9 +309,34 @@ RESET_B held high. It must flip in at least one run of each kind (a storage node
 enable node with D opposite, a master node with CLK falling 100 ps or later), which shows that
 the bench can flip a cell at all.
 
-In the run below (``make seu-schematic``, 251 s on 8 workers), none of the 606 strikes on
-ifg_dice_dff_1 flips its bit. sg13g2_dfrbpq_1 flips in 93 of 312, in every kind of run, from 20 fC
-upwards. The run is on the schematic, with no wiring. The upset study repeats it on the extracted
-layout, with bisection of the critical charge, once the layout exists.
+In the run below (``make seu-schematic``, 259 s on 8 workers), none of the 726 strikes on
+ifg_dice_dff_1 flips its bit, and no strike on one of its eight storage nodes leaves Q past VDD/2
+on the wrong side. While Q floats after such a strike, it moves at most 32% of VDD towards the
+wrong side, with 1 fF on Q. Q is left wrong only by strikes on Q itself and on the inner nodes
+QPA and QPB of the output stage. sg13g2_dfrbpq_1 flips in 107 of 336, in every kind of run, from
+20 fC upwards. The run is on the schematic, with no wiring. The upset study repeats it on the
+extracted layout, with bisection of the critical charge, once the layout exists.
 
 .. include:: dice_dff_strikes.rst
+
+Output stages compared
+----------------------
+
+Q was first driven by an inverter of S1. ``make seu-stages`` strikes the schematic with each
+output stage on every node, while the cell holds and across CLK rising, at tt 27 C and ss 125 C
+with 1 fF on Q, and simulates clock to Q with no strike. The former schematic is kept as
+``tests/cases/ifg_dice_dff_1_q_inverter.cdl`` for this run only.
+
+The C-element was to replace the inverter only if no strike on a storage node glitches Q and its
+clock to Q stays within 1.3 times the inverter's at both corners. No storage-node strike glitches
+Q with the C-element, against up to 975 ps of wrong Q after strikes on M0, M3, S0, S1 and S2 with
+the inverter. Its slower edge (Q falling) is 1.25 times the inverter's at both corners. Its rising
+edge alone is 1.45 times at tt and 1.44 times at ss, because the inverter's rising edge is the
+faster of its two. The slower edge bounds a path, so the C-element is kept.
+
+A strike of 1000 fC against the write, 50 ps before CLK rises, delays Q to between 589 and 960 ps
+after the edge with the C-element on every storage node (tt). With the inverter, the same strikes
+delayed Q to between 574 and 931 ps on M0, M2, M3, S1 and S2, and left M1, S0 and S3 under 160 ps.
+Only that one strike time was run.
+
+.. include:: dice_dff_stages.rst

@@ -15,6 +15,7 @@ NP_PAIR_SPACE = 2.50            # HR.dice.b
 END = 0.34                      # Cnt.c 0.07 + contact + Cnt.f 0.11
 INNER = 0.38                    # Cnt.f + contact + Cnt.f
 STACK = 0.38                    # as wide as a contacted region, so that heads fit either side of a riser
+OUTPUT_STACK = 0.55             # two grid steps more, so that the S3 heads beside Q clear its pin column
 GAP = 0.21                      # Act.b between strips
 PULL_BACK = 0.07                # Gat.d from a short gate to its taller neighbour's diffusion
 
@@ -98,11 +99,18 @@ def group(index):
 
 
 def output_stage():
-    return ([("d", "VSS"), ("g", "S1", 0.8, "MNQ"), ("d", "Q")],
-            [("d", "VDD"), ("g", "S1", 1.2, "MPQ"), ("d", "Q")])
+    """Return the N and P sequences of the C-element of S1 and S3, two stacks mirrored about the Q drain."""
+    def sequence(band):
+        n = band == "n"
+        rail, letter, width, inner = ("VSS", "N", 0.8, "QN") if n else ("VDD", "P", 1.2, "QP")
+        return [("d", rail), ("g", "S1", width, f"M{letter}Q1A"), ("d", f"{inner}A"), ("g", "S3", width, f"M{letter}Q3A"),
+                ("d", "Q"), ("g", "S3", width, f"M{letter}Q3B"), ("d", f"{inner}B"), ("g", "S1", width, f"M{letter}Q1B"),
+                ("d", rail)]
+
+    return sequence("n"), sequence("p")
 
 
-STACK_NETS = ("MWN", "MWP", "SWN", "SWP")
+STACK_NETS = ("MWN", "MWP", "SWN", "SWP", "QN", "QP")
 
 
 def is_stack(net):
@@ -128,7 +136,9 @@ def place(template, groups, extra=None):
         for position, (n_item, p_item) in enumerate(zip(n_items, p_items)):
             last = position == len(n_items) - 1
             if n_item[0] == "d":
-                if is_stack(n_item[1]):
+                if n_item[1].startswith(("QN", "QP")):
+                    width = OUTPUT_STACK
+                elif is_stack(n_item[1]):
                     width = STACK
                 elif position == 0 or last:
                     width = END
@@ -322,21 +332,24 @@ def spread(devices, regions, extra):
 
 
 def place_output(devices, regions, t, sites, width):
-    """Move the output strip so that Q sits on the last Metal2 track clear of the right strap; return Q's x."""
+    """Move the output strip right until Q sits on the last Metal2 track that keeps the strip inside the cell
+    and clear of the right strap; return Q's x."""
     start, stop = strip_bounds(devices, regions)[-1]
     q_region = next(r for r in regions if r.net == "Q" and r.band == "n")
     q_x = contact_x(devices, q_region, t)
-    limit = width - t.strap_x - t.contact - t.m1_space - t.pin_width / 2
-    track = max(k for k in range(sites) if t.m2_offset + k * t.m2_pitch <= limit + 1e-9)
-    move = round(t.m2_offset + track * t.m2_pitch - q_x, 3)
+    limit = min(width - t.strap_x - t.contact - t.m1_space - t.pin_width / 2,
+                q_x + width - t.device_x_min - stop)
     previous = max(r.x1 for r in regions if r.x1 < start - 1e-9)
-    if start + move - previous < GAP - 1e-9 or q_region.x1 + move > width - t.device_x_min + 1e-9:
+    lowest = q_x - (start - previous - GAP)
+    tracks = [k for k in range(sites) if lowest - 1e-9 <= t.m2_offset + k * t.m2_pitch <= limit + 1e-9]
+    if not tracks:
         raise DiceError(f"no Metal2 track for Q between the last strip and the right edge of {sites} sites")
+    move = round(t.m2_offset + max(tracks) * t.m2_pitch - q_x, 3)
     move_strip(devices, regions, start, stop, move)
     return contact_x(devices, q_region, t)
 
 
-def ifg_dice_dff_1(template, sites=44, groups=(0, 1, 2, 3), log=None):
+def ifg_dice_dff_1(template, sites=50, groups=(0, 1, 2, 3), log=None):
     layout = frame(Layout("ifg_dice_dff_1", sites, template))
     t = layout.template
     width = layout.width

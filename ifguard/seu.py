@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import ngspice
-from .characterise import measure
+from .characterise import kit_index, measure
 from .ngspice import Corner, CornerError, SimulationError, read_corners
 
 # Double-exponential pulse of the plan's upset study, carrying exactly Q
@@ -25,6 +25,7 @@ RECOVER = 3e-9              # time from the strike to the read
 MAX_STEP = 2e-12
 CHARGES = (20e-15, 100e-15, 1000e-15)
 CLK_FALL_DELAYS = (0.0, 100e-12, 300e-12, 600e-12)
+TIME_TOLERANCE = 1e-14      # a waveform may end this much before its window and still cover it
 
 
 class StrikeError(RuntimeError):
@@ -102,9 +103,12 @@ def spice_of_cdl(lines, cell):
     return "\n".join(out) + "\n", ports, internal
 
 
-def own_cell(root=Path(".")):
+OWN_CDL = Path("cells/ifg_dice_dff_1/ifg_dice_dff_1.cdl")
+
+
+def own_cell(path=OWN_CDL):
     cell = "ifg_dice_dff_1"
-    text, ports, nodes = spice_of_cdl(read_subckt(root / "cells" / cell / f"{cell}.cdl", cell), cell)
+    text, ports, nodes = spice_of_cdl(read_subckt(path, cell), cell)
     master = [f"M{i}" for i in range(4)]
     slave = [f"S{i}" for i in range(4)]
     return Cell(cell, ports, nodes, text, master + slave + ["Q"], master, slave)
@@ -182,12 +186,17 @@ def probe(cell, node):
     return f"v({cell.node_ref(node)})"
 
 
+def load_of(corner):
+    """Return the smallest load of the flip-flop's Liberty grid at the corner, in farads."""
+    return kit_index("ifg_dice_dff_1", corner)[1][0] * 1e-12
+
+
 def bench(cell, corner, title, netlist, clk, data):
     """Return the deck's header, the cell, its supplies, CLK, D, the held inputs and the load on Q."""
     vdd = corner.vdd
     lines = ngspice.header(title, corner, netlist)
     lines += [instance(cell), f"vvdd vdd 0 {vdd}", "vvss vss 0 0", f"vclk clk 0 pwl({pwl(clk, vdd)})",
-              f"vd d 0 pwl({pwl(data, vdd)})", "cq q 0 2f"]
+              f"vd d 0 pwl({pwl(data, vdd)})", f"cq q 0 {load_of(corner):.6g}"]
     lines += [f"v{pin.lower()} {pin.lower()} 0 {held * vdd}" for pin, held in cell.ties.items()]
     return lines
 
@@ -200,7 +209,7 @@ def deck(cell, corner, run, netlist, node=None, sense=1, charges=(0.0,)):
     lines.append(strike_source(cell.node_ref(node) if node else "strike_open", sense, strike))
     if not node:
         lines.append("rstrike strike_open 0 1k")
-    watched = [probe(cell, name) for name in (cell.nodes + ["Q"] if not node else cell.storage)]
+    watched = [probe(cell, name) for name in (cell.nodes + ["Q"] if not node else cell.storage)] + ["v(clk)"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for number, charge in enumerate(charges):
         lines += [f"alterparam q = {charge:.6g}", "reset", f"tran {MAX_STEP / 4:g} {end:.6g} 0 {MAX_STEP:g}",
@@ -228,12 +237,88 @@ class Outcome:
     charge: float
     flipped: bool
     wrong: list
+    q_wrong: float = None       # seconds that Q spends past VDD/2 on the wrong side, for runs that hold Q
+    q_excursion: float = None   # Q's largest move towards the wrong side, as a share of VDD
+    clock_to_q: float = None    # from CLK rising to Q's last edge, for edge runs that take the new bit
+
+
+def check_window(times, values, start, stop, what):
+    """Fail unless the waveform is readable and covers start to stop."""
+    if len(times) != len(values) or len(times) < 2:
+        raise measure.MeasureError(f"{what}: {len(times)} times and {len(values)} values, not two or more of each")
+    if not all(math.isfinite(value) for value in list(times) + list(values)):
+        raise measure.MeasureError(f"{what}: a sample is not a finite number")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise measure.MeasureError(f"{what}: the times do not rise")
+    if times[0] > start + TIME_TOLERANCE or times[-1] < stop - TIME_TOLERANCE:
+        raise measure.MeasureError(f"{what}: the waveform covers {times[0] * 1e9:.4g} to {times[-1] * 1e9:.4g} ns, "
+                                   f"not the window {start * 1e9:.4g} to {stop * 1e9:.4g} ns")
+
+
+def wrong_time(times, values, vdd, expected, start, stop, what="Q"):
+    """Return the time within start to stop that values spend past vdd/2 on the side away from expected (0 or 1),
+    and their largest move towards that side as a share of vdd."""
+    check_window(times, values, start, stop, what)
+    half = vdd / 2
+    sign = 1 if expected == 0 else -1
+    rail = 0.0 if expected == 0 else vdd
+    total, excursion = 0.0, 0.0
+    for index in range(1, len(times)):
+        t0, t1 = times[index - 1], times[index]
+        if t1 <= start or t0 >= stop:
+            continue
+        v0, v1 = values[index - 1], values[index]
+
+        # Clip the segment to the window, interpolating linearly
+        a, b = max(t0, start), min(t1, stop)
+        va = v0 + (v1 - v0) * (a - t0) / (t1 - t0)
+        vb = v0 + (v1 - v0) * (b - t0) / (t1 - t0)
+        excursion = max(excursion, sign * (va - rail) / vdd, sign * (vb - rail) / vdd)
+
+        # Add the part of the segment past half on the wrong side
+        past_a, past_b = sign * (va - half), sign * (vb - half)
+        if past_a > 0 and past_b > 0:
+            total += b - a
+        elif past_a > 0 or past_b > 0:
+            share = past_a / (past_a - past_b)
+            total += share * (b - a) if past_a > 0 else (1 - share) * (b - a)
+    return total, excursion
+
+
+def clock_to_q(times, clk, q, vdd, start, stop, new):
+    """Return the time from CLK's first rising crossing of vdd/2 after start to Q's last crossing towards new.
+
+    A strike can move Q to the new bit before CLK rises, and the figure is then negative.
+    """
+    check_window(times, clk, start, stop, "CLK")
+    check_window(times, q, start, stop, "Q")
+    rising = [when for when, sense in measure.crossings(times, clk, vdd / 2) if sense > 0 and start <= when <= stop]
+    if not rising:
+        raise measure.MeasureError("CLK does not rise between the strike and the end of the window")
+    towards = 1 if new else -1
+    edges = [when for when, sense in measure.crossings(times, q, vdd / 2) if sense == towards and start <= when <= stop]
+    if not edges:
+        raise measure.MeasureError(f"Q does not cross to {new} within the window")
+    return edges[-1] - rising[0]
+
+
+def q_figures(cell, corner, run, data, strike, end):
+    """Return the Q figures of one run: wrong time and excursion where Q must hold, clock to Q where it must change."""
+    _, _, _, _, expected = run.stimulus()
+    times, q = data["time"], data[probe(cell, "Q")]
+    if run.kind == "edge":
+        if level(q[-1], corner.vdd, "Q") != expected:
+            return {}
+        return {"clock_to_q": clock_to_q(times, data["v(clk)"], q, corner.vdd, strike, end, expected)}
+    wrong, excursion = wrong_time(times, q, corner.vdd, expected, strike, strike + RECOVER)
+    return {"q_wrong": wrong, "q_excursion": excursion}
 
 
 def reference(cell, corner, run, folder, netlist):
-    """Run the stimulus with no strike; return the voltage of every node at the strike and the read state."""
+    """Run the stimulus with no strike; return the voltage of every node at the strike, the read state and the Q
+    figures."""
     folder.mkdir(parents=True, exist_ok=True)
-    lines, watched, strike, _ = deck(cell, corner, run, netlist)
+    lines, watched, strike, end = deck(cell, corner, run, netlist)
     ngspice.run(lines, folder)
     data = ngspice.read_table(folder / "strike_0.txt", watched)
     index = next(i for i, t in enumerate(data["time"]) if t >= strike)
@@ -244,7 +329,11 @@ def reference(cell, corner, run, folder, netlist):
     if state["Q"] != expected:
         raise StrikeError(f"{cell.name} {run.name} reference: Q ends at {state['Q']}, not {expected}; "
                           "the stimulus does not store what the run needs")
-    return at_strike, state
+    try:
+        figures = q_figures(cell, corner, run, data, strike, end)
+    except measure.MeasureError as error:
+        raise StrikeError(f"{cell.name} {run.name} reference: {error}")
+    return at_strike, state, figures
 
 
 def strike_node(cell, corner, run, node, sense, state, folder, netlist, charges):
@@ -253,7 +342,7 @@ def strike_node(cell, corner, run, node, sense, state, folder, netlist, charges)
         raise StrikeError(f"{cell.name} {run.name}: node {node} is not in the netlist "
                           f"(charges {', '.join(f'{c * 1e15:g} fC' for c in charges)})")
     folder.mkdir(parents=True, exist_ok=True)
-    lines, watched, _, _ = deck(cell, corner, run, netlist, node, sense, charges)
+    lines, watched, strike, end = deck(cell, corner, run, netlist, node, sense, charges)
     try:
         ngspice.run(lines, folder)
     except SimulationError as error:
@@ -265,36 +354,47 @@ def strike_node(cell, corner, run, node, sense, state, folder, netlist, charges)
         try:
             data = ngspice.read_table(folder / f"strike_{number}.txt", watched)
             read = {name: level(data[probe(cell, name)][-1], corner.vdd, f"{what}: {name}") for name in cell.storage}
-        except SimulationError as error:
+            figures = q_figures(cell, corner, run, data, strike, end)
+        except (SimulationError, measure.MeasureError) as error:
             raise StrikeError(f"{what}: {error}")
         wrong = [name for name in cell.storage if read[name] != state[name]]
-        outcomes.append(Outcome(cell.name, node, run.name, run.bit, charge, bool(wrong), wrong))
+        outcomes.append(Outcome(cell.name, node, run.name, run.bit, charge, bool(wrong), wrong, **figures))
     return outcomes
 
 
-def plan(cell):
-    """Return (run, nodes) pairs: every node in both clock phases while the cell holds its bit, the
-    nodes outside the loops across CLK rising with D opposite, and master nodes with CLK falling
-    during recovery."""
+def plan(cell, nodes=None, fall_runs=True):
+    """Return (run, nodes) pairs: every node in both clock phases while the cell holds its bit, every node across
+    CLK rising with D opposite, and master nodes with CLK falling during recovery. nodes narrows the list."""
     storage = cell.master + cell.slave
-    every = storage + [node for node in cell.nodes if node not in storage]
-    others = [node for node in cell.nodes if node not in storage]
+    every = storage + [node for node in cell.nodes if node not in storage] + ["Q"]
+    if nodes is not None:
+        every = [node for node in every if node in nodes]
     pairs = []
     for bit in (0, 1):
-        pairs.append((Run("hold_clk_high", bit), every + ["Q"]))
-        pairs.append((Run("hold_clk_low", bit), every + ["Q"]))
-        pairs.append((Run("edge", bit), others + ["Q"]))
-        for delay in CLK_FALL_DELAYS:
-            pairs.append((Run("clk_fall", bit, delay), cell.master))
+        pairs.append((Run("hold_clk_high", bit), every))
+        pairs.append((Run("hold_clk_low", bit), every))
+        pairs.append((Run("edge", bit), every))
+        if fall_runs:
+            for delay in CLK_FALL_DELAYS:
+                pairs.append((Run("clk_fall", bit, delay), [node for node in cell.master if node in every]))
     return pairs
 
 
-def sweep(cell, corner, workers, charges=CHARGES):
-    folder = BUILD / cell.name
+def sense_of(cell, corner, run, node, at_strike, state):
+    """Return the strike's sense: against the node's level at the strike, or for a storage node or Q across CLK
+    rising, against the level that the write brings, so that the strike fights the write."""
+    if run.kind == "edge" and node in cell.storage:
+        return 1 if state[node] else -1
+    return 1 if at_strike[node] > corner.vdd / 2 else -1
+
+
+def sweep(cell, corner, workers, charges=CHARGES, pairs=None, folder=None):
+    """Run the references and every strike of pairs; return the outcomes and the reference Q figures by run."""
+    folder = folder or BUILD / cell.name
     netlist = folder / f"{cell.name}.spice"
     folder.mkdir(parents=True, exist_ok=True)
     netlist.write_text(f"* {cell.name}, written by python -m ifguard.seu from its CDL\n" + cell.text)
-    pairs = plan(cell)
+    pairs = pairs if pairs is not None else plan(cell)
 
     # Reference runs, then one process per node and run
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -303,11 +403,11 @@ def sweep(cell, corner, workers, charges=CHARGES):
                                                               netlist), pairs)))
         jobs = []
         for run, nodes in pairs:
-            at_strike, state = references[run.name]
+            at_strike, state, _ = references[run.name]
             for node in nodes:
-                sense = 1 if at_strike[node] > corner.vdd / 2 else -1
-                jobs.append((run, node, sense, state))
-        print(f"seu: {cell.name}: {len(jobs)} ngspice processes, {len(jobs) * len(charges)} strikes", flush=True)
+                jobs.append((run, node, sense_of(cell, corner, run, node, at_strike, state), state))
+        print(f"seu: {cell.name} at {corner.process} {corner.temp:g} C: {len(jobs)} ngspice processes, "
+              f"{len(jobs) * len(charges)} strikes", flush=True)
 
         def one(job):
             run, node, sense, state = job
@@ -317,7 +417,8 @@ def sweep(cell, corner, workers, charges=CHARGES):
                   f"{'FLIP at ' + ', '.join(f'{o.charge * 1e15:g} fC' for o in flips) if flips else 'kept'}", flush=True)
             return result
 
-        return [outcome for result in pool.map(one, jobs) for outcome in result]
+        outcomes = [outcome for result in pool.map(one, jobs) for outcome in result]
+    return outcomes, {name: figures for name, (_, _, figures) in references.items()}
 
 
 # Function of the flip-flop: D changes while CLK is high and is taken only at the next rising edge
@@ -369,12 +470,26 @@ def run_label(run):
     return run.replace("_bit0", "").replace("_bit1", "")
 
 
+def ps(seconds):
+    return f"{seconds * 1e12:.0f}"
+
+
+def result_text(outcome):
+    """Return one cell of a strike table: the outcome and the Q figure of the run."""
+    text = "FLIP" if outcome.flipped else "kept"
+    if outcome.q_wrong is not None:
+        text += f", Q wrong {ps(outcome.q_wrong)} ps, {100 * outcome.q_excursion:.0f}%"
+    if outcome.clock_to_q is not None:
+        text += f", CLK to Q {ps(outcome.clock_to_q)} ps"
+    return text
+
+
 def table(cell, outcomes, charges=CHARGES):
-    """Return an RST table of node, run, stored bit and the outcome at each charge."""
+    """Return an RST table of node, run, stored bit and the outcome and Q figure at each charge."""
     rows = {}
     for o in outcomes:
         key = (o.node, run_label(o.run), o.bit)
-        rows.setdefault(key, {})[o.charge] = "FLIP" if o.flipped else "kept"
+        rows.setdefault(key, {})[o.charge] = result_text(o)
     lines = [f".. list-table:: {cell}, {len(outcomes)} strikes", "   :header-rows: 1", "",
              "   * - node", "     - run", "     - stored bit"]
     lines += [f"     - {charge * 1e15:g} fC" for charge in charges]
@@ -382,6 +497,16 @@ def table(cell, outcomes, charges=CHARGES):
         lines += [f"   * - {node}", f"     - {run}", f"     - {bit}"]
         lines += [f"     - {cells.get(charge, 'not run')}" for charge in charges]
     return lines
+
+
+def glitches(cell, outcomes):
+    """Return the strikes on storage nodes that left Q on the wrong side of VDD/2 while the cell held."""
+    return [o for o in outcomes if o.node in cell.master + cell.slave and o.q_wrong]
+
+
+def edge_reference(references):
+    """Return the clock-to-Q of the edge runs with no strike, by stored bit."""
+    return {int(name[-1]): figures["clock_to_q"] for name, figures in references.items() if name.startswith("edge")}
 
 
 def typical_corner(temp=27.0):
@@ -392,43 +517,135 @@ def typical_corner(temp=27.0):
     return Corner(c.name, c.process, c.vdd, temp, c.lib)
 
 
+def slow_corner():
+    corners = [corner for corner in read_corners() if corner.process == "ss"]
+    if not corners:
+        raise StrikeError("the limits file has no ss corner")
+    return corners[0]
+
+
 def schematic(args):
     corner = typical_corner()
     started = time.time()
-    own, kit = own_cell(), kit_cell()
-    results = {}
+    own, kit = own_cell(args.cdl), kit_cell()
+    results, references = {}, {}
     for cell in (own, kit):
-        results[cell.name] = sweep(cell, corner, args.jobs)
+        results[cell.name], references[cell.name] = sweep(cell, corner, args.jobs)
     seconds = time.time() - started
 
     own_flips = [o for o in results[own.name] if o.flipped]
+    own_glitches = glitches(own, results[own.name])
     kit_missing = [kind for kind, match in KIT_KINDS.items()
                    if not any(o.flipped and match(o, kit) for o in results[kit.name])]
 
     # Write the tables for the user guide
+    load = load_of(corner)
     lines = [f".. Generated by make seu-schematic (python -m ifguard.seu schematic) at {corner.process}, "
-             f"{corner.vdd} V, {corner.temp:g} C, on the CDL schematics; do not edit.", ""]
+             f"{corner.vdd} V, {corner.temp:g} C, {load * 1e15:g} fF on Q, on the CDL schematics; do not edit.", ""]
     for cell in (own, kit):
         found = results[cell.name]
         flips = sum(o.flipped for o in found)
-        lines += [f"{cell.name}: {len(found)} strikes, {flips} of them flip the stored bit.", ""]
+        stored = glitches(cell, found)
+        worst = max((o.q_excursion for o in found if o.node in cell.master + cell.slave and o.q_excursion is not None),
+                    default=0.0)
+        base = edge_reference(references[cell.name])
+        lines += [f"{cell.name}: {len(found)} strikes, {flips} of them flip the stored bit. "
+                  f"{len(stored)} strikes on a storage node leave Q past VDD/2 on the wrong side while the cell holds, "
+                  f"and Q moves at most {100 * worst:.0f}% of VDD towards it. With no strike, CLK to Q in the edge "
+                  f"runs is {ps(base[0])} ps (Q rising) and {ps(base[1])} ps (Q falling).", ""]
         lines += table(cell.name, found) + [""]
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text("\n".join(lines))
 
-    print(f"seu: {len(results[own.name])} strikes on {own.name}, {len(own_flips)} flips; "
-          f"{len(results[kit.name])} on {kit.name}, {sum(o.flipped for o in results[kit.name])} flips; "
-          f"{seconds:.0f} s on {args.jobs} workers; tables in {args.out}", flush=True)
+    print(f"seu: {len(results[own.name])} strikes on {own.name}, {len(own_flips)} flips, {len(own_glitches)} Q glitches "
+          f"after a storage-node strike; {len(results[kit.name])} on {kit.name}, "
+          f"{sum(o.flipped for o in results[kit.name])} flips; {seconds:.0f} s on {args.jobs} workers; "
+          f"tables in {args.out}", flush=True)
     for o in own_flips:
         print(f"seu: FLIP {own.name} {o.run} {o.node} at {o.charge * 1e15:g} fC: {', '.join(o.wrong)} wrong", flush=True)
+    for o in own_glitches:
+        print(f"seu: Q GLITCH {own.name} {o.run} {o.node} at {o.charge * 1e15:g} fC: Q wrong for {ps(o.q_wrong)} ps",
+              flush=True)
     for kind in kit_missing:
         print(f"seu: FAILED: {kit.name} never flips in a run of kind '{kind}', so the bench is not shown to flip a cell",
               flush=True)
-    return 1 if own_flips or kit_missing else 0
+    return 1 if own_flips or own_glitches or kit_missing else 0
+
+
+def stage_figures(cell, outcomes, references):
+    """Return per node the worst Q wrong time, excursion and clock to Q under an edge strike, and flips."""
+    rows = {}
+    for o in outcomes:
+        row = rows.setdefault(o.node, {"q_wrong": 0.0, "q_excursion": 0.0, "clock_to_q": 0.0, "flips": 0})
+        row["flips"] += o.flipped
+        if o.q_wrong is not None:
+            row["q_wrong"] = max(row["q_wrong"], o.q_wrong)
+            row["q_excursion"] = max(row["q_excursion"], o.q_excursion)
+        if o.clock_to_q is not None:
+            row["clock_to_q"] = max(row["clock_to_q"], o.clock_to_q)
+    return rows
+
+
+def stages(args):
+    """Strike both output stages on every node while holding and across CLK rising, at typ and slow, and write
+    the two side by side with their clock to Q."""
+    stages = [("C-element of S1 and S3", own_cell(args.cdl)), ("inverter of S1", own_cell(args.old))]
+    corners = [typical_corner(), slow_corner()]
+    lines = [f".. Generated by python -m ifguard.seu stages from {args.cdl.as_posix()} and {args.old.as_posix()}; "
+             "do not edit.", ""]
+    verdicts = []
+    for corner in corners:
+        load = load_of(corner)
+        found = {}
+        for label, cell in stages:
+            folder = BUILD / "stages" / ("c_element" if label.startswith("C") else "inverter") / corner.name
+            outcomes, references = sweep(cell, corner, args.jobs, pairs=plan(cell, fall_runs=False), folder=folder)
+            captured = capture(cell, corner, folder / "capture", folder / f"{cell.name}.spice")
+            found[label] = (cell, stage_figures(cell, outcomes, references), captured, glitches(cell, outcomes))
+
+        # Clock to Q with no strike, each Q edge of the capture run
+        (new_label, (new_cell, new_rows, new_capture, new_glitches)), (old_label, (_, old_rows, old_capture, _)) = \
+            found.items()
+        ratios = [new / old for (_, new), (_, old) in zip(new_capture, old_capture)]
+        lines += [f"At {corner.process}, {corner.vdd} V, {corner.temp:g} C and {load * 1e15:g} fF on Q:", "",
+                  f".. list-table:: Clock to Q with no strike, {corner.name}", "   :header-rows: 1", "",
+                  "   * - Q edge", f"     - {new_label}, ps", f"     - {old_label}, ps", "     - ratio"]
+        for (edge, new), (_, old), ratio in zip(new_capture, old_capture, ratios):
+            lines += [f"   * - {edge}", f"     - {new * 1e12:.1f}", f"     - {old * 1e12:.1f}", f"     - {ratio:.2f}"]
+        slowest_new, slowest_old = max(d for _, d in new_capture), max(d for _, d in old_capture)
+        worst = slowest_new / slowest_old
+        lines += ["   * - slower edge", f"     - {slowest_new * 1e12:.1f}", f"     - {slowest_old * 1e12:.1f}",
+                  f"     - {worst:.2f}"]
+        lines += ["", f".. list-table:: Worst over both stored bits and 20, 100 and 1000 fC, {corner.name}",
+                  "   :header-rows: 1", "", "   * - struck node"]
+        for label in found:
+            lines += [f"     - {label}: Q wrong while holding, ps", f"     - {label}: Q excursion, % of VDD",
+                      f"     - {label}: CLK to Q under an edge strike, ps"]
+        nodes = list(dict.fromkeys(list(new_rows) + list(found[old_label][1])))
+        for node in nodes:
+            lines.append(f"   * - {node}")
+            for label in found:
+                row = found[label][1].get(node)
+                if row is None:
+                    lines += ["     - no such node"] * 3
+                    continue
+                flip = f", {row['flips']} flips" if row["flips"] else ""
+                lines += [f"     - {ps(row['q_wrong'])}{flip}", f"     - {100 * row['q_excursion']:.0f}",
+                          f"     - {ps(row['clock_to_q'])}"]
+        lines.append("")
+        verdicts.append(f"{corner.name}: {len(new_glitches)} storage-node strikes glitch Q with the {new_label}; "
+                        f"its slower clock to Q is {worst:.2f} times the {old_label}'s, and one edge up to "
+                        f"{max(ratios):.2f} times")
+        print(f"stages: {verdicts[-1]}", flush=True)
+    lines += ["Summary: " + "; ".join(verdicts) + ".", ""]
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text("\n".join(lines))
+    print(f"stages: tables in {args.out}", flush=True)
+    return 0
 
 
 def capture_corners(args):
-    cell = own_cell() if args.cell == "own" else kit_cell()
+    cell = own_cell(args.cdl) if args.cell == "own" else kit_cell()
     folder = BUILD / cell.name / "capture"
     netlist = folder / f"{cell.name}.spice"
     folder.mkdir(parents=True, exist_ok=True)
@@ -436,7 +653,8 @@ def capture_corners(args):
     for corner in read_corners():
         delays = capture(cell, corner, folder / corner.name, netlist)
         text = ", ".join(f"{edge} {delay * 1e12:.1f} ps" for edge, delay in delays)
-        print(f"capture: {cell.name} {corner.name}: D taken at every rising CLK edge; clock to Q {text}", flush=True)
+        print(f"capture: {cell.name} {corner.name}, {load_of(corner) * 1e15:g} fF on Q: D taken at every rising CLK "
+              f"edge; clock to Q {text}", flush=True)
     return 0
 
 
@@ -445,15 +663,20 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("schematic", help="strike every internal node of ifg_dice_dff_1 and sg13g2_dfrbpq_1")
     run.add_argument("--jobs", type=int, default=ngspice.cores())
+    run.add_argument("--cdl", type=Path, default=OWN_CDL)
     run.add_argument("--out", type=Path, default=Path("doc/dice_dff_strikes.rst"))
     check = commands.add_parser("capture", help="simulate ifg_dice_dff_1 taking D at rising CLK, typical and slow")
     check.add_argument("--cell", choices=["own", "kit"], default="own")
+    check.add_argument("--cdl", type=Path, default=OWN_CDL)
+    compare = commands.add_parser("stages", help="strike two output stages of ifg_dice_dff_1 side by side")
+    compare.add_argument("--jobs", type=int, default=ngspice.cores())
+    compare.add_argument("--cdl", type=Path, default=OWN_CDL)
+    compare.add_argument("--old", type=Path, default=Path("tests/cases/ifg_dice_dff_1_q_inverter.cdl"))
+    compare.add_argument("--out", type=Path, default=Path("doc/dice_dff_stages.rst"))
     args = parser.parse_args(argv)
     try:
-        if args.command == "capture":
-            return capture_corners(args)
-        return schematic(args)
-    except (StrikeError, SimulationError, CornerError) as error:
+        return {"capture": capture_corners, "schematic": schematic, "stages": stages}[args.command](args)
+    except (StrikeError, SimulationError, CornerError, measure.MeasureError) as error:
         print(f"seu: FAILED: {error}", file=sys.stderr, flush=True)
         return 1
 

@@ -12,7 +12,7 @@ from ifguard.route import STEP, Grid, RouteError, route
 from ifguard.template import TEMPLATE
 
 CDL = Path(__file__).resolve().parent.parent / "cells/ifg_dice_dff_1/ifg_dice_dff_1.cdl"
-SITES = 44
+SITES = 50
 
 
 def far_drains():

@@ -45,10 +45,21 @@ def test_source_integral_in_ngspice(tmp_path):
 
 
 def tiny_cell(folder):
-    """Return a cell with one node held at 1 through 100 kohm and one held at 0."""
-    text = (".subckt tiny HIGH LOW VDD VSS\nrhigh HIGH VDD 100k\nrlow LOW VSS 100k\n"
+    """Return a cell with one node held at 1 through 100 kohm, one held at 0, and Q held at 1."""
+    text = (".subckt tiny HIGH LOW Q VDD VSS\nrhigh HIGH VDD 100k\nrlow LOW VSS 100k\nrq Q VDD 100k\n"
             "rinner INNER VSS 1meg\n.ends tiny\n")
-    return seu.Cell("tiny", ["HIGH", "LOW", "VDD", "VSS"], ["INNER"], text, ["HIGH", "LOW"], [], [])
+    return seu.Cell("tiny", ["HIGH", "LOW", "Q", "VDD", "VSS"], ["INNER"], text, ["HIGH", "LOW", "Q"], [], [])
+
+
+HELD = {"HIGH": 1, "LOW": 0, "Q": 1}
+
+
+def held_output(high=1.2, low=0.0, q=1.2, stop=4.6e-9, columns="v(high) v(low) v(q) v(clk)"):
+    """Return wrdata text of the tiny cell through a hold_clk_high run, its nodes moving to the given ends."""
+    rows = [f" time {columns}"]
+    for when, values in ((0.0, (1.2, 0.0, 1.2, 1.2)), (1.6e-9, (1.2, 0.0, 1.2, 1.2)), (stop, (high, low, q, 1.2))):
+        rows.append(f" {when:.6g} " + " ".join(f"{value:.6g}" for value in values[:len(columns.split())]))
+    return "\n".join(rows) + "\n"
 
 
 @pytest.mark.parametrize("node, sense, held", [("HIGH", 1, 1.2), ("LOW", -1, 0.0)])
@@ -57,7 +68,7 @@ def test_source_sense(tmp_path, node, sense, held):
     netlist = tmp_path / "tiny.spice"
     netlist.write_text(cell.text)
     lines = ngspice.header("strike sense", CORNER, netlist)
-    lines += [".param q=20e-15", "xdut high low vdd vss tiny", "vvdd vdd 0 1.2", "vvss vss 0 0",
+    lines += [".param q=20e-15", "xdut high low q vdd vss tiny", "vvdd vdd 0 1.2", "vvss vss 0 0",
               seu.strike_source(node.lower(), sense, 100e-12), ".control", "set num_threads=1", "set wr_singlescale",
               "set wr_vecnames", "tran 1p 1n 0 2p", f"wrdata sense.txt v({node.lower()})", "quit", ".endc", ".end"]
     ngspice.run(lines, tmp_path)
@@ -85,7 +96,7 @@ def test_run_that_stops_names_node_and_charge(tmp_path, monkeypatch):
     cell = tiny_cell(tmp_path)
     monkeypatch.setattr(ngspice, "run", lambda lines, folder, timeout=0: "ngspice-45 done\n")
     with pytest.raises(StrikeError, match="strike on INNER at 100 fC: .*stopped early"):
-        seu.strike_node(cell, CORNER, seu.Run("hold_clk_high", 1), "INNER", 1, {"HIGH": 1, "LOW": 0}, tmp_path,
+        seu.strike_node(cell, CORNER, seu.Run("hold_clk_high", 1), "INNER", 1, HELD, tmp_path,
                         tmp_path / "n.sp", (100e-15,))
 
 
@@ -109,30 +120,153 @@ def fake_output(text):
 
 def test_garbled_output_names_node_and_charge(tmp_path, monkeypatch):
     cell = tiny_cell(tmp_path)
-    garbled = " time v(high) v(low)\n 0 1.2 0\n 1e-9 1.2 0.0O\n"
+    garbled = held_output().replace(" 4.6e-09 1.2 0 1.2 1.2", " 4.6e-09 1.2 0.0O 1.2 1.2")
     monkeypatch.setattr(ngspice, "run", fake_output(garbled))
     with pytest.raises(StrikeError, match="strike on INNER at 1000 fC: .*unreadable line"):
-        seu.strike_node(cell, CORNER, seu.Run("hold_clk_high", 1), "INNER", 1, {"HIGH": 1, "LOW": 0}, tmp_path,
+        seu.strike_node(cell, CORNER, seu.Run("hold_clk_high", 1), "INNER", 1, HELD, tmp_path,
                         tmp_path / "n.sp", (1000e-15,))
 
 
 def test_unreadable_state_names_node_and_charge(tmp_path, monkeypatch):
     cell = tiny_cell(tmp_path)
-    monkeypatch.setattr(ngspice, "run", fake_output(" time v(high) v(low)\n 0 1.2 0\n 1e-9 0.6 0\n"))
+    monkeypatch.setattr(ngspice, "run", fake_output(held_output(high=0.6)))
     with pytest.raises(StrikeError, match="strike on INNER at 20 fC: HIGH ends at 0.600 V, neither 0 nor 1"):
-        seu.strike_node(cell, CORNER, seu.Run("hold_clk_high", 1), "INNER", 1, {"HIGH": 1, "LOW": 0}, tmp_path,
+        seu.strike_node(cell, CORNER, seu.Run("hold_clk_high", 1), "INNER", 1, HELD, tmp_path,
                         tmp_path / "n.sp", (20e-15,))
+
+
+def test_output_without_q_names_node_and_charge(tmp_path, monkeypatch):
+    cell = tiny_cell(tmp_path)
+    monkeypatch.setattr(ngspice, "run", fake_output(held_output(columns="v(high) v(low) v(clk)")))
+    with pytest.raises(StrikeError, match=r"strike on INNER at 100 fC: .*header .* is not time v\(high\) v\(low\) v\(q\)"):
+        seu.strike_node(cell, CORNER, seu.Run("hold_clk_high", 1), "INNER", 1, HELD, tmp_path,
+                        tmp_path / "n.sp", (100e-15,))
+
+
+def test_output_that_ends_before_the_window_names_node_and_charge(tmp_path, monkeypatch):
+    # The window of a hold run ends 3 ns after the strike at 1.6 ns
+    cell = tiny_cell(tmp_path)
+    monkeypatch.setattr(ngspice, "run", fake_output(held_output(stop=4.5e-9)))
+    with pytest.raises(StrikeError, match="strike on INNER at 1000 fC: Q: the waveform covers 0 to 4.5 ns, "
+                                          "not the window 1.6 to 4.6 ns"):
+        seu.strike_node(cell, CORNER, seu.Run("hold_clk_high", 1), "INNER", 1, HELD, tmp_path,
+                        tmp_path / "n.sp", (1000e-15,))
 
 
 @pytest.mark.parametrize("first, second", [(1, 0), (0, 1)])
 def test_flip_is_read_against_the_reference(tmp_path, monkeypatch, first, second):
     cell = tiny_cell(tmp_path)
-    text = f" time v(high) v(low)\n 0 1.2 0\n 1e-9 {first * 1.2} {second * 1.2}\n"
-    monkeypatch.setattr(ngspice, "run", fake_output(text))
-    [outcome] = seu.strike_node(cell, CORNER, seu.Run("hold_clk_high", 1), "INNER", 1, {"HIGH": 1, "LOW": 0},
+    monkeypatch.setattr(ngspice, "run", fake_output(held_output(high=first * 1.2, low=second * 1.2)))
+    [outcome] = seu.strike_node(cell, CORNER, seu.Run("hold_clk_high", 1), "INNER", 1, HELD,
                                 tmp_path, tmp_path / "n.sp", (20e-15,))
     assert outcome.flipped == ((first, second) != (1, 0))
     assert outcome.wrong == ([] if first == 1 else ["HIGH", "LOW"])
+
+
+def test_q_held_over_the_window_reads_no_glitch(tmp_path, monkeypatch):
+    cell = tiny_cell(tmp_path)
+    monkeypatch.setattr(ngspice, "run", fake_output(held_output()))
+    [outcome] = seu.strike_node(cell, CORNER, seu.Run("hold_clk_high", 1), "INNER", 1, HELD,
+                                tmp_path, tmp_path / "n.sp", (20e-15,))
+    assert (outcome.q_wrong, outcome.q_excursion, outcome.clock_to_q) == (0.0, 0.0, None)
+
+
+# Q figures against hand values
+
+def trapezoid(rest, peak, middle, width, edge=100e-12, step=7e-12, stop=5e-9):
+    """Return times and values of a trapezoid from rest to peak whose crossings of the mid level lie width apart,
+    centred on middle, sampled every step with straight edges."""
+    corners = [(0.0, rest), (middle - width / 2 - edge / 2, rest), (middle - width / 2 + edge / 2, peak),
+               (middle + width / 2 - edge / 2, peak), (middle + width / 2 + edge / 2, rest), (stop, rest)]
+    times = [index * step for index in range(int(stop / step) + 1)]
+    if times[-1] < stop:
+        times.append(stop)
+    values = []
+    for when in times:
+        for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
+            if t0 <= when <= t1:
+                values.append(v0 + (v1 - v0) * (when - t0) / (t1 - t0))
+                break
+    return times, values
+
+
+@pytest.mark.parametrize("expected, rest, peak", [(0, 0.0, 1.2), (1, 1.2, 0.0)], ids=["rising", "falling"])
+def test_excursion_of_500_ps_measures_500_ps(expected, rest, peak):
+    times, values = trapezoid(rest, peak, 2.5e-9, 500e-12)
+    wrong, excursion = seu.wrong_time(times, values, 1.2, expected, 1.6e-9, 4.6e-9)
+    print(f"wrong time: {wrong * 1e12:.3f} ps against 500 ps by hand, excursion {100 * excursion:.1f}%", flush=True)
+    assert wrong == pytest.approx(500e-12, abs=1e-12)
+    assert excursion == pytest.approx(1.0)
+
+
+def test_excursion_that_never_crosses_reads_zero():
+    # A dip from 1.2 V to 0.9 V is a quarter of VDD and never reaches 0.6 V
+    times, values = trapezoid(1.2, 0.9, 2.5e-9, 500e-12)
+    wrong, excursion = seu.wrong_time(times, values, 1.2, 1, 1.6e-9, 4.6e-9)
+    assert wrong == 0.0
+    assert excursion == pytest.approx(0.25)
+
+
+def test_excursion_outside_the_window_is_not_counted():
+    times, values = trapezoid(0.0, 1.2, 1.0e-9, 500e-12)
+    assert seu.wrong_time(times, values, 1.2, 0, 1.6e-9, 4.6e-9) == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda times, values: (times, values[:-1]), "not two or more of each"),
+    (lambda times, values: (times[:1], values[:1]), "not two or more of each"),
+    (lambda times, values: (times, values[:100] + [float("nan")] + values[101:]), "not a finite number"),
+    (lambda times, values: (times[:100] + [times[98]] + times[101:], values), "times do not rise"),
+    (lambda times, values: ([t for t in times if t < 4.5e-9], [v for t, v in zip(times, values) if t < 4.5e-9]),
+     "not the window"),
+    (lambda times, values: ([t for t in times if t > 1.7e-9], [v for t, v in zip(times, values) if t > 1.7e-9]),
+     "not the window"),
+], ids=["unequal", "one sample", "nan", "times fall", "ends early", "starts late"])
+def test_garbled_or_short_waveform_fails(change, message):
+    times, values = change(*trapezoid(0.0, 1.2, 2.5e-9, 500e-12))
+    with pytest.raises(measure.MeasureError, match=message):
+        seu.wrong_time(times, values, 1.2, 0, 1.6e-9, 4.6e-9)
+
+
+def ramp_at(times, middle, rising, edge=50e-12, vdd=1.2):
+    """Return a straight edge that crosses vdd/2 at middle."""
+    values = []
+    for when in times:
+        share = min(1.0, max(0.0, (when - middle) / edge + 0.5))
+        values.append(vdd * (share if rising else 1 - share))
+    return values
+
+
+@pytest.mark.parametrize("new", [0, 1])
+def test_clock_to_q_against_hand_value(new):
+    times = [index * 5e-12 for index in range(1001)]
+    clk = ramp_at(times, 2.575e-9, True)
+    q = ramp_at(times, 2.575e-9 + 147e-12, bool(new))
+    assert seu.clock_to_q(times, clk, q, 1.2, 2.5e-9, 5e-9, new) == pytest.approx(147e-12, abs=1e-13)
+
+
+def test_clock_to_q_takes_the_last_edge_of_q():
+    times = [index * 5e-12 for index in range(1001)]
+    clk = ramp_at(times, 2.575e-9, True)
+    first, second = ramp_at(times, 2.7e-9, True), ramp_at(times, 3.6e-9, True)
+    dip = ramp_at(times, 3.0e-9, False)
+    q = [a if t < 2.9e-9 else (d if t < 3.3e-9 else b) for t, a, d, b in zip(times, first, dip, second)]
+    assert seu.clock_to_q(times, clk, q, 1.2, 2.5e-9, 5e-9, 1) == pytest.approx(1.025e-9, abs=1e-13)
+
+
+def test_clock_to_q_of_a_q_that_moves_before_clk_is_negative():
+    times = [index * 5e-12 for index in range(1001)]
+    clk = ramp_at(times, 2.575e-9, True)
+    q = ramp_at(times, 2.525e-9, False)
+    assert seu.clock_to_q(times, clk, q, 1.2, 2.5e-9, 5e-9, 0) == pytest.approx(-50e-12, abs=1e-13)
+
+
+def test_clock_to_q_with_q_moving_the_wrong_way_fails():
+    times = [index * 5e-12 for index in range(1001)]
+    clk = ramp_at(times, 2.575e-9, True)
+    q = ramp_at(times, 2.7e-9, False)
+    with pytest.raises(measure.MeasureError, match="Q does not cross to 1"):
+        seu.clock_to_q(times, clk, q, 1.2, 2.5e-9, 5e-9, 1)
 
 
 def test_cdl_rings_become_ties():

@@ -68,9 +68,16 @@ MPSW3 SWP3 M1 VDD well sg13_lv_pmos w=1.2u l=0.13u ng=1
 MPSE3 S3 CKB1 SWP3 well sg13_lv_pmos w=1.2u l=0.13u ng=1
 MNSE3 S3 CLK SWN3 sub sg13_lv_nmos w=0.84u l=0.13u ng=1
 MNSW3 SWN3 M1 VSS sub sg13_lv_nmos w=0.84u l=0.13u ng=1
-* Output, Q = D captured, from S1
-MPQ Q S1 VDD well sg13_lv_pmos w=1.2u l=0.13u ng=1
-MNQ Q S1 VSS sub sg13_lv_nmos w=0.8u l=0.13u ng=1
+* Output, a C-element of S1 and S3, which both store not D, as two stacks of the 0.8n and 1.2p inverter
+* that it replaces, in parallel and mirrored about the Q drain; Q is driven only while S1 and S3 agree
+MNQ3A Q S3 QNA sub sg13_lv_nmos w=0.8u l=0.13u ng=1
+MNQ1A QNA S1 VSS sub sg13_lv_nmos w=0.8u l=0.13u ng=1
+MNQ3B Q S3 QNB sub sg13_lv_nmos w=0.8u l=0.13u ng=1
+MNQ1B QNB S1 VSS sub sg13_lv_nmos w=0.8u l=0.13u ng=1
+MPQ3A Q S3 QPA well sg13_lv_pmos w=1.2u l=0.13u ng=1
+MPQ1A QPA S1 VDD well sg13_lv_pmos w=1.2u l=0.13u ng=1
+MPQ3B Q S3 QPB well sg13_lv_pmos w=1.2u l=0.13u ng=1
+MPQ1B QPB S1 VDD well sg13_lv_pmos w=1.2u l=0.13u ng=1
 * Guard rings as the kit's tap devices, area and perimeter from the row template at a planned 40 sites;
 * the layout sets the width, and these two lines follow it
 RPRING VSS sub ptap1 A=12.231p P=86.88u

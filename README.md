@@ -53,6 +53,7 @@ Every stage writes only under `build/`, which git ignores.
 | `make taps` | `build/taps/CELL/` | the kit's `run_lvs.py`, judged by `ifguard/taps.py` |
 | `make reports` | `reports/density.md`, `reports/characterisation.md` | Python, from `build/` and the kit's GDS and Liberty |
 | `make seu-schematic` | `build/seu/`, `doc/dice_dff_strikes.rst` | `ifguard/seu.py`, strikes on the schematic of ifg_dice_dff_1 and of sg13g2_dfrbpq_1 |
+| `make seu-stages` | `build/seu/stages/`, `doc/dice_dff_stages.rst` | `ifguard/seu.py`, strikes and clock to Q of ifg_dice_dff_1 with its C-element and with the former inverter of S1, at typ and slow |
 
 CI never runs `make views`. The sign-off's `rebuilt` check compares each committed view with its
 twin under `build/`, so a view that you forgot to regenerate fails. After a change to the template
