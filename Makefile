@@ -7,7 +7,7 @@ CONFIG := signoff/ifguard.toml
 # Print a stage's wall time after it
 timed = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all generate draw abstract extract characterise model views reports taps seu-schematic seu-stages test check-env clean
+.PHONY: all generate draw abstract extract characterise model views reports taps seu-schematic seu-extracted seu-stages test check-env clean
 
 all: model
 
@@ -45,6 +45,10 @@ taps:
 # Strike every node of the flip-flop's schematic and of the kit's, into doc/dice_dff_strikes.rst; CI does not run it
 seu-schematic: check-env
 	@$(call timed,$(PYTHON) -m ifguard.seu schematic,seu-schematic)
+
+# Strike every node of the flip-flop's extracted netlist, into doc/dice_dff_strikes_extracted.rst; CI does not run it
+seu-extracted: extract
+	@$(call timed,$(PYTHON) -m ifguard.seu extracted,seu-extracted)
 
 # Strike the flip-flop's schematic with both output stages, into doc/dice_dff_stages.rst; CI does not run it
 seu-stages: check-env

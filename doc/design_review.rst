@@ -366,7 +366,10 @@ plan and are kept here in the project's words.
        middle against 6 Metal1 tracks along the whole row.
      - high
      - The storage nets run on Metal3 trunks with assigned tracks.
-     - Not built yet: ``cell:ifg_dice_dff_1``.
+     - ``ifguard/trunks.py`` plans every net of the cell on Metal3 trunks, Metal2 columns and Metal1
+       jogs along the contact rows and six partial tracks, and ``make`` draws it. Sign-off's drc,
+       lvs, abutment and lef pass, the kit's ``run_drc.py`` reports no violation and its
+       ``run_lvs.py`` matches (``doc/dice_dff.rst``, section Layout).
    * - L3
      - Q from one slave node was wrong for 0.84 to 1.18 ns after a 1000 fC strike on S1 while the
        cell held its bit.
@@ -407,7 +410,8 @@ plan and are kept here in the project's words.
      - Terminals of different storage nets lie 0.34 um apart, under Metal2's 0.41 um pitch.
      - high
      - Drop columns on the 0.48 um Metal2 grid, reached by Metal1 jogs, after a demand table.
-     - Not built yet: ``cell:ifg_dice_dff_1``.
+     - The plan's own check before drawing (M1.b, M2.b, M3.b, notches, enclosures, M1.d, M2.d,
+       M3.d), its case of two drops 0.405 um apart in ``tests/test_trunks.py``, and sign-off's drc.
    * - R3.4
      - A C-element with an inner node and an inverter left Q wrong for 0.88 to 1.35 ns after a
        strike on the inner node.
@@ -427,4 +431,5 @@ plan and are kept here in the project's words.
      - high
      - Trunks may dogleg through a Metal2 column, heads may move apart, and the assignment is
        solved exactly with a proof of infeasibility when it fails.
-     - Not built yet: ``cell:ifg_dice_dff_1``.
+     - ``tests/test_trunks.py``: a crossing pair that takes a dogleg, and the same pair with no
+       column for one, which fails naming both nets. The drawn cell has 13 doglegs.

@@ -4,8 +4,8 @@ ifg_dice_dff_1, the DICE flip-flop
 ifg_dice_dff_1 is a rising-edge D flip-flop with one output, Q. It holds its bit twice, in a
 master latch and a slave latch, and each latch holds it on four nodes in a dual interlocked
 storage cell (DICE). A strike on any one node of the cell does not change the stored bit. The
-schematic is ``cells/ifg_dice_dff_1/ifg_dice_dff_1.cdl``. It is written apart from the layout,
-which is not finished yet (pending row ``cell:ifg_dice_dff_1``, and the section Layout below).
+schematic is ``cells/ifg_dice_dff_1/ifg_dice_dff_1.cdl``. It is written apart from the layout
+(section Layout below). Its Liberty and Verilog model are not written yet (``signoff/pending``).
 
 .. list-table:: Pins
    :header-rows: 1
@@ -227,19 +227,20 @@ flip-flop comes from its extracted layout.
 Layout
 ------
 
-The layout is not finished, so the cell has no GDS, LEF or Liberty yet and cannot be placed. Its
-generator, ``ifguard/dice.py``, places the transistors and gives every gate its contact head. It
-does not yet route them.
+The generator, ``ifguard/dice.py``, places the transistors in one row, plans every wire of the cell
+before it draws one, checks the plan, and then draws the cell. ``make`` builds it with the other
+cells, and it passes sign-off's drc, abutment, lvs, pex, lef, original and rebuilt checks.
 
 The placement puts the cell in four groups, one for each local clock CKBi. A group holds the
 inverter that makes CKBi, the master node Mi with its write and keepers, and the slave node
 S(-i mod 4) that Mi writes, with its write and keepers. The NMOS sit along the bottom of the NMOS
 band, the PMOS along the top of the PMOS band, and the N and P transistor of each position share
 one x. The output C-element that drives Q ends the cell, with its two stacks mirrored about the Q
-drain. ``tests/test_dice.py`` checks the
-placement against the CDL transistor by transistor (gate net, width and the two nets beside each
-gate), and checks the drain diffusions of the storage nodes against both spacings of the section
-Storage.
+drain. The first group starts one grid step further in than the template allows, so that the
+drains of CKB0 reach the first Metal2 column clear of the VSS stub beside them.
+``tests/test_dice.py`` checks the placement against the CDL transistor by transistor (gate net,
+width and the two nets beside each gate), and checks the drain diffusions of the storage nodes
+against both spacings of the section Storage.
 
 .. list-table:: Placement of ``tests/test_dice.py`` (50 sites)
    :header-rows: 1
@@ -251,23 +252,85 @@ Storage.
    * - area
      - 151.20 um2, 3.09 times sg13g2_dfrbpq_1 (48.99 um2); the project aims at 1.8 times
    * - nearest same-bit drains of one type (HR.dice.a)
-     - 9.82 um (M0 to M2, M1 to M3, S0 to S2, S1 to S3), one group apart
+     - 9.735 um (M0 to M2, M1 to M3, S0 to S2, S1 to S3), one group apart
    * - nearest N drain of Xi to P drain of X(i-1) (HR.dice.b)
      - 5.54 um (M1 to M0, M3 to M2, S0 to S3, S2 to S1)
 
-The C-element strip is 2.72 um wide against 0.81 um for the inverter, and the fewest sites on
-which this placement finds room for every gate head is 50, against 44 with the inverter. The
-heads of the two S3 gates beside Q must keep clear of the Q pin column, so the inner nodes of the
-stacks are 0.55 um wide.
+The strips set the width. They take 20.83 um with the inset, and 50 sites is the fewest on which
+this placement finds room for every gate head, against 44 with the inverter that drove Q before.
+The C-element strip is 2.72 um wide against 0.81 um for the inverter, and the heads of its two S3
+gates beside Q must keep clear of the Q pin column, so the inner nodes of its stacks are 0.55 um
+wide. The spare width of 3.2 um lies between the strips, where it gives the wiring no help inside
+a group. No narrower placement was tried with this wiring.
 
-Routing sets the width. Each latch is a ring of four nodes, so two of its node nets always span
-most of the cell, and both latches, CLK and D cross the middle of the cell together: about 12
-nets at one place, on Metal1 and Metal2 only. Every drain that joins the NMOS band to the PMOS band
-needs a Metal1 riser between the gate heads, and the heads beside it must keep 0.34 um away,
-which widens the cell by about one head pitch for each riser. With every riser given that room,
-the grid router of ``ifguard/route.py`` still left 350 to 800 grid nodes too close to another
-net after 30 to 60 rounds at 40, 44 and 48 sites. A routed cell will need a floorplan with fewer
-nets across its middle, or heads in two rows so that the risers have room.
+Wiring
+~~~~~~
+
+Every storage node reaches three of the four groups, so with CLK and D ten nets cross the middle of
+the cell, more than Metal1 can carry between the contact and head rows. The wiring therefore uses
+three layers, each in one direction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - use
+   * - Metal1
+     - contact pads; jogs along the contact and head rows and along six partial tracks between them
+       (y = 1.22, 1.75, 2.80, 3.32, 4.42 and 5.02 um), reached from a contact by a short stub;
+       risers that may join a net's N and P drains, or N and P heads of one gate position
+   * - Metal2
+     - vertical pieces on the 0.48 um columns of the template, from a jog's Via1 to a trunk's Via2
+   * - Metal3
+     - horizontal trunks on the 14 tracks of 0.42 um between the rails, one for each net that
+       spans more than one column; a trunk may change track through a Metal2 column (a dogleg)
+
+``ifguard/trunks.py`` plans all of it at once as a CP-SAT model (OR-Tools). For every terminal it
+chooses a head place within 0.255 um of its gate, a jog row and a Metal2 column within 0.60 um; for
+every net a Metal3 track across each gap between columns that it spans; and for every column the
+Metal2 levels that each net takes. The model keeps Metal1 of different nets M1.b apart as exact
+boxes, leaves no Metal1 notch within a net, keeps heads Gat.b apart, keeps Metal2 and Metal3 of
+different nets M2.b and M3.b apart at their via ends, and makes every Metal2 piece long enough for
+M2.d. CLK and D each take a Metal2 pin piece that crosses two Metal3 tracks left free at its
+column and at both neighbours, so that a router can reach it from Metal3. Q is a Metal1 column on
+a Metal2 track.
+
+The generator prints a demand table first: every terminal with the columns that it can reach, and
+for every cut between columns the nets that must cross it against the 14 tracks. The solver runs
+with one worker, a fixed seed and limits in deterministic time, first to find an assignment with
+no objective and then to improve it for 20 deterministic seconds towards fewer doglegs and less
+Metal2. Where no assignment exists, it solves again with every terminal as an assumption and the
+build fails, naming the nets and terminals of the conflict. The plan is kept under
+``build/route/`` by a hash of the placement and of the model, so later stages and tests read it
+back instead of solving again.
+
+Before drawing, the plan is rebuilt as shapes and checked on its own: spacing between nets and
+notches within a net on Metal1, Metal2 and Metal3, Via1 and Via2 enclosure on every side and at two
+ends, the least area of every metal piece (M1.d, M2.d, M3.d) and that every net is one piece.
+Nothing is drawn from a plan that fails.
+
+.. list-table:: Plan of the drawn cell (``make``, at the commit that drew it)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - terminals
+     - 96, on 48 Metal2 columns
+   * - Metal3 trunk pieces
+     - 26, on all 14 tracks, with 13 doglegs
+   * - Metal2 pieces, Via1, Via2
+     - 72, 96, 81
+   * - jogs by row
+     - 93 along the partial tracks, 3 along the contact and head rows; no riser
+   * - CLK and D pins
+     - Metal2 at x = 1.68 um (y 1.68 to 4.42 um) and x = 1.20 um (y 1.26 to 3.32 um)
+   * - solve time
+     - 111.6 deterministic s to find (98 s), 20 to improve (45 s), one core
+
+The kit's ``run_drc.py`` with its default decks and no density reports no violation on the drawn
+cell, and its ``run_lvs.py`` matches it with one ptap1 and one ntap1 (``make taps``).
+``tests/test_row_ends.py`` runs the kit's DRC on three rows of the cell beside every other cell,
+upright and mirrored.
 
 Strikes
 -------
@@ -317,7 +380,39 @@ QPA and QPB of the output stage. sg13g2_dfrbpq_1 flips in 107 of 336, in every k
 20 fC upwards. The run is on the schematic, with no wiring. The upset study repeats it on the
 extracted layout, with bisection of the critical charge, once the layout exists.
 
+The same runs on the netlist that ``signoff extract`` writes from the drawn cell, with its wiring
+capacitance, at 20 and 1000 fC (``make seu-extracted``, 142 s on 8 workers), give the figures
+beside the schematic's below. The extraction names the inner nodes of the output stacks by place,
+so the run finds QNA, QNB, QPA and QPB by the transistors around them.
+
+.. list-table:: Strikes at tt and 27 C with 1 fF on Q
+   :header-rows: 1
+
+   * - netlist
+     - strikes
+     - flips
+     - storage-node strikes that leave Q wrong
+     - largest move of Q after a storage-node strike
+     - clock to Q in the edge runs, no strike
+   * - schematic (20, 100 and 1000 fC)
+     - 726
+     - 0
+     - 0
+     - 32% of VDD
+     - 119 ps rising, 136 ps falling
+   * - extracted (20 and 1000 fC)
+     - 484
+     - 0
+     - 0
+     - 28% of VDD
+     - 190 ps rising, 232 ps falling
+
+In both, Q is left wrong only by strikes on Q itself and on QPA and QPB. The wiring adds 71 ps
+to the rising clock to Q and 96 ps to the falling one at this load. The full tables follow, the schematic's first.
+
 .. include:: dice_dff_strikes.rst
+
+.. include:: dice_dff_strikes_extracted.rst
 
 Output stages compared
 ----------------------

@@ -5,7 +5,7 @@ from pathlib import Path
 from .magic import BuildError
 from .template import TEMPLATE
 
-ROUTING = ("Metal1", "Metal2", "Via1")
+ROUTING = ("Metal1", "Metal2", "Metal3", "Via1", "Via2")
 HEADER = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
 
 

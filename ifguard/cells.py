@@ -1,5 +1,6 @@
 """ifguard cell generators"""
 
+from .dice import ifg_dice_dff_1
 from .layout import Layout, frame, gate, head, snap
 
 
@@ -150,4 +151,5 @@ GENERATORS = {
     "ifg_buf_4": ifg_buf_4,
     "ifg_tap": ifg_tap,
     "ifg_fill_1": ifg_fill_1,
+    "ifg_dice_dff_1": ifg_dice_dff_1,
 }

@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass, field
 
 from .layout import Layout, Rect, frame, snap
-from .route import CUT_HALF, PAD_HALF, STEP, Grid, RouteError, rectangles, route
+from .trunks import END as WIRE_END, V1_PAD, WIRE, Channel, Terminal, cached_plan, check, shapes
 
 # Storage nodes of the two loops, in loop order
 LOOPS = (("M0", "M1", "M2", "M3"), ("S0", "S1", "S2", "S3"))
@@ -18,6 +18,7 @@ STACK = 0.38                    # as wide as a contacted region, so that heads f
 OUTPUT_STACK = 0.55             # two grid steps more, so that the S3 heads beside Q clear its pin column
 GAP = 0.21                      # Act.b between strips
 PULL_BACK = 0.07                # Gat.d from a short gate to its taller neighbour's diffusion
+FIRST_INSET = 0.085             # keeps CKB0's drains far enough from the edge to reach the first Metal2 column
 
 # Rows of the flip-flop, in um; contacts and heads sit on the routing grid
 N_CONTACT_Y = 0.68              # Cnt.c above nmos_bottom
@@ -25,6 +26,7 @@ P_CONTACT_Y = 5.61              # Cnt.c below pmos_top
 N_HEAD_Y = 2.295                # head 2.145 to 2.445: Gat.d to the p+ bar, Cnt.e 0.145
 P_HEAD_Y = 3.825                # head 3.675 to 3.975: Gat.d to the n+ bar, Cnt.e 0.145
 RISER_CLEAR = 0.34              # M1.b between a head pad and a Metal1 riser, both 0.16 wide
+STEP = 0.085                    # grid of contacts and heads
 HEAD_REACH = 0.255              # how far a head's contact may sit from its gate
 
 
@@ -129,7 +131,7 @@ def place(template, groups, extra=None):
     extra = extra or {}
     strips = [group(index) for index in groups] + [output_stage()]
     devices, regions = [], []
-    x = template.device_x_min
+    x = template.device_x_min + FIRST_INSET
     for strip, (n_items, p_items) in enumerate(strips):
         if [item[0] for item in n_items] != [item[0] for item in p_items]:
             raise DiceError("the N and P sequences of a strip differ in shape")
@@ -349,7 +351,64 @@ def place_output(devices, regions, t, sites, width):
     return contact_x(devices, q_region, t)
 
 
-def ifg_dice_dff_1(template, sites=50, groups=(0, 1, 2, 3), log=None):
+# Rows of Metal1 jogs: the contact and head rows, and two partial tracks in each space between them, each a
+# Via1 pad and M1.b clear of its neighbours
+ROWS = {"dn": N_CONTACT_Y, "g1": 1.22, "g2": 1.75, "hn": N_HEAD_Y, "g3": 2.80, "g4": 3.32, "hp": P_HEAD_Y,
+        "g5": 4.42, "g6": 5.02, "dp": P_CONTACT_Y}
+PIN_NETS = ("CLK", "D")
+JOG_REACH = 0.60                # along a row from a contact to its Metal2 column
+MAGIC_VIA_BORDER = 0.005        # the border of Magic's squares-grid rule for VIA1 and VIA2
+
+
+def head_places(device, template, width):
+    """Return the grid places within reach of a gate where its head fits inside the cell."""
+    centre = device.x0 + template.gate_length / 2
+    places = []
+    x = on_grid(centre - HEAD_REACH)
+    while x <= centre + HEAD_REACH + 1e-9:
+        if x - template.head / 2 >= template.gate_x_min - 1e-9 and x + template.head / 2 <= width - template.gate_x_min + 1e-9:
+            places.append(x)
+        x = round(x + STEP, 3)
+    return tuple(places)
+
+
+def drain_name(region, x):
+    return f"{region.net}_{region.band}_{x:.3f}"
+
+
+def channel_of(devices, regions, q_x, template, width):
+    """Return the routing channel of a placement: every head and drain terminal, the Metal2 columns, the Metal3
+    tracks and the Metal1 that the frame, the rails and Q already take."""
+    t = template
+    half = t.contact / 2
+    terminals = [Terminal(d.gate, "h" + d.band, d.head_x, d.name, head_places(d, t, width),
+                          (d.x0, round(d.x0 + t.gate_length, 3))) for d in devices]
+    strap_top = t.pbar[0] + t.contact_in_activ + t.contact + t.m1_endcap
+    strap_bottom = t.nbar[0] + t.contact_in_activ - t.m1_endcap
+    fixed = [("rail", 0, t.vss_rail[0], width, t.vss_rail[1]), ("rail", 0, t.vdd_rail[0], width, t.vdd_rail[1]),
+             ("Q", q_x - t.pin_width / 2, N_CONTACT_Y - half - t.m1_endcap, q_x + t.pin_width / 2,
+              P_CONTACT_Y + half + t.m1_endcap)]
+    for x0 in (t.strap_x, width - t.strap_x - t.contact):
+        fixed += [("rail", x0, 0, x0 + t.contact, strap_top), ("rail", x0, strap_bottom, x0 + t.contact, t.height)]
+    for region in regions:
+        if is_stack(region.net) or region.net == "Q":
+            continue
+        x = contact_x(devices, region, t)
+        if region.net == "VSS":
+            fixed.append(("rail", x - half, 0, x + half, N_CONTACT_Y + half + t.m1_endcap))
+        elif region.net == "VDD":
+            fixed.append(("rail", x - half, P_CONTACT_Y - half - t.m1_endcap, x + half, t.height))
+        else:
+            terminals.append(Terminal(region.net, "d" + region.band, x, drain_name(region, x)))
+    # Keep each column's Via1 pad M1.b clear of the straps at the side edges
+    clear = t.strap_x + t.contact + t.m1_space + V1_PAD[0] / 2
+    columns = [round(t.m2_offset + k * t.m2_pitch, 3) for k in range(round(width / t.m2_pitch))
+               if clear - 1e-9 <= t.m2_offset + k * t.m2_pitch <= width - clear + 1e-9]
+    tracks = [round(k * t.m1_pitch, 3) for k in range(1, t.tracks)]
+    return Channel(width, dict(ROWS), columns, tracks, terminals, fixed, PIN_NETS, reach=JOG_REACH)
+
+
+def ifg_dice_dff_1(template, sites=50, groups=(0, 1, 2, 3), log=print):
     layout = frame(Layout("ifg_dice_dff_1", sites, template))
     t = layout.template
     width = layout.width
@@ -360,8 +419,15 @@ def ifg_dice_dff_1(template, sites=50, groups=(0, 1, 2, 3), log=None):
     drains = storage_regions(regions)
     check_spacing(drains)
 
-    # Diffusion, gates and heads
-    nets = {}
+    # Plan every wire before drawing one, and check the plan
+    channel = channel_of(devices, regions, q_x, t, width)
+    plan = cached_plan(channel, log)
+    faults = check(channel, plan)
+    if faults:
+        raise DiceError("the routing plan breaks: " + "; ".join(faults[:10]))
+    place = {terminal.name: x for terminal, x in plan.places.items()}
+
+    # Diffusion between the gates and under them, then gates and heads
     for region in regions:
         kind = "ndiff" if region.band == "n" else "pdiff"
         for rect in region.rects:
@@ -369,18 +435,23 @@ def ifg_dice_dff_1(template, sites=50, groups=(0, 1, 2, 3), log=None):
     for device in devices:
         gate_x1 = device.x0 + t.gate_length
         if device.band == "n":
+            layout.add("ndiff", device.x0, t.nmos_bottom, gate_x1, t.nmos_bottom + device.width)
+        else:
+            layout.add("pdiff", device.x0, t.pmos_top - device.width, gate_x1, t.pmos_top)
+    for device in devices:
+        gate_x1 = device.x0 + t.gate_length
+        head_x = device.head_x = place[device.name]
+        if device.band == "n":
             layout.add("poly", device.x0, t.nmos_bottom - t.endcap, gate_x1, N_HEAD_Y - t.head / 2)
             head_y = N_HEAD_Y
         else:
             layout.add("poly", device.x0, P_HEAD_Y + t.head / 2, gate_x1, t.pmos_top + t.endcap)
             head_y = P_HEAD_Y
-        layout.add("poly", min(device.x0, device.head_x - t.head / 2), head_y - t.head / 2,
-                   max(gate_x1, device.head_x + t.head / 2), head_y + t.head / 2)
-        layout.add("pc", device.head_x - half, head_y - half, device.head_x + half, head_y + half)
-        nets.setdefault(device.gate, []).append(("head", device.band, device.head_x, head_y))
+        layout.add("poly", min(device.x0, head_x - t.head / 2), head_y - t.head / 2,
+                   max(gate_x1, head_x + t.head / 2), head_y + t.head / 2)
+        layout.add("pc", head_x - half, head_y - half, head_x + half, head_y + half)
 
-    # Contacts: rails get stubs, the Q drains a pin column, other drains a pad
-    grid_nets = {}
+    # Drain contacts; rails get stubs
     for region in regions:
         if is_stack(region.net):
             continue
@@ -388,79 +459,46 @@ def ifg_dice_dff_1(template, sites=50, groups=(0, 1, 2, 3), log=None):
         x = contact_x(devices, region, t)
         y = N_CONTACT_Y if n else P_CONTACT_Y
         layout.add("ndc" if n else "pdc", x - half, y - half, x + half, y + half)
-        if region.net in ("VSS", "VDD"):
-            if n:
-                layout.add("m1", x - half, 0, x + half, y + half + t.m1_endcap)
-            else:
-                layout.add("m1", x - half, y - half - t.m1_endcap, x + half, t.height)
-            continue
-        if region.net == "Q":
-            continue
-        nets.setdefault(region.net, []).append(("drain", region.band, x, y))
+        if region.net == "VSS":
+            layout.add("m1", x - half, 0, x + half, y + half + t.m1_endcap)
+        elif region.net == "VDD":
+            layout.add("m1", x - half, y - half - t.m1_endcap, x + half, t.height)
 
     # Q pin column over both drains
-    q_pin = layout.add("m1", q_x - t.pin_width / 2, N_CONTACT_Y - half - t.m1_endcap, q_x + t.pin_width / 2, P_CONTACT_Y + half + t.m1_endcap)
+    q_pin = layout.add("m1", q_x - t.pin_width / 2, N_CONTACT_Y - half - t.m1_endcap, q_x + t.pin_width / 2,
+                       P_CONTACT_Y + half + t.m1_endcap)
+
+    # Wires of the plan: Metal1 pads, stubs, jogs and risers, Metal2 columns, Metal3 trunks, then the cuts
+    drawn = shapes(channel, plan)
+    for kind in ("m1", "m2", "m3", "via1", "via2"):
+        # Magic writes one cut inside a via box with a border of 5 nm, so each box is the cut and that border
+        border = MAGIC_VIA_BORDER if kind.startswith("via") else 0.0
+        for net, box in drawn[kind]:
+            if kind == "m1" and net in ("rail", "Q"):
+                continue
+            layout.add(kind, box.left / 1000 - border, box.bottom / 1000 - border, box.right / 1000 + border,
+                       box.top / 1000 + border)
+
+    # Pins in the schematic's order: the inputs on their Metal2 pieces, then Q
+    for name in PIN_NETS:
+        x, y0, y1 = plan.pins[name]
+        rect = Rect(x - WIRE / 2, y0 - WIRE_END, x + WIRE / 2, y1 + WIRE_END)
+        layout.port(name, "m2", rect, "input")
     layout.port("Q", "m1", q_pin, "output")
-
-    # Routing grid with every fixed Metal1 shape
-    grid = Grid(width, t.height, m2_rows=(round(0.68 / STEP), round(5.61 / STEP)))
-    for kind, rect in layout.paint:
-        if kind == "m1":
-            owner = "Q" if rect is q_pin else "rail"
-            grid.keep_out(0, owner, rect.x0, rect.y0, rect.x1, rect.y1)
-    # Keep routing inside the cell and clear of its side edges
-    edge = 0.43
-    grid.block_wire[:, : int(edge / STEP) + 1, :] = True
-    grid.block_pad[:, : int(edge / STEP) + 1, :] = True
-    grid.block_wire[:, int((width - edge) / STEP):, :] = True
-    grid.block_pad[:, int((width - edge) / STEP):, :] = True
-
-    terminals = {}
-    for net, points in sorted(nets.items()):
-        for kind, band, x, y in points:
-            if kind == "head":
-                pad = Rect(x - half, y - half - t.m1_endcap, x + half, y + half + t.m1_endcap)
-            else:
-                pad = Rect(x - half, y - half - t.m1_endcap, x + half, y + half + t.m1_endcap)
-            layout.add("m1", pad.x0, pad.y0, pad.x1, pad.y1)
-            grid.keep_out(0, net, pad.x0, pad.y0, pad.x1, pad.y1)
-            terminals.setdefault(net, []).append([(x, y)])
-
-    # Input pins, on Metal2 tracks in the middle of the cell near their gates
-    for name in ("CLK", "D"):
-        heads = [p for p in nets[name] if p[0] == "head"]
-        centre = sum(p[2] for p in heads) / len(heads)
-        pin = pin_column(layout, centre, taken=[p.rect for p in layout.ports])
-        layout.port(name, "m1", pin, "input")
-        grid.keep_out(0, name, pin.x0, pin.y0, pin.x1, pin.y1)
-        inside = [(round(i * STEP, 3), round(j * STEP, 3))
-                  for i in range(math.ceil(pin.x0 / STEP), int(pin.x1 / STEP) + 1)
-                  for j in range(math.ceil(pin.y0 / STEP), int(pin.y1 / STEP) + 1)
-                  if pin.x0 <= i * STEP <= pin.x1 and pin.y0 <= j * STEP <= pin.y1]
-        terminals[name].append(inside)
-
-    trees = route(grid, terminals, log=log)
-    for net in sorted(trees):
-        wires, vias = rectangles(trees[net])
-        for layer, x0, y0, x1, y1 in wires:
-            layout.add("m1" if layer == 0 else "m2", x0, y0, x1, y1)
-        for x, y in vias:
-            layout.add("m1", x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF)
-            layout.add("m2", x - PAD_HALF, y - PAD_HALF, x + PAD_HALF, y + PAD_HALF)
-            layout.add("via1", x - CUT_HALF, y - CUT_HALF, x + CUT_HALF, y + CUT_HALF)
 
     # Name the storage nodes on their N drain pads
     for loop in LOOPS:
         for node in loop:
-            points = [p for p in nets[node] if p[0] == "drain" and p[1] == "n"]
-            if len(points) != 1:
-                raise DiceError(f"storage node {node} has {len(points)} N drain contacts; its label needs exactly one")
-            _, _, x, y = points[0]
-            layout.labels.append((node, "m1", Rect(x - half, y - half, x + half, y + half)))
+            found = [r for r in regions if r.net == node and r.band == "n"]
+            if len(found) != 1:
+                raise DiceError(f"storage node {node} has {len(found)} N drains; its label needs exactly one")
+            x = contact_x(devices, found[0], t)
+            layout.labels.append((node, "m1", Rect(x - half, N_CONTACT_Y - half, x + half, N_CONTACT_Y + half)))
     check_labels(layout)
 
     layout.devices = devices
     layout.drains = drains
+    layout.plan = plan
     return layout
 
 
@@ -491,21 +529,6 @@ def snap_strips(devices, regions, template):
     for start, stop in strip_bounds(devices, regions):
         first_contact = start + template.contact_in_activ + template.contact / 2
         move_strip(devices, regions, start, stop, round(on_grid(first_contact) - first_contact, 3))
-
-
-def pin_column(layout, centre, taken):
-    """Draw an input pin column on the Metal2 track nearest centre that is clear of the pins already drawn."""
-    t = layout.template
-    tracks = sorted(range(layout.sites), key=lambda k: abs(t.m2_offset + k * t.m2_pitch - centre))
-    for k in tracks:
-        x = snap(t.m2_offset + k * t.m2_pitch)
-        rect = Rect(x - t.pin_width / 2, 2.94 - t.m1_width / 2, x + t.pin_width / 2, 3.36 + t.m1_width / 2)
-        if x < 0.6 or x > layout.width - 0.6:
-            continue
-        if all(abs(x - (other.x0 + other.x1) / 2) > 0.9 for other in taken):
-            layout.add("m1", rect.x0, rect.y0, rect.x1, rect.y1)
-            return rect
-    raise DiceError("no Metal2 track is free for an input pin")
 
 
 def check_labels(layout):

@@ -44,13 +44,14 @@ class Cell:
     master: list            # master storage nodes
     slave: list             # slave storage nodes
     ties: dict = field(default_factory=dict)    # other inputs held at a level, 0 or 1
+    aliases: dict = field(default_factory=dict) # schematic node -> its name in the netlist, where they differ
 
     def has(self, node):
         return node.lower() in {name.lower() for name in self.nodes + self.ports}
 
     def node_ref(self, node):
         """Return the node's name in the top level of a deck."""
-        return node.lower() if node in self.ports else f"xdut.{node.lower()}"
+        return node.lower() if node in self.ports else f"xdut.{self.aliases.get(node, node).lower()}"
 
 
 def read_subckt(path, cell):
@@ -112,6 +113,73 @@ def own_cell(path=OWN_CDL):
     master = [f"M{i}" for i in range(4)]
     slave = [f"S{i}" for i in range(4)]
     return Cell(cell, ports, nodes, text, master + slave + ["Q"], master, slave)
+
+
+EXTRACTED = Path("build/extracted/ifg_dice_dff_1.spice")
+
+
+def extracted_cell(path=EXTRACTED, schematic=OWN_CDL):
+    """Return ifg_dice_dff_1 from the netlist that signoff extract writes, with the schematic's storage nodes and
+    every internal node of the schematic that the strike runs name; fail naming a node that the netlist lacks."""
+    own = own_cell(schematic)
+    path = Path(path)
+    if not path.is_file():
+        raise StrikeError(f"{own.name}: missing extracted netlist {path}; run make extract")
+    lines, inside = [], False
+    for raw in path.read_text().splitlines():
+        words = raw.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1] == own.name:
+            inside = True
+        if inside:
+            lines.append(raw)
+            if words and words[0].lower() == ".ends":
+                break
+    if not lines or not lines[-1].split()[0].lower() == ".ends":
+        raise StrikeError(f"{own.name}: no complete .subckt {own.name} in {path}")
+    ports = lines[0].split()[2:]
+    if [port.lower() for port in ports] != [port.lower() for port in own.ports]:
+        raise StrikeError(f"{own.name}: {path} has ports {' '.join(ports)}, the schematic {' '.join(own.ports)}")
+    # Find each schematic node by name, or where the extraction named it by place, by the devices around it
+    extracted_sides = sides(transistors(lines[1:-1], "X"))
+    schematic_sides = sides(transistors(read_subckt(schematic, own.name)[1:-1], "M"))
+    named = {name.lower() for name in own.nodes + own.ports}
+    aliases, missing = {}, []
+    for node in own.nodes:
+        if node.lower() in extracted_sides:
+            continue
+        matches = sorted(net for net, seen in extracted_sides.items()
+                         if seen == schematic_sides.get(node.lower()) and net not in named
+                         and net not in aliases.values())
+        if matches:
+            aliases[node] = matches[0]
+        else:
+            missing.append(node)
+    if missing:
+        raise StrikeError(f"{own.name}: {path} lacks the node{'s' if len(missing) > 1 else ''} {', '.join(missing)}, "
+                          "which the strike runs name")
+    return Cell(own.name, own.ports, own.nodes, "\n".join(lines) + "\n", own.storage, own.master, own.slave,
+                aliases=aliases)
+
+
+def transistors(lines, prefix):
+    """Return (drain, gate, source, model) of every transistor line of a subcircuit, nets in lower case."""
+    found = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][0].upper() == prefix and len(words) > 5 and "mos" in words[5]:
+            found.append((words[1].lower(), words[2].lower(), words[3].lower(), words[5]))
+    return found
+
+
+def sides(devices):
+    """Return, for every net, the set of its transistor terminals: (model, "channel", gate, net across the channel)
+    where it is a drain or source, and (model, "gate", drain and source) where it is a gate."""
+    found = {}
+    for drain, gate, source, model in devices:
+        found.setdefault(drain, set()).add((model, "channel", gate, source))
+        found.setdefault(source, set()).add((model, "channel", gate, drain))
+        found.setdefault(gate, set()).add((model, "gate", *sorted((drain, source))))
+    return found
 
 
 def kit_cell():
@@ -644,6 +712,40 @@ def stages(args):
     return 0
 
 
+EXTRACTED_CHARGES = (20e-15, 1000e-15)
+
+
+def extracted(args):
+    """Strike every node of the extracted flip-flop, as the schematic run does, at 20 and 1000 fC."""
+    corner = typical_corner()
+    cell = extracted_cell()
+    started = time.time()
+    found, references = sweep(cell, corner, args.jobs, EXTRACTED_CHARGES, folder=BUILD / "extracted")
+    seconds = time.time() - started
+    flips = [o for o in found if o.flipped]
+    stored = glitches(cell, found)
+    worst = max((o.q_excursion for o in found if o.node in cell.master + cell.slave and o.q_excursion is not None),
+                default=0.0)
+    base = edge_reference(references)
+    lines = [f".. Generated by make seu-extracted (python -m ifguard.seu extracted) at {corner.process}, {corner.vdd} V, "
+             f"{corner.temp:g} C, {load_of(corner) * 1e15:g} fF on Q, on {EXTRACTED.as_posix()}; do not edit.", "",
+             f"{cell.name}, extracted: {len(found)} strikes, {len(flips)} of them flip the stored bit. {len(stored)} "
+             f"strikes on a storage node leave Q past VDD/2 on the wrong side while the cell holds, and Q moves at most "
+             f"{100 * worst:.0f}% of VDD towards it. With no strike, CLK to Q in the edge runs is {ps(base[0])} ps "
+             f"(Q rising) and {ps(base[1])} ps (Q falling).", ""]
+    lines += table(f"{cell.name}, extracted", found, EXTRACTED_CHARGES) + [""]
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text("\n".join(lines))
+    print(f"seu: {len(found)} strikes on the extracted {cell.name}, {len(flips)} flips, {len(stored)} Q glitches after a "
+          f"storage-node strike; {seconds:.0f} s on {args.jobs} workers; table in {args.out}", flush=True)
+    for o in flips:
+        print(f"seu: FLIP {cell.name} {o.run} {o.node} at {o.charge * 1e15:g} fC: {', '.join(o.wrong)} wrong", flush=True)
+    for o in stored:
+        print(f"seu: Q GLITCH {cell.name} {o.run} {o.node} at {o.charge * 1e15:g} fC: Q wrong for {ps(o.q_wrong)} ps",
+              flush=True)
+    return 1 if flips or stored else 0
+
+
 def capture_corners(args):
     cell = own_cell(args.cdl) if args.cell == "own" else kit_cell()
     folder = BUILD / cell.name / "capture"
@@ -668,6 +770,9 @@ def main(argv=None):
     check = commands.add_parser("capture", help="simulate ifg_dice_dff_1 taking D at rising CLK, typical and slow")
     check.add_argument("--cell", choices=["own", "kit"], default="own")
     check.add_argument("--cdl", type=Path, default=OWN_CDL)
+    drawn = commands.add_parser("extracted", help="strike every internal node of the extracted ifg_dice_dff_1")
+    drawn.add_argument("--jobs", type=int, default=ngspice.cores())
+    drawn.add_argument("--out", type=Path, default=Path("doc/dice_dff_strikes_extracted.rst"))
     compare = commands.add_parser("stages", help="strike two output stages of ifg_dice_dff_1 side by side")
     compare.add_argument("--jobs", type=int, default=ngspice.cores())
     compare.add_argument("--cdl", type=Path, default=OWN_CDL)
@@ -675,7 +780,8 @@ def main(argv=None):
     compare.add_argument("--out", type=Path, default=Path("doc/dice_dff_stages.rst"))
     args = parser.parse_args(argv)
     try:
-        return {"capture": capture_corners, "schematic": schematic, "stages": stages}[args.command](args)
+        return {"capture": capture_corners, "schematic": schematic, "stages": stages,
+                "extracted": extracted}[args.command](args)
     except (StrikeError, SimulationError, CornerError, measure.MeasureError) as error:
         print(f"seu: FAILED: {error}", file=sys.stderr, flush=True)
         return 1

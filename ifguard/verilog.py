@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from .cells import GENERATORS
-from .characterise import NO_LOGIC
+from .characterise import NO_LOGIC, NOT_CHARACTERISED
 from .ngspice import CornerError, read_corners
 from .characterise.liberty import LibertyError, Table, read
 
@@ -88,6 +88,9 @@ def write(cells, liberty_path, out=OUT):
     ]
     for cell in cells:
         group = library.cell(cell)
+        if cell in NOT_CHARACTERISED:
+            print(f"model: {cell}: no module, because {NOT_CHARACTERISED[cell]}", flush=True)
+            continue
         if cell in NO_LOGIC:
             if group is not None:
                 raise ModelError(f"{cell}: listed as a cell with no logic, but {liberty_path} holds it")

@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 from ifguard import dice
+from ifguard.dice import STEP
 from ifguard.layout import Layout, Rect
-from ifguard.route import STEP, Grid, RouteError, route
 from ifguard.template import TEMPLATE
 
 CDL = Path(__file__).resolve().parent.parent / "cells/ifg_dice_dff_1/ifg_dice_dff_1.cdl"
@@ -131,24 +131,3 @@ def test_placed_contacts_and_heads_sit_on_the_routing_grid(placed):
             assert abs(x / STEP - round(x / STEP)) < 1e-6, (region.net, x)
     for device in devices:
         assert abs(device.head_x / STEP - round(device.head_x / STEP)) < 1e-6, device.name
-
-
-def test_router_crosses_two_nets_on_two_layers():
-    grid = Grid(3.4, 3.4, m2_rows=(0, 40))
-    nets = {"A": [[(6 * STEP, 20 * STEP)], [(34 * STEP, 20 * STEP)]],
-            "B": [[(20 * STEP, 6 * STEP)], [(20 * STEP, 34 * STEP)]]}
-    trees = route(grid, nets, log=print)
-    layers = {net: {node[0] for path in paths for node in path} for net, paths in trees.items()}
-    assert {0, 1} in (layers["A"], layers["B"])
-
-
-def test_router_refuses_a_one_terminal_net():
-    with pytest.raises(RouteError, match="net A has fewer than two terminals"):
-        route(Grid(2.0, 2.0), {"A": [[(0.51, 0.51)]]})
-
-
-def test_router_refuses_a_terminal_under_another_nets_shape():
-    grid = Grid(2.0, 2.0)
-    grid.keep_out(0, "B", 0.4, 0.4, 0.7, 0.7)
-    with pytest.raises(RouteError, match="net A: terminal near"):
-        route(grid, {"A": [[(0.51, 0.51)], [(1.53, 1.53)]], "B": [[(0.51, 1.53)], [(1.53, 0.51)]]})

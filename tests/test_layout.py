@@ -103,6 +103,9 @@ def space(a, b):
     return round((dx * dx + dy * dy) ** 0.5, 4)
 
 
+M2_PIN_WIDTH = 0.19 + 2 * 0.005
+
+
 @pytest.mark.parametrize("cell", sorted(GENERATORS))
 def test_signal_pins_on_metal2_tracks(cell):
     layout = GENERATORS[cell](TEMPLATE)
@@ -111,7 +114,9 @@ def test_signal_pins_on_metal2_tracks(cell):
         track = (centre - TEMPLATE.m2_offset) / TEMPLATE.m2_pitch
         print(f"layout: {cell} pin {port.name} at x {centre:.3f} um, Metal2 track {track:.2f}", flush=True)
         assert abs(track - round(track)) < 1e-6, f"{cell}: pin {port.name} centred at x {centre} um, off the Metal2 tracks"
-        assert port.rect.width >= TEMPLATE.pin_width, f"{cell}: pin {port.name} is {port.rect.width} um wide"
+        # A Metal1 pin takes a Via1 from above (V1.a with V1.c), a Metal2 pin a Via2 from above (V2.a with V2.c)
+        least = TEMPLATE.pin_width if port.layer == "m1" else M2_PIN_WIDTH
+        assert port.rect.width >= least, f"{cell}: pin {port.name} on {port.layer} is {port.rect.width} um wide"
 
 
 @pytest.mark.parametrize("cell", sorted(GENERATORS))

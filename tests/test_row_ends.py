@@ -1,4 +1,4 @@
-"""Kit DRC of rows that end in ifg_fill_1"""
+"""Kit DRC of abutted rows: rows that end in ifg_fill_1, and ifg_dice_dff_1 beside every cell"""
 
 import os
 import subprocess
@@ -20,12 +20,20 @@ DECKS = ("main", "sg13g2_maximal")
 ROW = [("ifg_fill_1", False), ("ifg_inv_2", False), ("ifg_fill_1", False), ("ifg_inv_2", True), ("ifg_fill_1", False),
        ("ifg_buf_4", False), ("ifg_buf_4", True), ("ifg_fill_1", False)]
 
+# Each side of ifg_dice_dff_1, upright and mirrored, against each side of every cell
+DFF = "ifg_dice_dff_1"
+DFF_ROW = [("ifg_tap", False)]
+for other in ("ifg_tap", "ifg_inv_2", "ifg_buf_4", "ifg_fill_1", DFF):
+    DFF_ROW += [(DFF, False), (other, False), (DFF, True), (other, True)]
+DFF_ROW += [(DFF, False), ("ifg_tap", False)]
+ROWS = {"ends_in_fill": ROW, "dff_beside_every_cell": DFF_ROW}
 
-def place_rows(built, path):
-    """Write three rows of ROW: the middle one flipped, sharing VDD with the lower and VSS with the upper."""
+
+def place_rows(built, path, row_cells=ROW):
+    """Write three rows of row_cells: the middle one flipped, sharing VDD with the lower and VSS with the upper."""
     array = db.Layout()
     array.dbu = 0.001
-    for cell in {cell for cell, _ in ROW}:
+    for cell in {cell for cell, _ in row_cells}:
         array.read(str(built[cell]["gds"]))
     top = array.create_cell(TOP)
     height = round(built["ifg_inv_2"]["layout"].template.height / array.dbu)
@@ -33,7 +41,7 @@ def place_rows(built, path):
     # Place rows 0 and 2 upright and row 1 with y mapped to 2 * height - y
     for row in (0, 1, 2):
         x = 0
-        for cell, mirrored in ROW:
+        for cell, mirrored in row_cells:
             width = round(built[cell]["layout"].width / array.dbu)
             if row != 1:
                 base = row * height
@@ -64,7 +72,9 @@ def lyrdb_items(run_dir):
     return reports, categories
 
 
-def test_rows_ending_in_fill(built, tmp_path):
+@pytest.mark.parametrize("name", sorted(ROWS))
+def test_abutted_rows_pass_the_kit_drc(built, tmp_path, name):
+    row_cells = ROWS[name]
     pdk_root = os.environ.get("PDK_ROOT")
     assert pdk_root, "PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2"
     run_drc = Path(pdk_root) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
@@ -73,15 +83,15 @@ def test_rows_ending_in_fill(built, tmp_path):
 
     # Place the rows
     gds = tmp_path / f"{TOP}.gds"
-    bbox, dbu = place_rows(built, gds)
-    print(f"row ends: {' '.join(cell + (' (mirrored)' if mirrored else '') for cell, mirrored in ROW)}", flush=True)
-    print(f"row ends: three rows sharing VDD and VSS, {bbox.width() * dbu:.2f} um by {bbox.height() * dbu:.2f} um -> {gds}", flush=True)
+    bbox, dbu = place_rows(built, gds, row_cells)
+    print(f"rows {name}: {' '.join(cell + (' (mirrored)' if mirrored else '') for cell, mirrored in row_cells)}", flush=True)
+    print(f"rows {name}: three rows sharing VDD and VSS, {bbox.width() * dbu:.2f} um by {bbox.height() * dbu:.2f} um -> {gds}", flush=True)
 
     # Run the kit's DRC on the array
     run_dir = tmp_path / "drc"
     command = [python, str(run_drc), f"--path={gds}", f"--run_dir={run_dir}",
                "--no_density", "--run_mode=flat", f"--topcell={TOP}"]
-    print(f"row ends: kit DRC in {run_dir}, up to {DRC_TIMEOUT} s", flush=True)
+    print(f"rows {name}: kit DRC in {run_dir}, up to {DRC_TIMEOUT} s", flush=True)
     started = time.time()
     try:
         result = subprocess.run(command, cwd=tmp_path, stdin=subprocess.DEVNULL,
@@ -89,11 +99,11 @@ def test_rows_ending_in_fill(built, tmp_path):
     except subprocess.TimeoutExpired:
         pytest.fail(f"kit DRC did not finish in {DRC_TIMEOUT} s")
     output = (result.stdout + result.stderr).strip().splitlines()
-    print(f"row ends: kit DRC exited {result.returncode} after {time.time() - started:.1f} s", flush=True)
+    print(f"rows {name}: kit DRC exited {result.returncode} after {time.time() - started:.1f} s", flush=True)
 
     # Collect the items, then judge the status and the log
     reports, categories = lyrdb_items(run_dir)
-    print(f"row ends: {len(categories)} items in {', '.join(report.name for report in reports)}", flush=True)
+    print(f"rows {name}: {len(categories)} items in {', '.join(report.name for report in reports)}", flush=True)
     counts = Counter(categories)
     assert not counts, "DRC items by rule: " + ", ".join(f"{rule} ({count})" for rule, count in sorted(counts.items()))
     assert result.returncode == 0, f"kit DRC exited {result.returncode}: " + "\n".join(output[-10:])
@@ -109,4 +119,4 @@ def test_rows_ending_in_fill(built, tmp_path):
         deck_log = run_dir / f"{gds.stem}_{TOP}_{deck}.log"
         assert deck_log.is_file(), f"no log of the {deck} deck in {run_dir}"
         assert "completed in" in deck_log.read_text(), f"the {deck} deck did not complete: {deck_log}"
-    print(f"row ends: decks {', '.join(DECKS)} completed; {PASSED.lower()}", flush=True)
+    print(f"rows {name}: decks {', '.join(DECKS)} completed; {PASSED.lower()}", flush=True)

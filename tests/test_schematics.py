@@ -57,7 +57,7 @@ def test_ring_of_unknown_band():
 
 
 # Cells whose schematic comes before their layout, with the width in sites that the schematic's rings assume
-PLANNED_SITES = {"ifg_dice_dff_1": 40}
+PLANNED_SITES = {}
 SCHEMATICS = sorted(GENERATORS) + sorted(set(PLANNED_SITES) - set(GENERATORS))
 
 

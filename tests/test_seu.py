@@ -300,3 +300,33 @@ def test_flip_flop_takes_d_at_rising_clk(tmp_path, corner):
           f"{', '.join(f'{edge} {delay * 1e12:.1f} ps' for edge, delay in delays)}", flush=True)
     assert [edge for edge, _ in delays] == ["rise", "fall", "rise"]
     assert all(0 < delay < 0.5e-9 for _, delay in delays)
+
+
+# The flip-flop read from an extracted netlist
+
+def extracted_copy(tmp_path, edit):
+    """Write the schematic as a flat netlist of the kind that signoff extract writes, changed by edit."""
+    cell = seu.own_cell()
+    lines = [line for line in cell.text.splitlines() if not line.startswith("V")]
+    lines = [line.replace(" sub ", " VSS ").replace(" well ", " VDD ") for line in lines]
+    path = tmp_path / "ifg_dice_dff_1.spice"
+    path.write_text("* ifg_dice_dff_1, a test copy\n" + "\n".join(edit(lines)) + "\n")
+    return path
+
+
+def test_extracted_node_named_by_place_is_found_by_its_devices(tmp_path):
+    path = extracted_copy(tmp_path, lambda lines: [line.replace(" QPA ", " net_1_2_3_4 ") for line in lines])
+    cell = seu.extracted_cell(path)
+    assert cell.aliases == {"QPA": "net_1_2_3_4"}
+    assert cell.node_ref("QPA") == "xdut.net_1_2_3_4"
+
+
+def test_extracted_netlist_without_a_struck_node_fails_naming_it(tmp_path):
+    path = extracted_copy(tmp_path, lambda lines: [line for line in lines if " CKB2 " not in line + " "])
+    with pytest.raises(StrikeError, match="lacks the node CKB2, which the strike runs name"):
+        seu.extracted_cell(path)
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(StrikeError, match="missing extracted netlist"):
+        seu.extracted_cell(tmp_path / "none.spice")

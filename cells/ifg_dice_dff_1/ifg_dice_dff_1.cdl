@@ -78,8 +78,7 @@ MPQ3A Q S3 QPA well sg13_lv_pmos w=1.2u l=0.13u ng=1
 MPQ1A QPA S1 VDD well sg13_lv_pmos w=1.2u l=0.13u ng=1
 MPQ3B Q S3 QPB well sg13_lv_pmos w=1.2u l=0.13u ng=1
 MPQ1B QPB S1 VDD well sg13_lv_pmos w=1.2u l=0.13u ng=1
-* Guard rings as the kit's tap devices, area and perimeter from the row template at a planned 40 sites;
-* the layout sets the width, and these two lines follow it
-RPRING VSS sub ptap1 A=12.231p P=86.88u
-RNRING VDD well ntap1 A=12.285p P=87.6u
+* Guard rings as the kit's tap devices, area and perimeter from the row template at the drawn 50 sites
+RPRING VSS sub ptap1 A=15.111p P=106.08u
+RNRING VDD well ntap1 A=15.165p P=106.8u
 .ENDS ifg_dice_dff_1

@@ -29,6 +29,11 @@ NO_LOGIC = {
     "ifg_fill_1": "it has no logic",
 }
 
+# Logic cells whose Liberty is not written yet, and why; their sign-off items stand in signoff/pending
+NOT_CHARACTERISED = {
+    "ifg_dice_dff_1": "its sequential tables (clock to Q, setup, hold, pulse width) are not built yet",
+}
+
 # Stimulus timing
 START = 0.1e-9              # input edge starts here, after the operating point
 SETTLE = 0.5e-9             # least time after the input edge
@@ -311,6 +316,9 @@ def plan(cells, corners):
     jobs, setups = [], {}
     for cell in cells:
         if cell in NO_LOGIC:
+            continue
+        if cell in NOT_CHARACTERISED:
+            print(f"characterise: {cell}: not characterised, because {NOT_CHARACTERISED[cell]}", flush=True)
             continue
         if cell not in LOGIC:
             raise CharacteriseError(f"{cell}: neither a logic cell nor a cell with no logic; add it to LOGIC or NO_LOGIC")

@@ -13,10 +13,13 @@ latches and flip-flops. The layouts are generated from Python sources alone and 
 | ifg_buf_4 | X = A | 7 | drawn and characterised; every drawn check, logic, liberty and arcs pass in sign-off; the kit's LVS matches |
 | ifg_tap | well and substrate ties, LEF `CLASS CORE WELLTAP` | 2 | drawn; drc, abutment, lvs, pex and lef pass in sign-off; the kit's LVS matches; no logic, so no Liberty |
 | ifg_fill_1 | filler, one site, LEF `CLASS CORE SPACER` | 1 | drawn; drc, abutment, lvs, pex and lef pass in sign-off; the kit's LVS matches; no logic, so no Liberty |
+| ifg_dice_dff_1 | DICE flip-flop, rising edge, Q | 50 | drawn; drc, abutment, lvs, pex, lef, original and rebuilt pass in sign-off; the kit's LVS matches; not characterised yet, so it has no Liberty or Verilog model |
 
-The circuit of ifg_dice_dff_1 is settled in `cells/ifg_dice_dff_1/ifg_dice_dff_1.cdl` and described
-in `doc/dice_dff.rst`, and its layout is not drawn yet. The wave 2 cells are not drawn yet either.
-Each is listed in `signoff/pending`, with every check, view, study and fault that is still open.
+The circuit and layout of ifg_dice_dff_1 are described in `doc/dice_dff.rst`. Its wiring is planned
+as a whole by a CP-SAT model before the generator draws it, which takes about two minutes on one
+core the first time that you build it (section Building and testing). The wave 2 cells are not
+drawn yet. Each open item is listed in `signoff/pending`, with every check, view, study and fault
+that is still open.
 
 ## Building and testing
 
@@ -33,8 +36,13 @@ not provide. Only a run whose last line reads `SIGNOFF PASS` is signed off. Toda
 on the pending list, and no release may be cut while `signoff/pending` holds a row.
 
 `.ci/run` installs what the project uses (the Debian packages make and patch, and the Python
-packages in `requirements.txt`), runs `make test` with an empty HOME, prints `signoff/pending` and
-the wall time of each stage. Every package that the project asked for was served, so nothing
+packages in `requirements.txt`, OR-Tools among them), runs `make test` with an empty HOME, prints
+`signoff/pending` and the wall time of each stage.
+
+The generate stage solves the wiring plan of ifg_dice_dff_1 with one solver worker, a fixed seed and
+limits in deterministic time, so the plan and the Tcl are the same on every machine. It keeps the
+plan in `build/route/`, under a hash of the placement and of the model, and every later stage and
+test reads it back. Only a change to the placement or to `ifguard/trunks.py` solves again. Every package that the project asked for was served, so nothing
 stands in for a missing one.
 
 ## Build stages
@@ -53,6 +61,7 @@ Every stage writes only under `build/`, which git ignores.
 | `make taps` | `build/taps/CELL/` | the kit's `run_lvs.py`, judged by `ifguard/taps.py` |
 | `make reports` | `reports/density.md`, `reports/characterisation.md` | Python, from `build/` and the kit's GDS and Liberty |
 | `make seu-schematic` | `build/seu/`, `doc/dice_dff_strikes.rst` | `ifguard/seu.py`, strikes on the schematic of ifg_dice_dff_1 and of sg13g2_dfrbpq_1 |
+| `make seu-extracted` | `build/seu/extracted/`, `doc/dice_dff_strikes_extracted.rst` | `ifguard/seu.py`, the strikes of `make seu-schematic` on the netlist that `signoff extract` writes, at 20 and 1000 fC |
 | `make seu-stages` | `build/seu/stages/`, `doc/dice_dff_stages.rst` | `ifguard/seu.py`, strikes and clock to Q of ifg_dice_dff_1 with its C-element and with the former inverter of S1, at typ and slow |
 
 CI never runs `make views`. The sign-off's `rebuilt` check compares each committed view with its
@@ -140,7 +149,7 @@ read `rules/`, are not written yet (`signoff/pending`).
 
 | folder | holds |
 | --- | --- |
-| `ifguard/` | the template, the layout generators, the Magic runner, the GDS finish, the LEF writer, the tap check, the density measurement, the ngspice runner and corner reader (`ngspice.py`), the kit paths and report commits (`sources.py`), the characteriser, the strike bench and the Verilog writer |
+| `ifguard/` | the template, the layout generators, the Magic runner, the GDS finish, the LEF writer, the tap check, the density measurement, the ngspice runner and corner reader (`ngspice.py`), the kit paths and report commits (`sources.py`), the flip-flop's placement (`dice.py`) and wiring plan (`trunks.py`), the characteriser, the strike bench and the Verilog writer |
 | `cells/CELL/` | the CDL schematic, written apart from the layout, and the generated Tcl |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views |
 | `benches/` | ngspice decks of the sign-off benches |
