@@ -122,20 +122,9 @@ def extracted_cell(path=EXTRACTED, schematic=OWN_CDL):
     """Return ifg_dice_dff_1 from the netlist that signoff extract writes, with the schematic's storage nodes and
     every internal node of the schematic that the strike runs name; fail naming a node that the netlist lacks."""
     own = own_cell(schematic)
-    path = Path(path)
-    if not path.is_file():
+    if not Path(path).is_file():
         raise StrikeError(f"{own.name}: missing extracted netlist {path}; run make extract")
-    lines, inside = [], False
-    for raw in path.read_text().splitlines():
-        words = raw.split()
-        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1] == own.name:
-            inside = True
-        if inside:
-            lines.append(raw)
-            if words and words[0].lower() == ".ends":
-                break
-    if not lines or not lines[-1].split()[0].lower() == ".ends":
-        raise StrikeError(f"{own.name}: no complete .subckt {own.name} in {path}")
+    lines = read_subckt(path, own.name)
     ports = lines[0].split()[2:]
     if [port.lower() for port in ports] != [port.lower() for port in own.ports]:
         raise StrikeError(f"{own.name}: {path} has ports {' '.join(ports)}, the schematic {' '.join(own.ports)}")

@@ -104,7 +104,7 @@ def jog_boxes(channel, terminal_row, x, row, column):
     half_pad, half_via = CONTACT_PAD[0] / 2, V1_PAD[0] / 2
     start = (x - half_pad, min(y, y_terminal) - CONTACT_PAD[1] / 2, x + half_pad, max(y, y_terminal) + CONTACT_PAD[1] / 2)
     via = (column - half_via, y - V1_PAD[1] / 2, column + half_via, y + V1_PAD[1] / 2)
-    for _ in range(2):
+    for _ in range(4):
         # A jog shorter than M1.b is drawn as tall as the Via1 pad, so that it leaves no notch beside it
         gap = max(via[0] - start[2], start[0] - via[2])
         height = via[3] - via[1] if gap < M1_SPACE - 1e-9 else JOG

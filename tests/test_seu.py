@@ -194,7 +194,8 @@ def trapezoid(rest, peak, middle, width, edge=100e-12, step=7e-12, stop=5e-9):
 def test_excursion_of_500_ps_measures_500_ps(expected, rest, peak):
     times, values = trapezoid(rest, peak, 2.5e-9, 500e-12)
     wrong, excursion = seu.wrong_time(times, values, 1.2, expected, 1.6e-9, 4.6e-9)
-    print(f"wrong time: {wrong * 1e12:.3f} ps against 500 ps by hand, excursion {100 * excursion:.1f}%", flush=True)
+    print(f"wrong time: {wrong * 1e12:.3f} ps against the 500 ps that the waveform was drawn with, "
+          f"excursion {100 * excursion:.1f}%", flush=True)
     assert wrong == pytest.approx(500e-12, abs=1e-12)
     assert excursion == pytest.approx(1.0)
 
