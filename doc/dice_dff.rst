@@ -5,7 +5,7 @@ ifg_dice_dff_1 is a rising-edge D flip-flop with one output, Q. It holds its bit
 master latch and a slave latch, and each latch holds it on four nodes in a dual interlocked
 storage cell (DICE). A strike on any one node of the cell does not change the stored bit. The
 schematic is ``cells/ifg_dice_dff_1/ifg_dice_dff_1.cdl``. It is written apart from the layout
-(section Layout below). Its Liberty and Verilog model are not written yet (``signoff/pending``).
+(section Layout below). Its Liberty comes from the extracted layout (section Timing).
 
 .. list-table:: Pins
    :header-rows: 1
@@ -223,6 +223,49 @@ simulation at both corners of the specification and fails if Q is wrong at any r
 
 These are schematic figures with no wiring, for comparing the circuits. The Liberty of the
 flip-flop comes from its extracted layout.
+
+Timing
+------
+
+``make characterise`` characterises the netlist that ``signoff extract`` writes from the drawn cell,
+at both corners, and sign-off's logic, liberty and arcs checks pass on it. The table below sets the
+typical corner beside sg13g2_dfrbpq_1's Liberty (``reports/characterisation.md``). The kit's figures
+come from its own characterisation and are a comparison, not a reference.
+
+.. list-table:: typ_1p20V_25C; clock to Q at 96.6 ps and 23.4 fF, constraints at slews of 18.6 ps
+   :header-rows: 1
+
+   * - figure
+     - ifg_dice_dff_1
+     - sg13g2_dfrbpq_1
+   * - clock to Q, Q rising and falling
+     - 296.7 and 324.1 ps
+     - 259.6 and 246.8 ps
+   * - setup, D rising and falling
+     - 124.7 and 155.1 ps
+     - 112.5 ps
+   * - hold, D rising and falling
+     - -116.8 and -142.5 ps
+     - -58.7 and -34.2 ps
+   * - least pulse width, CLK high and low
+     - 120.2 and 140.7 ps
+     - 92.6 and 131.1 ps
+   * - CLK and D capacitance
+     - 37.8 and 21.9 fF
+     - 2.8 and 1.4 fF
+   * - leakage, mean of the states
+     - 1027 pW
+     - 510.5 pW
+
+CLK drives 12 gates and four local clock inverters, and D six gates and two inverters, over wires
+that span the cell, so each input loads its driver about 14 times as much as the kit cell's. Plan
+the clock tree for it.
+
+Setup and hold nearly cancel: at the fastest slews D must arrive 125 ps before CLK and may change
+117 ps before it. A change of D takes about 120 ps through the clocked inverter of each master node,
+and the master closes on what has arrived when CLK rises, so the cell samples D about 120 ps
+before CLK's 50% point, and the window in which D must be stable is a few picoseconds wide in this
+simulation.
 
 Layout
 ------

@@ -1,8 +1,11 @@
 """ngspice decks, runs and corners"""
 
 import os
+import queue
 import re
 import subprocess
+import threading
+import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -158,7 +161,7 @@ def read_table(path, columns):
     return data
 
 
-PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)(\s+(from|to|at|targ|trig)\s*=.*)?\s*$")
 
 
 def read_printed(log, names):
@@ -168,7 +171,7 @@ def read_printed(log, names):
         match = PRINTED.match(line.strip())
         if not match or match.group(1) not in names:
             continue
-        name, text = match.groups()
+        name, text = match.group(1), match.group(2)
         if name in found:
             raise SimulationError(f"{name} printed twice")
         try:
@@ -179,3 +182,85 @@ def read_printed(log, names):
     if missing:
         raise SimulationError(f"ngspice printed no {', '.join(missing)}")
     return found
+
+
+class Session:
+    """One ngspice process in pipe mode, driven a command at a time, so that its models load once for many runs.
+
+    Each command is followed by an echo of a marker, and its output is read up to that marker within the
+    timeout; a fatal line in any output fails the session. A thread reads the output into a queue, because a
+    select on the pipe misses lines that Python has already buffered.
+    """
+
+    def __init__(self, deck, folder, timeout=TIMEOUT):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.timeout = timeout
+        self.count = 0
+        (self.folder / "deck.sp").write_text("\n".join(deck) + "\n")
+        self.log = open(self.folder / "ngspice.log", "w")
+        env = dict(os.environ, HOME=str(self.folder.resolve()), OMP_NUM_THREADS="1")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.folder, env=env, text=True,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                            bufsize=1)
+        except FileNotFoundError:
+            raise SimulationError("ngspice is not on PATH")
+        self.lines = queue.Queue()
+        self.reader = threading.Thread(target=self.read, daemon=True)
+        self.reader.start()
+        self.command("set num_threads=1")
+
+    def read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def command(self, text):
+        """Run one command; return its output lines."""
+        self.count += 1
+        marker = f"ifguard_done_{self.count}"
+        try:
+            self.process.stdin.write(f"{text}\necho {marker}\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise SimulationError(f"ngspice in {self.folder} stopped before '{text}'")
+        lines = []
+        deadline = time.time() + self.timeout
+        while True:
+            try:
+                line = self.lines.get(timeout=max(0.0, deadline - time.time()))
+            except queue.Empty:
+                self.close()
+                raise SimulationError(f"ngspice took longer than {self.timeout} s on '{text}' in {self.folder}")
+            if line is None:
+                raise SimulationError(f"ngspice in {self.folder} ended during '{text}'")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line.rstrip("\n"))
+        fatal = first_fatal("\n".join(lines))
+        if fatal:
+            raise SimulationError(f"ngspice reported '{fatal}' on '{text}' in {self.folder}")
+        return lines
+
+    def printed(self, text, names):
+        """Run a command that prints 'name = number' lines and return the named values."""
+        return read_printed("\n".join(self.command(text)), names)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=30)
+            except (BrokenPipeError, OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+        if not self.log.closed:
+            self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from .cells import GENERATORS
-from .characterise import NO_LOGIC, NOT_CHARACTERISED
+from .characterise import NO_LOGIC
 from .ngspice import CornerError, read_corners
 from .characterise.liberty import LibertyError, Table, read
 
@@ -15,6 +15,7 @@ COMMAND = "make model (python -m ifguard.verilog)"
 
 # Table point of every specify delay, as (slew index, load index) of the typical corner's tables
 POINT = (1, 1)
+SLEW_POINT = 0.0966         # ns, the slew of POINT, at which timing checks are read between their points
 CORNER = "typ_1p20V_25C"
 
 
@@ -44,8 +45,81 @@ def delays(timing, cell, pin):
     return rise, fall, slew, load
 
 
+def interpolated(table, x, y=None):
+    """Return a table's value at x (and y) between its grid points, linearly in each index."""
+    def span(index, value):
+        for k in range(len(index) - 1):
+            if index[k] <= value <= index[k + 1]:
+                return k, (value - index[k]) / (index[k + 1] - index[k])
+        raise ModelError(f"{value} lies outside the table's index {index}")
+
+    i, a = span(table.index_1, x)
+    if y is None:
+        row = table.values[0]
+        return row[i] + a * (row[i + 1] - row[i])
+    j, b = span(table.index_2, y)
+    v = table.values
+    return ((1 - a) * (1 - b) * v[i][j] + a * (1 - b) * v[i + 1][j] + (1 - a) * b * v[i][j + 1] +
+            a * b * v[i + 1][j + 1])
+
+
+def constraint(pin, timing_type, kind, cell):
+    for timing in pin.children("timing"):
+        if timing.attributes.get("timing_type") == timing_type:
+            group = timing.child(kind)
+            if group is None:
+                raise ModelError(f"{cell}: {timing_type} of {pin.name} has no {kind} table")
+            return Table.of(group)
+    raise ModelError(f"{cell}: pin {pin.name} has no {timing_type} timing group")
+
+
+def flop_module(cell, group):
+    """Return the Verilog lines of a rising-edge flip-flop from its Liberty group, with its timing checks."""
+    ff = group.child("ff")
+    clock = ff.attributes.get("clocked_on", "").strip('"')
+    data = ff.attributes.get("next_state", "").strip('"')
+    pins = {pin.name: pin for pin in group.children("pin")}
+    outputs = [pin for pin in pins.values() if pin.attributes.get("direction") == "output"]
+    if len(outputs) != 1 or clock not in pins or data not in pins:
+        raise ModelError(f"{cell}: the writer takes a flip-flop with one output, a clock and a data pin")
+    output = outputs[0].name
+    timing = outputs[0].child("timing")
+    if timing is None:
+        raise ModelError(f"{cell}: output {output} has no timing group")
+    rise, fall, slew, load = delays(timing, cell, clock)
+    at = SLEW_POINT
+    checks = {f"{kind}_{edge}": interpolated(constraint(pins[data], f"{kind}_rising", f"{edge}_constraint", cell), at, at)
+              for kind in ("setup", "hold") for edge in ("rise", "fall")}
+    widths = {level: interpolated(constraint(pins[clock], "min_pulse_width", f"{edge}_constraint", cell), at)
+              for level, edge in (("high", "rise"), ("low", "fall"))}
+    return [
+        f"module {cell} ({output}, {clock}, {data});",
+        f"  output {output};",
+        f"  input {clock};",
+        f"  input {data};",
+        "  reg IQ, notifier;",
+        "",
+        f"  always @(posedge {clock}) IQ <= {data};",
+        f"  buf ({output}, IQ);",
+        "",
+        "  specify",
+        f"    // cell_rise and cell_fall at clock slew {slew:g} ns, load {load:g} pF",
+        f"    (posedge {clock} => ({output} +: {data})) = ({rise:.4f}, {fall:.4f});",
+        f"    // setup, hold and pulse widths at data and clock slews of {at:g} ns, between the table's points",
+        f"    $setuphold(posedge {clock}, posedge {data}, {checks['setup_rise']:.4f}, {checks['hold_rise']:.4f}, notifier);",
+        f"    $setuphold(posedge {clock}, negedge {data}, {checks['setup_fall']:.4f}, {checks['hold_fall']:.4f}, notifier);",
+        f"    $width(posedge {clock}, {widths['high']:.4f});",
+        f"    $width(negedge {clock}, {widths['low']:.4f});",
+        "  endspecify",
+        "endmodule",
+        "",
+    ]
+
+
 def module(cell, group):
     """Return the Verilog lines of one cell from its Liberty group."""
+    if group.child("ff") is not None:
+        return flop_module(cell, group)
     pins = group.children("pin")
     outputs = [pin for pin in pins if pin.attributes.get("direction") == "output"]
     inputs = [pin for pin in pins if pin.attributes.get("direction") == "input"]
@@ -88,9 +162,6 @@ def write(cells, liberty_path, out=OUT):
     ]
     for cell in cells:
         group = library.cell(cell)
-        if cell in NOT_CHARACTERISED:
-            print(f"model: {cell}: no module, because {NOT_CHARACTERISED[cell]}", flush=True)
-            continue
         if cell in NO_LOGIC:
             if group is not None:
                 raise ModelError(f"{cell}: listed as a cell with no logic, but {liberty_path} holds it")

@@ -43,6 +43,20 @@ library (ifguard_slow_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
   }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 2.5074");
+    index_2 ("0.0186, 0.51636, 2.5074");
+  }
+  lu_table_template (pulse_3) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 2.5074");
+  }
+  power_lut_template (passive_7) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+  }
   cell (ifg_buf_4) {
     area : 21.168;
     cell_leakage_power : 1672.25;
@@ -153,6 +167,245 @@ library (ifguard_slow_1p08V_125C) {
       rise_capacitance_range (0.00626731, 0.00626996);
       fall_capacitance : 0.00626915;
       fall_capacitance_range (0.00626915, 0.00627016);
+    }
+  }
+  cell (ifg_dice_dff_1) {
+    area : 151.2;
+    cell_leakage_power : 4829.2;
+    leakage_power () {
+      value : 4065.71;
+      when : "!CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 4344.16;
+      when : "!CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 5201.43;
+      when : "!CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 4040.79;
+      when : "!CLK&D&Q";
+    }
+    leakage_power () {
+      value : 4898.06;
+      when : "CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 5176.52;
+      when : "CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 6033.79;
+      when : "CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 4873.13;
+      when : "CLK&D&Q";
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.305341, 0.426904, 0.496107, 0.607262, 0.791067, 1.09584, 1.60275", \
+            "0.341088, 0.462263, 0.531411, 0.642619, 0.826521, 1.13138, 1.63834", \
+            "0.375702, 0.496764, 0.565776, 0.676964, 0.860947, 1.16591, 1.67296", \
+            "0.445514, 0.565803, 0.634533, 0.745592, 0.929653, 1.23481, 1.74206", \
+            "0.584442, 0.701024, 0.769315, 0.880137, 1.06419, 1.36953, 1.87707", \
+            "0.80926, 0.92499, 0.993189, 1.10401, 1.28782, 1.5931, 2.10075", \
+            "1.1193, 1.23622, 1.30426, 1.41487, 1.59886, 1.90452, 2.41239" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.051693, 0.168777, 0.255857, 0.40347, 0.653366, 1.07119, 1.76796", \
+            "0.051635, 0.16884, 0.255887, 0.403482, 0.65337, 1.0712, 1.76797", \
+            "0.0518788, 0.168991, 0.255959, 0.403512, 0.653386, 1.07121, 1.76798", \
+            "0.0516082, 0.169154, 0.256067, 0.403552, 0.653417, 1.07125, 1.76802", \
+            "0.0484807, 0.168222, 0.255641, 0.403455, 0.653451, 1.07133, 1.76811", \
+            "0.0500311, 0.168412, 0.256097, 0.403913, 0.653724, 1.07135, 1.76815", \
+            "0.0526669, 0.169315, 0.256613, 0.404592, 0.654965, 1.07284, 1.76915" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.376102, 0.476586, 0.529873, 0.612923, 0.74833, 0.971942, 1.34347", \
+            "0.410724, 0.511353, 0.56467, 0.647733, 0.783141, 1.00675, 1.37828", \
+            "0.44555, 0.546219, 0.59955, 0.682625, 0.818038, 1.04165, 1.41318", \
+            "0.514668, 0.615317, 0.66867, 0.751783, 0.88723, 1.11086, 1.4824", \
+            "0.637975, 0.739043, 0.792486, 0.875708, 1.01125, 1.23496, 1.60655", \
+            "0.8259, 0.931916, 0.985681, 1.06885, 1.20468, 1.42863, 1.80037", \
+            "1.09448, 1.20984, 1.26519, 1.34921, 1.48489, 1.70838, 2.07932" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0387076, 0.128989, 0.18964, 0.291719, 0.465667, 0.758505, 1.24824", \
+            "0.0388259, 0.129052, 0.18965, 0.291742, 0.465675, 0.758513, 1.24825", \
+            "0.0389701, 0.129123, 0.189694, 0.291754, 0.465679, 0.758518, 1.24826", \
+            "0.0391235, 0.129221, 0.189777, 0.291785, 0.4657, 0.758531, 1.24827", \
+            "0.0400461, 0.129648, 0.189989, 0.291884, 0.46572, 0.758534, 1.24827", \
+            "0.0456021, 0.131977, 0.19091, 0.292075, 0.465723, 0.758758, 1.2484", \
+            "0.0529429, 0.139722, 0.196252, 0.294329, 0.465585, 0.756935, 1.24702" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0617173, 0.0627114, 0.0630296, 0.063318, 0.0635898, 0.0637973, 0.0639524", \
+            "0.0607002, 0.0616355, 0.0619433, 0.0622417, 0.0625308, 0.062752, 0.0629161", \
+            "0.0608778, 0.0617652, 0.0620522, 0.0623502, 0.0626532, 0.0628919, 0.0630705", \
+            "0.0626041, 0.0633973, 0.0636422, 0.0639298, 0.0642502, 0.0645204, 0.0647305", \
+            "0.0676865, 0.0683565, 0.0685564, 0.0688277, 0.0691558, 0.0694613, 0.0697159", \
+            "0.0782086, 0.0787926, 0.0789604, 0.0792417, 0.0795572, 0.0798699, 0.0801536", \
+            "0.0973289, 0.0978561, 0.0980931, 0.0983798, 0.0986813, 0.0989843, 0.0992745" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0646934, 0.0658954, 0.0662398, 0.0665341, 0.0667776, 0.0669786, 0.0671492", \
+            "0.0636059, 0.0648043, 0.0651571, 0.0654576, 0.0657053, 0.0659093, 0.0660817", \
+            "0.0639166, 0.0651026, 0.0654585, 0.0657642, 0.0660153, 0.0662214, 0.066395", \
+            "0.065895, 0.0670536, 0.0674137, 0.0677293, 0.0679908, 0.0682032, 0.0683814", \
+            "0.0706417, 0.0717669, 0.0721322, 0.0724671, 0.0727514, 0.0729833, 0.073173", \
+            "0.0801142, 0.0812321, 0.0815978, 0.0819531, 0.082269, 0.0825312, 0.0827435", \
+            "0.098198, 0.0992368, 0.0995986, 0.0999713, 0.100323, 0.100626, 0.100874" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      max_transition : 2.5074;
+      capacitance : 0.0352624;
+      rise_capacitance : 0.0352624;
+      rise_capacitance_range (0.0320488, 0.0375269);
+      fall_capacitance : 0.0352624;
+      fall_capacitance_range (0.0320488, 0.0375269);
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          values ("0.193406, 0.865231, 4.18313");
+        }
+        fall_constraint (pulse_3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          values ("0.230516, 0.86512, 4.18302");
+        }
+      }
+      internal_power () {
+        rise_power (passive_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("-0.00153097, -0.00250556, -0.00276251, -0.00279789, -0.00234586, -0.000860317, 0.00285025");
+        }
+        fall_power (passive_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0386195, 0.0376077, 0.0373713, 0.0373275, 0.0376635, 0.03886, 0.0419769");
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      nextstate_type : "data";
+      max_transition : 2.5074;
+      capacitance : 0.0215423;
+      rise_capacitance : 0.0215547;
+      rise_capacitance_range (0.0211782, 0.0219161);
+      fall_capacitance : 0.02153;
+      fall_capacitance_range (0.021165, 0.0218886);
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "0.210594, 0.229842, 0.221827", \
+            "0.418667, 0.427416, 0.403432", \
+            "0.943108, 1.03589, 1.09594" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "0.250438, 0.287842, 0.273151", \
+            "0.460327, 0.489575, 0.473759", \
+            "0.877108, 0.859919, 0.835946" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "-0.150344, -0.217337, -0.223683", \
+            "-0.385283, -0.416683, -0.410091", \
+            "-0.935768, -1.03079, -1.10033" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "-0.187062, -0.269489, -0.271662", \
+            "-0.409292, -0.472531, -0.473485", \
+            "-0.863802, -0.853947, -0.838839" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0523715, 0.0518808, 0.0522924, 0.0539217, 0.0577707, 0.0656939, 0.0813605");
+        }
+        fall_power (passive_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0804682, 0.0805931, 0.0814854, 0.0837074, 0.0877824, 0.0941119, 0.104766");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("-0.00123603, -0.00166964, -0.00179116, -0.00181249, -0.00160959, -0.000937719, 0.000750144");
+        }
+        fall_power (passive_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0203812, 0.0200495, 0.0199712, 0.0199817, 0.0201956, 0.0208454, 0.0224643");
+        }
+      }
     }
   }
   cell (ifg_inv_2) {

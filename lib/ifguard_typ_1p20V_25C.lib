@@ -43,6 +43,20 @@ library (ifguard_typ_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0936, 0.156, 0.2592, 0.432, 0.72, 1.2");
   }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 2.5074");
+    index_2 ("0.0186, 0.51636, 2.5074");
+  }
+  lu_table_template (pulse_3) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 2.5074");
+  }
+  power_lut_template (passive_7) {
+    variable_1 : input_transition_time;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+  }
   cell (ifg_buf_4) {
     area : 21.168;
     cell_leakage_power : 332.524;
@@ -153,6 +167,245 @@ library (ifguard_typ_1p20V_25C) {
       rise_capacitance_range (0.00648678, 0.00649026);
       fall_capacitance : 0.0064889;
       fall_capacitance_range (0.0064889, 0.00649022);
+    }
+  }
+  cell (ifg_dice_dff_1) {
+    area : 151.2;
+    cell_leakage_power : 1027.49;
+    leakage_power () {
+      value : 911.095;
+      when : "!CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 983.487;
+      when : "!CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 1084;
+      when : "!CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 917.518;
+      when : "!CLK&D&Q";
+    }
+    leakage_power () {
+      value : 1018.03;
+      when : "CLK&!D&!Q";
+    }
+    leakage_power () {
+      value : 1090.42;
+      when : "CLK&!D&Q";
+    }
+    leakage_power () {
+      value : 1190.93;
+      when : "CLK&D&!Q";
+    }
+    leakage_power () {
+      value : 1024.45;
+      when : "CLK&D&Q";
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "D";
+    }
+    pin (Q) {
+      direction : "output";
+      function : "IQ";
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.184519, 0.262825, 0.306936, 0.377653, 0.494458, 0.688038, 1.00995", \
+            "0.218695, 0.29669, 0.340709, 0.411432, 0.528331, 0.722015, 1.04401", \
+            "0.252433, 0.329918, 0.373763, 0.444434, 0.561388, 0.755183, 1.07729", \
+            "0.320588, 0.395805, 0.439371, 0.509888, 0.626866, 0.820812, 1.14311", \
+            "0.435902, 0.509906, 0.553339, 0.623639, 0.740499, 0.934469, 1.25689", \
+            "0.59521, 0.669452, 0.712727, 0.783057, 0.900023, 1.09423, 1.41661", \
+            "0.809341, 0.884935, 0.928194, 0.998405, 1.11515, 1.30908, 1.63172" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0339804, 0.109012, 0.164984, 0.260021, 0.421055, 0.690403, 1.13962", \
+            "0.0339918, 0.109089, 0.165037, 0.260052, 0.421066, 0.690413, 1.13963", \
+            "0.0336829, 0.109152, 0.165083, 0.260069, 0.421077, 0.690426, 1.13965", \
+            "0.0316336, 0.108681, 0.16484, 0.260015, 0.4211, 0.69048, 1.13971", \
+            "0.0319838, 0.1085, 0.164829, 0.26005, 0.421081, 0.690503, 1.13974", \
+            "0.0334475, 0.108845, 0.165156, 0.260611, 0.421971, 0.691191, 1.1401", \
+            "0.0351493, 0.109691, 0.165598, 0.260725, 0.421928, 0.691513, 1.14096" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.227066, 0.290429, 0.323176, 0.373724, 0.455665, 0.590678, 0.814845", \
+            "0.260668, 0.324133, 0.356905, 0.407466, 0.489412, 0.624425, 0.848591", \
+            "0.293776, 0.357244, 0.390035, 0.440617, 0.522572, 0.657591, 0.881762", \
+            "0.353839, 0.417452, 0.450292, 0.500931, 0.582939, 0.717991, 0.94218", \
+            "0.448053, 0.513728, 0.546667, 0.59751, 0.679683, 0.814844, 1.0391", \
+            "0.582846, 0.653659, 0.68741, 0.73844, 0.820463, 0.955271, 1.1793", \
+            "0.778872, 0.853457, 0.888202, 0.939736, 1.02201, 1.15708, 1.38112" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0255202, 0.0803053, 0.116811, 0.178399, 0.283647, 0.461267, 0.758723", \
+            "0.0256516, 0.0803615, 0.116861, 0.178412, 0.283649, 0.461276, 0.758729", \
+            "0.0257957, 0.080386, 0.116908, 0.178453, 0.283669, 0.461278, 0.758733", \
+            "0.0262437, 0.0806771, 0.117031, 0.178498, 0.283681, 0.461292, 0.758742", \
+            "0.0290481, 0.0816135, 0.117606, 0.1788, 0.283901, 0.461388, 0.758775", \
+            "0.0336069, 0.085794, 0.120125, 0.17964, 0.283404, 0.460465, 0.758169", \
+            "0.0386807, 0.0903183, 0.123684, 0.181782, 0.284457, 0.460838, 0.757671" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.075719, 0.0769228, 0.0773349, 0.0777465, 0.078087, 0.0783454, 0.0785453", \
+            "0.0748767, 0.0759855, 0.0763662, 0.0767833, 0.0771519, 0.0774411, 0.0776656", \
+            "0.0763351, 0.077355, 0.0776906, 0.0780955, 0.0784826, 0.0788045, 0.079061", \
+            "0.0813803, 0.0822493, 0.0825272, 0.082903, 0.0833007, 0.0836678, 0.083977", \
+            "0.0926882, 0.0934402, 0.0936796, 0.0940266, 0.0944034, 0.0947823, 0.0951307", \
+            "0.113971, 0.114649, 0.114902, 0.115223, 0.115568, 0.115924, 0.116273", \
+            "0.151161, 0.151871, 0.15217, 0.152489, 0.152819, 0.153149, 0.153477" \
+          );
+        }
+        fall_power (energy_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0787406, 0.0801109, 0.080509, 0.0808529, 0.0811397, 0.0813778, 0.0815808", \
+            "0.0779947, 0.0793468, 0.0797537, 0.0801068, 0.0803992, 0.0806407, 0.0808448", \
+            "0.0797229, 0.0810433, 0.0814541, 0.0818144, 0.0821141, 0.0823608, 0.0825672", \
+            "0.0845247, 0.0857855, 0.0862023, 0.0865815, 0.086901, 0.0871629, 0.0873802", \
+            "0.0948025, 0.0959761, 0.0963924, 0.0967922, 0.0971426, 0.0974331, 0.0976699", \
+            "0.114882, 0.11594, 0.116342, 0.116757, 0.117144, 0.117474, 0.117743", \
+            "0.151462, 0.152342, 0.15272, 0.153137, 0.153552, 0.153925, 0.154235" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : "input";
+      clock : true;
+      max_transition : 2.5074;
+      capacitance : 0.0378285;
+      rise_capacitance : 0.0378285;
+      rise_capacitance_range (0.0345524, 0.0382634);
+      fall_capacitance : 0.0378285;
+      fall_capacitance_range (0.0345524, 0.0382634);
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          values ("0.120164, 0.864614, 4.18334");
+        }
+        fall_constraint (pulse_3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          values ("0.140672, 0.86515, 4.18305");
+        }
+      }
+      internal_power () {
+        rise_power (passive_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("-0.00261455, -0.00384064, -0.00396489, -0.00357474, -0.00205453, 0.00197205, 0.011498");
+        }
+        fall_power (passive_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0476181, 0.0464813, 0.0464882, 0.0469892, 0.0485847, 0.0526411, 0.0621151");
+        }
+      }
+    }
+    pin (D) {
+      direction : "input";
+      nextstate_type : "data";
+      max_transition : 2.5074;
+      capacitance : 0.0219429;
+      rise_capacitance : 0.0219493;
+      rise_capacitance_range (0.0215497, 0.0223238);
+      fall_capacitance : 0.0219364;
+      fall_capacitance_range (0.0215476, 0.0223084);
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "0.124656, 0.13755, 0.132873", \
+            "0.305495, 0.314139, 0.296619", \
+            "0.694736, 0.813192, 0.888297" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "0.155125, 0.177097, 0.170751", \
+            "0.329609, 0.341081, 0.332829", \
+            "0.61119, 0.587944, 0.570754" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "-0.11675, -0.134722, -0.131887", \
+            "-0.299036, -0.313445, -0.299236", \
+            "-0.689284, -0.807943, -0.888609" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.51636, 2.5074");
+          index_2 ("0.0186, 0.51636, 2.5074");
+          values ( \
+            "-0.142531, -0.173212, -0.16704", \
+            "-0.31937, -0.337114, -0.331285", \
+            "-0.604463, -0.58505, -0.570971" \
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0647338, 0.0646024, 0.0659894, 0.069694, 0.0778094, 0.0942577, 0.125459");
+        }
+        fall_power (passive_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.10139, 0.102579, 0.104797, 0.109129, 0.116114, 0.127692, 0.148335");
+        }
+      }
+      internal_power () {
+        when : "CLK";
+        rise_power (passive_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("-0.00176128, -0.00230518, -0.00235075, -0.00214407, -0.0013775, 0.000629849, 0.00535853");
+        }
+        fall_power (passive_7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          values ("0.0254789, 0.0250857, 0.0251039, 0.0253864, 0.0262256, 0.0283045, 0.0330976");
+        }
+      }
     }
   }
   cell (ifg_inv_2) {

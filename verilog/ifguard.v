@@ -14,6 +14,26 @@ module ifg_buf_4 (X, A);
   endspecify
 endmodule
 
+module ifg_dice_dff_1 (Q, CLK, D);
+  output Q;
+  input CLK;
+  input D;
+  reg IQ, notifier;
+
+  always @(posedge CLK) IQ <= D;
+  buf (Q, IQ);
+
+  specify
+    // cell_rise and cell_fall at clock slew 0.0966 ns, load 0.0234 pF
+    (posedge CLK => (Q +: D)) = (0.2967, 0.3241);
+    // setup, hold and pulse widths at data and clock slews of 0.0966 ns, between the table's points
+    $setuphold(posedge CLK, posedge D, 0.1549, -0.1480, notifier);
+    $setuphold(posedge CLK, negedge D, 0.1857, -0.1747, notifier);
+    $width(posedge CLK, 0.2368);
+    $width(negedge CLK, 0.2542);
+  endspecify
+endmodule
+
 // ifg_fill_1: it has no logic
 module ifg_fill_1 ();
 endmodule

@@ -12,7 +12,7 @@ from pathlib import Path
 from .. import ngspice
 from ..ngspice import LIMITS, Corner, read_corners
 from ..sources import KIT_NEIGHBOURS
-from . import liberty, measure
+from . import liberty, measure, sequential
 
 BUILD = Path("build")
 KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
@@ -27,11 +27,6 @@ LOGIC = {
 NO_LOGIC = {
     "ifg_tap": "it has no logic",
     "ifg_fill_1": "it has no logic",
-}
-
-# Logic cells whose Liberty is not written yet, and why; their sign-off items stand in signoff/pending
-NOT_CHARACTERISED = {
-    "ifg_dice_dff_1": "its sequential tables (clock to Q, setup, hold, pulse width) are not built yet",
 }
 
 # Stimulus timing
@@ -72,7 +67,7 @@ class Arc:
 class Job:
     cell: str
     corner: Corner
-    kind: str           # row or leakage
+    kind: str           # row or leakage; for a flip-flop clock_row, constraint, pulse, data or states
     name: str
     arc: Arc = None
     slew_index: int = None
@@ -300,9 +295,11 @@ def execute(job, setup):
         folder = folder_of(job)
         if job.kind == "row":
             job.result = run_row(job, folder, setup["netlist"], setup["ports"], setup["slews"], setup["loads"])
-        else:
+        elif job.kind == "leakage":
             job.result = run_leakage(job, folder, setup["netlist"], setup["ports"], setup["inputs"])
-    except (ngspice.SimulationError, measure.MeasureError, OSError) as error:
+        else:
+            job.result = run_flop(job, folder, setup)
+    except (ngspice.SimulationError, measure.MeasureError, sequential.SequentialError, OSError) as error:
         what = job.arc.label if job.arc else job.kind
         job.error = f"{job.cell} {job.corner.name} {what}: {error}"
     job.seconds = time.time() - started
@@ -311,14 +308,52 @@ def execute(job, setup):
     return job
 
 
+def run_flop(job, folder, setup):
+    """Run one job of a flip-flop in a session of its own."""
+    slews, loads = setup["slews"], setup["loads"]
+    if job.kind == "states":
+        return sequential.leakage_runs(job.cell, job.corner, setup["netlist"], setup["ports"], folder)
+    bench = sequential.Bench(job.cell, job.corner, setup["netlist"], setup["ports"], sequential.FLOPS[job.cell],
+                             folder, loads[0] * 1e-12, f"{job.cell} {job.name}, {job.corner.name}")
+    try:
+        if job.kind == "clock_row":
+            return sequential.clock_row(bench, job.slew_index, slews, loads)
+        if job.kind == "constraint":
+            kind, edge = job.name.split("_")
+            return sequential.constraint_table(bench, kind, edge)
+        if job.kind == "pulse":
+            return sequential.pulse_table(bench, job.name.split("_")[1])
+        return sequential.data_runs(bench, slews)
+    finally:
+        bench.close()
+
+
+def flop_jobs(cell, corner, slews):
+    """Return the jobs of a flip-flop at one corner; the constraint tables are the longest, so they go first."""
+    jobs = [Job(cell, corner, "constraint", f"{kind}_{edge}") for kind in ("setup", "hold") for edge in ("rise", "fall")]
+    jobs += [Job(cell, corner, "pulse", f"pulse_{level}") for level in ("high", "low")]
+    jobs += [Job(cell, corner, "clock_row", f"clock_slew{index}", slew_index=index) for index in range(len(slews))]
+    jobs += [Job(cell, corner, "data", "data"), Job(cell, corner, "states", "states")]
+    return jobs
+
+
 def plan(cells, corners):
     """Return the jobs and per-cell set-up of every logic cell at every corner."""
     jobs, setups = [], {}
     for cell in cells:
         if cell in NO_LOGIC:
             continue
-        if cell in NOT_CHARACTERISED:
-            print(f"characterise: {cell}: not characterised, because {NOT_CHARACTERISED[cell]}", flush=True)
+        if cell in sequential.FLOPS:
+            netlist = netlist_of(cell)
+            ports = ports_of(netlist, cell)
+            missing = [name for name in list(sequential.FLOPS[cell]) + ["VDD", "VSS"] if name not in ports]
+            if missing:
+                raise CharacteriseError(f"{cell}: {netlist} has no port {', '.join(missing)}")
+            for corner in corners:
+                slews, loads = kit_index(cell, corner)
+                setups[(cell, corner.name)] = {"netlist": netlist, "ports": ports, "slews": slews, "loads": loads,
+                                               "flop": True}
+                jobs += flop_jobs(cell, corner, slews)
             continue
         if cell not in LOGIC:
             raise CharacteriseError(f"{cell}: neither a logic cell nor a cell with no logic; add it to LOGIC or NO_LOGIC")
@@ -343,7 +378,10 @@ def plan(cells, corners):
 def characterise(cells, corners, workers):
     """Run every job in a pool of workers and return the jobs and set-ups; raise on any failed job."""
     jobs, setups = plan(cells, corners)
-    print(f"characterise: {len(jobs)} ngspice runs on {workers} workers", flush=True)
+
+    # Start the flip-flops' bisections first, since they are the longest jobs
+    jobs.sort(key=lambda job: job.kind not in ("constraint", "pulse"))
+    print(f"characterise: {len(jobs)} ngspice jobs on {workers} workers", flush=True)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         done = list(pool.map(lambda job: execute(job, setups[(job.cell, job.corner.name)]), jobs))
     failed = [job.error for job in done if job.error]
@@ -424,8 +462,18 @@ def library_name(corner):
 def write_libraries(cells, corners, jobs, setups, command):
     written = []
     for corner in corners:
-        assembled = [assemble(cell, corner, jobs, setups[(cell, corner.name)])
-                     for cell in cells if (cell, corner.name) in setups]
+        assembled = []
+        for cell in cells:
+            setup = setups.get((cell, corner.name))
+            if setup is None:
+                continue
+            if setup.get("flop"):
+                try:
+                    assembled.append(sequential.assemble(cell, corner, jobs, setup, cell_area(cell), CAPACITANCE_POINT))
+                except sequential.SequentialError as error:
+                    raise CharacteriseError(str(error))
+            else:
+                assembled.append(assemble(cell, corner, jobs, setup))
         if not assembled:
             raise CharacteriseError(f"{corner.name}: no logic cell to write")
         first = setups[(assembled[0]["name"], corner.name)]

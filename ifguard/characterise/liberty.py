@@ -258,8 +258,27 @@ def library_text(name, corner, cells, slews, loads, generator):
         f'    index_2 ("{index_text(loads)}");',
         "  }",
     ]
+    flops = [cell for cell in cells if cell.get("flop")]
+    if flops:
+        constraint = flops[0]["constraint_slews"]
+        lines += [
+            "  lu_table_template (constraint_3x3) {",
+            "    variable_1 : constrained_pin_transition;",
+            "    variable_2 : related_pin_transition;",
+            f'    index_1 ("{index_text(constraint)}");',
+            f'    index_2 ("{index_text(constraint)}");',
+            "  }",
+            "  lu_table_template (pulse_3) {",
+            "    variable_1 : related_pin_transition;",
+            f'    index_1 ("{index_text(constraint)}");',
+            "  }",
+            "  power_lut_template (passive_7) {",
+            "    variable_1 : input_transition_time;",
+            f'    index_1 ("{index_text(slews)}");',
+            "  }",
+        ]
     for cell in cells:
-        lines += cell_lines(cell)
+        lines += flop_lines(cell) if cell.get("flop") else cell_lines(cell)
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -298,4 +317,73 @@ def cell_lines(cell):
                   f"      fall_capacitance_range ({number(data['fall_range'][0])}, {number(data['fall_range'][1])});",
                   "    }"]
     lines.append("  }")
+    return lines
+
+
+def row_lines(kind, template, index_1, values, indent):
+    pad = " " * indent
+    return [f"{pad}{kind} ({template}) {{", f'{pad}  index_1 ("{index_text(index_1)}");',
+            f'{pad}  values ("{index_text(values)}");', f"{pad}}}"]
+
+
+def pin_capacitance(capacitance, ranges, max_transition):
+    rise, fall = capacitance["rise"], capacitance["fall"]
+    return [f"      max_transition : {number(max_transition)};",
+            f"      capacitance : {number((rise + fall) / 2)};",
+            f"      rise_capacitance : {number(rise)};",
+            f"      rise_capacitance_range ({number(ranges['rise'][0])}, {number(ranges['rise'][1])});",
+            f"      fall_capacitance : {number(fall)};",
+            f"      fall_capacitance_range ({number(ranges['fall'][0])}, {number(ranges['fall'][1])});"]
+
+
+def flop_lines(cell):
+    """Return the Liberty lines of a rising-edge D flip-flop."""
+    clock, data, output = cell["clock"], cell["data"], cell["output"]
+    slews, loads, constraint = cell["slews"], cell["loads"], cell["constraint_slews"]
+    lines = [f"  cell ({cell['name']}) {{",
+             f"    area : {number(cell['area'])};",
+             f"    cell_leakage_power : {number(sum(v for _, v in cell['leakage']) / len(cell['leakage']))};"]
+    for when, value in cell["leakage"]:
+        lines += ["    leakage_power () {", f"      value : {number(value)};", f'      when : "{when}";', "    }"]
+    lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{clock}";', f'      next_state : "{data}";', "    }"]
+
+    # Output: clock to Q and its energy
+    lines += [f"    pin ({output}) {{", '      direction : "output";', '      function : "IQ";',
+              f"      max_capacitance : {number(loads[-1])};",
+              "      timing () {", f'        related_pin : "{clock}";', "        timing_sense : non_unate;",
+              "        timing_type : rising_edge;"]
+    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        lines += table_lines(kind, "delay_7x7", slews, loads, cell[kind], 8)
+    lines += ["      }", "      internal_power () {", f'        related_pin : "{clock}";']
+    for kind in ("rise_power", "fall_power"):
+        lines += table_lines(kind, "energy_7x7", slews, loads, cell[kind], 8)
+    lines += ["      }", "    }"]
+
+    # Clock: capacitance, pulse widths, and the energy of edges that move no output
+    clock_caps = {"rise": cell["clock_capacitance"], "fall": cell["clock_capacitance"]}
+    clock_ranges = {"rise": cell["clock_range"], "fall": cell["clock_range"]}
+    lines += [f"    pin ({clock}) {{", '      direction : "input";', "      clock : true;"]
+    lines += pin_capacitance(clock_caps, clock_ranges, slews[-1])
+    lines += ["      timing () {", f'        related_pin : "{clock}";', "        timing_type : min_pulse_width;"]
+    lines += row_lines("rise_constraint", "pulse_3", constraint, cell["pulse_high"], 8)
+    lines += row_lines("fall_constraint", "pulse_3", constraint, cell["pulse_low"], 8)
+    lines += ["      }", "      internal_power () {"]
+    lines += row_lines("rise_power", "passive_7", slews, cell["clock_passive"]["rise"], 8)
+    lines += row_lines("fall_power", "passive_7", slews, cell["clock_passive"]["fall"], 8)
+    lines += ["      }", "    }"]
+
+    # Data: capacitance, setup and hold, and the energy of its edges in each clock level
+    lines += [f"    pin ({data}) {{", '      direction : "input";', '      nextstate_type : "data";']
+    lines += pin_capacitance(cell["data_capacitance"], cell["data_range"], slews[-1])
+    for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_rising")):
+        lines += ["      timing () {", f'        related_pin : "{clock}";', f"        timing_type : {timing_type};"]
+        lines += table_lines("rise_constraint", "constraint_3x3", constraint, constraint, cell[f"{kind}_rise"], 8)
+        lines += table_lines("fall_constraint", "constraint_3x3", constraint, constraint, cell[f"{kind}_fall"], 8)
+        lines.append("      }")
+    for level in (0, 1):
+        lines += ["      internal_power () {", f'        when : "{"" if level else "!"}{clock}";']
+        lines += row_lines("rise_power", "passive_7", slews, cell["data_energy"][(level, "rise")], 8)
+        lines += row_lines("fall_power", "passive_7", slews, cell["data_energy"][(level, "fall")], 8)
+        lines.append("      }")
+    lines += ["    }", "  }"]
     return lines

@@ -10,6 +10,7 @@ from ..ngspice import CornerError, read_corners
 from ..sources import KIT_NEIGHBOURS, SourceError, commit
 from . import BUILD, KIT_LIBERTY, CharacteriseError, LOGIC
 from .liberty import LibertyError, Table, read
+from .sequential import FLOPS
 
 REPORT = Path("reports/characterisation.md")
 TIMING = BUILD / "lib" / "characterise.json"
@@ -52,6 +53,83 @@ def figures(library, cell, where):
     return found
 
 
+def pin_of(group, name, cell, where):
+    pin = next((pin for pin in group.children("pin") if pin.name == name), None)
+    if pin is None:
+        raise ReportError(f"{cell} in {where}: no pin {name}")
+    return pin
+
+
+def timing_of(pin, timing_type, related, cell, where):
+    for timing in pin.children("timing"):
+        if timing.attributes.get("timing_type") == timing_type and \
+                timing.attributes.get("related_pin", "").strip('"') == related:
+            return timing
+    raise ReportError(f"{cell} in {where}: pin {pin.name} has no {timing_type} timing from {related}")
+
+
+def value_at(group, x, y=None):
+    """Return a table's value at a grid point on each of its indexes."""
+    table = Table.of(group)
+    try:
+        row = table.index_1.index(x)
+        return table.values[0][row] if not table.index_2 else table.values[row][table.index_2.index(y)]
+    except ValueError:
+        raise ReportError(f"{group.kind}: {x}, {y} is no grid point of the table")
+
+
+def flop_figures(library, cell, where):
+    """Return the figures of a rising-edge flip-flop: clock to Q and its energy at POINT, setup, hold and pulse
+    widths at the fastest slews of both grids, pin capacitance, leakage and area."""
+    group = library.cell(cell)
+    if group is None:
+        raise ReportError(f"{cell} is not in {where}")
+    q, clock, data = (pin_of(group, name, cell, where) for name in ("Q", "CLK", "D"))
+    arc = timing_of(q, "rising_edge", "CLK", cell, where)
+    table = Table.of(arc.child("cell_rise"))
+    slew, load = table.index_1[POINT[0]], table.index_2[POINT[1]]
+    found = {"slew": slew, "load": load}
+    for kind in ("cell_rise", "cell_fall"):
+        found[kind] = value_at(arc.child(kind), slew, load)
+    power = next((g for g in q.children("internal_power") if g.attributes.get("related_pin", "").strip('"') == "CLK"),
+                 None)
+    if power is None:
+        raise ReportError(f"{cell} in {where}: Q has no internal power from CLK")
+    found["energy"] = value_at(power.child("rise_power"), slew, load) + value_at(power.child("fall_power"), slew, load)
+    fastest = 0.0186
+    for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_rising")):
+        timing = timing_of(data, timing_type, "CLK", cell, where)
+        for edge in ("rise", "fall"):
+            found[f"{kind}_{edge}"] = value_at(timing.child(f"{edge}_constraint"), fastest, fastest)
+    pulse = timing_of(clock, "min_pulse_width", "CLK", cell, where)
+    found["pulse_high"] = value_at(pulse.child("rise_constraint"), fastest)
+    found["pulse_low"] = value_at(pulse.child("fall_constraint"), fastest)
+    try:
+        found["clock_capacitance"] = float(clock.attributes["capacitance"])
+        found["data_capacitance"] = float(data.attributes["capacitance"])
+        found["leakage"] = float(group.attributes["cell_leakage_power"])
+        found["area"] = float(group.attributes["area"])
+    except (KeyError, ValueError) as error:
+        raise ReportError(f"{cell} in {where}: no readable {error}")
+    return found
+
+
+FLOP_ROWS = [
+    ("clock to Q, Q rising", "cell_rise", "ps", 1e3),
+    ("clock to Q, Q falling", "cell_fall", "ps", 1e3),
+    ("setup, D rising", "setup_rise", "ps", 1e3),
+    ("setup, D falling", "setup_fall", "ps", 1e3),
+    ("hold, D rising", "hold_rise", "ps", 1e3),
+    ("hold, D falling", "hold_fall", "ps", 1e3),
+    ("least pulse width, CLK high", "pulse_high", "ps", 1e3),
+    ("least pulse width, CLK low", "pulse_low", "ps", 1e3),
+    ("CLK capacitance", "clock_capacitance", "fF", 1e3),
+    ("D capacitance", "data_capacitance", "fF", 1e3),
+    ("energy of a CLK edge that moves Q, rise plus fall", "energy", "fJ", 1e3),
+    ("leakage, mean of the states", "leakage", "pW", 1.0),
+    ("area", "area", "um2", 1.0),
+]
+
 ROWS = [
     ("delay, output rising", "cell_rise", "ps", 1e3),
     ("delay, output falling", "cell_fall", "ps", 1e3),
@@ -70,18 +148,19 @@ def render(corners, timing, revision):
         "# Characterisation",
         "",
         "The characteriser ran "
-        f"{sum(entry['processes'] for entry in timing['cells'].values())} ngspice processes on "
-        f"{timing['workers']} workers in {timing['wall_s']} s of wall time.",
+        f"{sum(entry['processes'] for entry in timing['cells'].values())} jobs on "
+        f"{timing['workers']} workers in {timing['wall_s']} s of wall time. Each job is one ngspice process, except "
+        "the leakage job of a flip-flop, which runs one for each of its eight states.",
         "",
         "## Runs",
         "",
-        "| cell | corner | ngspice processes | wall time, s | summed process time, s |",
+        "| cell | corner | jobs | wall time, s | summed job time, s |",
         "| --- | --- | --- | --- | --- |",
     ]
     for key, entry in sorted(timing["cells"].items()):
         cell, corner = key.split("/")
         lines.append(f"| {cell} | {corner} | {entry['processes']} | {entry['wall_s']} | {entry['ngspice_s']} |")
-    lines += ["", "The wall time of a cell and corner runs from its first process's start to its last one's end, "
+    lines += ["", "The wall time of a cell and corner runs from its first job's start to its last one's end, "
               "while the pool also ran other cells.", ""]
 
     for corner in corners:
@@ -89,6 +168,17 @@ def render(corners, timing, revision):
         kit_path = Path(os.environ.get("PDK_ROOT", "")) / KIT_LIBERTY.format(corner=corner.name)
         kit = read(kit_path)
         lines += [f"## Beside the kit at {corner.name}", ""]
+        for cell in sorted(FLOPS):
+            kit_cell = KIT_NEIGHBOURS[cell]
+            mine = flop_figures(ours, cell, corner.lib)
+            theirs = flop_figures(kit, kit_cell, kit_path.name)
+            lines += [f"{cell} beside {kit_cell}, clock to Q and its energy at a clock slew of {mine['slew'] * 1e3:g} ps "
+                      f"and a load of {mine['load'] * 1e3:g} fF, setup, hold and pulse widths at slews of 18.6 ps:", "",
+                      f"| figure | {cell} | {kit_cell} | ratio |", "| --- | --- | --- | --- |"]
+            for label, key, unit, scale in FLOP_ROWS:
+                ratio = mine[key] / theirs[key] if theirs[key] else float("nan")
+                lines.append(f"| {label}, {unit} | {mine[key] * scale:.4g} | {theirs[key] * scale:.4g} | {ratio:.2f} |")
+            lines.append("")
         for cell in sorted(LOGIC):
             kit_cell = KIT_NEIGHBOURS[cell]
             mine = figures(ours, cell, corner.lib)

@@ -13,7 +13,7 @@ latches and flip-flops. The layouts are generated from Python sources alone and 
 | ifg_buf_4 | X = A | 7 | drawn and characterised; every drawn check, logic, liberty and arcs pass in sign-off; the kit's LVS matches |
 | ifg_tap | well and substrate ties, LEF `CLASS CORE WELLTAP` | 2 | drawn; drc, abutment, lvs, pex and lef pass in sign-off; the kit's LVS matches; no logic, so no Liberty |
 | ifg_fill_1 | filler, one site, LEF `CLASS CORE SPACER` | 1 | drawn; drc, abutment, lvs, pex and lef pass in sign-off; the kit's LVS matches; no logic, so no Liberty |
-| ifg_dice_dff_1 | DICE flip-flop, rising edge, Q | 50 | drawn; drc, abutment, lvs, pex, lef, original and rebuilt pass in sign-off; the kit's LVS matches; not characterised yet, so it has no Liberty or Verilog model |
+| ifg_dice_dff_1 | DICE flip-flop, rising edge, Q | 50 | drawn and characterised; every drawn check, logic, liberty and arcs pass in sign-off; the kit's LVS matches |
 
 The circuit and layout of ifg_dice_dff_1 are described in `doc/dice_dff.rst`. Its wiring is planned
 as a whole by a CP-SAT model before the generator draws it, which takes about two minutes on one
@@ -117,9 +117,29 @@ and a pool runs as many processes as there are cores, each in its own folder und
 error, a run that stops early, an output that does not settle or a line that does not parse fails
 the run with the cell, corner and arc, and no Liberty is written.
 
+ifg_dice_dff_1 is characterised as a rising-edge flip-flop (Liberty `ff` group, next state D,
+clocked on CLK), in ngspice sessions that load the models once and take one run after another
+through a pipe.
+
+| figure | how it is measured |
+| --- | --- |
+| clock to Q, its slew and energy | as above, from CLK's 50% point, on the 7 by 7 grid of sg13g2_dfrbpq_1; a first fast clock edge stores the old bit, and Q settles through its load before the measured edge |
+| setup and hold | 3 data slews by 3 clock slews (18.6, 516.4 and 2507.4 ps), by bisection to 1 ps on whether Q takes the new bit, or keeps the old one, 0.8 ns after the edge; a Q between 20% and 80% of VDD counts as not taken; 2 ps are added to the bisected value |
+| least pulse width | CLK high and CLK low at the 3 clock slews, by the same bisection on whether Q takes D |
+| bisection | from the first grid point in a 1.6 ns bracket, then from the neighbour's result, moved where the row above moved, a bracket that misses grows fourfold at most twice; a fixed count of steps, and a table that cannot bracket its answer fails naming the corner and grid point |
+| pin capacitance | charge over swing of CLK from the clock-to-Q runs and of D with CLK low and high |
+| energy of edges that move no output | CLK rising and falling with D equal to Q, and D in each clock level |
+| leakage | an operating point of each of the 8 states of CLK, D and Q, seeded with the levels of the stored bit; a transient cannot give it, since the stack nodes between two off transistors settle through leakage for microseconds |
+
+`tests/test_sequential.py` checks one setup figure against a plain ngspice deck that sweeps the data
+edge in 5 ps steps, and one clock-to-Q figure against a plain `meas`, both on the extracted
+netlist.
+
 `make model` writes one Verilog module per cell. Every specify delay is the typical corner's table
 entry at an input slew of 96.6 ps and the second load of the cell's grid, and the file names that
-point above each delay. ifg_tap and ifg_fill_1 have no logic and no Liberty. The bench
+point above each delay. The flip-flop's module stores D at the rising edge of CLK and carries
+`$setuphold` and `$width` checks read from its tables at data and clock slews of 96.6 ps, between
+their grid points. ifg_tap and ifg_fill_1 have no logic and no Liberty. The bench
 `benches/no_logic_leakage.sp` stands in for their logic and arcs checks, and sign-off holds the
 supply leakage of each to at most 1 pW at both corners. Their extracted netlists hold only a wiring
 capacitor, so both read 0 pW.
