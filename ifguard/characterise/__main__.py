@@ -41,7 +41,7 @@ def main(argv=None):
     for entry in timing["cells"].values():
         entry["wall_s"] = round(entry.pop("last") - entry.pop("first"), 2)
     (BUILD / "lib" / "characterise.json").write_text(json.dumps(timing, indent=1) + "\n")
-    print(f"characterise: {len(jobs)} ngspice runs in {timing['wall_s']} s", flush=True)
+    print(f"characterise: {len(jobs)} jobs in {timing['wall_s']} s", flush=True)
     return 0
 
 

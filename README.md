@@ -118,7 +118,7 @@ error, a run that stops early, an output that does not settle or a line that doe
 the run with the cell, corner and arc, and no Liberty is written.
 
 ifg_dice_dff_1 is characterised as a rising-edge flip-flop (Liberty `ff` group, next state D,
-clocked on CLK), in ngspice sessions that load the models once and take one run after another
+clocked on CLK), in ngspice processes that load the models once and take one run after another
 through a pipe.
 
 | figure | how it is measured |
