@@ -407,11 +407,10 @@ def when_of(state):
 
 def input_capacitance(points):
     """Return the capacitance quoted at CAPACITANCE_POINT, averaged over arcs, and the least and greatest of all."""
-    quoted = [value for point, value in points if point == CAPACITANCE_POINT]
-    if not quoted:
-        raise CharacteriseError(f"no input charge measured at table point {CAPACITANCE_POINT}")
-    values = [value for _, value in points]
-    return sum(quoted) / len(quoted), (min(values), max(values))
+    try:
+        return measure.quoted(points, CAPACITANCE_POINT, "input capacitance")
+    except measure.MeasureError as error:
+        raise CharacteriseError(str(error))
 
 
 def assemble(cell, corner, jobs, setup):

@@ -90,3 +90,13 @@ def finite(value, what):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{what} is not a finite number: {value}")
     return value
+
+
+def quoted(points, point, what):
+    """Return the mean of the values measured at point, and the least and greatest of all, from (point, value)
+    pairs."""
+    values = [value for where, value in points if where == point]
+    if not values:
+        raise MeasureError(f"{what}: no input charge measured at table point {point}")
+    every = [value for _, value in points]
+    return sum(values) / len(values), (min(every), max(every))

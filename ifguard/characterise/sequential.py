@@ -462,11 +462,10 @@ def assemble(cell, corner, jobs, setup, area, quote_point):
 
     # Pin capacitance at the quoted point, with its range over the table
     def quoted(points):
-        values = [value for point, value in points if point == quote_point]
-        if not values:
-            raise SequentialError(f"{cell} {corner.name}: no input charge at table point {quote_point}")
-        every = [value for _, value in points]
-        return sum(values) / len(values), (min(every), max(every))
+        try:
+            return measure.quoted(points, quote_point, f"{cell} {corner.name}")
+        except measure.MeasureError as error:
+            raise SequentialError(str(error))
 
     clock_cap, clock_range = quoted(clock_charge["rise"])
     data_runs_ = mine["data"]
