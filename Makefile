@@ -7,7 +7,7 @@ CONFIG := signoff/ifguard.toml
 # Print a stage's wall time after it
 timed = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all generate draw abstract extract characterise model views reports taps seu-schematic seu-extracted seu-stages test check-env clean
+.PHONY: all generate draw abstract extract characterise model views reports taps hardening seu-schematic seu-extracted seu-stages test check-env clean
 
 all: model
 
@@ -33,14 +33,20 @@ model: characterise
 views: all
 	$(PYTHON) -m ifguard views
 
-# Write reports/density.md and reports/characterisation.md from this build
+# Write reports/density.md, reports/characterisation.md and reports/hardening.md from this build
 reports: all
 	@$(call timed,$(PYTHON) -m ifguard.density report,density report)
 	@$(call timed,$(PYTHON) -m ifguard.characterise.report,characterisation report)
+	@$(MAKE) --no-print-directory hardening
+	@$(call timed,$(PYTHON) -m ifguard.hardening report,hardening report)
 
 # Run the kit's LVS on every cell and fail unless each matches with one tap device per ring
 taps:
 	@$(call timed,$(PYTHON) -m ifguard.taps,taps)
+
+# Run the hardening deck on every built cell and on an abutted row, into build/hardening
+hardening:
+	@$(call timed,$(PYTHON) -m ifguard.hardening,hardening)
 
 # Strike every node of the flip-flop's schematic and of the kit's, into doc/dice_dff_strikes.rst; CI does not run it
 seu-schematic: check-env
@@ -57,6 +63,7 @@ seu-stages: check-env
 test: all
 	@$(call timed,$(PYTHON) -m pytest -q tests,pytest)
 	@$(MAKE) --no-print-directory taps
+	@$(MAKE) --no-print-directory hardening
 	@$(call timed,$(PYTHON) -m ifguard.density report --out build/reports/density.md,density)
 	@$(call timed,$(SIGNOFF) run $(CONFIG),signoff)
 

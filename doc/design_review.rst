@@ -314,8 +314,10 @@ ifg_dice_dff_1 only.
    * - S2
      - HR.dice.a measures same-type drains only, yet an N drain and a P drain of neighbouring DICE
        nodes struck together can flip the latch.
-     - HR.dice.a also measures N to P drain pairs of neighbouring nodes at 2.50 um or more
-       (``hardening:dice_np_pairs``).
+     - HR.dice.b measures the N drain of Xi to the P drain of X(i-1) at 2.50 um or more. The
+       hardening deck measures it on the drawn cell in ``make hardening`` (ifg_dice_dff_1: 5.540
+       um at least, ``reports/hardening.md``), and ``tests/test_hardening.py`` holds its cases at
+       2.495 and 2.505 um with the P drain on either side.
    * - S3
      - A master strike just before CLK falls can be captured by a transparent slave, and the bench
        holds the clock still.
@@ -358,9 +360,9 @@ plan and are kept here in the project's words.
        locked in ``rules/hardening.json`` and ``rules/tightened.json``, their faults ``[[fault]]``
        entries with a command. The capacitor check is a pytest test.
      - ``signoff lock`` in ``signoff run``, which compares the three locked files. ``make taps``
-       in ``make test`` and the ``psd_ring`` fault. The hardening deck, its faults and the
-       capacitor test are not built yet (``check:hardening_deck``, ``fault:open_ring``,
-       ``fault:dff_same_bit_spacing``, ``study:seu_capacitor``).
+       in ``make test`` and the ``psd_ring`` fault. ``make hardening`` in ``make test`` and the
+       ``open_ring`` fault. Not built yet: ``fault:dff_same_bit_spacing`` and the capacitor test
+       (``study:seu_capacitor``).
    * - L2
      - The one-row flip-flop cannot be routed on Metal1 and Metal2. At least 10 nets cross its
        middle against 6 Metal1 tracks along the whole row.
@@ -405,7 +407,8 @@ plan and are kept here in the project's words.
      - high
      - The deck connects through Via2 and Metal3 and fails on a label whose net lacks an N or a
        P drain.
-     - Not built yet: ``check:hardening_deck``.
+     - ``make hardening`` finds an N and a P drain on the net of each of the eight labels of
+       ifg_dice_dff_1, and ``tests/test_hardening.py`` fails a label whose net has no P drain.
    * - R3.3
      - Terminals of different storage nets lie 0.34 um apart, under Metal2's 0.41 um pitch.
      - high

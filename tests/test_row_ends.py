@@ -8,8 +8,9 @@ import xml.etree.ElementTree as ET
 from collections import Counter
 from pathlib import Path
 
-import klayout.db as db
 import pytest
+
+from ifguard.rows import place_rows
 
 TOP = "ifg_row_ends"
 DRC_TIMEOUT = 300
@@ -27,32 +28,6 @@ for other in ("ifg_tap", "ifg_inv_2", "ifg_buf_4", "ifg_fill_1", DFF):
     DFF_ROW += [(DFF, False), (other, False), (DFF, True), (other, True)]
 DFF_ROW += [(DFF, False), ("ifg_tap", False)]
 ROWS = {"ends_in_fill": ROW, "dff_beside_every_cell": DFF_ROW}
-
-
-def place_rows(built, path, row_cells=ROW):
-    """Write three rows of row_cells: the middle one flipped, sharing VDD with the lower and VSS with the upper."""
-    array = db.Layout()
-    array.dbu = 0.001
-    for cell in {cell for cell, _ in row_cells}:
-        array.read(str(built[cell]["gds"]))
-    top = array.create_cell(TOP)
-    height = round(built["ifg_inv_2"]["layout"].template.height / array.dbu)
-
-    # Place rows 0 and 2 upright and row 1 with y mapped to 2 * height - y
-    for row in (0, 1, 2):
-        x = 0
-        for cell, mirrored in row_cells:
-            width = round(built[cell]["layout"].width / array.dbu)
-            if row != 1:
-                base = row * height
-                trans = db.Trans(db.Trans.M90, x + width, base) if mirrored else db.Trans(db.Trans.R0, x, base)
-            else:
-                trans = db.Trans(db.Trans.R180, x + width, 2 * height) if mirrored else db.Trans(db.Trans.M0, x, 2 * height)
-            top.insert(db.CellInstArray(array.cell(cell).cell_index(), trans))
-            x += width
-
-    array.write(str(path))
-    return top.bbox(), array.dbu
 
 
 def lyrdb_items(run_dir):
@@ -83,7 +58,7 @@ def test_abutted_rows_pass_the_kit_drc(built, tmp_path, name):
 
     # Place the rows
     gds = tmp_path / f"{TOP}.gds"
-    bbox, dbu = place_rows(built, gds, row_cells)
+    bbox, dbu = place_rows({cell: built[cell]["gds"] for cell, _ in row_cells}, row_cells, gds, TOP)
     print(f"rows {name}: {' '.join(cell + (' (mirrored)' if mirrored else '') for cell, mirrored in row_cells)}", flush=True)
     print(f"rows {name}: three rows sharing VDD and VSS, {bbox.width() * dbu:.2f} um by {bbox.height() * dbu:.2f} um -> {gds}", flush=True)
 

@@ -1,0 +1,318 @@
+"""Hardening deck over the built cells and an abutted row"""
+
+import argparse
+import json
+import os
+import shutil
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ET
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import dice
+from .rows import RowError, place_rows
+from .sources import SourceError, commit
+
+DECK = Path("rules/hardening.drc")
+RULES = Path("rules/hardening.json")
+WORK = Path("build/hardening")
+TIMEOUT = 300
+CATEGORIES = ("HR.dice.a", "HR.dice.b", "HR.ring.a", "HR.ring.b", "HR.lu.a", "HR.lu.b")
+ROW_TOP = "ifg_hardening_row"
+
+# Storage loops of each DICE cell, by the prefix of their node labels
+DICE_LOOPS = {"ifg_dice_dff_1": tuple(loop[0][:-1] for loop in dice.LOOPS)}
+
+
+class HardeningError(RuntimeError):
+    pass
+
+
+@dataclass
+class Run:
+    name: str                   # a cell, or the row
+    gds: Path
+    top: str
+    dice: dict                  # DICE cell -> loop prefixes
+    counts: dict = field(default_factory=dict)
+    pairs: list = field(default_factory=list)
+    items: dict = field(default_factory=dict)
+    seconds: float = 0.0
+
+    @property
+    def violations(self):
+        return sum(self.counts.values())
+
+
+def dice_argument(loops):
+    return ";".join(f"{cell}:{','.join(prefixes)}" for cell, prefixes in sorted(loops.items()))
+
+
+def dice_loops(cells):
+    """Return the loops of every DICE cell among cells, failing on a DICE cell whose loops are not known."""
+    unknown = [cell for cell in cells if cell.startswith("ifg_dice_") and cell not in DICE_LOOPS]
+    if unknown:
+        raise HardeningError(f"no storage loops known for {', '.join(unknown)}; add them to DICE_LOOPS")
+    return {cell: DICE_LOOPS[cell] for cell in cells if cell in DICE_LOOPS}
+
+
+def fresh(path, started, what):
+    if not path.is_file():
+        raise HardeningError(f"{what}: no {path.name} in {path.parent}")
+    if path.stat().st_mtime < started - 1:
+        raise HardeningError(f"{what}: {path} is older than this run")
+
+
+def read_items(path, what):
+    """Return {category: item count} of a .lyrdb, failing on a file that does not parse."""
+    try:
+        root = ET.parse(path).getroot()
+    except ET.ParseError as error:
+        raise HardeningError(f"{what}: unreadable report {path}: {error}")
+    categories = root.find("categories")
+    items = root.find("items")
+    if categories is None or items is None:
+        raise HardeningError(f"{what}: report {path} has no categories or no items section")
+    counts = {(category.findtext("name") or "").strip("'"): 0 for category in categories.findall("category")}
+    for item in items.findall("item"):
+        name = (item.findtext("category") or "").strip("'")
+        if name not in counts:
+            raise HardeningError(f"{what}: report {path} has an item of unknown category {name!r}")
+        counts[name] += 1
+    return counts
+
+
+def run_deck(run, work, deck=DECK, rules=RULES, klayout="klayout", timeout=TIMEOUT):
+    """Run the deck on one layout in an emptied folder; fill in the run's counts and pairs, or raise."""
+    what = f"{run.name} ({deck}, {rules})"
+    if shutil.which(klayout) is None:
+        raise HardeningError(f"{what}: {klayout} is not on PATH")
+    for path, kind in ((deck, "deck"), (rules, "rule file"), (run.gds, "layout")):
+        if not Path(path).is_file():
+            raise HardeningError(f"{what}: no {kind} at {path}")
+
+    # Empty the run folder, then run
+    folder = Path(work) / run.name
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    report, summary = folder / f"{run.name}.lyrdb", folder / f"{run.name}.json"
+    command = [klayout, "-b", "-r", str(deck), "-rd", f"input={run.gds}", "-rd", f"top={run.top}",
+               "-rd", f"rules={rules}", "-rd", f"report={report}", "-rd", f"summary={summary}",
+               "-rd", f"dice={dice_argument(run.dice)}"]
+    started = time.time()
+    try:
+        result = subprocess.run(command, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise HardeningError(f"{what}: the deck did not finish in {timeout} s")
+    run.seconds = time.time() - started
+    output = result.stdout + result.stderr
+    (folder / f"{run.name}.log").write_text(output)
+    if result.returncode != 0:
+        errors = [line for line in output.splitlines() if line.startswith("ERROR:")]
+        said = errors[0] if errors else " | ".join(output.strip().splitlines()[-3:])
+        raise HardeningError(f"{what}: klayout exited {result.returncode}: {said}")
+
+    # Require the summary that the deck writes last, and a report that agrees with it
+    fresh(summary, started, what)
+    fresh(report, started, what)
+    try:
+        written = json.loads(summary.read_text())
+    except json.JSONDecodeError as error:
+        raise HardeningError(f"{what}: unreadable summary {summary}: {error}")
+    if written.get("complete") is not True:
+        raise HardeningError(f"{what}: the deck did not run to its end ({summary} is not complete)")
+    counts = written.get("counts", {})
+    missing = [rule for rule in CATEGORIES if not isinstance(counts.get(rule), int)]
+    if missing:
+        raise HardeningError(f"{what}: {summary} has no count of {', '.join(missing)}")
+    items = read_items(report, what)
+    missing = [rule for rule in CATEGORIES if rule not in items]
+    if missing:
+        raise HardeningError(f"{what}: report {report} has no category {', '.join(missing)}")
+    differ = [rule for rule in CATEGORIES if items[rule] != counts[rule]]
+    if differ:
+        raise HardeningError(f"{what}: report and summary disagree on {', '.join(differ)}")
+    run.counts = {rule: counts[rule] for rule in CATEGORIES}
+    run.items = items
+    run.pairs = written.get("pairs", [])
+
+    # Require every pair of every DICE cell
+    for cell, prefixes in run.dice.items():
+        nodes = [f"{prefix}{i}" for prefix in prefixes for i in range(4)]
+        expected = len(nodes) * (len(nodes) - 1) // 2 * 4
+        found = sum(1 for pair in run.pairs if pair.get("cell") == cell)
+        if found != expected:
+            raise HardeningError(f"{what}: {cell} has {found} measured node pairs, expected {expected}")
+    return run
+
+
+def hardening_row(cells):
+    """Return every cell upright and mirrored, with a tap at both ends."""
+    row = [("ifg_tap", False)]
+    for cell in cells:
+        row += [(cell, False), (cell, True)]
+    return row + [("ifg_tap", False)]
+
+
+def check(cells, gds="build/gds/{cell}.gds", work=WORK, deck=DECK, rules=RULES, jobs=None, klayout="klayout"):
+    """Run the deck on every cell and on the row; return the runs, or raise naming each run that could not be judged."""
+    work = Path(work)
+    loops = dice_loops(cells)
+    runs = [Run(cell, Path(gds.format(cell=cell)), cell, {cell: loops[cell]} if cell in loops else {}) for cell in cells]
+
+    # Abut every cell in both flips
+    work.mkdir(parents=True, exist_ok=True)
+    row = hardening_row(cells)
+    row_gds = work / f"{ROW_TOP}.gds"
+    try:
+        place_rows({cell: gds.format(cell=cell) for cell, _ in row}, row, row_gds, ROW_TOP)
+    except RowError as error:
+        raise HardeningError(f"row: {error}")
+    print(f"hardening: row of {len(row)} cells, three rows high -> {row_gds}", flush=True)
+    runs.append(Run("row", row_gds, ROW_TOP, loops))
+
+    def one(run):
+        try:
+            run_deck(run, work, deck, rules, klayout)
+        except HardeningError as error:
+            print(f"hardening: {run.name}: FAILED: {error}", flush=True)
+            return error
+        counted = ", ".join(f"{rule} {count}" for rule, count in run.counts.items())
+        print(f"hardening: {run.name}: {counted} ({run.seconds:.1f} s)", flush=True)
+        return run
+
+    jobs = jobs or os.cpu_count() or 1
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        outcomes = list(pool.map(one, runs))
+    errors = [outcome for outcome in outcomes if isinstance(outcome, HardeningError)]
+    if errors:
+        raise HardeningError("; ".join(str(error) for error in errors))
+    return outcomes
+
+
+def least_pairs(runs):
+    """Return {(cell, rule, pair): least um} over every rule pair of every run."""
+    least = {}
+    for run in runs:
+        for pair in run.pairs:
+            if not pair.get("rule"):
+                continue
+            key = (pair["cell"], pair["rule"], f"{pair['band_a'].upper()} drain of {pair['a']} to "
+                   f"{pair['band_b'].upper()} drain of {pair['b']}")
+            least[key] = min(least.get(key, pair["um"]), pair["um"])
+    return least
+
+
+def write_summary(runs, path):
+    data = {"runs": [{"name": run.name, "gds": str(run.gds), "counts": run.counts, "pairs": run.pairs,
+                      "seconds": round(run.seconds, 1)} for run in runs]}
+    path.write_text(json.dumps(data, indent=1) + "\n")
+
+
+def rule_values(rules=RULES):
+    try:
+        return json.loads(Path(rules).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise HardeningError(f"{rules}: {error}")
+
+
+def report(summary=WORK / "summary.json", out=Path("reports/hardening.md"), rules=RULES):
+    """Write reports/hardening.md from the last run of make hardening."""
+    try:
+        data = json.loads(Path(summary).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise HardeningError(f"{summary}: {error}; run make hardening first")
+    runs = [Run(item["name"], Path(item["gds"]), "", {}, item["counts"], item["pairs"], seconds=item["seconds"])
+            for item in data["runs"]]
+    values = rule_values(rules)
+    try:
+        revision = commit()
+    except SourceError as error:
+        raise HardeningError(str(error))
+
+    bounds = {"HR.dice.a": "at least", "HR.dice.b": "at least", "HR.lu.a": "at most", "HR.lu.b": "at most"}
+    lines = [
+        f"Generated by `make reports` from the last `make hardening` run on commit {revision}. Do not edit.",
+        "",
+        "# Hardening rules",
+        "",
+        "`rules/hardening.drc` checks the project's own hardening rules on every built cell and on a row",
+        "of every cell abutted upright and mirrored, three rows high with the middle row flipped. Its values",
+        "come from the locked `rules/hardening.json`. `make hardening` runs it and fails on any violation,",
+        "on a missing or doubled storage node label, on a rule file with a missing or unknown key, and on a",
+        "run that did not write its summary at the end.",
+        "",
+        "| rule | value | violations | runs |",
+        "| --- | --- | --- | --- |",
+    ]
+    for rule in CATEGORIES:
+        value = f"{bounds[rule]} {values[rule]:.2f} um" if rule in values else "closed"
+        total = sum(run.counts.get(rule, 0) for run in runs)
+        lines.append(f"| {rule} | {value} | {total} | {len(runs)} |")
+    lines += ["", "| run | layout | violations | time (s) |", "| --- | --- | --- | --- |"]
+    for run in runs:
+        lines.append(f"| {run.name} | {run.gds.name} | {run.violations} | {run.seconds:.1f} |")
+
+    lines += [
+        "",
+        "## Storage node spacing",
+        "",
+        "The least distance between the drain diffusions of each pair that a rule names, measured on the",
+        "drawn cell. A drain diffusion is Activ outside GatPoly on the net of the node's Metal1 label, with",
+        "nets formed through Cont, Metal1, Via1, Metal2, Via2 and Metal3.",
+        "",
+        "| cell | rule | pair | least spacing (um) |",
+        "| --- | --- | --- | --- |",
+    ]
+    for (cell, rule, pair), value in sorted(least_pairs(runs).items(), key=lambda item: (item[0][0], item[0][1], item[1])):
+        lines.append(f"| {cell} | {rule} | {pair} | {value:.3f} |")
+    lines += [
+        "",
+        "The drains of ifg_dice_dff_1 lie in two bands, N from y = 0.48 to 1.32 um and P from 4.62 to",
+        "5.82 um, so no N drain comes within 3.30 um of a P drain. HR.dice.b therefore cannot be broken by",
+        "moving drains of this cell, and no fault plants it. The deck's own cases at 2.495 and 2.505 um in",
+        "`tests/test_hardening.py` cover the rule.",
+        "",
+        "The full table of every node pair of both kinds, for the upset study, is in",
+        "build/hardening/summary.json after `make hardening`.",
+        "",
+    ]
+    Path(out).write_text("\n".join(lines))
+    print(f"hardening: report -> {out}", flush=True)
+
+
+def main(argv=None):
+    from .cells import GENERATORS
+
+    parser = argparse.ArgumentParser(prog="python -m ifguard.hardening")
+    parser.add_argument("command", nargs="?", choices=("check", "report"), default="check")
+    parser.add_argument("--work", default=str(WORK))
+    args = parser.parse_args(argv)
+    work = Path(args.work)
+
+    try:
+        if args.command == "report":
+            report(work / "summary.json")
+            return 0
+        cells = sorted(GENERATORS)
+        print(f"hardening: {DECK} with {RULES} on {len(cells)} cells and their row, in {work}", flush=True)
+        runs = check(cells, work=work)
+    except HardeningError as error:
+        print(f"hardening: FAILED: {error}", file=sys.stderr, flush=True)
+        return 1
+    write_summary(runs, work / "summary.json")
+
+    # Fail on any violation
+    failed = [f"{run.name} {rule} ({count})" for run in runs for rule, count in run.counts.items() if count]
+    print(f"hardening_violations = {sum(run.violations for run in runs)}")
+    if failed:
+        print(f"hardening: FAILED: violations in {', '.join(failed)}; see {work}/*/*.lyrdb", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -30,7 +30,7 @@ Two commands do everything on a fresh machine:
     make          # build the library from source into build/
     make test     # build, run the project's tests, then `signoff run signoff/ifguard.toml`
 
-`make test` runs pytest, the tap check, the density measurement and then the sign-off, and fails
+`make test` runs pytest, the tap check, the hardening deck, the density measurement and then the sign-off, and fails
 when any of them fails. The sign-off is the `signoff` command, which this project needs and does
 not provide. Only a run whose last line reads `SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, because every item that fails is
 on the pending list, and no release may be cut while `signoff/pending` holds a row.
@@ -59,7 +59,8 @@ Every stage writes only under `build/`, which git ignores.
 | `make model` | `build/verilog/ifguard.v` | `ifguard/verilog.py`, from the typical Liberty |
 | `make views` | `cells/CELL/CELL.tcl`, `lef/`, `lib/`, `verilog/` | copies the built views to their committed paths |
 | `make taps` | `build/taps/CELL/` | the kit's `run_lvs.py`, judged by `ifguard/taps.py` |
-| `make reports` | `reports/density.md`, `reports/characterisation.md` | Python, from `build/` and the kit's GDS and Liberty |
+| `make hardening` | `build/hardening/` | `rules/hardening.drc` in KLayout, run and judged by `ifguard/hardening.py` |
+| `make reports` | `reports/density.md`, `reports/characterisation.md`, `reports/hardening.md` | Python, from `build/` and the kit's GDS and Liberty |
 | `make seu-schematic` | `build/seu/`, `doc/dice_dff_strikes.rst` | `ifguard/seu.py`, strikes on the schematic of ifg_dice_dff_1 and of sg13g2_dfrbpq_1 |
 | `make seu-extracted` | `build/seu/extracted/`, `doc/dice_dff_strikes_extracted.rst` | `ifguard/seu.py`, the strikes of `make seu-schematic` on the netlist that `signoff extract` writes, at 20 and 1000 fC |
 | `make seu-stages` | `build/seu/stages/`, `doc/dice_dff_stages.rst` | `ifguard/seu.py`, strikes and clock to Q of ifg_dice_dff_1 with its C-element and with the former inverter of S1, at typ and slow |
@@ -91,6 +92,35 @@ from NWell to VDD, with every transistor's body behind its ring's tap. It reads 
 of its own and not a sign-off bench, because sign-off takes a bench's figures only from a run on a
 cell's extracted netlist, and this check reads layouts and simulates nothing. The planted psd ring
 of `tests/faults/psd_ring.patch` must fail it, and sign-off's `faults` check runs that patch.
+
+## Hardening rules
+
+`rules/hardening.drc` is a KLayout Ruby deck of the project's own rules, which nothing in the kit
+checks. It reads its values from the locked `rules/hardening.json`.
+
+| rule | what it measures | value |
+| --- | --- | --- |
+| HR.dice.a | space between same-type drains of two nodes that store the same bit | at least 2.50 um |
+| HR.dice.b | space between the N drain of node Xi and the P drain of X(i-1) | at least 2.50 um |
+| HR.ring.a | every NMOS channel lies in a hole of one closed p+ ring tied to VSS | closed |
+| HR.ring.b | every PMOS channel lies in a hole of one closed n+ ring tied to VDD | closed |
+| HR.lu.a | any part of P+ Activ in NWell from an n+ tie | at most 2.0 um |
+| HR.lu.b | any part of N+ Activ in the substrate from a p+ tie | at most 2.0 um |
+
+The deck finds the storage nodes of a DICE cell by their Metal1 labels (`M0` to `M3` and `S0` to
+`S3` in ifg_dice_dff_1), forms each node's net through Activ, Cont, Metal1, Via1, Metal2, Via2 and
+Metal3, and takes the Activ outside GatPoly on that net as the node's drains. It stops with an
+error on a missing or doubled label and on a label whose net has no N drain or no P drain, and it
+prints the spacing of every pair of nodes of both kinds. The HR.lu rules grow each tie by a
+64-sided polygon inscribed in a circle of the rule's radius, so a part that lies within 2.4 nm
+under the value on a diagonal can be reported. Along x and y the distance is exact.
+
+`make hardening` runs the deck on every built cell and on three rows of every cell abutted
+upright and mirrored, with the middle row flipped, one KLayout process per run. It fails on any
+violation, on a run that exits with an error, and on a run that did not write its summary as its
+last step or whose `.lyrdb` lacks a category or disagrees with the summary. It is a gate of
+`make test` of its own, like the tap check, because it reads layouts and simulates nothing. The
+planted open ring of `tests/faults/open_ring.patch` must fail it.
 
 ## Characterisation
 
@@ -162,19 +192,19 @@ Three files are locked copies of the specification: `signoff/ifguard.limits.toml
 rows of the upset study), `rules/hardening.json` (the values of the hardening rules HR.dice.a,
 HR.dice.b, HR.lu.a and HR.lu.b) and `rules/tightened.json` (the tightened kit rule values, in the
 kit's own format). Sign-off's lock check compares them with the specification's copy, and a file
-that differs fails it. Never edit them here. The hardening deck and `make hardening`, which will
-read `rules/`, are not written yet (`signoff/pending`).
+that differs fails it. Never edit them here. The hardening deck reads `rules/hardening.json`. The
+check of `rules/tightened.json` against the kit's values is not written yet (`signoff/pending`).
 
 ## Folders
 
 | folder | holds |
 | --- | --- |
-| `ifguard/` | the template, the layout generators, the Magic runner, the GDS finish, the LEF writer, the tap check, the density measurement, the ngspice runner and corner reader (`ngspice.py`), the kit paths and report commits (`sources.py`), the flip-flop's placement (`dice.py`) and wiring plan (`trunks.py`), the characteriser, the strike bench and the Verilog writer |
+| `ifguard/` | the template, the layout generators, the Magic runner, the GDS finish, the LEF writer, the tap check, the hardening deck's runner (`hardening.py`), abutted rows (`rows.py`), the density measurement, the ngspice runner and corner reader (`ngspice.py`), the kit paths and report commits (`sources.py`), the flip-flop's placement (`dice.py`) and wiring plan (`trunks.py`), the characteriser, the strike bench and the Verilog writer |
 | `cells/CELL/` | the CDL schematic, written apart from the layout, and the generated Tcl |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views |
 | `benches/` | ngspice decks of the sign-off benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `rules/` | the locked hardening rule values and tightened kit rule values |
+| `rules/` | the hardening deck `hardening.drc`, the locked hardening rule values and the tightened kit rule values |
 | `tests/` | pytest tests, with `cases/`, `fixtures/` and `faults/` |
 | `doc/` | `design_review.rst`, the project's table of review findings, and `dice_dff.rst`, the flip-flop's circuit with its generated strike tables |
-| `reports/` | short committed reports: CI stage times, cell density and characterisation |
+| `reports/` | short committed reports: CI stage times, cell density, characterisation and hardening |
