@@ -7,7 +7,7 @@ CONFIG := signoff/ifguard.toml
 # Print a stage's wall time after it
 timed = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all generate draw abstract extract characterise model views reports taps hardening seu-schematic seu-extracted seu-stages test check-env clean
+.PHONY: all generate draw abstract extract characterise model views reports taps hardening tightened seu-schematic seu-extracted seu-stages test check-env clean
 
 all: model
 
@@ -44,9 +44,13 @@ reports: all
 taps:
 	@$(call timed,$(PYTHON) -m ifguard.taps,taps)
 
-# Run the hardening deck on every built cell and on an abutted row, into build/hardening
-hardening:
+# Run the kit's DRC and the hardening deck on every built cell and on an abutted row, into build/hardening
+hardening: tightened
 	@$(call timed,$(PYTHON) -m ifguard.hardening,hardening)
+
+# Check rules/tightened.json against the kit's default values
+tightened:
+	@$(PYTHON) -m ifguard.kitdrc tightened
 
 # Strike every node of the flip-flop's schematic and of the kit's, into doc/dice_dff_strikes.rst; CI does not run it
 seu-schematic: check-env

@@ -34,16 +34,24 @@ Findings of the first review
      - high
      - The wrapper empties its run folder, requires the exact report and every category, fails on
        those log lines and reads exit status 1 from the log.
-     - Not built yet: ``check:run_drc_wrapper``.
+     - ``ifguard/kitdrc.py``, run by ``make hardening`` on every cell and the row. In
+       ``tests/test_kitdrc.py`` a stand-in ``klayout`` that exits 1 for the latchup table, one that
+       truncates the report and one that writes none beside a stale report each fail the run, and so
+       does a report without LU.b. With ``--mp=1`` the runner itself raises in the first three, so
+       the wrapper fails there on the traceback in its log. A truncated report also fails the
+       wrapper's own parser in the same file.
    * - R3
      - The kit deck merges its own defaults over ``--drc_json``, so a tightened LU_b is never
        applied, and LU.a runs only in the extra-rules deck.
      - high
      - HR.lu carries the tightened values in the project's deck. The wrapper reports every key of
        ``rules/tightened.json`` as applied, not applied or not run.
-     - Not built yet: ``check:run_drc_wrapper`` and ``check:tightened_values``. Each key that
-       the wrapper finds not applied or not run will stand in ``signoff/pending`` as a listed
-       miss.
+     - ``make hardening`` reads LU.b as 20.0 um in force (not applied) and finds no LU.a (not
+       run), rows ``tightened:LU_b`` and ``tightened:LU_a`` in ``signoff/pending``
+       (``reports/hardening.md``). It fails on such a key without its row, and on a row whose key
+       is applied. ``tests/test_kitdrc.py`` counts a description that shows the tightened value in
+       either form as applied, and fails the static check on LU_b at 20.005 um and on Cnt_b at
+       0.175 um. The ``lu_b_relaxed`` fault in sign-off fails ``make tightened``.
    * - R4
      - Two 0.15 um half bars in one 0.48 um site leave a 0.18 um notch under Act.b, so every
        ifg_fill_1 placement would fail.

@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import dice
+from .kitdrc import TABLES, TIGHTENED, KitDrcError, KitRun, check_tightened, judge_states, listed_misses, run_kit_drc, tightened_states
 from .rows import RowError, place_rows
 from .sources import SourceError, commit
 
@@ -157,8 +158,10 @@ def hardening_row(cells):
     return row + [("ifg_tap", False)]
 
 
-def check(cells, gds="build/gds/{cell}.gds", work=WORK, deck=DECK, rules=RULES, jobs=None, klayout="klayout"):
-    """Run the deck on every cell and on the row; return the runs, or raise naming each run that could not be judged."""
+def check(cells, gds="build/gds/{cell}.gds", work=WORK, deck=DECK, rules=RULES, jobs=None, klayout="klayout",
+          tables=TABLES, tightened=TIGHTENED):
+    """Run the kit's DRC and the deck on every cell and on the row; return (deck runs, kit runs), or raise naming each
+    run that could not be judged."""
     work = Path(work)
     loops = dice_loops(cells)
     runs = [Run(cell, Path(gds.format(cell=cell)), cell, {cell: loops[cell]} if cell in loops else {}) for cell in cells]
@@ -173,24 +176,34 @@ def check(cells, gds="build/gds/{cell}.gds", work=WORK, deck=DECK, rules=RULES, 
         raise HardeningError(f"row: {error}")
     print(f"hardening: row of {len(row)} cells, three rows high -> {row_gds}", flush=True)
     runs.append(Run("row", row_gds, ROW_TOP, loops))
+    kit_runs = [KitRun(run.name, run.gds, run.top, tuple(tables)) for run in runs]
 
     def one(run):
         try:
-            run_deck(run, work, deck, rules, klayout)
-        except HardeningError as error:
+            if isinstance(run, KitRun):
+                run_kit_drc(run, work / "kit", tightened)
+            else:
+                run_deck(run, work, deck, rules, klayout)
+        except (HardeningError, KitDrcError) as error:
             print(f"hardening: {run.name}: FAILED: {error}", flush=True)
-            return error
-        counted = ", ".join(f"{rule} {count}" for rule, count in run.counts.items())
-        print(f"hardening: {run.name}: {counted} ({run.seconds:.1f} s)", flush=True)
+            return HardeningError(str(error))
+        if isinstance(run, KitRun):
+            found = ", ".join(f"{name} {count}" for name, count in run.counts.items() if count) or "none"
+            print(f"hardening: {run.name}: kit DRC of {len(run.tables)} tables, {len(run.counts)} categories, "
+                  f"violations: {found} ({run.seconds:.1f} s)", flush=True)
+        else:
+            counted = ", ".join(f"{rule} {count}" for rule, count in run.counts.items())
+            print(f"hardening: {run.name}: {counted} ({run.seconds:.1f} s)", flush=True)
         return run
 
+    # Run one process per core
     jobs = jobs or os.cpu_count() or 1
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        outcomes = list(pool.map(one, runs))
+        outcomes = list(pool.map(one, kit_runs + runs))
     errors = [outcome for outcome in outcomes if isinstance(outcome, HardeningError)]
     if errors:
         raise HardeningError("; ".join(str(error) for error in errors))
-    return outcomes
+    return runs, kit_runs
 
 
 def least_pairs(runs):
@@ -206,9 +219,13 @@ def least_pairs(runs):
     return least
 
 
-def write_summary(runs, path):
+def write_summary(runs, kit_runs, states, path):
     data = {"runs": [{"name": run.name, "gds": str(run.gds), "counts": run.counts, "pairs": run.pairs,
-                      "seconds": round(run.seconds, 1)} for run in runs]}
+                      "seconds": round(run.seconds, 1)} for run in runs],
+            "kit_runs": [{"name": run.name, "tables": list(run.tables), "categories": len(run.counts),
+                          "counts": {name: count for name, count in run.counts.items() if count},
+                          "seconds": round(run.seconds, 1)} for run in kit_runs],
+            "tightened": {key: {"state": state, "in_force": force} for key, (state, force) in states.items()}}
     path.write_text(json.dumps(data, indent=1) + "\n")
 
 
@@ -228,6 +245,11 @@ def report(summary=WORK / "summary.json", out=Path("reports/hardening.md"), rule
     runs = [Run(item["name"], Path(item["gds"]), "", {}, item["counts"], item["pairs"], seconds=item["seconds"])
             for item in data["runs"]]
     values = rule_values(rules)
+    kit_runs = data.get("kit_runs", [])
+    try:
+        tightened_file = json.loads(Path(TIGHTENED).read_text())["drc_rules"]
+    except (OSError, json.JSONDecodeError, KeyError) as error:
+        raise HardeningError(f"{TIGHTENED}: {error}")
     try:
         revision = commit()
     except SourceError as error:
@@ -243,7 +265,7 @@ def report(summary=WORK / "summary.json", out=Path("reports/hardening.md"), rule
         "of every cell abutted upright and mirrored, three rows high with the middle row flipped. Its values",
         "come from the locked `rules/hardening.json`. `make hardening` runs it and fails on any violation,",
         "on a missing or doubled storage node label, on a rule file with a missing or unknown key, and on a",
-        "run that did not write its summary at the end.",
+        "run that did not write its summary at the end. It runs the kit's DRC on the same layouts first.",
         "",
         "| rule | value | violations | runs |",
         "| --- | --- | --- | --- |",
@@ -257,6 +279,45 @@ def report(summary=WORK / "summary.json", out=Path("reports/hardening.md"), rule
         lines.append(f"| {run.name} | {run.gds.name} | {run.violations} | {run.seconds:.1f} |")
 
     lines += [
+        "",
+        "## The kit's DRC",
+        "",
+        "`make hardening` also runs the kit's `run_drc.py` on the same layouts, with `--run_mode=flat`,",
+        "`--mp=1`, `--density_thr=1` (the runner passes it to every deck as the thread count) and",
+        f"`--drc_json={TIGHTENED}`, on the tables {', '.join(TABLES)}. Each deck of these",
+        "tables names its categories literally, and the run fails unless every one of them is in the",
+        "report. The density deck, the metal tables above Metal1 and Via1 and the extra-rules deck",
+        "are not run here, because the runner starts no density or extra-rules deck when tables are",
+        "given, and a single cell fails the global density rules by its size alone. `tests/test_row_ends.py`",
+        "runs the kit's `run_drc.py` with no table and density off on abutted rows of every cell.",
+        "",
+        "| run | tables | categories | violations | time (s) |",
+        "| --- | --- | --- | --- | --- |",
+    ]
+    for run in kit_runs:
+        lines.append(f"| {run['name']} | {len(run['tables'])} | {run['categories']} | {sum(run['counts'].values())} | "
+                     f"{run['seconds']:.1f} |")
+    lines += [
+        "",
+        f"## Tightened values of `{TIGHTENED}`",
+        "",
+        "For each key, the value that the kit's deck had in force is read from the description of the",
+        "matching category in the report (\"is 20.0 um\" or \"= 20.00\").",
+        "",
+        "| key | tightened (um) | state | in force (um) |",
+        "| --- | --- | --- | --- |",
+    ]
+    tightened_values = data.get("tightened", {})
+    for key, entry in sorted(tightened_values.items()):
+        force = "none" if entry["in_force"] is None else f"{entry['in_force']}"
+        lines.append(f"| {key} | {tightened_file[key]} | {entry['state']} | {force} |")
+    lines += [
+        "",
+        "The kit's deck merges its own default values over the `--drc_json` file, so LU_b is never",
+        "applied, and LU.a runs only in the extra-rules deck, which the runner does not start when",
+        "tables are given. Each key that is not applied or not run stands in `signoff/pending` as a",
+        "row `tightened:KEY`, and `make hardening` fails on such a key without its row. HR.lu.a and",
+        "HR.lu.b of the project's deck carry the tightened values meanwhile.",
         "",
         "## Storage node spacing",
         "",
@@ -297,19 +358,31 @@ def main(argv=None):
         if args.command == "report":
             report(work / "summary.json")
             return 0
+
+        # Check the tightened values before any run
+        for key, rule, kind, kit, value in check_tightened(TIGHTENED):
+            print(f"hardening: {TIGHTENED}: {key} ({rule}, {kind}) {value} um, the kit's {kit} um", flush=True)
         cells = sorted(GENERATORS)
-        print(f"hardening: {DECK} with {RULES} on {len(cells)} cells and their row, in {work}", flush=True)
-        runs = check(cells, work=work)
-    except HardeningError as error:
+        print(f"hardening: the kit's run_drc.py and {DECK} with {RULES} on {len(cells)} cells and their row, "
+              f"in {work}", flush=True)
+        runs, kit_runs = check(cells, work=work)
+
+        # Read which tightened values the kit's deck had in force
+        states = tightened_states(kit_runs, TIGHTENED)
+        write_summary(runs, kit_runs, states, work / "summary.json")
+        for line in judge_states(states, listed_misses()):
+            print(f"hardening: {TIGHTENED}: {line}", flush=True)
+    except (HardeningError, KitDrcError) as error:
         print(f"hardening: FAILED: {error}", file=sys.stderr, flush=True)
         return 1
-    write_summary(runs, work / "summary.json")
 
     # Fail on any violation
     failed = [f"{run.name} {rule} ({count})" for run in runs for rule, count in run.counts.items() if count]
+    failed += [f"{run.name} kit {name} ({count})" for run in kit_runs for name, count in run.counts.items() if count]
     print(f"hardening_violations = {sum(run.violations for run in runs)}")
+    print(f"kit_violations = {sum(run.violations for run in kit_runs)}")
     if failed:
-        print(f"hardening: FAILED: violations in {', '.join(failed)}; see {work}/*/*.lyrdb", file=sys.stderr, flush=True)
+        print(f"hardening: FAILED: violations in {', '.join(failed)}; see {work}", file=sys.stderr, flush=True)
         return 1
     return 0
 

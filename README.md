@@ -59,7 +59,7 @@ Every stage writes only under `build/`, which git ignores.
 | `make model` | `build/verilog/ifguard.v` | `ifguard/verilog.py`, from the typical Liberty |
 | `make views` | `cells/CELL/CELL.tcl`, `lef/`, `lib/`, `verilog/` | copies the built views to their committed paths |
 | `make taps` | `build/taps/CELL/` | the kit's `run_lvs.py`, judged by `ifguard/taps.py` |
-| `make hardening` | `build/hardening/` | `rules/hardening.drc` in KLayout, run and judged by `ifguard/hardening.py` |
+| `make hardening` | `build/hardening/` | the kit's `run_drc.py` (`ifguard/kitdrc.py`) and `rules/hardening.drc` in KLayout, judged by `ifguard/hardening.py` |
 | `make reports` | `reports/density.md`, `reports/characterisation.md`, `reports/hardening.md` | Python, from `build/` and the kit's GDS and Liberty |
 | `make seu-schematic` | `build/seu/`, `doc/dice_dff_strikes.rst` | `ifguard/seu.py`, strikes on the schematic of ifg_dice_dff_1 and of sg13g2_dfrbpq_1 |
 | `make seu-extracted` | `build/seu/extracted/`, `doc/dice_dff_strikes_extracted.rst` | `ifguard/seu.py`, the strikes of `make seu-schematic` on the netlist that `signoff extract` writes, at 20 and 1000 fC |
@@ -115,12 +115,28 @@ prints the spacing of every pair of nodes of both kinds. The HR.lu rules grow ea
 64-sided polygon inscribed in a circle of the rule's radius, so a part that lies within 2.4 nm
 under the value on a diagonal can be reported. Along x and y the distance is exact.
 
-`make hardening` runs the deck on every built cell and on three rows of every cell abutted
+`make hardening` first checks `rules/tightened.json` against the kit's default values
+(`make tightened`): a maximum distance may only shrink and a minimum only grow, and the sense of
+each rule is read from the kit's own description of it ("Min." or "Max."). It then runs the kit's
+`run_drc.py` and the deck on every built cell and on three rows of every cell abutted
 upright and mirrored, with the middle row flipped, one KLayout process per run. It fails on any
 violation, on a run that exits with an error, and on a run that did not write its summary as its
 last step or whose `.lyrdb` lacks a category or disagrees with the summary. It is a gate of
 `make test` of its own, like the tap check, because it reads layouts and simulates nothing. The
 planted open ring of `tests/faults/open_ring.patch` must fail it.
+
+The kit's runner hides its own failures, so `ifguard/kitdrc.py` trusts none of its verdicts. It
+empties the run folder, runs one KLayout process with one thread on the front-end tables, Metal1
+and Via1, and requires the one report that these arguments name, written by this run, with every
+category that the decks of those tables write. It fails on "generated an exception", "Skipping"
+or a traceback in any log, and reads exit status 1 as violations only where the log says so. For
+each key of `rules/tightened.json` it reads the value in force from the description of the
+matching category. The kit's deck merges its own defaults over `--drc_json` and runs LU.a only
+in its extra-rules deck, so LU_b is not applied and LU_a is not run. Both stand in
+`signoff/pending` as rows `tightened:LU_b` and `tightened:LU_a`, `make hardening` fails on a key
+in either state without its row, and HR.lu.a and HR.lu.b of the project's deck carry the
+tightened values meanwhile. Note that the runner's `--density_thr` is the thread count of every
+deck, not a density threshold.
 
 ## Characterisation
 
@@ -193,13 +209,13 @@ rows of the upset study), `rules/hardening.json` (the values of the hardening ru
 HR.dice.b, HR.lu.a and HR.lu.b) and `rules/tightened.json` (the tightened kit rule values, in the
 kit's own format). Sign-off's lock check compares them with the specification's copy, and a file
 that differs fails it. Never edit them here. The hardening deck reads `rules/hardening.json`. The
-check of `rules/tightened.json` against the kit's values is not written yet (`signoff/pending`).
+check of `rules/tightened.json` against the kit's values runs in `make hardening`.
 
 ## Folders
 
 | folder | holds |
 | --- | --- |
-| `ifguard/` | the template, the layout generators, the Magic runner, the GDS finish, the LEF writer, the tap check, the hardening deck's runner (`hardening.py`), abutted rows (`rows.py`), the density measurement, the ngspice runner and corner reader (`ngspice.py`), the kit paths and report commits (`sources.py`), the flip-flop's placement (`dice.py`) and wiring plan (`trunks.py`), the characteriser, the strike bench and the Verilog writer |
+| `ifguard/` | the template, the layout generators, the Magic runner, the GDS finish, the LEF writer, the tap check, the hardening deck's runner (`hardening.py`), the kit DRC wrapper (`kitdrc.py`), abutted rows (`rows.py`), the density measurement, the ngspice runner and corner reader (`ngspice.py`), the kit paths and report commits (`sources.py`), the flip-flop's placement (`dice.py`) and wiring plan (`trunks.py`), the characteriser, the strike bench and the Verilog writer |
 | `cells/CELL/` | the CDL schematic, written apart from the layout, and the generated Tcl |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views |
 | `benches/` | ngspice decks of the sign-off benches |
