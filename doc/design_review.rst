@@ -369,7 +369,7 @@ plan and are kept here in the project's words.
        entries with a command. The capacitor check is a pytest test.
      - ``signoff lock`` in ``signoff run``, which compares the three locked files. ``make taps``
        in ``make test`` and the ``psd_ring`` fault. ``make hardening`` in ``make test`` and the
-       ``open_ring`` fault. Not built yet: ``fault:dff_same_bit_spacing`` and the capacitor test
+       ``open_ring`` and ``dff_same_bit_spacing`` faults. Not built yet: the capacitor test
        (``study:seu_capacitor``).
    * - L2
      - The one-row flip-flop cannot be routed on Metal1 and Metal2. At least 10 nets cross its
@@ -409,7 +409,11 @@ plan and are kept here in the project's words.
      - high
      - The HR.dice.a patch also drops the generator's check in its copy. HR.dice.b is covered by
        the deck's own cases at 2.495 and 2.505 um.
-     - Not built yet: ``fault:dff_same_bit_spacing`` and ``hardening:dice_np_pairs``.
+     - The ``dff_same_bit_spacing`` fault in sign-off: an N+ Activ strip joins M2's N drain to a
+       finger 2.495 um from M0's, with the generator's check dropped, and ``make hardening`` fails
+       on HR.dice.a. No placement with these groups brings a same-bit pair under 2.50 um that the
+       wiring plan can route, so the strip stands in for a moved drain. HR.dice.b: the deck's
+       cases at 2.495 and 2.505 um in ``tests/test_hardening.py``.
    * - R3.2
      - With trunks on Metal3, a P drain joins its label only through Via2 and Metal3.
      - high

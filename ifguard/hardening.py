@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import os
 import shutil
 import subprocess
 import sys
@@ -13,7 +12,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import dice
-from .kitdrc import TABLES, TIGHTENED, KitDrcError, KitRun, check_tightened, judge_states, listed_misses, run_kit_drc, tightened_states
+from .kitdrc import (TABLES, TIGHTENED, KitDrcError, KitRun, check_tightened, judge_states, listed_misses, run_kit_drc,
+                     tightened_states)
+from .ngspice import cores
 from .rows import RowError, place_rows
 from .sources import SourceError, commit
 
@@ -197,7 +198,7 @@ def check(cells, gds="build/gds/{cell}.gds", work=WORK, deck=DECK, rules=RULES, 
         return run
 
     # Run one process per core
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or cores()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         outcomes = list(pool.map(one, kit_runs + runs))
     errors = [outcome for outcome in outcomes if isinstance(outcome, HardeningError)]
@@ -336,6 +337,11 @@ def report(summary=WORK / "summary.json", out=Path("reports/hardening.md"), rule
         "5.82 um, so no N drain comes within 3.30 um of a P drain. HR.dice.b therefore cannot be broken by",
         "moving drains of this cell, and no fault plants it. The deck's own cases at 2.495 and 2.505 um in",
         "`tests/test_hardening.py` cover the rule.",
+        "",
+        "HR.dice.a is planted in ifg_dice_dff_1 by `tests/faults/dff_same_bit_spacing.patch`, which sign-off's",
+        "faults check runs. Its same-bit partners sit in groups 9.735 um apart, and no placement of the four",
+        "groups that brings a pair under 2.50 um could be wired, so the patch joins an N+ Activ strip below",
+        "the gate ends to M2's N drain, with a finger 2.495 um from M0's N drain.",
         "",
         "The full table of every node pair of both kinds, for the upset study, is in",
         "build/hardening/summary.json after `make hardening`.",

@@ -12,6 +12,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .ngspice import cores
+
 RUN_LVS = "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
 MATCH = "Congratulations! Netlists match."
 MISMATCH = "Netlists don't match"
@@ -159,7 +161,7 @@ def check_cell(cell, gds, cdl, run_dir):
 
 def check(cells, gds="build/gds/{cell}.gds", cdl="cells/{cell}/{cell}.cdl", work="build/taps", jobs=None):
     """Run every cell in parallel; return the results, or raise naming each cell that could not be judged."""
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or cores()
     results, errors = [], []
 
     def one(cell):

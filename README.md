@@ -123,7 +123,9 @@ upright and mirrored, with the middle row flipped, one KLayout process per run. 
 violation, on a run that exits with an error, and on a run that did not write its summary as its
 last step or whose `.lyrdb` lacks a category or disagrees with the summary. It is a gate of
 `make test` of its own, like the tap check, because it reads layouts and simulates nothing. The
-planted open ring of `tests/faults/open_ring.patch` must fail it.
+planted open ring of `tests/faults/open_ring.patch` and the same-bit pair of ifg_dice_dff_1 at
+2.495 um in `tests/faults/dff_same_bit_spacing.patch` must fail it, and sign-off's `faults` check
+runs both.
 
 The kit's runner hides its own failures, so `ifguard/kitdrc.py` trusts none of its verdicts. It
 empties the run folder, runs one KLayout process with one thread on the front-end tables, Metal1
