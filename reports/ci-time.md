@@ -39,3 +39,15 @@ process time), in a `make` with the characteriser of commit 5372303 run just bef
 `tests/test_density_deck.py`, which runs the kit's density deck on an 806 by 806 um block of
 ifg_buf_4 and one of ifg_fill_1, one thread each, and `tests/test_sequential.py`, whose plain
 ngspice decks take about 30 s. No stage runs the block flow yet.
+
+## Hardening stage
+
+`make hardening` (the kit's `run_drc.py` on 16 tables and the hardening deck, each on 5 cells and
+on the abutted row, 12 KLayout processes) was added after these runs. It took 8 s inside the
+clean-clone `.ci/run` of commit 4990f67, held to six cores with `taskset -c 2-7` (all of CI 848 s,
+pytest 247 s with 482 tests and 1 expected failure, `SIGNOFF OPEN`), and 20 s alone on two cores
+(`taskset -c 0,1 make hardening`, same commit). `tests/test_hardening.py` and
+`tests/test_kitdrc.py`, which run KLayout on their own cases, took 96 s together with
+`tests/test_taps.py` in one pytest run on 8 cores. No two-core run of the whole of CI was made
+after the hardening stage was added.
+
