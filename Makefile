@@ -7,7 +7,7 @@ CONFIG := signoff/ifguard.toml
 # Print a stage's wall time after it
 timed = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all generate draw abstract extract characterise model views reports taps hardening tightened seu-schematic seu-extracted seu-stages test check-env clean
+.PHONY: all generate draw abstract extract characterise model views reports taps hardening tightened seu-schematic seu-extracted seu-stages seu-corners seu-150 test check-env clean
 
 all: model
 
@@ -63,6 +63,16 @@ seu-extracted: extract
 # Strike the flip-flop's schematic with both output stages, into doc/dice_dff_stages.rst; CI does not run it
 seu-stages: check-env
 	@$(call timed,$(PYTHON) -m ifguard.seu stages,seu-stages)
+
+# Strike the extracted flip-flop over the study's full grid, typical and slow, into build/seu/grid; CI does not run it
+seu-corners: extract
+	@$(call timed,$(PYTHON) -m ifguard.upset grid --process tt --temps -40 27 125,seu-corners typ)
+	@$(call timed,$(PYTHON) -m ifguard.upset grid --process ss --temps -40 27 125,seu-corners slow)
+
+# The same grid at 150 C, typical and slow; CI does not run it
+seu-150: extract
+	@$(call timed,$(PYTHON) -m ifguard.upset grid --process tt --temps 150,seu-150 typ)
+	@$(call timed,$(PYTHON) -m ifguard.upset grid --process ss --temps 150,seu-150 slow)
 
 test: all
 	@$(call timed,$(PYTHON) -m pytest -q tests,pytest)

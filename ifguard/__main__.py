@@ -45,12 +45,18 @@ def abstract(cells):
         print(f"abstract: {cell} -> {path}", flush=True)
 
 
+# Kit cells that the upset study strikes beside ifg_dice_dff_1
+KIT_REFERENCE = ("sg13g2_dfrbpq_1", "sg13g2_dlhq_1")
+
+
 def extract(cells):
-    """Have sign-off extract each cell's layout into build/extracted, the netlist that the characteriser reads."""
-    for cell in cells:
-        out = BUILD / "extracted" / f"{cell}.spice"
+    """Have sign-off extract each cell's layout into build/extracted, the netlist that the characteriser reads, and
+    the kit reference cells of the upset study into build/extracted/kit."""
+    for cell in list(cells) + list(KIT_REFERENCE):
+        folder = BUILD / "extracted" / ("kit" if cell in KIT_REFERENCE else "")
+        out = folder / f"{cell}.spice"
         out.unlink(missing_ok=True)
-        command = ["signoff", "extract", "signoff/ifguard.toml", cell]
+        command = ["signoff", "extract", "signoff/ifguard.toml", cell, "--to", str(folder)]
         try:
             result = subprocess.run(command, capture_output=True, text=True, timeout=600)
         except (OSError, subprocess.TimeoutExpired) as error:

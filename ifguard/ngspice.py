@@ -96,6 +96,18 @@ def header(title, corner, netlist):
     return lines
 
 
+def signoff_header(title, header, netlists):
+    """Return the first lines of a deck that sign-off runs: title, model loads, sign-off's header and netlists."""
+    lines = [f"* {title}", ".control"]
+    for name in OSDI:
+        osdi = kit_root() / "osdi" / name
+        if not osdi.is_file():
+            raise SimulationError(f"missing kit model {osdi}")
+        lines.append(f"pre_osdi {osdi}")
+    lines += [".endc", f'.include "{Path(header).resolve()}"', f".option {OPTIONS}"]
+    return lines + [f'.include "{Path(netlist).resolve()}"' for netlist in netlists]
+
+
 def run(deck, folder, timeout=TIMEOUT):
     """Run one deck in batch mode in its own folder, with one thread and HOME pointing at that folder."""
     folder = Path(folder)

@@ -45,6 +45,7 @@ class Cell:
     slave: list             # slave storage nodes
     ties: dict = field(default_factory=dict)    # other inputs held at a level, 0 or 1
     aliases: dict = field(default_factory=dict) # schematic node -> its name in the netlist, where they differ
+    clock: str = "CLK"                          # the pin that the CLK waveform drives
 
     def has(self, node):
         return node.lower() in {name.lower() for name in self.nodes + self.ports}
@@ -210,6 +211,10 @@ class Run:
             strike = 1.6e-9
             fall = strike + self.delay
             return [(0, 0), (1.0e-9, 1), (fall, 0)], [(0, b)], strike, fall + RECOVER, b
+        if self.kind == "latch_hold":
+            # A latch opens while its gate is high, takes b, and holds it with D opposite
+            strike = 2.1e-9
+            return [(0, 0), (1.0e-9, 1), (1.5e-9, 0)], [(0, b), (1.7e-9, other)], strike, strike + RECOVER, b
         raise StrikeError(f"unknown run kind {self.kind}")
 
 
@@ -248,12 +253,17 @@ def load_of(corner):
     return kit_index("ifg_dice_dff_1", corner)[1][0] * 1e-12
 
 
-def bench(cell, corner, title, netlist, clk, data):
-    """Return the deck's header, the cell, its supplies, CLK, D, the held inputs and the load on Q."""
+def bench(cell, corner, title, netlist, clk, data, head=None):
+    """Return the deck's header, the cell, its supplies, CLK, D, the held inputs and the load on Q.
+
+    head replaces the header, for a deck that includes sign-off's header and netlist.
+    """
     vdd = corner.vdd
-    lines = ngspice.header(title, corner, netlist)
+    lines = head or ngspice.header(title, corner, netlist)
     lines += [instance(cell), f"vvdd vdd 0 {vdd}", "vvss vss 0 0", f"vclk clk 0 pwl({pwl(clk, vdd)})",
               f"vd d 0 pwl({pwl(data, vdd)})", f"cq q 0 {load_of(corner):.6g}"]
+    if cell.clock != "CLK":
+        lines.append(f"v{cell.clock.lower()} {cell.clock.lower()} clk 0")
     lines += [f"v{pin.lower()} {pin.lower()} 0 {held * vdd}" for pin, held in cell.ties.items()]
     return lines
 

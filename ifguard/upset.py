@@ -1,0 +1,397 @@
+"""Upset study of ifg_dice_dff_1"""
+
+import argparse
+import json
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from . import ngspice, seu
+from .characterise import measure
+from .ngspice import Corner, CornerError, SimulationError, read_corners
+from .seu import Cell, Outcome, Run, StrikeError
+
+# Charges of a series: 1 to 1000 fC, 8 points evenly spaced in log
+CHARGES = tuple(round(1e-15 * 10 ** (3 * k / 7), 20) for k in range(8))
+PAIR_CHARGES = (20e-15, 1000e-15)
+STUDY_TEMPS = (-40.0, 27.0, 125.0)
+ROOM = 27.0
+FALL_DELAYS = (100e-12, 300e-12)
+GRID_DELAYS = (0.0, 100e-12, 300e-12, 600e-12)
+BISECT = 0.02
+OUTPUT_NODES = ("Q", "QNA", "QNB", "QPA", "QPB")     # a cell cannot mask a strike on its own output stage
+KIT_EXTRACTED = Path("build/extracted/kit")
+HARDENING = Path("build/hardening/summary.json")
+RULES = Path("rules/hardening.json")
+
+
+# Strike series in one ngspice process
+
+class Striker:
+    """One ngspice process that strikes one node, or a pair, of one run with one charge after another."""
+
+    def __init__(self, cell, corner, run, nodes, senses, state, folder, head):
+        clk, data, self.strike_at, self.end, _ = run.stimulus()
+        self.cell, self.corner, self.run, self.nodes, self.state = cell, corner, run, nodes, state
+        title = f"{cell.name} {run.name} strike on {' and '.join(nodes)}"
+        lines = seu.bench(cell, corner, title, None, clk, data, head=list(head)) + [".param q=0"]
+        for number, (node, sense) in enumerate(zip(nodes, senses)):
+            lines.append(seu.strike_source(cell.node_ref(node), sense, self.strike_at).replace("bstrike", f"bstrike{number}", 1))
+        lines.append(".end")
+        self.watched = [seu.probe(cell, name) for name in cell.storage] + ["v(clk)"]
+        self.folder = Path(folder)
+        self.session = ngspice.Session(lines, folder)
+        self.session.command("set wr_singlescale")
+        self.session.command("set wr_vecnames")
+
+    def strike(self, charge):
+        what = f"{self.cell.name} {self.run.name} strike on {' and '.join(self.nodes)} at {charge * 1e15:.4g} fC"
+        try:
+            table = self.folder / "strike.txt"
+            table.unlink(missing_ok=True)
+            self.session.command(f"alterparam q = {charge:.6g}")
+            self.session.command("reset")
+            self.session.command(f"tran {seu.MAX_STEP / 4:g} {self.end:.6g} 0 {seu.MAX_STEP:g}")
+            self.session.command(f"wrdata strike.txt {' '.join(self.watched)}")
+            data = ngspice.read_table(table, self.watched)
+            self.session.command("destroy all")
+            read = {name: seu.level(data[seu.probe(self.cell, name)][-1], self.corner.vdd, f"{what}: {name}")
+                    for name in self.cell.storage}
+            figures = seu.q_figures(self.cell, self.corner, self.run, data, self.strike_at, self.end)
+        except (SimulationError, measure.MeasureError) as error:
+            raise StrikeError(f"{what}: {error}")
+        wrong = [name for name in self.cell.storage if read[name] != self.state[name]]
+        return Outcome(self.cell.name, "+".join(self.nodes), self.run.name, self.run.bit, charge, bool(wrong), wrong,
+                       **figures)
+
+    def close(self):
+        self.session.close()
+
+
+def bisect(flips, low, high, share=BISECT):
+    """Return the least charge that flips, to share of itself: low keeps, high flips."""
+    if not low < high:
+        raise StrikeError(f"bisection needs a kept charge under a flipping one, not {low:g} and {high:g}")
+    while high - low > share * high:
+        middle = (low + high) / 2
+        if flips(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+@dataclass
+class Series:
+    cell: str
+    nodes: list
+    run: str
+    kind: str
+    bit: int
+    temp: float
+    corner: str
+    outcomes: list = field(default_factory=list)
+    qcrit: float = None         # least flipping charge, to 2%; None where nothing flipped in the range
+    counted: bool = True
+
+    @property
+    def flipped(self):
+        return self.qcrit is not None
+
+    @property
+    def q_glitch(self):
+        return max((o.q_wrong or 0.0 for o in self.outcomes), default=0.0)
+
+
+def strike_series(cell, corner, run, nodes, senses, state, folder, head, charges, kind, counted=True):
+    """Strike with rising charges until one flips; bisect below it. Return the Series."""
+    series = Series(cell.name, list(nodes), run.name, kind, run.bit, corner.temp, corner.name, counted=counted)
+    for node in nodes:
+        if not cell.has(node):
+            raise StrikeError(f"{cell.name} {run.name}: node {node} is not in the netlist "
+                              f"(charges {charges[0] * 1e15:g} to {charges[-1] * 1e15:g} fC)")
+    striker = Striker(cell, corner, run, nodes, senses, state, folder, head)
+    try:
+        kept = 0.0
+        for charge in charges:
+            outcome = striker.strike(charge)
+            series.outcomes.append(outcome)
+            if outcome.flipped:
+                def flips(value):
+                    trial = striker.strike(value)
+                    series.outcomes.append(trial)
+                    return trial.flipped
+                series.qcrit = bisect(flips, kept, charge)
+                break
+            kept = charge
+    finally:
+        striker.close()
+    return series
+
+
+# Cells and their runs
+
+def kit_cells(folder=KIT_EXTRACTED):
+    """Return the kit's latch and flip-flop from the netlists that signoff extract writes."""
+    cells = []
+    for name, storage, master, slave, ties, clock in (
+            ("sg13g2_dlhq_1", ["qint", "qint_b"], ["qint", "qint_b"], [], {}, "GATE"),
+            ("sg13g2_dfrbpq_1", ["net6", "net4", "net5", "net2"], ["net6", "net4"], ["net5", "net2"],
+             {"RESET_B": 1}, "CLK")):
+        path = Path(folder) / f"{name}.spice"
+        lines = seu.read_subckt(path, name)
+        ports = lines[0].split()[2:]
+        nodes = sorted({net for drain, gate, source, _ in seu.transistors(lines[1:-1], "X") for net in (drain, gate, source)
+                        if net not in {port.lower() for port in ports}})
+        missing = [node for node in storage + ["gate_b"] * (name == "sg13g2_dlhq_1") if node not in nodes]
+        if missing:
+            raise StrikeError(f"{name}: {path} lacks the node {', '.join(missing)}")
+        cells.append(Cell(name, ports, nodes, "\n".join(lines) + "\n", storage + ["Q"], master, slave, ties=ties,
+                          clock=clock))
+    return cells
+
+
+def reference(cell, corner, run, folder, head):
+    """Run the stimulus with no strike; return the node levels at the strike and the stored state."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    clk, data, strike, end, expected = run.stimulus()
+    lines = seu.bench(cell, corner, f"{cell.name} {run.name} reference", None, clk, data, head=list(head))
+    watched = [seu.probe(cell, name) for name in cell.nodes + ["Q"]]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran {seu.MAX_STEP / 4:g} {end:.6g} 0 {seu.MAX_STEP:g}", f"wrdata reference.txt {' '.join(watched)}",
+              "quit", ".endc", ".end"]
+    what = f"{cell.name} {run.name} reference"
+    try:
+        ngspice.run(lines, folder)
+        table = ngspice.read_table(folder / "reference.txt", watched)
+    except SimulationError as error:
+        raise StrikeError(f"{what}: {error}")
+    index = next(i for i, t in enumerate(table["time"]) if t >= strike)
+    at_strike = {name: table[seu.probe(cell, name)][index] for name in cell.nodes + ["Q"]}
+    state = {name: seu.level(table[seu.probe(cell, name)][-1], corner.vdd, f"{what}: {name}") for name in cell.storage}
+    if state["Q"] != expected:
+        raise StrikeError(f"{what}: Q ends at {state['Q']}, not {expected}; the stimulus does not store what the run needs")
+    return at_strike, state
+
+
+def study_jobs(cell, temp, grid=False):
+    """Return (kind, run, nodes, charges) of the DICE cell's runs at one temperature."""
+    charges = CHARGES
+    jobs = []
+    for bit in (0, 1):
+        jobs += [("storage holding", Run("hold_clk_high", bit), [node], charges) for node in cell.master]
+        jobs += [("storage holding", Run("hold_clk_low", bit), [node], charges) for node in cell.slave]
+    if temp != ROOM and not grid:
+        return jobs
+    others = [node for node in cell.nodes if node not in cell.master + cell.slave] + ["Q"]
+    pair_charges = charges if grid else PAIR_CHARGES
+    for bit in (0, 1):
+        for name in ("hold_clk_high", "hold_clk_low", "edge"):
+            kind = "other node, D opposite, " + ("across CLK rising" if name == "edge" else "holding")
+            jobs += [(kind, Run(name, bit), [node], pair_charges) for node in others]
+        for delay in (GRID_DELAYS if grid else FALL_DELAYS):
+            jobs += [("master, CLK falling", Run("clk_fall", bit, delay), [node], pair_charges) for node in cell.master]
+    return jobs
+
+
+def kit_jobs(cells):
+    """Return (kind, cell, run, nodes) of the kit reference: each storage node holding, GATE_B of the latch with D
+    opposite, and each master node of the flip-flop with CLK falling 100 ps or later."""
+    jobs = []
+    for cell in cells:
+        for bit in (0, 1):
+            if cell.clock == "GATE":
+                jobs += [("storage holding", cell, Run("latch_hold", bit), [node]) for node in cell.master]
+                jobs.append(("GATE_B with D opposite", cell, Run("latch_hold", bit), ["gate_b"]))
+            else:
+                jobs += [("storage holding", cell, Run("hold_clk_high", bit), [node]) for node in cell.master]
+                jobs += [("storage holding", cell, Run("hold_clk_low", bit), [node]) for node in cell.slave]
+                for delay in FALL_DELAYS:
+                    jobs += [("master, CLK falling", cell, Run("clk_fall", bit, delay), [node]) for node in cell.master]
+    return jobs
+
+
+def close_pairs(cell, summary=HARDENING, rules=RULES):
+    """Return [(rule, node a, node b, um)] of storage pairs closer than their rule, from make hardening's summary."""
+    try:
+        data = json.loads(Path(summary).read_text())
+        values = json.loads(Path(rules).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise StrikeError(f"node spacings: {error}; run make hardening first")
+    pairs = [pair for run in data.get("runs", []) for pair in run.get("pairs", []) if pair.get("cell") == cell.name]
+    if not pairs:
+        raise StrikeError(f"node spacings: {summary} holds no pair of {cell.name}")
+    close = {}
+    for pair in pairs:
+        if pair.get("rule") and pair["um"] < values[pair["rule"]]:
+            key = (pair["rule"], pair["a"], pair["b"])
+            close[key] = min(close.get(key, pair["um"]), pair["um"])
+    return [(rule, a, b, um) for (rule, a, b), um in sorted(close.items())], pairs
+
+
+def nearest(pairs, node):
+    """Return the least spacing from node to its same-bit partner and to its N to P partners, in um."""
+    found = {}
+    for pair in pairs:
+        if node in (pair["a"], pair["b"]) and pair.get("rule"):
+            found[pair["rule"]] = min(found.get(pair["rule"], pair["um"]), pair["um"])
+    return found
+
+
+# The sweep
+
+def sweep(jobs, corner, head, folder, workers, label):
+    """Run every job's reference once, then one series per job; return the series."""
+    folder = Path(folder)
+    references = {}
+    runs = {(cell.name, run.name): (cell, run) for _, cell, run, _, _, _ in jobs}
+
+    def one_reference(key):
+        cell, run = runs[key]
+        return key, reference(cell, corner, run, folder / cell.name / run.name / "reference", head)
+
+    def one_series(job):
+        kind, cell, run, nodes, charges, counted = job
+        at_strike, state = references[(cell.name, run.name)]
+        senses = [seu.sense_of(cell, corner, run, node, at_strike, state) for node in nodes]
+        series = strike_series(cell, corner, run, nodes, senses, state, folder / cell.name / run.name / "+".join(nodes),
+                               head, charges, kind, counted)
+        result = f"FLIP, critical charge {series.qcrit * 1e15:.3g} fC" if series.flipped else "kept"
+        print(f"{label}: {cell.name} {run.name} {'+'.join(nodes)}: {result} after {len(series.outcomes)} strikes",
+              flush=True)
+        return series
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        references = dict(pool.map(one_reference, sorted(runs)))
+        return list(pool.map(one_series, jobs))
+
+
+def figures(series, kit_series):
+    """Return the bench's figures from the DICE cell's series and the kit reference's."""
+    counted = [s for s in series if s.counted and len(s.nodes) == 1]
+    storage = [s for s in counted if s.kind == "storage holding"]
+    flips = sum(1 for s in counted if s.flipped)
+    least = min((s.qcrit for s in counted if s.flipped), default=None)
+    out = {"single_node_flips": flips,
+           "qcrit_single_min_fC": (least if least is not None else CHARGES[-1]) * 1e15,
+           "q_glitch_storage_ps": max((s.q_glitch for s in storage), default=0.0) * 1e12}
+    if kit_series is not None:
+        kinds = {}
+        for s in kit_series:
+            key = (s.cell, s.kind, "+".join(s.nodes), s.run)
+            kinds[key] = kinds.get(key, False) or s.flipped
+        out["kit_reference_misses"] = sum(1 for flipped in kinds.values() if not flipped)
+    return out
+
+
+def bench(args):
+    """Run the sign-off bench seu_dice_dff_1 at the corner and temperature that sign-off sets."""
+    try:
+        header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        corner_name, temp = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as error:
+        raise StrikeError(f"the bench runs under signoff run, which sets {error.args[0]}")
+    except ValueError:
+        raise StrikeError(f"SIGNOFF_TEMP={os.environ['SIGNOFF_TEMP']} is not a number")
+    corners = {corner.name: corner for corner in read_corners()}
+    if corner_name not in corners:
+        raise StrikeError(f"corner {corner_name} is not in the limits file")
+    base = corners[corner_name]
+    corner = Corner(base.name, base.process, base.vdd, temp, base.lib)
+    cell = seu.extracted_cell(netlist)
+    started = time.time()
+    result = {"corner": corner.name, "temp": temp, "netlist": str(netlist), "command": args.command_line}
+
+    # The study's temperatures strike the DICE cell; the corner's own temperature runs the kit reference
+    if temp in STUDY_TEMPS:
+        head = ngspice.signoff_header(f"{cell.name} strike", header, [netlist])
+        jobs = [(kind, cell, run, nodes, charges, nodes[0] not in OUTPUT_NODES)
+                for kind, run, nodes, charges in study_jobs(cell, temp)]
+        pairs = []
+        if temp == ROOM:
+            close, spacing = close_pairs(cell)
+            result["spacing"] = spacing
+            for rule, a, b, um in close:
+                for bit in (0, 1):
+                    runs = {node: Run("hold_clk_high" if node in cell.master else "hold_clk_low", bit) for node in (a, b)}
+                    if runs[a].name == runs[b].name:
+                        pairs.append(("two-node", cell, runs[a], [a, b], CHARGES, True))
+            result["close_pairs"] = [{"rule": rule, "a": a, "b": b, "um": um} for rule, a, b, um in close]
+        print(f"seu_dice_dff_1: {cell.name} at {corner.name}, {temp:g} C: {len(jobs)} series of single-node strikes, "
+              f"{len(pairs)} of two-node strikes", flush=True)
+        found = sweep(jobs + pairs, corner, head, folder / "dice", args.jobs, "seu_dice_dff_1")
+        single = [s for s in found if len(s.nodes) == 1]
+        values = figures(single, None)
+        if temp == ROOM:
+            values["two_node_flips"] = sum(1 for s in found if len(s.nodes) == 2 and s.flipped)
+        result["series"] = [asdict(s) for s in found]
+    else:
+        kits = kit_cells()
+        head = ngspice.signoff_header("kit reference strike", header,
+                                      [netlist] + [KIT_EXTRACTED / f"{kit.name}.spice" for kit in kits])
+        jobs = [(kind, kit, run, nodes, CHARGES, True) for kind, kit, run, nodes in kit_jobs(kits)]
+        print(f"seu_dice_dff_1: kit reference at {corner.name}, {temp:g} C: {len(jobs)} series", flush=True)
+        found = sweep(jobs, corner, head, folder / "kit", args.jobs, "seu_dice_dff_1 kit")
+        values = figures([], found)
+        values = {"kit_reference_misses": values["kit_reference_misses"]}
+        result["kit_series"] = [asdict(s) for s in found]
+
+    result["figures"] = values
+    result["seconds"] = round(time.time() - started, 1)
+    (folder / "study.json").write_text(json.dumps(result, indent=1) + "\n")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    return 0
+
+
+def grid(args):
+    """Strike the extracted cell over the full grid at one corner and the given temperatures, outside CI."""
+    corners = {corner.process: corner for corner in read_corners()}
+    if args.process not in corners:
+        raise StrikeError(f"no {args.process} corner in the limits file")
+    base = corners[args.process]
+    cell = seu.extracted_cell()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for temp in args.temps:
+        corner = Corner(base.name, base.process, base.vdd, temp, base.lib)
+        started = time.time()
+        head = ngspice.header(f"{cell.name} strike", corner, seu.EXTRACTED)
+        jobs = [(kind, cell, run, nodes, charges, nodes[0] not in OUTPUT_NODES)
+                for kind, run, nodes, charges in study_jobs(cell, temp, grid=True)]
+        label = f"seu grid {corner.name} {temp:g} C"
+        print(f"{label}: {len(jobs)} series of up to {len(CHARGES)} charges", flush=True)
+        found = sweep(jobs, corner, head, out / f"{corner.name}_{temp:g}C", args.jobs, label)
+        result = {"corner": corner.name, "temp": temp, "netlist": str(seu.EXTRACTED), "command": args.command_line,
+                  "figures": figures(found, None), "series": [asdict(s) for s in found],
+                  "seconds": round(time.time() - started, 1)}
+        (out / f"{corner.name}_{temp:g}C.json").write_text(json.dumps(result, indent=1) + "\n")
+        print(f"{label}: {result['figures']} in {result['seconds']:.0f} s", flush=True)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ifguard.upset")
+    commands = parser.add_subparsers(dest="command", required=True)
+    run = commands.add_parser("bench", help="the sign-off bench seu_dice_dff_1, under signoff run")
+    run.add_argument("--jobs", type=int, default=ngspice.cores())
+    full = commands.add_parser("grid", help="every run at 8 charges and 4 CLK falling times, outside CI")
+    full.add_argument("--process", choices=["tt", "ss"], required=True)
+    full.add_argument("--temps", type=float, nargs="+", required=True)
+    full.add_argument("--jobs", type=int, default=ngspice.cores())
+    full.add_argument("--out", default="build/seu/grid")
+    args = parser.parse_args(argv)
+    args.command_line = "python -m ifguard.upset " + " ".join(argv if argv is not None else sys.argv[1:])
+    try:
+        return {"bench": bench, "grid": grid}[args.command](args)
+    except (StrikeError, SimulationError, CornerError, measure.MeasureError) as error:
+        print(f"seu_dice_dff_1: FAILED: {error}", file=sys.stderr, flush=True)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
