@@ -33,12 +33,14 @@ model: characterise
 views: all
 	$(PYTHON) -m ifguard views
 
-# Write reports/density.md, reports/characterisation.md and reports/hardening.md from this build
+# Write reports/density.md, reports/characterisation.md and reports/hardening.md from this build, and
+# reports/seu.md from the last signoff run and build/seu/grid
 reports: all
 	@$(call timed,$(PYTHON) -m ifguard.density report,density report)
 	@$(call timed,$(PYTHON) -m ifguard.characterise.report,characterisation report)
 	@$(MAKE) --no-print-directory hardening
 	@$(call timed,$(PYTHON) -m ifguard.hardening report,hardening report)
+	@$(call timed,$(PYTHON) -m ifguard.upset report,seu report)
 
 # Run the kit's LVS on every cell and fail unless each matches with one tap device per ring
 taps:

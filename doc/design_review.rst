@@ -276,24 +276,29 @@ schematic netlists, gave the findings below. They are kept here in the project's
      - CI runs storage nodes on the 8-point grid at three temperatures, other nodes at 20 and
        1000 fC at 27 C, and CLK falling at 100 and 300 ps. ``make seu-corners`` and
        ``make seu-150`` run the rest.
-     - Not built yet: ``study:seu``. The schematic run of ``make seu-schematic`` is not in CI.
+     - The bench ``seu_dice_dff_1`` in ``signoff run`` runs exactly that cut on the extracted
+       cell (``reports/seu.md``, with its series and strike counts), and ``make seu-corners`` and
+       ``make seu-150`` run the full grid outside CI.
    * - D4
      - The kit reference checked storage-node runs only, so a bench with D left at the captured
        value, or with CLK falling after the strike window, would pass every DICE node unflipped.
      - medium
      - The kit's flip-flop must flip in each kind of run, a storage node holding, an enable
        node with D opposite and a master node with CLK falling 100 ps or later.
-     - ``make seu-schematic``, which fails unless sg13g2_dfrbpq_1 flips in each kind. The gate
-       of the upset study and its fault are not built yet (``seu:kit_reference_gate``).
+     - The row ``dff_kit_reference_misses`` of the bench ``seu_dice_dff_1``: sg13g2_dlhq_1 and
+       sg13g2_dfrbpq_1, extracted, must flip on every storage node with both stored values, on
+       GATE_B with D opposite and on each master node with CLK falling 100 and 300 ps. The
+       ``seu_sense_swapped`` fault must fail that row.
    * - D5
      - Bisection to 2% can stop on the flipping end of its bracket, and a window that ends 1 ns
        after the strike delivers 99.25% of Q, so a correct source could read 2.7% high against
        C times VDD/2.
      - low
      - ``seu_capacitor`` bisects to 0.2% and runs at least 7 tf past the strike.
-     - Not built yet: the capacitor test of the strike core (``study:seu_capacitor``), a pytest
-       test since finding L1. ``tests/test_seu.py`` holds the source's integral to Q within 0.5%
-       in ngspice and holds the 99.25% to its closed form.
+     - ``tests/test_upset.py``: on 10 fF with no restoring drive, the bisection to 0.2% with the
+       run 7 tf past the strike finds 6.0117 fC against C times VDD/2 = 6.0000 fC.
+       ``tests/test_seu.py`` holds the source's integral to Q within 0.5% in ngspice and holds the
+       99.25% to its closed form.
 
 Cases of the second review
 --------------------------
@@ -317,8 +322,9 @@ ifg_dice_dff_1 only.
        flip-flops split their local clock and reset nodes (``seu:inner_nodes``). ifg_dice_dff_1
        has one inverter of CLK for each master node, shared with the slave node that the master
        node feeds, and ``make seu-schematic`` struck each of them on the schematic
-       (``doc/dice_dff.rst``). The study on the extracted netlist is not
-       built yet.
+       (``doc/dice_dff.rst``). The bench ``seu_dice_dff_1`` strikes every internal node of the
+       extracted cell with D opposite at 27 C. ifg_dice_dffr_1 is not built yet
+       (``seu:inner_nodes``).
    * - S2
      - HR.dice.a measures same-type drains only, yet an N drain and a P drain of neighbouring DICE
        nodes struck together can flip the latch.
@@ -330,14 +336,14 @@ ifg_dice_dff_1 only.
      - A master strike just before CLK falls can be captured by a transparent slave, and the bench
        holds the clock still.
      - Each slave node is driven from its own master node, and the study strikes with CLK falling
-       at several times during recovery (``seu:clock_edge_strikes``). ifg_dice_dff_1 writes Si
-       from M(-i mod 4), and ``make seu-schematic`` struck every master node with CLK falling 0,
-       100, 300 and 600 ps after the strike started, on the schematic only.
+       during recovery. ifg_dice_dff_1 writes Si from M(-i mod 4). The bench ``seu_dice_dff_1``
+       strikes every master node of the extracted cell with CLK falling 100 and 300 ps after the
+       strike starts, counted in ``single_node_flips``, and ``make seu-corners`` adds 0 and 600 ps.
    * - S4
      - A bench that cannot flip anything, through a swapped sense or a wrong clock level, passes
        every upset row.
      - The kit's latch and flip-flop must flip on every storage node within the range, or the
-       study fails (``seu:kit_reference_gate``).
+       study fails: the row ``dff_kit_reference_misses`` and the ``seu_sense_swapped`` fault.
    * - S5
      - ifg_dice_dffr_1 gets no recovery, removal or reset pulse width, so its reset paths go
        unchecked in timing analysis.
@@ -387,8 +393,8 @@ plan and are kept here in the project's words.
      - Q is driven by a C-element of S1 and S3 with no inner node.
      - ``make seu-schematic`` and ``make seu-stages`` on the schematic (``doc/dice_dff.rst``,
        sections Strikes and Output stages compared): no storage-node strike leaves Q wrong, at tt
-       27 C and ss 125 C with 1 fF on Q. The extracted run is not built yet
-       (``ifguard:spec:dff_q_glitch_storage``).
+       27 C and ss 125 C with 1 fF on Q. The row ``dff_q_glitch_storage`` of the bench
+       ``seu_dice_dff_1`` holds it at 0 ps on the extracted cell at -40, 27 and 125 C.
    * - L4
      - Abutted rings are one tap device to the kit's LVS, so a block schematic of cell instances
        does not match there.
@@ -439,7 +445,7 @@ plan and are kept here in the project's words.
      - With the strike sense swapped, only the kit reference trips, and it had no row.
      - medium
      - The locked row ``dff_kit_reference_misses`` on a figure that the bench prints.
-     - Not built yet: ``ifguard:spec:dff_kit_reference_misses`` and ``fault:seu_sense_swapped``.
+     - The ``seu_sense_swapped`` fault in ``signoff run`` fails ``spec:dff_kit_reference_misses``.
    * - R3.6
      - One straight Metal3 trunk per storage net cannot be assigned, because N and P heads of
        same-bit partners share an x twice with the rows swapped.

@@ -1,0 +1,115 @@
+"""Upset study: bisection, the strike source on a capacitor, and flips of an unhardened flip-flop"""
+
+from pathlib import Path
+
+import pytest
+
+from ifguard import ngspice, seu, upset
+from ifguard.seu import Cell, Run, StrikeError
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.mark.parametrize("threshold", [30.0, 70.0])
+def test_bisection_finds_the_threshold_whichever_way_the_first_step_goes(threshold):
+    probes = []
+
+    def flips(charge):
+        probes.append(charge)
+        return charge >= threshold
+
+    found = upset.bisect(flips, 0.0, 100.0)
+    assert threshold <= found <= threshold * 1.02
+    assert (probes[0] >= threshold) == (threshold == 30.0)
+
+
+def test_bisection_refuses_an_empty_bracket():
+    with pytest.raises(StrikeError, match="needs a kept charge under a flipping one"):
+        upset.bisect(lambda charge: True, 5.0, 5.0)
+
+
+def test_charges_span_the_range_evenly_in_log():
+    assert len(upset.CHARGES) == 8
+    assert upset.CHARGES[0] == pytest.approx(1e-15) and upset.CHARGES[-1] == pytest.approx(1e-12)
+    steps = [b / a for a, b in zip(upset.CHARGES, upset.CHARGES[1:])]
+    assert max(steps) == pytest.approx(min(steps), rel=1e-4)
+
+
+def test_strike_source_moves_a_bare_capacitor_by_half_the_supply(tmp_path):
+    # A charge of C times VDD/2 takes a capacitor with no restoring drive from VDD to VDD/2
+    capacitance, vdd = 10e-15, 1.2
+    start = 0.1e-9
+    end = start + 7 * seu.FALL + 0.2e-9
+    lines = ["* strike source on a bare capacitor", ".param q=0", f"c1 n 0 {capacitance:g}",
+             seu.strike_source("n", 1, start), ".end"]
+    session = ngspice.Session(lines, tmp_path)
+    try:
+        def flips(charge):
+            session.command(f"alterparam q = {charge:.9g}")
+            session.command("reset")
+            session.command(f"tran 1p {end:.6g} 0 2p uic")
+            value = session.printed(f"meas tran vend find v(n) at={end * 0.9999:.6g}", ["vend"])["vend"]
+            session.command("destroy all")
+            return value <= -vdd / 2
+        found = upset.bisect(flips, 0.0, 2 * capacitance * vdd, share=0.002)
+    finally:
+        session.close()
+    hand = capacitance * vdd / 2
+    print(f"capacitor: {found * 1e15:.4f} fC moves 10 fF by 0.6 V; C times VDD/2 is {hand * 1e15:.4f} fC", flush=True)
+    assert abs(found - hand) <= 0.02 * hand
+
+
+def weak_cell():
+    text, ports, nodes = seu.spice_of_cdl(seu.read_subckt(CASES / "weak_dff.cdl", "weak_dff"), "weak_dff")
+    return Cell("weak_dff", ports, nodes, text, ["MA", "SA", "Q"], ["MA"], ["SA"])
+
+
+@pytest.mark.parametrize("bit", [0, 1])
+@pytest.mark.parametrize("node, kind", [("MA", "hold_clk_high"), ("SA", "hold_clk_low")])
+def test_unhardened_flip_flop_flips_in_each_value_and_clock_phase(tmp_path, node, kind, bit):
+    cell = weak_cell()
+    corner = seu.typical_corner()
+    netlist = tmp_path / "weak_dff.spice"
+    netlist.write_text(cell.text)
+    head = ngspice.header("weak_dff strike", corner, netlist)
+    run = Run(kind, bit)
+    at_strike, state = upset.reference(cell, corner, run, tmp_path / "reference", head)
+    sense = seu.sense_of(cell, corner, run, node, at_strike, state)
+    series = upset.strike_series(cell, corner, run, [node], [sense], state, tmp_path / node, head,
+                                 (100e-15, 1000e-15), "storage holding")
+    print(f"weak_dff {run.name} {node}: critical charge {series.qcrit}", flush=True)
+    assert series.flipped
+    assert series.qcrit <= 100e-15
+
+
+def test_node_missing_from_the_netlist_fails(tmp_path):
+    cell = weak_cell()
+    with pytest.raises(StrikeError, match="node NOSUCH is not in the netlist \\(charges 1 to 1000 fC\\)"):
+        upset.strike_series(cell, seu.typical_corner(), Run("hold_clk_high", 0), ["NOSUCH"], [1], {}, tmp_path,
+                            [], upset.CHARGES, "storage holding")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(StrikeError, match="missing extracted netlist"):
+        seu.extracted_cell(tmp_path / "none.spice")
+
+
+def test_garbled_simulator_output_fails(tmp_path, monkeypatch):
+    cell = weak_cell()
+    corner = seu.typical_corner()
+    netlist = tmp_path / "weak_dff.spice"
+    netlist.write_text(cell.text)
+    head = ngspice.header("weak_dff strike", corner, netlist)
+    run = Run("hold_clk_high", 1)
+    at_strike, state = upset.reference(cell, corner, run, tmp_path / "reference", head)
+
+    # Read a garbled table in place of the one that ngspice writes
+    original = ngspice.read_table
+    monkeypatch.setattr(ngspice, "read_table", lambda path, columns: original(CASES / "garbled_wrdata.txt", columns))
+    with pytest.raises(StrikeError, match="strike on MA at 20 fC"):
+        upset.strike_series(cell, corner, run, ["MA"], [1], state, tmp_path / "MA", head, (20e-15,), "storage holding")
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert upset.main(["bench"]) == 1

@@ -60,9 +60,11 @@ Every stage writes only under `build/`, which git ignores.
 | `make views` | `cells/CELL/CELL.tcl`, `lef/`, `lib/`, `verilog/` | copies the built views to their committed paths |
 | `make taps` | `build/taps/CELL/` | the kit's `run_lvs.py`, judged by `ifguard/taps.py` |
 | `make hardening` | `build/hardening/` | the kit's `run_drc.py` (`ifguard/kitdrc.py`) and `rules/hardening.drc` in KLayout, judged by `ifguard/hardening.py` |
-| `make reports` | `reports/density.md`, `reports/characterisation.md`, `reports/hardening.md` | Python, from `build/` and the kit's GDS and Liberty |
+| `make reports` | `reports/density.md`, `reports/characterisation.md`, `reports/hardening.md`, `reports/seu.md` | Python, from `build/`, the last `signoff run` and the kit's GDS and Liberty |
 | `make seu-schematic` | `build/seu/`, `doc/dice_dff_strikes.rst` | `ifguard/seu.py`, strikes on the schematic of ifg_dice_dff_1 and of sg13g2_dfrbpq_1 |
 | `make seu-extracted` | `build/seu/extracted/`, `doc/dice_dff_strikes_extracted.rst` | `ifguard/seu.py`, the strikes of `make seu-schematic` on the netlist that `signoff extract` writes, at 20 and 1000 fC |
+| `make seu-corners` | `build/seu/grid/` | `ifguard/upset.py`, the study's full grid on the extracted flip-flop at -40, 27 and 125 C, typical and slow |
+| `make seu-150` | `build/seu/grid/` | the same grid at 150 C, typical and slow |
 | `make seu-stages` | `build/seu/stages/`, `doc/dice_dff_stages.rst` | `ifguard/seu.py`, strikes and clock to Q of ifg_dice_dff_1 with its C-element and with the former inverter of S1, at typ and slow |
 
 CI never runs `make views`. The sign-off's `rebuilt` check compares each committed view with its
@@ -139,6 +141,31 @@ in its extra-rules deck, so LU_b is not applied and LU_a is not run. Both stand 
 in either state without its row, and HR.lu.a and HR.lu.b of the project's deck carry the
 tightened values meanwhile. Note that the runner's `--density_thr` is the thread count of every
 deck, not a density threshold.
+
+## Upset study
+
+Sign-off runs the upset study of ifg_dice_dff_1 as its bench `seu_dice_dff_1`
+(`benches/seu_dice_dff_1.sh`, which runs `python -m ifguard.upset bench`) on the netlist that
+`signoff extract` writes. The bench strikes one node at a time with the double-exponential pulse
+of `ifguard/seu.py` (20 ps rise, 200 ps fall, carrying exactly the charge), against the node's
+level at the strike. One ngspice process runs each series of rising charges, reads every storage
+node and Q after each strike, stops at the first flip and bisects below it to 2%.
+
+| runs | nodes | charges | temperatures |
+| --- | --- | --- | --- |
+| storage, holding | M0 to M3 with CLK high, S0 to S3 with CLK low, both values | 1 to 1000 fC, 8 points in log | -40, 27, 125 C |
+| other nodes | every other internal node and Q, D opposite, holding in both clock phases and across CLK rising | 20 and 1000 fC | 27 C |
+| master, CLK falling | M0 to M3, CLK falling 100 and 300 ps after the strike starts | 20 and 1000 fC | 27 C |
+| two-node | storage pairs closer than HR.dice.a or HR.dice.b, from `build/hardening/summary.json` | 1 to 1000 fC | 27 C |
+| kit reference | every storage node of sg13g2_dlhq_1 and sg13g2_dfrbpq_1 holding, GATE_B of the latch with D opposite, master nodes of the flip-flop with CLK falling 100 and 300 ps | 1 to 1000 fC | the corner's own, 25 C |
+
+Strikes on Q and on the inner nodes of its C-element are reported but not counted, because no
+cell can mask a strike on its own output. The kit cells must flip in every kind of their runs,
+or `kit_reference_misses` fails the bench, which catches a strike with its sense swapped
+(`tests/faults/seu_sense_swapped.patch`). The kit reference runs at 25 C, the typical corner's
+own temperature, because its locked row names no other. `make extract` writes the kit cells'
+netlists into `build/extracted/kit/`. `make seu-corners` and `make seu-150` run the full grid
+outside CI, and `make reports` writes `reports/seu.md` from the last sign-off run and the grid.
 
 ## Characterisation
 
@@ -217,7 +244,7 @@ check of `rules/tightened.json` against the kit's values runs in `make hardening
 
 | folder | holds |
 | --- | --- |
-| `ifguard/` | the template, the layout generators, the Magic runner, the GDS finish, the LEF writer, the tap check, the hardening deck's runner (`hardening.py`), the kit DRC wrapper (`kitdrc.py`), abutted rows (`rows.py`), the density measurement, the ngspice runner and corner reader (`ngspice.py`), the kit paths and report commits (`sources.py`), the flip-flop's placement (`dice.py`) and wiring plan (`trunks.py`), the characteriser, the strike bench and the Verilog writer |
+| `ifguard/` | the template, the layout generators, the Magic runner, the GDS finish, the LEF writer, the tap check, the hardening deck's runner (`hardening.py`), the kit DRC wrapper (`kitdrc.py`), abutted rows (`rows.py`), the density measurement, the ngspice runner and corner reader (`ngspice.py`), the kit paths and report commits (`sources.py`), the flip-flop's placement (`dice.py`) and wiring plan (`trunks.py`), the characteriser, the strike core (`seu.py`), the upset study (`upset.py`) and the Verilog writer |
 | `cells/CELL/` | the CDL schematic, written apart from the layout, and the generated Tcl |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views |
 | `benches/` | ngspice decks of the sign-off benches |
