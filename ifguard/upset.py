@@ -96,6 +96,7 @@ class Series:
     outcomes: list = field(default_factory=list)
     qcrit: float = None         # least flipping charge, to 2%; None where nothing flipped in the range
     counted: bool = True
+    undecided: str = None       # why a grid series stopped with a node between the levels
 
     @property
     def flipped(self):
@@ -244,8 +245,12 @@ def nearest(pairs, node):
 
 # The sweep
 
-def sweep(jobs, corner, head, folder, workers, label):
-    """Run every job's reference once, then one series per job; return the series."""
+def sweep(jobs, corner, head, folder, workers, label, keep_going=False):
+    """Run every job's reference once, then one series per job; return the series.
+
+    keep_going records a series whose strike leaves a node between the levels as undecided and goes on, for the
+    grid outside CI; the sign-off bench fails on it.
+    """
     folder = Path(folder)
     references = {}
     runs = {(cell.name, run.name): (cell, run) for _, cell, run, _, _, _ in jobs}
@@ -258,8 +263,15 @@ def sweep(jobs, corner, head, folder, workers, label):
         kind, cell, run, nodes, charges, counted = job
         at_strike, state = references[(cell.name, run.name)]
         senses = [seu.sense_of(cell, corner, run, node, at_strike, state) for node in nodes]
-        series = strike_series(cell, corner, run, nodes, senses, state, folder / cell.name / run.name / "+".join(nodes),
-                               head, charges, kind, counted)
+        try:
+            series = strike_series(cell, corner, run, nodes, senses, state,
+                                   folder / cell.name / run.name / "+".join(nodes), head, charges, kind, counted)
+        except StrikeError as error:
+            if not keep_going:
+                raise
+            print(f"{label}: UNDECIDED {error}", flush=True)
+            return Series(cell.name, list(nodes), run.name, kind, run.bit, corner.temp, corner.name, counted=counted,
+                          undecided=str(error))
         result = f"FLIP, critical charge {series.qcrit * 1e15:.3g} fC" if series.flipped else "kept"
         print(f"{label}: {cell.name} {run.name} {'+'.join(nodes)}: {result} after {len(series.outcomes)} strikes",
               flush=True)
@@ -365,9 +377,11 @@ def grid(args):
                 for kind, run, nodes, charges in study_jobs(cell, temp, grid=True)]
         label = f"seu grid {corner.name} {temp:g} C"
         print(f"{label}: {len(jobs)} series of up to {len(CHARGES)} charges", flush=True)
-        found = sweep(jobs, corner, head, out / f"{corner.name}_{temp:g}C", args.jobs, label)
+        found = sweep(jobs, corner, head, out / f"{corner.name}_{temp:g}C", args.jobs, label, keep_going=True)
+        values = figures(found, None)
+        values["undecided"] = sum(1 for s in found if s.undecided)
         result = {"corner": corner.name, "temp": temp, "netlist": str(seu.EXTRACTED), "command": args.command_line,
-                  "figures": figures(found, None), "series": [asdict(s) for s in found],
+                  "figures": values, "series": [asdict(s) for s in found],
                   "seconds": round(time.time() - started, 1)}
         (out / f"{corner.name}_{temp:g}C.json").write_text(json.dumps(result, indent=1) + "\n")
         print(f"{label}: {result['figures']} in {result['seconds']:.0f} s", flush=True)
@@ -491,18 +505,24 @@ def report(args):
               "Every run above at 8 charges, with CLK falling 0, 100, 300 and 600 ps after the strike starts, on the",
               "netlist in build/extracted.", ""]
     if grids:
-        lines += ["| corner | temperature (C) | series | single-node flips | least critical charge | "
+        lines += ["| corner | temperature (C) | series | single-node flips | undecided | least critical charge | "
                   "longest Q glitch after a storage strike (ps) | time (s) | command |",
-                  "| --- | --- | --- | --- | --- | --- | --- | --- |"]
+                  "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
         for run in sorted(grids, key=lambda run: (run["corner"], run["temp"])):
             values = run["figures"]
             lines.append(f"| {run['corner']} | {run['temp']:g} | {len(run['series'])} | {values['single_node_flips']} | "
-                         f"{values['qcrit_single_min_fC']:g} fC | {values['q_glitch_storage_ps']:g} | "
-                         f"{run['seconds']:g} | `{run['command']}` |")
-        flips = [(run, s) for run in grids for s in run["series"] if s["counted"] and s["qcrit"] is not None]
+                         f"{values.get('undecided', 0)} | {values['qcrit_single_min_fC']:g} fC | "
+                         f"{values['q_glitch_storage_ps']:g} | {run['seconds']:g} | `{run['command']}` |")
+        flips = [(run, s) for run in grids for s in run["series"] if s["qcrit"] is not None]
+        undecided = [(run, s) for run in grids for s in run["series"] if s.get("undecided")]
+        if flips or undecided:
+            lines += ["", "| corner | temperature (C) | node | run | counted | result |", "| --- | --- | --- | --- | --- | --- |"]
         for run, s in flips:
-            lines.append(f"\nFlip at {run['corner']}, {run['temp']:g} C: {s['nodes'][0]} {s['run']}, "
-                         f"critical charge {fc(s['qcrit'])}.")
+            lines.append(f"| {run['corner']} | {run['temp']:g} | {s['nodes'][0]} | {s['run']} | "
+                         f"{'yes' if s['counted'] else 'no'} | flips, critical charge {fc(s['qcrit'])} |")
+        for run, s in undecided:
+            lines.append(f"| {run['corner']} | {run['temp']:g} | {s['nodes'][0]} | {s['run']} | "
+                         f"{'yes' if s['counted'] else 'no'} | undecided: {s['undecided']} |")
     else:
         lines.append("Not run on this build: build/seu/grid holds no result.")
     Path(args.out).write_text("\n".join(lines) + "\n")
