@@ -7,7 +7,7 @@ CONFIG := signoff/ifguard.toml
 # Print a stage's wall time after it
 timed = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all generate draw abstract extract characterise model views reports taps hardening tightened seu-schematic seu-extracted seu-stages seu-corners seu-150 test check-env clean
+.PHONY: all generate draw abstract extract characterise model views reports taps hardening tightened seu-schematic seu-extracted seu-stages seu-corners seu-150 platform block test check-env clean
 
 all: model
 
@@ -75,6 +75,19 @@ seu-corners: extract
 seu-150: extract
 	@$(call timed,$(PYTHON) -m ifguard.upset grid --process tt --temps 150,seu-150 typ)
 	@$(call timed,$(PYTHON) -m ifguard.upset grid --process ss --temps 150,seu-150 slow)
+
+# Write the OpenROAD-flow-scripts platform of the library into build/platform
+platform: all
+	@$(call timed,$(PYTHON) -m ifguard.platform,platform)
+
+# Run the wave 1 block through OpenROAD-flow-scripts to its final GDS in build/block; make test does not run it yet
+block: platform
+	@test -n "$$FLOW_HOME" || { echo "FLOW_HOME is not set; it must name the flow folder of OpenROAD-flow-scripts"; exit 1; }
+	@rm -rf build/block
+	@$(call timed,$(MAKE) --no-print-directory -C $$FLOW_HOME DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+		PLATFORM_DIR=$(CURDIR)/build/platform/ifguard-sg13g2 WORK_HOME=$(CURDIR)/build/block IFGUARD_ROOT=$(CURDIR) \
+		NUM_CORES=$$(nproc) OR_SEED=1 > build/block.log 2>&1 || { tail -20 build/block.log; echo "block: the flow failed; see build/block.log"; exit 1; },block)
+	@cp build/block/results/ifguard-sg13g2/ifg_block/base/6_final.odb build/block/results/ifguard-sg13g2/ifg_block/base/6_final.gds build/block/
 
 test: all
 	@$(call timed,$(PYTHON) -m pytest -q tests,pytest)

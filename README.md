@@ -63,6 +63,8 @@ Every stage writes only under `build/`, which git ignores.
 | `make reports` | `reports/density.md`, `reports/characterisation.md`, `reports/hardening.md`, `reports/seu.md` | Python, from `build/`, the last `signoff run` and the kit's GDS and Liberty |
 | `make seu-schematic` | `build/seu/`, `doc/dice_dff_strikes.rst` | `ifguard/seu.py`, strikes on the schematic of ifg_dice_dff_1 and of sg13g2_dfrbpq_1 |
 | `make seu-extracted` | `build/seu/extracted/`, `doc/dice_dff_strikes_extracted.rst` | `ifguard/seu.py`, the strikes of `make seu-schematic` on the netlist that `signoff extract` writes, at 20 and 1000 fC |
+| `make platform` | `build/platform/ifguard-sg13g2/` | `ifguard/platform.py`, an OpenROAD-flow-scripts platform of the built views |
+| `make block` | `build/block/` | OpenROAD-flow-scripts under `$FLOW_HOME`, on `block/` with the generated platform |
 | `make seu-corners` | `build/seu/grid/` | `ifguard/upset.py`, the study's full grid on the extracted flip-flop at -40, 27 and 125 C, typical and slow |
 | `make seu-150` | `build/seu/grid/` | the same grid at 150 C, typical and slow |
 | `make seu-stages` | `build/seu/stages/`, `doc/dice_dff_stages.rst` | `ifguard/seu.py`, strikes and clock to Q of ifg_dice_dff_1 with its C-element and with the former inverter of S1, at typ and slow |
@@ -167,6 +169,20 @@ own temperature, because its locked row names no other. `make extract` writes th
 netlists into `build/extracted/kit/`. `make seu-corners` and `make seu-150` run the full grid
 outside CI, and `make reports` writes `reports/seu.md` from the last sign-off run and the grid.
 
+## The block flow
+
+`make platform` writes an OpenROAD-flow-scripts platform into `build/platform/ifguard-sg13g2/`
+from the built LEF, Liberty, GDS and CDL, with the site IfgSite, Metal1 tracks at 0.42 um and
+Metal2 tracks at 0.48 um from the template, Metal1 rails on the 6.30 um rows, ifg_tap as the tap
+cell and ifg_fill_1 as the fill. It takes from the kit's ihp-sg13g2 platform only the files that
+name no cell (the tech LEF, layer RC, routing adjustments, KLayout maps and fill rules), and it
+fails on a cell named for the flow that is not one of the library's. There are no tie cells yet,
+so `SKIP_REPAIR_TIE_FANOUT` is set and the block holds no constant. `make block` runs the flow on
+`block/` (an 8-bit Johnson counter and an 8-bit shift register of ifg_dice_dff_1, ifg_inv_2 and
+ifg_buf_4) to its final GDS in `build/block/`, with `NUM_CORES` from `nproc` and `OR_SEED=1`. The
+routed block does not pass the kit's DRC yet, and `make test` does not run it
+(`signoff/pending`, row `ifguard:routed`).
+
 ## Characterisation
 
 `make characterise` simulates the netlist that `signoff extract` writes for each logic cell, so the
@@ -244,11 +260,12 @@ check of `rules/tightened.json` against the kit's values runs in `make hardening
 
 | folder | holds |
 | --- | --- |
-| `ifguard/` | the template, the layout generators, the Magic runner, the GDS finish, the LEF writer, the tap check, the hardening deck's runner (`hardening.py`), the kit DRC wrapper (`kitdrc.py`), abutted rows (`rows.py`), the density measurement, the ngspice runner and corner reader (`ngspice.py`), the kit paths and report commits (`sources.py`), the flip-flop's placement (`dice.py`) and wiring plan (`trunks.py`), the characteriser, the strike core (`seu.py`), the upset study (`upset.py`) and the Verilog writer |
+| `ifguard/` | the template, the layout generators, the Magic runner, the GDS finish, the LEF writer, the tap check, the hardening deck's runner (`hardening.py`), the kit DRC wrapper (`kitdrc.py`), abutted rows (`rows.py`), the density measurement, the ngspice runner and corner reader (`ngspice.py`), the kit paths and report commits (`sources.py`), the flip-flop's placement (`dice.py`) and wiring plan (`trunks.py`), the characteriser, the strike core (`seu.py`), the upset study (`upset.py`), the flow platform (`platform.py`) and the Verilog writer |
 | `cells/CELL/` | the CDL schematic, written apart from the layout, and the generated Tcl |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views |
 | `benches/` | ngspice decks of the sign-off benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `block/` | the wave 1 block for OpenROAD-flow-scripts: structural Verilog, SDC and config.mk |
 | `rules/` | the hardening deck `hardening.drc`, the locked hardening rule values and the tightened kit rule values |
 | `tests/` | pytest tests, with `cases/`, `fixtures/` and `faults/` |
 | `doc/` | `design_review.rst`, the project's table of review findings, and `dice_dff.rst`, the flip-flop's circuit with its generated strike tables |
