@@ -6,6 +6,7 @@ from .magic import BuildError
 from .template import TEMPLATE
 
 ROUTING = ("Metal1", "Metal2", "Metal3", "Via1", "Via2")
+VIA_BORDER = 0.005          # the border around each cut in a Magic via box
 HEADER = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n'
 
 
@@ -84,8 +85,14 @@ def write_cell_lef(layout, magic_lef, out_lef, command="make abstract"):
             lines += [f"        RECT {' '.join(fmt(v) for v in rect)} ;" for rect in sorted(shapes[layer])]
         lines += ["    END", f"  END {port.name}"]
 
-    # Keep what Magic marks as obstruction on the routing layers
+    # Keep what Magic marks as obstruction on the routing layers, and block every cut, which Magic's LEF leaves out,
+    # so that a router keeps its own cuts clear of the cell's
     blocked = {layer: rects for layer, rects in obs.items() if layer in ROUTING}
+    for kind, layer in (("via1", "Via1"), ("via2", "Via2")):
+        cuts = [(r.x0 + VIA_BORDER, r.y0 + VIA_BORDER, r.x1 - VIA_BORDER, r.y1 - VIA_BORDER)
+                for paint, r in layout.paint if paint == kind]
+        if cuts:
+            blocked[layer] = blocked.get(layer, []) + cuts
     if blocked:
         lines.append("  OBS")
         for layer in sorted(blocked):
