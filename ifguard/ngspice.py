@@ -77,34 +77,31 @@ FATAL = re.compile(
     re.IGNORECASE)
 
 
-def header(title, corner, netlist):
-    """Return the first lines of a deck: title, model loads, corner section, temperature and netlist."""
-    models = kit_root()
-    lines = [f"* {title}", ".control"]
-    for name in OSDI:
-        osdi = models / "osdi" / name
-        if not osdi.is_file():
-            raise SimulationError(f"missing kit model {osdi}")
-        lines.append(f"pre_osdi {osdi}")
-    lines += [
-        ".endc",
-        f".lib {models / 'models' / 'cornerMOSlv.lib'} mos_{corner.process}",
-        f".temp {corner.temp}",
-        f".option {OPTIONS}",
-        f'.include "{Path(netlist).resolve()}"',
-    ]
-    return lines
-
-
-def signoff_header(title, header, netlists):
-    """Return the first lines of a deck that sign-off runs: title, model loads, sign-off's header and netlists."""
-    lines = [f"* {title}", ".control"]
+def model_loads():
+    """Return the control block that loads the kit's PSP models before the circuit."""
+    lines = [".control"]
     for name in OSDI:
         osdi = kit_root() / "osdi" / name
         if not osdi.is_file():
             raise SimulationError(f"missing kit model {osdi}")
         lines.append(f"pre_osdi {osdi}")
-    lines += [".endc", f'.include "{Path(header).resolve()}"', f".option {OPTIONS}"]
+    return lines + [".endc"]
+
+
+def header(title, corner, netlist):
+    """Return the first lines of a deck: title, model loads, corner section, temperature and netlist."""
+    models = kit_root()
+    return [f"* {title}"] + model_loads() + [
+        f".lib {models / 'models' / 'cornerMOSlv.lib'} mos_{corner.process}",
+        f".temp {corner.temp}",
+        f".option {OPTIONS}",
+        f'.include "{Path(netlist).resolve()}"',
+    ]
+
+
+def signoff_header(title, header, netlists):
+    """Return the first lines of a deck that sign-off runs: title, model loads, sign-off's header and netlists."""
+    lines = [f"* {title}"] + model_loads() + [f'.include "{Path(header).resolve()}"', f".option {OPTIONS}"]
     return lines + [f'.include "{Path(netlist).resolve()}"' for netlist in netlists]
 
 
