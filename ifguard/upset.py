@@ -480,8 +480,9 @@ def report(args):
         for run in room:
             for s in run["series"]:
                 if len(s["nodes"]) == 2:
-                    um = next(p["um"] for p in close if {p["a"], p["b"]} == set(s["nodes"]))
-                    lines.append(f"| | {' and '.join(s['nodes'])} | {um:.3f} | {s['bit']} | {fc(s['qcrit'])} |")
+                    pair = next(p for p in close if {p["a"], p["b"]} == set(s["nodes"]))
+                    lines.append(f"| {pair['rule']} | {' and '.join(s['nodes'])} | {pair['um']:.3f} | {s['bit']} | "
+                                 f"{fc(s['qcrit'])} |")
     else:
         least = min((p["um"] for p in spacing if p.get("rule")), default=None)
         lines.append(f"No pair of storage nodes lies closer than its rule's value (least {least:.3f} um), so no "

@@ -1,5 +1,6 @@
 """Upset study: bisection, the strike source on a capacitor, and flips of an unhardened flip-flop"""
 
+import json
 from pathlib import Path
 
 import pytest
@@ -113,3 +114,38 @@ def test_garbled_simulator_output_fails(tmp_path, monkeypatch):
 def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert upset.main(["bench"]) == 1
+
+
+def test_report_of_a_small_study(tmp_path):
+    # Write one call of each kind, as the bench does, and one grid run
+    outcome = {"cell": "ifg_dice_dff_1", "node": "M0", "run": "hold_clk_high_bit0", "bit": 0, "charge": 1e-15,
+               "flipped": False, "wrong": [], "q_wrong": 0.0, "q_excursion": 0.01, "clock_to_q": None}
+    storage = {"cell": "ifg_dice_dff_1", "nodes": ["M0"], "run": "hold_clk_high_bit0", "kind": "storage holding",
+               "bit": 0, "temp": 27.0, "corner": "typ_1p20V_25C", "outcomes": [outcome], "qcrit": None,
+               "counted": True, "undecided": None}
+    spacing = [{"cell": "ifg_dice_dff_1", "a": "M0", "band_a": "n", "b": "M2", "band_b": "n", "um": 9.735,
+                "rule": "HR.dice.a"}]
+    figures = {"single_node_flips": 0, "qcrit_single_min_fC": 1000.0, "q_glitch_storage_ps": 0.0}
+    dice = {"corner": "typ_1p20V_25C", "temp": 27.0, "command": "python -m ifguard.upset bench", "seconds": 1.0,
+            "series": [storage], "figures": figures, "spacing": spacing, "close_pairs": []}
+    kit_series = dict(storage, cell="sg13g2_dlhq_1", nodes=["qint"], run="latch_hold_bit0", qcrit=2.7e-14)
+    kit = {"corner": "typ_1p20V_25C", "temp": 25.0, "command": "python -m ifguard.upset bench", "seconds": 1.0,
+           "kit_series": [kit_series], "figures": {"kit_reference_misses": 0}}
+    grid = dict(dice, command="python -m ifguard.upset grid --process tt --temps 27",
+                figures=dict(figures, undecided=1), series=[dict(storage, undecided="M2 ends at 0.227 V")])
+    for folder, name, data in (("signoff/a", "study.json", dice), ("signoff/b", "study.json", kit),
+                               ("grid", "typ_27C.json", grid)):
+        (tmp_path / folder).mkdir(parents=True)
+        (tmp_path / folder / name).write_text(json.dumps(data))
+    out = tmp_path / "seu.md"
+    assert upset.main(["report", "--signoff", str(tmp_path / "signoff"), "--grid", str(tmp_path / "grid"),
+                       "--out", str(out)]) == 0
+    text = out.read_text()
+    assert "| M0 | hold_clk_high | 0 | 27 | typ_1p20V_25C | none up to 1000 fC | 9.735 | none | 0 |" in text
+    assert "| sg13g2_dlhq_1 | storage holding | qint | latch_hold_bit0 | 27 fC |" in text
+    assert "undecided: M2 ends at 0.227 V" in text
+
+
+def test_report_without_a_signoff_run_fails(tmp_path):
+    assert upset.main(["report", "--signoff", str(tmp_path), "--grid", str(tmp_path), "--out",
+                       str(tmp_path / "seu.md")]) == 1
