@@ -70,7 +70,9 @@ Findings of the first review
      - high
      - The wave 1 block is a Johnson counter and shift register with no reset or constants, and
        the generated platform names only ifguard cells.
-     - Not built yet: ``ifguard:routed`` and ``stage:platform``.
+     - ``tests/test_platform.py``: the generated platform names none of the kit's cells in its
+       config.mk or Tcl, and a cell nokit_buf_4 named for the flow fails the generator. ``block/``
+       holds no reset and no constant. The routed block is still open (``ifguard:routed``).
    * - R6
      - The stages added up to more than the CI limit, hardening and the upset study ran twice, and
        ngspice took two cores per run.
@@ -400,7 +402,7 @@ plan and are kept here in the project's words.
        does not match there.
      - medium
      - None in the cells. The user guide tells you to write one merged tap device per band.
-     - Not built yet: ``view:user_guide``.
+     - ``doc/user_guide.rst``, section LVS of a block with the kit's deck.
    * - L5
      - ngspice on the kit's own extracted inverter and buffer is 8.5 to 14.8% faster than the
        kit's Liberty, so a ratio against the kit's tables flatters the project.

@@ -1,0 +1,108 @@
+ifguard user guide
+==================
+
+ifguard gives you upset-hardened standard cells for IHP SG13G2 at 1.2 V on a row of their own,
+6.30 um high on the site IfgSite. Every cell encloses its NMOS in a p+ ring tied to VSS and its
+PMOS in an n+ ring tied to VDD, and ifg_dice_dff_1 stores its bit in two DICE loops of four nodes
+each. This guide tells you how to build the library, how to place it in a block, how to read its
+reports, and what you must still do yourself.
+
+Building the library
+--------------------
+
+You need the IHP SG13G2 kit under ``$PDK_ROOT/ihp-sg13g2``, Magic, ngspice, KLayout with its
+Python module (name that Python in ``PYTHON_EXE``), GNU make and the ``signoff`` command. Two
+commands do everything on a fresh machine:
+
+.. code-block:: sh
+
+   make        # build every view into build/
+   make test   # build, then run the tests, the tap check, the hardening deck and the sign-off
+
+Only a sign-off run whose last line is ``SIGNOFF PASS`` is signed off. Today it ends in
+``SIGNOFF OPEN``, because some items are still open (see below).
+
+You find the views here:
+
+.. list-table::
+   :header-rows: 1
+
+   * - view
+     - path
+   * - LEF of the site and the cells
+     - ``lef/``
+   * - Liberty, typical (1.20 V, 25 C) and slow (1.08 V, 125 C)
+     - ``lib/``
+   * - Verilog models with timing checks
+     - ``verilog/ifguard.v``
+   * - Magic Tcl of each cell, and its CDL schematic
+     - ``cells/CELL/``
+   * - GDS of each cell
+     - ``build/gds/``, after ``make``
+
+Placing the cells in a block
+----------------------------
+
+``make platform`` writes an OpenROAD-flow-scripts platform into
+``build/platform/ifguard-sg13g2/`` from the views that you built. Point the flow at it with
+``PLATFORM=ifguard-sg13g2`` and ``PLATFORM_DIR`` set to that folder, as ``make block`` does for
+the example in ``block/``. The platform uses only ifguard cells: ifg_buf_4 as the minimum buffer,
+the ABC driver and the clock buffer, ifg_tap as the tap cell and ifg_fill_1 as the fill. There
+are no tie cells yet, so your design must hold no constant, and the platform sets
+``SKIP_REPAIR_TIE_FANOUT``. The rows must not be mixed with kit cells, whose rows are 3.78 um high.
+
+Note that the routed example block still fails the kit's DRC in five places (M2.b), where the
+power grid's via stacks on the Metal1 rails come too close to Metal2 inside ifg_dice_dff_1. Check
+your own block with the kit's DRC until this is fixed.
+
+Density outside the rows
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The guard rings leave no room for filler inside the rows. You must therefore meet these rules of
+the SG13G2 Layout Rules outside the hardened rows:
+
+- GFil.g, at least 15% GatPoly over the chip. The cells carry 0 to 16% GatPoly
+  (``reports/density.md``).
+- AFil.g and AFil.g2, at least 35% Activ over the chip and 25% in any 800 by 800 um window. A
+  large area filled with ifg_fill_1 alone has only 14.29% Activ, so keep large empty core areas
+  out of the rows, or fill them with Activ filler outside the rows.
+
+The cells themselves stay under 55% Activ, so no mix of cells and fill breaks AFil.g1 or AFil.g3.
+
+LVS of a block with the kit's deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Abutted cells share their ring bars, so in the kit's LVS all the rings of one band extract as one
+ptap1 and one ntap1. The kit compares the area and perimeter of a tap device with the schematic,
+and it sums the perimeters of parallel devices, while shared edges drop out of the drawn ring.
+Five abutted ifg_buf_4, for example, extract with a perimeter of 93.84 um against 117.6 um for the
+five cells' tap devices. Write one merged ptap1 and one ntap1 for each band in your block
+schematic, with the area and perimeter of the drawn rings. Sign-off's own LVS treats taps as wires
+and is not affected.
+
+Reading the reports
+-------------------
+
+``reports/hardening.md`` comes from ``make hardening``. It lists each hardening rule with its
+value and the number of violations, which must be 0, and the least spacing of every storage node
+pair that a rule names. It also shows the runs of the kit's own DRC and, for each tightened value of
+``rules/tightened.json``, whether the kit's deck applied it. Two values are not applied today,
+because the kit's deck ignores them. The project's own rules HR.lu.a and HR.lu.b enforce them
+instead.
+
+``reports/seu.md`` comes from the sign-off run of the upset study. For each storage node it gives
+the critical charge, or "none up to 1000 fC" where no strike in the range flipped the bit, beside
+the node's distance to its same-bit partner and to its N to P partner. It then gives the other
+internal nodes, the strikes with CLK falling, the kit's latch and flip-flop as the reference, and
+the full grid over temperature and corner. A row marked undecided is a strike after which a node
+had not reached either level when it was read. It is not a pass.
+
+What is not signed off yet
+--------------------------
+
+``signoff/pending`` lists every open item. Today the library has no routed block that passes the
+kit's DRC, and the wave 2 cells (the DICE latch, the flip-flop with reset, tie cells and a wider
+fill) are not drawn. There are no datasheets yet. The kit does not apply the tightened latch-up
+values. One strike in the full grid at slow and -40 C stayed undecided. Some CI stages are over
+their time budgets, and ifg_dice_dff_1 is 3.09 times the area of sg13g2_dfrbpq_1, against an aim
+of 1.8 times. No release is cut while the list holds a row.

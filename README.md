@@ -21,6 +21,9 @@ core the first time that you build it (section Building and testing). The wave 2
 drawn yet. Each open item is listed in `signoff/pending`, with every check, view, study and fault
 that is still open.
 
+You read how to build the library, place it in a block and read its reports in
+`doc/user_guide.rst`.
+
 ## Building and testing
 
 You need the IHP SG13G2 kit (0.3.0) under `$PDK_ROOT/ihp-sg13g2`, Magic 8.3, ngspice 45, a Python with the
@@ -268,5 +271,5 @@ check of `rules/tightened.json` against the kit's values runs in `make hardening
 | `block/` | the wave 1 block for OpenROAD-flow-scripts: structural Verilog, SDC and config.mk |
 | `rules/` | the hardening deck `hardening.drc`, the locked hardening rule values and the tightened kit rule values |
 | `tests/` | pytest tests, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | `design_review.rst`, the project's table of review findings, and `dice_dff.rst`, the flip-flop's circuit with its generated strike tables |
+| `doc/` | `user_guide.rst`, `design_review.rst`, the project's table of review findings, and `dice_dff.rst`, the flip-flop's circuit with its generated strike tables |
 | `reports/` | short committed reports: CI stage times, cell density, characterisation and hardening |
