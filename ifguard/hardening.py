@@ -6,14 +6,13 @@ import shutil
 import subprocess
 import sys
 import time
-import xml.etree.ElementTree as ET
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import dice
-from .kitdrc import (TABLES, TIGHTENED, KitDrcError, KitRun, check_tightened, judge_states, listed_misses, run_kit_drc,
-                     tightened_states)
+from .kitdrc import (TABLES, TIGHTENED, KitDrcError, KitRun, check_tightened, judge_states, listed_misses, read_json_rules,
+                     read_report, run_kit_drc, tightened_states)
 from .ngspice import cores
 from .rows import RowError, place_rows
 from .sources import SourceError, commit
@@ -71,20 +70,9 @@ def fresh(path, started, what):
 def read_items(path, what):
     """Return {category: item count} of a .lyrdb, failing on a file that does not parse."""
     try:
-        root = ET.parse(path).getroot()
-    except ET.ParseError as error:
-        raise HardeningError(f"{what}: unreadable report {path}: {error}")
-    categories = root.find("categories")
-    items = root.find("items")
-    if categories is None or items is None:
-        raise HardeningError(f"{what}: report {path} has no categories or no items section")
-    counts = {(category.findtext("name") or "").strip("'"): 0 for category in categories.findall("category")}
-    for item in items.findall("item"):
-        name = (item.findtext("category") or "").strip("'")
-        if name not in counts:
-            raise HardeningError(f"{what}: report {path} has an item of unknown category {name!r}")
-        counts[name] += 1
-    return counts
+        return read_report(path, what)[0]
+    except KitDrcError as error:
+        raise HardeningError(str(error))
 
 
 def run_deck(run, work, deck=DECK, rules=RULES, klayout="klayout", timeout=TIMEOUT):
@@ -243,14 +231,17 @@ def report(summary=WORK / "summary.json", out=Path("reports/hardening.md"), rule
         data = json.loads(Path(summary).read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise HardeningError(f"{summary}: {error}; run make hardening first")
+    missing = [key for key in ("runs", "kit_runs", "tightened") if not data.get(key)]
+    if missing:
+        raise HardeningError(f"{summary} has no {', '.join(missing)}; run make hardening again")
     runs = [Run(item["name"], Path(item["gds"]), "", {}, item["counts"], item["pairs"], seconds=item["seconds"])
             for item in data["runs"]]
     values = rule_values(rules)
-    kit_runs = data.get("kit_runs", [])
+    kit_runs = data["kit_runs"]
     try:
-        tightened_file = json.loads(Path(TIGHTENED).read_text())["drc_rules"]
-    except (OSError, json.JSONDecodeError, KeyError) as error:
-        raise HardeningError(f"{TIGHTENED}: {error}")
+        tightened_file = read_json_rules(TIGHTENED, "the tightened rule file")
+    except KitDrcError as error:
+        raise HardeningError(str(error))
     try:
         revision = commit()
     except SourceError as error:
@@ -308,7 +299,7 @@ def report(summary=WORK / "summary.json", out=Path("reports/hardening.md"), rule
         "| key | tightened (um) | state | in force (um) |",
         "| --- | --- | --- | --- |",
     ]
-    tightened_values = data.get("tightened", {})
+    tightened_values = data["tightened"]
     for key, entry in sorted(tightened_values.items()):
         force = "none" if entry["in_force"] is None else f"{entry['in_force']}"
         lines.append(f"| {key} | {tightened_file[key]} | {entry['state']} | {force} |")

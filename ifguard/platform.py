@@ -74,11 +74,9 @@ def merged_lef(cells, build, out):
     parts = [required(build / "lef" / "ifguard_site.lef").read_text()]
     parts += [required(build / "lef" / f"{cell}.lef").read_text() for cell in cells]
     body = []
-    for number, text in enumerate(parts):
-        lines = text.splitlines()
-        keep = [line for line in lines if not line.startswith(("VERSION", "BUSBITCHARS", "DIVIDERCHAR", "END LIBRARY"))
-                and not line.startswith("#")]
-        body += keep
+    for text in parts:
+        body += [line for line in text.splitlines()
+                 if not line.startswith(("VERSION", "BUSBITCHARS", "DIVIDERCHAR", "END LIBRARY", "#"))]
     out.write_text("# Site and cells of ifguard, merged by python -m ifguard.platform; do not edit.\n"
                    'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n' + "\n".join(body) + "\nEND LIBRARY\n")
 

@@ -268,11 +268,11 @@ def bench(cell, corner, title, netlist, clk, data, head=None):
     return lines
 
 
-def deck(cell, corner, run, netlist, node=None, sense=1, charges=(0.0,)):
+def deck(cell, corner, run, netlist, node=None, sense=1, charges=(0.0,), head=None):
     """Return a deck of one run: the stimulus, and one transient for each charge on node."""
     clk, data, strike, end, _ = run.stimulus()
     title = f"{cell.name} {run.name}" + (f" strike on {node}" if node else " reference")
-    lines = bench(cell, corner, title, netlist, clk, data) + [".param q=0"]
+    lines = bench(cell, corner, title, netlist, clk, data, head=list(head) if head else None) + [".param q=0"]
     lines.append(strike_source(cell.node_ref(node) if node else "strike_open", sense, strike))
     if not node:
         lines.append("rstrike strike_open 0 1k")
@@ -381,13 +381,17 @@ def q_figures(cell, corner, run, data, strike, end):
     return {"q_wrong": wrong, "q_excursion": excursion}
 
 
-def reference(cell, corner, run, folder, netlist):
+def reference(cell, corner, run, folder, netlist, head=None):
     """Run the stimulus with no strike; return the voltage of every node at the strike, the read state and the Q
-    figures."""
+    figures. head replaces the deck's header, as in bench."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    lines, watched, strike, end = deck(cell, corner, run, netlist)
-    ngspice.run(lines, folder)
-    data = ngspice.read_table(folder / "strike_0.txt", watched)
+    lines, watched, strike, end = deck(cell, corner, run, netlist, head=head)
+    try:
+        ngspice.run(lines, folder)
+        data = ngspice.read_table(folder / "strike_0.txt", watched)
+    except SimulationError as error:
+        raise StrikeError(f"{cell.name} {run.name} reference: {error}")
     index = next(i for i, t in enumerate(data["time"]) if t >= strike)
     at_strike = {name: data[probe(cell, name)][index] for name in cell.nodes + ["Q"]}
     state = {name: level(data[probe(cell, name)][-1], corner.vdd, f"{cell.name} {run.name} reference: {name}")
@@ -415,18 +419,21 @@ def strike_node(cell, corner, run, node, sense, state, folder, netlist, charges)
     except SimulationError as error:
         raise StrikeError(f"{cell.name} {run.name} strike on {node} at "
                           f"{', '.join(f'{c * 1e15:g}' for c in charges)} fC: {error}")
-    outcomes = []
-    for number, charge in enumerate(charges):
-        what = f"{cell.name} {run.name} strike on {node} at {charge * 1e15:g} fC"
-        try:
-            data = ngspice.read_table(folder / f"strike_{number}.txt", watched)
-            read = {name: level(data[probe(cell, name)][-1], corner.vdd, f"{what}: {name}") for name in cell.storage}
-            figures = q_figures(cell, corner, run, data, strike, end)
-        except (SimulationError, measure.MeasureError) as error:
-            raise StrikeError(f"{what}: {error}")
-        wrong = [name for name in cell.storage if read[name] != state[name]]
-        outcomes.append(Outcome(cell.name, node, run.name, run.bit, charge, bool(wrong), wrong, **figures))
-    return outcomes
+    return [outcome_of(cell, corner, run, node, charge, folder / f"strike_{number}.txt", watched, state, strike, end)
+            for number, charge in enumerate(charges)]
+
+
+def outcome_of(cell, corner, run, node, charge, table, watched, state, strike, end):
+    """Read one strike's table: the stored state against the reference's, and the Q figures."""
+    what = f"{cell.name} {run.name} strike on {node} at {charge * 1e15:.4g} fC"
+    try:
+        data = ngspice.read_table(table, watched)
+        read = {name: level(data[probe(cell, name)][-1], corner.vdd, f"{what}: {name}") for name in cell.storage}
+        figures = q_figures(cell, corner, run, data, strike, end)
+    except (SimulationError, measure.MeasureError) as error:
+        raise StrikeError(f"{what}: {error}")
+    wrong = [name for name in cell.storage if read[name] != state[name]]
+    return Outcome(cell.name, node, run.name, run.bit, charge, bool(wrong), wrong, **figures)
 
 
 def plan(cell, nodes=None, fall_runs=True):

@@ -12,7 +12,7 @@ from pathlib import Path
 from . import ngspice, seu
 from .characterise import measure
 from .ngspice import Corner, CornerError, SimulationError, read_corners
-from .seu import Cell, Outcome, Run, StrikeError
+from .seu import Cell, Run, StrikeError
 
 # Charges of a series: 1 to 1000 fC, 8 points evenly spaced in log
 CHARGES = tuple(round(1e-15 * 10 ** (3 * k / 7), 20) for k in range(8))
@@ -49,23 +49,22 @@ class Striker:
 
     def strike(self, charge):
         what = f"{self.cell.name} {self.run.name} strike on {' and '.join(self.nodes)} at {charge * 1e15:.4g} fC"
+        table = self.folder / "strike.txt"
+        table.unlink(missing_ok=True)
         try:
-            table = self.folder / "strike.txt"
-            table.unlink(missing_ok=True)
             self.session.command(f"alterparam q = {charge:.6g}")
             self.session.command("reset")
             self.session.command(f"tran {seu.MAX_STEP / 4:g} {self.end:.6g} 0 {seu.MAX_STEP:g}")
             self.session.command(f"wrdata strike.txt {' '.join(self.watched)}")
-            data = ngspice.read_table(table, self.watched)
-            self.session.command("destroy all")
-            read = {name: seu.level(data[seu.probe(self.cell, name)][-1], self.corner.vdd, f"{what}: {name}")
-                    for name in self.cell.storage}
-            figures = seu.q_figures(self.cell, self.corner, self.run, data, self.strike_at, self.end)
-        except (SimulationError, measure.MeasureError) as error:
+        except SimulationError as error:
             raise StrikeError(f"{what}: {error}")
-        wrong = [name for name in self.cell.storage if read[name] != self.state[name]]
-        return Outcome(self.cell.name, "+".join(self.nodes), self.run.name, self.run.bit, charge, bool(wrong), wrong,
-                       **figures)
+        outcome = seu.outcome_of(self.cell, self.corner, self.run, "+".join(self.nodes), charge, table, self.watched,
+                                 self.state, self.strike_at, self.end)
+        try:
+            self.session.command("destroy all")
+        except SimulationError as error:
+            raise StrikeError(f"{what}: {error}")
+        return outcome
 
     def close(self):
         self.session.close()
@@ -157,25 +156,7 @@ def kit_cells(folder=KIT_EXTRACTED):
 
 def reference(cell, corner, run, folder, head):
     """Run the stimulus with no strike; return the node levels at the strike and the stored state."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    clk, data, strike, end, expected = run.stimulus()
-    lines = seu.bench(cell, corner, f"{cell.name} {run.name} reference", None, clk, data, head=list(head))
-    watched = [seu.probe(cell, name) for name in cell.nodes + ["Q"]]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran {seu.MAX_STEP / 4:g} {end:.6g} 0 {seu.MAX_STEP:g}", f"wrdata reference.txt {' '.join(watched)}",
-              "quit", ".endc", ".end"]
-    what = f"{cell.name} {run.name} reference"
-    try:
-        ngspice.run(lines, folder)
-        table = ngspice.read_table(folder / "reference.txt", watched)
-    except SimulationError as error:
-        raise StrikeError(f"{what}: {error}")
-    index = next(i for i, t in enumerate(table["time"]) if t >= strike)
-    at_strike = {name: table[seu.probe(cell, name)][index] for name in cell.nodes + ["Q"]}
-    state = {name: seu.level(table[seu.probe(cell, name)][-1], corner.vdd, f"{what}: {name}") for name in cell.storage}
-    if state["Q"] != expected:
-        raise StrikeError(f"{what}: Q ends at {state['Q']}, not {expected}; the stimulus does not store what the run needs")
+    at_strike, state, _ = seu.reference(cell, corner, run, folder, None, head=head)
     return at_strike, state
 
 

@@ -10,7 +10,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import hardening_cases as cases  # noqa: E402
 
-from ifguard.hardening import CATEGORIES, DECK, RULES, HardeningError, Run, dice_loops, least_pairs, read_items, run_deck
+from ifguard.hardening import (CATEGORIES, DECK, RULES, HardeningError, Run, dice_loops, least_pairs, read_items, report,
+                               run_deck)
 
 LOOP = {cases.TOP: ("X",)}
 
@@ -168,3 +169,15 @@ def test_report_that_disagrees_with_the_summary_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(hardening, "read_items", lambda path, what: {**counted(path, what), "HR.lu.b": 1})
     with pytest.raises(HardeningError, match="disagree on HR.lu.b"):
         deck(tmp_path, cases.loop())
+
+
+@pytest.mark.parametrize("section", ["kit_runs", "tightened"])
+def test_report_from_a_summary_without_a_section_fails(tmp_path, section):
+    summary = {"runs": [{"name": "case", "gds": "case.gds", "counts": {}, "pairs": [], "seconds": 1.0}],
+               "kit_runs": [{"name": "case", "tables": ["latchup"], "categories": 1, "counts": {}, "seconds": 1.0}],
+               "tightened": {"LU_b": {"state": "not applied", "in_force": 20.0}}}
+    del summary[section]
+    path = tmp_path / "summary.json"
+    path.write_text(json.dumps(summary))
+    with pytest.raises(HardeningError, match=f"has no {section}"):
+        report(path, tmp_path / "hardening.md")
