@@ -4,12 +4,19 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG := signoff/ifguard.toml
 
-# Print a stage's wall time after it
-timed = start=$$(date +%s); $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
+# Journal of every ngspice process and solve, by stage; a copy of the project keeps its own
+export IFGUARD_JOURNAL := $(CURDIR)/build/journal.tsv
 
-.PHONY: all generate draw abstract extract characterise model datasheets views reports taps hardening tightened seu-schematic seu-extracted seu-stages seu-corners seu-150 platform block block-flow block-kit test check-env clean
+# Print a stage's wall time after it, and name the stage in the journal
+timed = start=$$(date +%s); export IFGUARD_STAGE="$(2)"; $(1); status=$$?; echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: all plans fo4 journal generate draw abstract extract characterise model datasheets views reports taps hardening tightened seu-schematic seu-extracted seu-stages seu-corners seu-150 platform block block-flow block-kit test check-env clean
 
 all: datasheets
+
+# Solve each DICE cell's wiring plan from scratch into cells/CELL/CELL.plan.json; CI never runs this
+plans: check-env
+	@$(call timed,$(PYTHON) -m ifguard plans,plans)
 
 generate: check-env
 	@$(call timed,$(PYTHON) -m ifguard generate,generate)
@@ -31,6 +38,14 @@ model: characterise
 
 datasheets: model
 	@$(call timed,$(PYTHON) -m ifguard.datasheet,datasheets)
+
+# Compare the FO4 delay of each logic cell with its Liberty and denser tables, into reports/fo4.md; CI never runs this
+fo4: model
+	@$(call timed,$(PYTHON) -m ifguard.datasheet.fo4,fo4)
+
+# Print the ngspice runs and solver time of each stage from the journal
+journal:
+	@$(PYTHON) -m ifguard.journal build/journal.tsv
 
 # Copy the built views and datasheets to their committed paths; CI never runs this
 views: all

@@ -476,7 +476,7 @@ plan and are kept here in the project's words.
        set each figure beside the kit cell run through ifguard's own characterisation bench and
        beside the kit's Liberty, and take the ratio against the kit bench
        (``tests/test_datasheet.py``::``test_ratio_is_taken_against_the_kit_bench``).
-       ``tests/test_datasheet_bench.py`` holds a kit-bench figure to a hand-run ngspice deck
+       ``tests/test_datasheet_bench.py`` holds a kit-bench figure to a plain ngspice deck
        within 1%, and ``tests/test_fo4.py`` holds FO4 and the Liberty interpolation to OpenSTA.
        ``reports/characterisation.md`` still sets the cells beside the kit's Liberty alone, and
        no test or pending row covers that report.

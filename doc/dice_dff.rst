@@ -342,13 +342,26 @@ column and at both neighbours, so that a router can reach it from Metal3. Q is a
 a Metal2 track.
 
 The generator prints a demand table first: every terminal with the columns that it can reach, and
-for every cut between columns the nets that must cross it against the 14 tracks. The solver runs
-with one worker, a fixed seed and limits in deterministic time, first to find an assignment with
-no objective and then to improve it for 20 deterministic seconds towards fewer doglegs and less
-Metal2. Where no assignment exists, it solves again with every terminal as an assumption and the
-build fails, naming the nets and terminals of the conflict. The plan is kept under
-``build/route/`` by a hash of the placement and of the model, so later stages and tests read it
-back instead of solving again.
+for every cut between columns the nets that must cross it against the 14 tracks. ``make plans``
+then solves the assignment from scratch with one worker, a fixed seed and limits in deterministic
+time, first to find an assignment with no objective and then to improve it for 20 deterministic
+seconds towards fewer doglegs and less Metal2. Where no assignment exists, it solves again with
+every terminal as an assumption and fails, naming the nets and terminals of the conflict. The plan
+is committed as ``cells/ifg_dice_dff_1/ifg_dice_dff_1.plan.json``, with a hash of the placement
+(the routing channel that the floorplan gives) and a hash of the model as CP-SAT reads it, with the
+solver's settings and version.
+
+The generate stage never searches. It fails at once, naming the cell and ``make plans``, where
+the committed plan is missing, cut short, of another cell, or made for another placement or
+model. Otherwise it fixes every choice of the plan in a copy of the model, lets propagation set
+the other variables, and gives that whole assignment to the solver as a hint, with presolve off,
+because presolve would set the variables that it eliminates afresh. A choice that the model cannot
+take, such as a drop column out of a terminal's reach, is refused before anything is drawn, with
+the net named. The plan that the solver returns is written to
+``build/plans/ifg_dice_dff_1.plan.json``, every later stage and test reads it from there, and
+sign-off's ``rebuilt`` holds it equal to the committed one. In the build of this change the solve
+from scratch took 389 s on one core and the confirmation from the hint 0.8 s of solver time, with
+about 5 s to build the model.
 
 Before drawing, the plan is rebuilt as shapes and checked on its own: spacing between nets and
 notches within a net on Metal1, Metal2 and Metal3, Via1 and Via2 enclosure on every side and at two

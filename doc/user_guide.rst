@@ -57,9 +57,12 @@ points marked.
 The inverter's and buffer's datasheets add the FO4 delay as ngspice gives it and as a timing tool
 interpolates it from the Liberty. The Liberty's seven loads are sparse at small loads, so the
 interpolated FO4 delay reads low, most on the falling edge. A grid with more small loads gives the
-simulated figure within about 1%. The flip-flop's datasheet adds the critical charge of every
-storage node of ifg_dice_dff_1 and of sg13g2_dfrbpq_1 at 27 C, from strikes that ``make
-datasheets`` runs on both extracted netlists.
+simulated figure within about 1%. These figures are quoted from ``reports/fo4.md``, which ``make
+fo4`` writes outside ``make`` and CI, and the page names the commit of that run. The flip-flop's
+datasheet adds the critical charge of every storage node of ifg_dice_dff_1 at 27 C and of
+sg13g2_dfrbpq_1 at 25 C, quoted from the sign-off figures of ``reports/seu.md``, with the commit that
+they were made on. Run ``make fo4`` or ``make reports`` after a change to a cell, then ``make
+views``, so that the pages quote figures of the cell as it is drawn.
 
 Placing the cells in a block
 ----------------------------

@@ -7,16 +7,20 @@ import sys
 import time
 from pathlib import Path
 
-from .cells import GENERATORS
+from . import plans
+from .cells import GENERATORS, PLANNED
+from .dice import DiceError
 from .magic import BuildError, layout_of, run_magic, tcl
 
 BUILD = Path("build")
 
 
 def generate(cells, build=BUILD):
-    """Write each cell's Magic Tcl under build/tcl."""
+    """Write each cell's Magic Tcl under build/tcl, confirming each committed wiring plan from its hint."""
     for cell in cells:
-        layout = layout_of(cell)
+        plans.built_path(cell).unlink(missing_ok=True)
+        with plans.mode(plans.CONFIRM):
+            layout = layout_of(cell)
         path = build / "tcl" / f"{cell}.tcl"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(tcl(layout))
@@ -34,6 +38,18 @@ def draw(cells, build=BUILD):
         magic_gds = run_magic(cell, script, build / "magic")
         out = finish(layout_of(cell), magic_gds, build / "gds" / f"{cell}.gds")
         print(f"draw: {cell} -> {out} and {build / 'magic' / cell}.lef ({time.time() - started:.1f} s)", flush=True)
+
+
+def solve_plans(cells):
+    """Solve the wiring plan of each planned cell from scratch into cells/CELL/CELL.plan.json."""
+    for cell in cells:
+        if cell not in PLANNED:
+            print(f"plans: {cell} has no wiring plan", flush=True)
+            continue
+        started = time.time()
+        with plans.mode(plans.SOLVE):
+            layout_of(cell)
+        print(f"plans: {cell} solved in {time.time() - started:.0f} s", flush=True)
 
 
 def abstract(cells):
@@ -93,7 +109,8 @@ def views(cells):
         print(f"views: {built} -> {committed}", flush=True)
 
 
-STAGES = {"generate": generate, "draw": draw, "abstract": abstract, "extract": extract, "views": views}
+STAGES = {"generate": generate, "plans": solve_plans, "draw": draw, "abstract": abstract, "extract": extract,
+          "views": views}
 
 
 def main(argv=None):
@@ -101,10 +118,10 @@ def main(argv=None):
     parser.add_argument("stage", choices=sorted(STAGES))
     parser.add_argument("cells", nargs="*", help="default: every cell")
     args = parser.parse_args(argv)
-    cells = args.cells or sorted(GENERATORS)
+    cells = args.cells or (list(PLANNED) if args.stage == "plans" else sorted(GENERATORS))
     try:
         STAGES[args.stage](cells)
-    except BuildError as error:
+    except (BuildError, DiceError) as error:
         print(f"{args.stage}: FAILED: {error}", file=sys.stderr, flush=True)
         return 1
     return 0

@@ -153,3 +153,6 @@ GENERATORS = {
     "ifg_fill_1": ifg_fill_1,
     "ifg_dice_dff_1": ifg_dice_dff_1,
 }
+
+# Cells whose wiring is planned by the CP-SAT model and committed beside their generator
+PLANNED = ("ifg_dice_dff_1",)

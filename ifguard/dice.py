@@ -4,7 +4,8 @@ import math
 from dataclasses import dataclass, field
 
 from .layout import Layout, Rect, frame, snap
-from .trunks import END as WIRE_END, RAIL_KEEP, V1_PAD, WIRE, Channel, Terminal, cached_plan, check, shapes
+from .plans import PlanError, plan_of
+from .trunks import END as WIRE_END, RAIL_KEEP, V1_PAD, WIRE, Channel, Terminal, check, shapes
 
 # Storage nodes of the two loops, in loop order
 LOOPS = (("M0", "M1", "M2", "M3"), ("S0", "S1", "S2", "S3"))
@@ -422,7 +423,10 @@ def ifg_dice_dff_1(template, sites=50, groups=(0, 1, 2, 3), log=print):
 
     # Plan every wire before drawing one, and check the plan
     channel = channel_of(devices, regions, q_x, t, width)
-    plan = cached_plan(channel, log)
+    try:
+        plan = plan_of(layout.name, channel, log)
+    except PlanError as error:
+        raise DiceError(str(error))
     faults = check(channel, plan)
     if faults:
         raise DiceError("the routing plan breaks: " + "; ".join(faults[:10]))

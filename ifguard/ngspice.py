@@ -10,6 +10,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import journal
+
 LIMITS = Path("signoff/ifguard.limits.toml")
 BUILT_LIB = Path("build/lib")
 
@@ -111,6 +113,7 @@ def run(deck, folder, timeout=TIMEOUT):
     deck_path = folder / "deck.sp"
     deck_path.write_text("\n".join(deck) + "\n")
     env = dict(os.environ, HOME=str(folder.resolve()), OMP_NUM_THREADS="1")
+    started = time.time()
     try:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
                                 capture_output=True, text=True, timeout=timeout)
@@ -118,6 +121,8 @@ def run(deck, folder, timeout=TIMEOUT):
         raise SimulationError("ngspice is not on PATH")
     except subprocess.TimeoutExpired:
         raise SimulationError(f"ngspice took longer than {timeout} s in {folder}")
+    finally:
+        journal.record("ngspice", time.time() - started, *journal.analyses(deck), detail=folder)
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
     if result.returncode != 0:
@@ -206,6 +211,8 @@ class Session:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.timeout = timeout
         self.count = 0
+        self.started = time.time()
+        self.analyses = [0, 0]
         (self.folder / "deck.sp").write_text("\n".join(deck) + "\n")
         self.log = open(self.folder / "ngspice.log", "w")
         env = dict(os.environ, HOME=str(self.folder.resolve()), OMP_NUM_THREADS="1")
@@ -228,6 +235,8 @@ class Session:
     def command(self, text):
         """Run one command; return its output lines."""
         self.count += 1
+        for index, found in enumerate(journal.analyses(text.splitlines())):
+            self.analyses[index] += found
         marker = f"ifguard_done_{self.count}"
         try:
             self.process.stdin.write(f"{text}\necho {marker}\n")
@@ -258,6 +267,9 @@ class Session:
         return read_printed("\n".join(self.command(text)), names)
 
     def close(self):
+        if self.started is not None:
+            journal.record("ngspice", time.time() - self.started, *self.analyses, detail=self.folder)
+            self.started = None
         if self.process.poll() is None:
             try:
                 self.process.stdin.write("quit\n")

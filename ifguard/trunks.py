@@ -1,8 +1,9 @@
 """Metal3 trunk assignment"""
 
 import hashlib
-import json
 import math
+import tempfile
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -35,7 +36,6 @@ TERMINAL_ROWS = ("dn", "hn", "hp", "dp")
 SEED = 1
 FIND_LIMIT = 900.0
 IMPROVE_LIMIT = 20.0
-CACHE = Path("build/route")
 
 
 class TrunkError(ValueError):
@@ -208,6 +208,7 @@ class Model:
             self.model.AddMaxEquality(self.enabled[net], [self.wanted[terminal] for terminal in terminals])
         self.levels = sorted({(y, "row", row) for row, y in channel.rows.items()} |
                              {(y, "track", index) for index, y in enumerate(channel.tracks)})
+        self.spent = []             # (what, deterministic s, wall s) of every solve
         self.build()
 
     def build(self):
@@ -487,6 +488,16 @@ class Model:
             m.Add(sum(options.values()) == self.enabled[net])
             self.pin[net] = options
 
+    def every_terminal(self):
+        """Return a copy of the model in which every terminal is wanted."""
+        model = self.model.clone()
+        for literal in self.wanted.values():
+            model.add(model.get_bool_var_from_proto_index(literal.index) == 1)
+        return model
+
+    def spend(self, what, solver):
+        self.spent.append((what, solver.deterministic_time, solver.wall_time))
+
     def solver(self, limit):
         solver = cp_model.CpSolver()
         solver.parameters.num_workers = 1
@@ -498,11 +509,10 @@ class Model:
     def solve(self, log=None):
         """Find an assignment with no objective, then improve it for a fixed deterministic time. Where none exists,
         solve again with every terminal as an assumption, so that the solver names the terminals in conflict."""
-        model = self.model.clone()
-        for literal in self.wanted.values():
-            model.add(model.get_bool_var_from_proto_index(literal.index) == 1)
+        model = self.every_terminal()
         first = self.solver(FIND_LIMIT)
         status = first.solve(model)
+        self.spend("find", first)
         if log:
             log(f"trunks: {first.status_name(status)} after {first.deterministic_time:.1f} deterministic s, "
                 f"{first.wall_time:.1f} s, {first.num_branches} branches")
@@ -528,12 +538,181 @@ class Model:
         model.minimize(self.cost)
         second = self.solver(IMPROVE_LIMIT)
         status = second.solve(model)
+        self.spend("improve", second)
         if log:
             log(f"trunks: improved to {second.status_name(status)} after {second.deterministic_time:.1f} deterministic "
                 f"s, {second.wall_time:.1f} s, doglegs and Metal2 levels {second.objective_value:.0f}")
         if status in (cp_model.OPTIMAL, cp_model.FEASIBLE):
             plan = self.plan(second)
         return plan
+
+    def digest(self):
+        """Return a hash of the model as CP-SAT reads it, with the solver's settings and version."""
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "model.pb"
+            if not self.model.export_to_file(str(path)):
+                raise TrunkError("CP-SAT could not export the model")
+            data = path.read_bytes()
+        settings = repr((SEED, FIND_LIMIT, IMPROVE_LIMIT, ortools_version())).encode()
+        return hashlib.sha256(data + settings).hexdigest()[:16]
+
+    def decisions(self, plan):
+        """Return [(net, variable, value)] of every choice that a plan makes: contact places, drops, risers, Metal3
+        tracks, Metal2 levels, Via2 and pin columns. Fail naming the net of a piece that the model cannot take."""
+        columns, tracks = self.channel.columns, self.channel.tracks
+        found = []
+
+        def column_of(net, x, what):
+            index = next((c for c, at in enumerate(columns) if abs(at - x) < 1e-6), None)
+            if index is None:
+                raise TrunkError(f"{net}: {what} at x = {x:.3f} um lies on no Metal2 column of the cell")
+            return index
+
+        def track_of(net, y, what):
+            index = next((j for j, at in enumerate(tracks) if abs(at - y) < 1e-6), None)
+            if index is None:
+                raise TrunkError(f"{net}: {what} at y = {y:.3f} um lies on no Metal3 track of the cell")
+            return index
+
+        # Contact places of every terminal
+        for terminal, options in self.place.items():
+            if terminal not in plan.places:
+                raise TrunkError(f"{terminal.net}: the plan gives terminal {terminal.name} no contact place")
+            x = plan.places[terminal]
+            if not any(abs(x - place) < 1e-6 for place in options):
+                raise TrunkError(f"{terminal.net}: terminal {terminal.name} cannot take its contact at x = {x:.3f} um")
+            found += [(terminal.net, v, int(abs(x - place) < 1e-6)) for place, v in options.items()]
+
+        # Drops of terminals and risers, and the risers that drop
+        unknown = [t for t in plan.drops if t not in self.options]
+        if unknown:
+            raise TrunkError(f"{unknown[0].net}: the plan drops {unknown[0].name}, which is no terminal or riser of "
+                             f"the cell")
+        chosen = set()
+        for terminal, options in self.options.items():
+            drop = plan.drops.get(terminal)
+            key = None
+            if drop:
+                row, x, column = drop
+                key = (row, x, column_of(terminal.net, column, f"the drop of {terminal.name}"))
+                if key not in options:
+                    raise TrunkError(f"{terminal.net}: terminal {terminal.name} cannot drop from row {row} at x = "
+                                     f"{x:.3f} um to the Metal2 column at x = {column:.3f} um, which is off its reach")
+            found += [(terminal.net, v, int(option == key)) for option, v in options.items()]
+            if terminal in self.risers:
+                places, lower, upper = self.risers[terminal]
+                if drop:
+                    chosen.add((terminal.net, drop[1], lower, upper))
+                found += [(terminal.net, v, int(bool(drop) and abs(x - drop[1]) < 1e-6)) for x, v in places.items()]
+        unmatched = sorted({tuple(riser) for riser in plan.risers} ^ chosen)
+        if unmatched:
+            net, x, lower, upper = unmatched[0]
+            raise TrunkError(f"{net}: the plan's riser at x = {x:.3f} um from {lower} to {upper} does not match its "
+                             f"drops")
+
+        # Metal3 pieces over the gaps between columns
+        uses = {}
+        for net, y, x0, x1 in plan.trunks:
+            what = f"its Metal3 piece from x = {x0:.3f} to {x1:.3f} um"
+            j, first, last = track_of(net, y, what), column_of(net, x0, what), column_of(net, x1, what)
+            for gap in range(first, last):
+                if gap not in self.gaps.get(net, {}):
+                    raise TrunkError(f"{net}: {what} leaves the columns that its terminals reach")
+                uses[(net, gap, j)] = 1
+        for net, gaps in self.gaps.items():
+            for gap, (_, variables) in gaps.items():
+                found += [(net, v, uses.get((net, gap, j), 0)) for j, v in enumerate(variables)]
+
+        # Metal2 levels of each column piece
+        taken = {}
+        for net, x, y0, y1 in plan.columns:
+            c = column_of(net, x, "its Metal2 piece")
+            if (net, c) not in self.m2:
+                raise TrunkError(f"{net}: its Metal2 piece at x = {x:.3f} um lies outside the columns that it spans")
+            levels = [k for k, level in enumerate(self.levels) if y0 - 1e-6 <= level[0] <= y1 + 1e-6]
+            if not levels or abs(self.levels[levels[0]][0] - y0) > 1e-6 or abs(self.levels[levels[-1]][0] - y1) > 1e-6:
+                raise TrunkError(f"{net}: its Metal2 piece at x = {x:.3f} um from y = {y0:.3f} to {y1:.3f} um does "
+                                 f"not end on a row or track")
+            for k in levels:
+                taken[(net, c, k)] = 1
+        for (net, c), variables in self.m2.items():
+            found += [(net, v, taken.get((net, c, k), 0)) for k, v in enumerate(variables)]
+
+        # Via2 and pin columns
+        cuts = set()
+        for net, x, y in plan.via2:
+            key = (net, column_of(net, x, "its Via2"), track_of(net, y, "its Via2"))
+            if key not in self.via2:
+                raise TrunkError(f"{net}: its Via2 at ({x:.3f}, {y:.3f}) um lies outside the columns that it spans")
+            cuts.add(key)
+        found += [(key[0], v, int(key in cuts)) for key, v in self.via2.items()]
+        for net, options in self.pin.items():
+            if net not in plan.pins:
+                raise TrunkError(f"{net}: the plan gives the pin no column")
+            c = column_of(net, plan.pins[net][0], "its pin")
+            if c not in options:
+                raise TrunkError(f"{net}: the pin cannot take the Metal2 column at x = {columns[c]:.3f} um")
+            found += [(net, v, int(k == c)) for k, v in options.items()]
+        return found
+
+    def confirm(self, plan, log=None):
+        """Solve once more from a plan as a complete hint, and return the plan that the solver gives.
+
+        Every choice of the plan is fixed in a copy of the model, whose solve by propagation sets every other
+        variable; that whole assignment is then the hint of the model itself. Where the fixed copy has no solution,
+        it is solved again with one assumption for each net, so that the error names the nets in conflict.
+        """
+        decided = self.decisions(plan)
+        fixed = self.every_terminal()
+        for _, variable, value in decided:
+            fixed.add(fixed.get_bool_var_from_proto_index(variable.index) == value)
+        completion = self.solver(FIND_LIMIT)
+        status = completion.solve(fixed)
+        self.spend("complete", completion)
+        if status == cp_model.INFEASIBLE:
+            raise TrunkError(f"the plan is no assignment of the model; nets in conflict: {', '.join(self.conflict(decided))}")
+        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            raise TrunkError(f"the plan was not completed within {FIND_LIMIT:g} deterministic s "
+                             f"({completion.status_name(status)})")
+
+        # Solve the model itself from the whole assignment
+        count = len(self.model.Proto().variables)
+        solution = list(completion.response_proto.solution)[:count]
+        model = self.every_terminal()
+        hint = model.Proto().solution_hint
+        hint.vars.extend(range(count))
+        hint.values.extend(solution)
+        # Presolve is off: its postsolve sets the variables that it eliminated afresh, so that a whole hint would
+        # come back with other Metal2 lengths and jog rows
+        hinted = self.solver(FIND_LIMIT)
+        hinted.parameters.cp_model_presolve = False
+        status = hinted.solve(model)
+        self.spend("hinted", hinted)
+        if log:
+            log(f"trunks: completed the plan in {completion.deterministic_time:.2f} deterministic s, "
+                f"{completion.wall_time:.1f} s; solved from it as a hint to {hinted.status_name(status)} in "
+                f"{hinted.deterministic_time:.2f} deterministic s, {hinted.wall_time:.1f} s")
+        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            raise TrunkError(f"the solver found no assignment from the plan's hint within {FIND_LIMIT:g} deterministic "
+                             f"s ({hinted.status_name(status)})")
+        return self.plan(hinted)
+
+    def conflict(self, decided):
+        """Return the nets whose fixed choices cannot hold together, from one assumption for each net."""
+        model = self.every_terminal()
+        keep = {}
+        for net, variable, value in decided:
+            if net not in keep:
+                keep[net] = model.new_bool_var(f"keep_{net}")
+            model.add(model.get_bool_var_from_proto_index(variable.index) == value).only_enforce_if(keep[net])
+        model.add_assumptions(list(keep.values()))
+        named = self.solver(FIND_LIMIT)
+        status = named.solve(model)
+        self.spend("conflict", named)
+        if status != cp_model.INFEASIBLE:
+            return sorted(keep)
+        core = set(named.sufficient_assumptions_for_infeasibility())
+        return sorted(net for net, literal in keep.items() if literal.index in core) or sorted(keep)
 
     def plan(self, solver):
         channel = self.channel
@@ -585,26 +764,9 @@ def assign(channel, log=None):
     return model.solve(log)
 
 
-def fingerprint(channel):
-    """Return a hash of everything that the assignment depends on: the channel, this model and the solver."""
-    text = repr((channel, ortools_version())) + Path(__file__).read_text()
-    return hashlib.sha256(text.encode()).hexdigest()[:16]
-
-
 def ortools_version():
     import ortools
     return ortools.__version__
-
-
-def cached_plan(channel, log=None, folder=None):
-    """Return the plan of a channel, solving it only where build/route holds none for the same inputs."""
-    path = Path(folder or CACHE) / f"{fingerprint(channel)}.json"
-    if path.is_file():
-        return plan_from(channel, json.loads(path.read_text()))
-    plan = assign(channel, log or (lambda line: None))
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(plan_data(plan), indent=1) + "\n")
-    return plan
 
 
 def plan_data(plan):
@@ -626,7 +788,7 @@ def plan_from(channel, data):
                     [tuple(r) for r in data["columns"]], [tuple(r) for r in data["via1"]],
                     [tuple(r) for r in data["via2"]], {k: tuple(v) for k, v in data["pins"].items()}, data["doglegs"])
     except (KeyError, TypeError, ValueError) as error:
-        raise TrunkError(f"unreadable cached plan: {error}")
+        raise TrunkError(f"unreadable plan: {error!r}")
 
 
 # Shapes and their check

@@ -24,6 +24,7 @@ GRID_DELAYS = (0.0, 100e-12, 300e-12, 600e-12)
 BISECT = 0.02
 OUTPUT_NODES = ("Q", "QNA", "QNB", "QPA", "QPB")     # a cell cannot mask a strike on its own output stage
 KIT_EXTRACTED = Path("build/extracted/kit")
+KIT_STORAGE = {"sg13g2_dlhq_1": ("qint", "qint_b"), "sg13g2_dfrbpq_1": ("net6", "net4", "net5", "net2")}
 HARDENING = Path("build/hardening/summary.json")
 RULES = Path("rules/hardening.json")
 
@@ -138,8 +139,8 @@ def kit_cells(folder=KIT_EXTRACTED):
     """Return the kit's latch and flip-flop from the netlists that signoff extract writes."""
     cells = []
     for name, storage, master, slave, ties, clock in (
-            ("sg13g2_dlhq_1", ["qint", "qint_b"], ["qint", "qint_b"], [], {}, "GATE"),
-            ("sg13g2_dfrbpq_1", ["net6", "net4", "net5", "net2"], ["net6", "net4"], ["net5", "net2"],
+            ("sg13g2_dlhq_1", list(KIT_STORAGE["sg13g2_dlhq_1"]), ["qint", "qint_b"], [], {}, "GATE"),
+            ("sg13g2_dfrbpq_1", list(KIT_STORAGE["sg13g2_dfrbpq_1"]), ["net6", "net4"], ["net5", "net2"],
              {"RESET_B": 1}, "CLK")):
         path = Path(folder) / f"{name}.spice"
         lines = seu.read_subckt(path, name)

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from ifguard import datasheet, upset
+from ifguard import datasheet
 from ifguard.characterise.liberty import Table, read
 from ifguard.datasheet import DatasheetError, Page
 from ifguard.datasheet import __main__ as generator
@@ -94,30 +94,3 @@ def test_point_off_the_grid_fails(library):
     _, load = datasheet.point_of(library, "ifg_inv_2", "Y", "A", "combinational")
     with pytest.raises(DatasheetError, match=f"ifg_inv_2: delay: 0.1, {load} is no grid point"):
         datasheet.comb_figures(library, "ifg_inv_2", 0.1, load)
-
-
-def held(node, bit, qcrit=None, glitch=0.0):
-    """Return a storage series on one node with one outcome whose Q spent glitch seconds on the wrong side."""
-    found = upset.Series("kit", [node], "hold_clk_high", "storage holding", bit, 27.0, CORNER, qcrit=qcrit)
-    found.outcomes = [upset.seu.Outcome("kit", node, "hold_clk_high", bit, 1e-12, False, [], q_wrong=glitch)]
-    return found
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_least_charge_and_longest_glitch_of_a_node(order):
-    runs = [held("net6", 0, 40e-15, 30e-12), held("net6", 1, 25e-15, 10e-12)][::order] + [held("net4", 0)]
-    rows = {node: (qcrit, glitch) for _, node, qcrit, glitch in generator.node_rows(runs)}
-    print(f"datasheet: node rows {rows}", flush=True)
-    assert rows["net6"][0] == pytest.approx(25.0)
-    assert rows["net6"][1] == pytest.approx(30.0)
-    assert rows["net4"] == (None, 0.0)
-    text = datasheet.upset_lines(Page("ifg_dice_dff_1", "sg13g2_dfrbpq_1", 1, 1, 1, upset={
-        "corner": CORNER, "temp": 27.0, "charges": [1.0, 1000.0],
-        "nodes": [("kit", node, qcrit, glitch) for node, (qcrit, glitch) in rows.items()]}))
-    assert "     - none up to 1000\n" in "\n".join(text)
-
-
-def test_two_node_series_fails():
-    runs = [upset.Series("ifg_dice_dff_1", ["S0", "S2"], "hold_clk_low", "two-node", 0, 27.0, CORNER)]
-    with pytest.raises(DatasheetError, match="ifg_dice_dff_1: critical charge: a series strikes S0\\+S2"):
-        generator.node_rows(runs)

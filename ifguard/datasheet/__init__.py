@@ -72,8 +72,8 @@ class Page:
     pins: list = field(default_factory=list)        # (name, direction, use, layer, {corner: pF or None})
     points: dict = field(default_factory=dict)      # corner -> (slew ns, load pF, constraint slew ns)
     figures: dict = field(default_factory=dict)     # corner -> {key: (ours, kit bench, kit Liberty)}
-    upset: dict = None                              # storage node figures of the flip-flop
-    fo4: dict = None                                # corner -> FO4 comparison
+    upset: dict = None                              # storage node figures of the flip-flop, from the upset report
+    fo4: dict = None                                # FO4 rows of each corner, from the FO4 report
     plot: str = None                                # file name of the delay plot
 
 
@@ -345,15 +345,7 @@ def fo4_lines(page):
     lines += ["The FO4 delay is the delay of the cell driving four times its own input capacitance, with an input "
               "slew equal to its own output slew at that load. A timing tool reads it by interpolating the "
               "Liberty's tables between their grid points.", ""]
-    rows = []
-    for corner, figures in page.fo4.items():
-        for label, key in (("simulated", "simulated"), ("Liberty, interpolated", "liberty"),
-                           ("denser load grid, interpolated", "dense")):
-            rise, fall = figures[key]
-            mean = (rise + fall) / 2
-            error = "" if key == "simulated" else \
-                f"{100 * (mean / ((figures['simulated'][0] + figures['simulated'][1]) / 2) - 1):+.1f}"
-            rows.append([corner, label, number(rise * 1e3), number(fall * 1e3), number(mean * 1e3), error])
+    rows = [[corner, *figures] for corner, found in page.fo4["corners"].items() for figures in found]
     lines += table(["corner", "source", "rise, ps", "fall, ps", "mean, ps", "error of the mean, %"], rows)
     return lines
 
@@ -362,12 +354,13 @@ def upset_lines(page):
     upset = page.upset
     lines = heading("Single-event upset", "-")
     lines += [f"Each storage node was struck while the cell held 0 and 1, with the double-exponential current of "
-              f"the upset study, at charges from {upset['charges'][0]:.4g} to {upset['charges'][-1]:.4g} fC, at "
-              f"{upset['corner']} and {upset['temp']:g} C on the extracted netlists. The critical charge is the "
-              f"least charge that flipped the stored bit, found by bisection to 2%, or none where no charge in the "
-              f"range flipped it. The Q glitch is the longest time that Q spent past VDD/2 on the wrong side. "
-              f"Where a node flips, Q stays wrong to the end of the run, so its glitch is the rest of the run.", ""]
-    rows = [[cell, node, number(qcrit) if qcrit is not None else f"none up to {upset['charges'][-1]:.4g}",
-             number(glitch)] for cell, node, qcrit, glitch in upset["nodes"]]
+              f"the upset study, at charges from 1 to 1000 fC on the extracted netlists, {page.cell} at "
+              f"{upset['corner']} and {upset['temp']:g} C and {page.kit} at {upset['kit_corner']} and "
+              f"{upset['kit_temp']:g} C, the temperatures of the sign-off bench. The critical charge is the least "
+              f"charge that flipped the stored bit, found by bisection to 2%, or none where no charge in the range "
+              f"flipped it. The Q glitch is the longest time that Q spent past VDD/2 on the wrong side. The upset "
+              f"report gives no Q glitch of the kit cell, whose Q stays wrong after a flip to the end of the run.", ""]
+    rows = [[cell, node, number(qcrit) if qcrit is not None else "none up to 1000",
+             number(glitch) if glitch is not None else "not reported"] for cell, node, qcrit, glitch in upset["nodes"]]
     lines += table(["cell", "node", "critical charge, fC", "Q glitch, ps"], rows)
     return lines

@@ -4,20 +4,18 @@ import argparse
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import replace
 
-from .. import ngspice, seu, upset
+from .. import ngspice, upset
 from ..cells import GENERATORS
 from ..characterise import LOGIC, pick_corners
 from ..characterise.sequential import FLOPS
+from ..dice import LOOPS
 from ..ngspice import CornerError
 from ..sources import KIT_NEIGHBOURS
 from . import (BUILD, COMMAND, CONSTRAINT_SLEW, KIT_NETLISTS, OUT, DatasheetError, Page, kit_library,
                kit_liberty_figures, kit_liberty_path, lef_facts, liberty_figures, library, point_of, render, shown)
-from . import bench, fo4, plot
-
-# Temperature of the datasheet's strikes, the study's room temperature, at the typical corner
-STRIKE_TEMP = upset.ROOM
+from . import bench, plot, quoted
+from .fo4 import COMMAND as FO4_COMMAND
 
 
 def netlist(cell, kit=False):
@@ -48,7 +46,8 @@ def quoted_points(cell, libraries):
 
 
 def simulations(cells, corners, pages):
-    """Return (label, function) of every bench run of the kit cells and every sweep of the plots."""
+    """Return (label, function) of every bench run of the kit cells and every sweep of the plots. The FO4
+    comparison and the strikes are quoted from their reports instead."""
     runs = []
     for cell in cells:
         kit = KIT_NEIGHBOURS.get(cell)
@@ -69,46 +68,11 @@ def simulations(cells, corners, pages):
                              load=load, source=source, output=output, sense=sense: bench.comb_point(
                                  kit, corner, netlist(kit, True), [source], output, sense, slew, load,
                                  folder / "kit")))
-                runs.append(((cell, corner.name, "fo4"), lambda cell=cell, corner=corner, folder=folder:
-                             fo4.compare(cell, corner, netlist(cell), corner.lib, folder / "fo4")))
             for who, name, is_kit in (("ours", cell, False), ("kit sweep", kit, True)):
                 runs.append(((cell, corner.name, who), lambda cell=cell, name=name, is_kit=is_kit, corner=corner,
                              folder=folder, slew=slew: plot.sweep_of(
                                  cell, name, corner, netlist(name, is_kit), slew, folder / f"sweep_{name}")))
     return runs
-
-
-def strike_nodes(corner, workers):
-    """Strike every storage node of ifg_dice_dff_1 and of its kit neighbour while each holds its bit."""
-    room = replace(corner, temp=STRIKE_TEMP)
-    folder = BUILD / "datasheets" / "strikes"
-    cell = seu.extracted_cell()
-    jobs = [(kind, cell, run, nodes, charges, True) for kind, run, nodes, charges in upset.study_jobs(cell, STRIKE_TEMP)
-            if kind == "storage holding"]
-    ours = upset.sweep(jobs, room, ngspice.header(f"{cell.name} strike", room, seu.EXTRACTED), folder / "ifguard",
-                       workers, "datasheet strikes")
-    kit = next(kit for kit in upset.kit_cells(KIT_NETLISTS) if kit.name == KIT_NEIGHBOURS[cell.name])
-    jobs = [(kind, kit, run, nodes, upset.CHARGES, True) for kind, _, run, nodes in upset.kit_jobs([kit])
-            if kind == "storage holding"]
-    theirs = upset.sweep(jobs, room, ngspice.header(f"{kit.name} strike", room, KIT_NETLISTS / f"{kit.name}.spice"),
-                         folder / "kit", workers, "datasheet strikes")
-    return {"corner": room.name, "temp": room.temp, "charges": [charge * 1e15 for charge in upset.CHARGES],
-            "nodes": node_rows(ours) + node_rows(theirs)}
-
-
-def node_rows(series):
-    """Return (cell, node, least critical charge in fC or None, longest Q glitch in ps) for each struck node."""
-    found = {}
-    for one in series:
-        if len(one.nodes) != 1:
-            raise DatasheetError(f"{one.cell}: critical charge: a series strikes {'+'.join(one.nodes)} at once")
-        key = (one.cell, one.nodes[0])
-        qcrit, glitch = found.get(key, (None, 0.0))
-        if one.flipped:
-            qcrit = one.qcrit if qcrit is None else min(qcrit, one.qcrit)
-        found[key] = (qcrit, max(glitch, one.q_glitch))
-    return [(cell, node, None if qcrit is None else qcrit * 1e15, glitch * 1e12)
-            for (cell, node), (qcrit, glitch) in found.items()]
 
 
 def build(cells, corners, workers):
@@ -164,9 +128,6 @@ def build(cells, corners, workers):
             bench_figures = results[(cell, corner.name, "kit")]
             page.figures[corner.name] = {key: (ours[key], bench_figures.get(key),
                                                None if theirs is None else theirs.get(key)) for key in ours}
-            if (cell, corner.name, "fo4") in results:
-                page.fo4 = page.fo4 or {}
-                page.fo4[corner.name] = results[(cell, corner.name, "fo4")]
             sweeps[corner.name] = {"ours": results[(cell, corner.name, "ours")],
                                    "kit": results[(cell, corner.name, "kit sweep")]}
         page.plot = f"{cell}_delay.svg"
@@ -174,11 +135,17 @@ def build(cells, corners, workers):
                                   {name: page.points[name] for name in sweeps})
         plot.write_plot(OUT / page.plot, cell, curves)
 
-    # Strike the flip-flop's storage nodes and the kit's
-    for cell in cells:
-        if cell in FLOPS:
-            typical = next(corner for corner in corners if corner.process == "tt")
-            pages[cell].upset = strike_nodes(typical, workers)
+    # Quote the FO4 comparison and the strike figures from their committed reports
+    try:
+        for cell in cells:
+            if cell in LOGIC:
+                pages[cell].fo4 = quoted.fo4(cell, [corner.name for corner in corners])
+            if cell in FLOPS:
+                kit = KIT_NEIGHBOURS[cell]
+                pages[cell].upset = quoted.upset(cell, [node for loop in LOOPS for node in loop], kit,
+                                                 upset.KIT_STORAGE[kit], upset.ROOM)
+    except quoted.QuoteError as error:
+        raise DatasheetError(str(error))
 
     # Write the pages
     OUT.mkdir(parents=True, exist_ok=True)
@@ -199,10 +166,12 @@ def page_sources(page, corners):
                  f"through ifguard's characterisation bench, in {COMMAND}.")
     lines += [f"{page.kit}, kit Liberty: {shown(kit_liberty_path(corner))}." for corner in corners]
     if page.fo4:
-        lines.append(f"FO4: build/extracted/{page.cell}.spice in ngspice and {page.cell}'s Liberty, in {COMMAND}.")
+        lines.append(f"FO4: quoted from {quoted.FO4_REPORT}, written by {FO4_COMMAND} on commit {page.fo4['run']} "
+                     f"from build/extracted/{page.cell}.spice in ngspice and the built Liberty.")
     if page.upset:
-        lines.append(f"Strikes: build/extracted/{page.cell}.spice and build/extracted/kit/{page.kit}.spice in "
-                     f"ngspice, in {COMMAND}.")
+        lines.append(f"Strikes: quoted from {quoted.SEU_REPORT}, written by make reports on commit "
+                     f"{page.upset['run']} from the signoff run of bench seu_dice_dff_1 on the extracted "
+                     f"{page.cell} and {page.kit}.")
     return lines
 
 
@@ -218,7 +187,7 @@ def main(argv=None):
         if unknown:
             raise DatasheetError(f"no cell {', '.join(unknown)} in the library")
         build(cells, pick_corners([]), max(1, args.jobs))
-    except (DatasheetError, CornerError, bench.BenchError, fo4.Fo4Error, plot.PlotError, seu.StrikeError) as error:
+    except (DatasheetError, CornerError, bench.BenchError, plot.PlotError) as error:
         print(f"datasheet: FAILED: {error}", file=sys.stderr, flush=True)
         return 1
     print(f"datasheet: done in {time.time() - started:.0f} s", flush=True)

@@ -16,8 +16,8 @@ latches and flip-flops. The layouts are generated from Python sources alone and 
 | ifg_dice_dff_1 | DICE flip-flop, rising edge, Q | 50 | drawn and characterised; every drawn check, logic, liberty and arcs pass in sign-off; the kit's LVS matches |
 
 The circuit and layout of ifg_dice_dff_1 are described in `doc/dice_dff.rst`. Its wiring is planned
-as a whole by a CP-SAT model before the generator draws it, which takes about two minutes on one
-core the first time that you build it (section Building and testing). The wave 2 cells are not
+as a whole by a CP-SAT model, and the plan is committed beside its generator (section Building and
+testing). The wave 2 cells are not
 drawn yet. Each open item is listed in `signoff/pending`, with every check, view, study and fault
 that is still open.
 
@@ -42,11 +42,22 @@ on the pending list, and no release may be cut while `signoff/pending` holds a r
 packages in `requirements.txt`, OR-Tools among them), runs `make test` with an empty HOME, prints
 `signoff/pending` and the wall time of each stage.
 
-The generate stage solves the wiring plan of ifg_dice_dff_1 with one solver worker, a fixed seed and
-limits in deterministic time, so the plan and the Tcl are the same on every machine. It keeps the
-plan in `build/route/`, under a hash of the placement and of the model, and every later stage and
-test reads it back. Only a change to the placement or to `ifguard/trunks.py` solves again. Every package that the project asked for was served, so nothing
-stands in for a missing one.
+The wiring plan of ifg_dice_dff_1 is committed as `cells/ifg_dice_dff_1/ifg_dice_dff_1.plan.json`.
+`make plans` solves it from scratch with one solver worker, a fixed seed and limits in
+deterministic time (389 s on one core in the build that committed it) and names in the file the
+hash of the placement and of the model that it solves. The generate stage never searches. It fails
+at once, naming the cell and `make plans`, on a plan that is missing, cut short, of another cell or
+of another placement or model. Otherwise it gives the plan to CP-SAT as a complete hint, which
+confirms it in about a second of solver time, refuses a choice that the model cannot take before
+anything is drawn, and writes the plan that it gets to `build/plans/`, which sign-off's `rebuilt`
+holds equal to the committed one. After a change to the flip-flop's placement or to
+`ifguard/trunks.py`'s model, run `make plans` and commit the plan with the change. Every package
+that the project asked for was served, so nothing stands in for a missing one.
+
+Every ngspice process and solve that the build, the tests and sign-off's own benches run is written
+to `build/journal.tsv` with its stage, and `make journal` (which `.ci/run` calls at its end) prints
+each stage's count of transients and operating points, their mean time and the solver's time.
+The checks that sign-off simulates itself are not in it.
 
 ## Build stages
 
@@ -54,13 +65,16 @@ Every stage writes only under `build/`, which git ignores.
 
 | target | writes | tool |
 | --- | --- | --- |
-| `make generate` | `build/tcl/CELL.tcl` | Python, from `ifguard/template.py` and `ifguard/cells.py` |
+| `make plans` | `cells/CELL/CELL.plan.json` of each DICE cell, solved from scratch; CI never runs it | `ifguard/trunks.py`, OR-Tools CP-SAT |
+| `make generate` | `build/tcl/CELL.tcl`, `build/plans/CELL.plan.json` | Python, from `ifguard/template.py` and `ifguard/cells.py`, with the committed plans as hints |
 | `make draw` | `build/magic/CELL.gds`, `.lef`, `.mag`; `build/gds/CELL.gds` | `magic -dnull -noconsole`, then KLayout's Python module |
 | `make abstract` | `build/lef/CELL.lef`, `build/lef/ifguard_site.lef` | Python |
 | `make extract` | `build/extracted/CELL.spice` | `signoff extract signoff/ifguard.toml CELL` |
 | `make characterise` | `build/lib/ifguard_typ_1p20V_25C.lib`, `build/lib/ifguard_slow_1p08V_125C.lib` | `ifguard/characterise`, with ngspice 45 |
 | `make model` | `build/verilog/ifguard.v` | `ifguard/verilog.py`, from the typical Liberty |
-| `make datasheets` | `build/doc/datasheets/CELL.rst`, `CELL_delay.svg` | `ifguard/datasheet`, from the built Liberty and LEF, the kit's Liberty and the kit's extracted cells through ifguard's bench, with ngspice 45 |
+| `make datasheets` | `build/doc/datasheets/CELL.rst`, `CELL_delay.svg` | `ifguard/datasheet`, from the built Liberty and LEF, the kit's Liberty and the kit's extracted cells through ifguard's bench, with ngspice 45, quoting `reports/fo4.md` and `reports/seu.md` |
+| `make fo4` | `reports/fo4.md` | `ifguard/datasheet/fo4.py`, the FO4 delay of each logic cell in ngspice against its Liberty and denser tables; CI does not run it |
+| `make journal` | prints the journal's table | `ifguard/journal.py`, from `build/journal.tsv` |
 | `make views` | `cells/CELL/CELL.tcl`, `lef/`, `lib/`, `verilog/`, `doc/datasheets/` | copies the built views and datasheets to their committed paths |
 | `make taps` | `build/taps/CELL/` | the kit's `run_lvs.py`, judged by `ifguard/taps.py` |
 | `make hardening` | `build/hardening/` | the kit's `run_drc.py` (`ifguard/kitdrc.py`) and `rules/hardening.drc` in KLayout, judged by `ifguard/hardening.py` |
