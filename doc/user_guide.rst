@@ -124,14 +124,16 @@ instead.
 the critical charge, or "none up to 1000 fC" where no strike in the range flipped the bit, beside
 the node's distance to its same-bit partner and to its N to P partner. It then gives the other
 internal nodes, the strikes with CLK falling, the kit's latch and flip-flop as the reference, and
-the full grid over temperature and corner. A row marked undecided is a strike after which a node
-had not reached either level when it was read. It is not a pass.
+the full grid over temperature and corner, where ``make seu-corners`` and ``make seu-150`` ran on
+the same build. A row marked undecided is a strike after which a node had not reached either level
+when it was read. It is not a pass.
 
 What is not signed off yet
 --------------------------
 
 ``signoff/pending`` lists every open item. Today the wave 2 cells (the DICE latch, the flip-flop
 with reset, tie cells and a wider fill) are not drawn. The kit does not apply the tightened latch-up
-values. One strike in the full grid at slow and -40 C stayed undecided. Some CI stages are over
-their time budgets, and ifg_dice_dff_1 is 3.09 times the area of sg13g2_dfrbpq_1, against an aim
-of 1.8 times. No release is cut while the list holds a row.
+values. One strike in the full grid at slow and -40 C stayed undecided, on the layout before the
+flip-flop's Metal2 kept out of the rails' bands, and the grid has not run on today's layout. Some
+CI stages are over their time budgets, and ifg_dice_dff_1 is 3.09 times the area of
+sg13g2_dfrbpq_1, against an aim of 1.8 times. No release is cut while the list holds a row.

@@ -5,21 +5,22 @@ import os
 import sys
 from pathlib import Path
 
-FIELDS = ("stage", "tool", "transients", "operating_points", "seconds", "detail")
+FIELDS = ("stage", "tool", "transients", "operating_points", "seconds", "cpu_seconds", "detail")
 
 
 class JournalError(RuntimeError):
     pass
 
 
-def record(tool, seconds, transients=0, operating_points=0, detail=""):
-    """Append one process or solve to the journal that IFGUARD_JOURNAL names, under the stage IFGUARD_STAGE."""
+def record(tool, seconds, transients=0, operating_points=0, cpu=None, detail=""):
+    """Append one process or solve to the journal that IFGUARD_JOURNAL names, under the stage IFGUARD_STAGE:
+    its wall time and, where it is known, its own CPU time."""
     path = os.environ.get("IFGUARD_JOURNAL")
     if not path:
         return
     stage = os.environ.get("IFGUARD_STAGE", "other")
     words = [stage, tool, str(transients), str(operating_points), f"{seconds:.3f}",
-             " ".join(str(detail).split())]
+             "none" if cpu is None else f"{cpu:.3f}", " ".join(str(detail).split())]
     # One short write in append mode, so that lines of processes running side by side stay whole
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     with open(path, "a") as out:
@@ -49,12 +50,14 @@ def read(path):
         try:
             if len(words) != len(FIELDS):
                 raise ValueError
-            stage, tool, transients, points, seconds, detail = words
+            stage, tool, transients, points, seconds, cpu, detail = words
             records.append({"stage": stage, "tool": tool, "transients": int(transients),
-                            "operating_points": int(points), "seconds": float(seconds), "detail": detail})
+                            "operating_points": int(points), "seconds": float(seconds),
+                            "cpu_seconds": None if cpu == "none" else float(cpu), "detail": detail})
         except ValueError:
             raise JournalError(f"{path}:{number}: unreadable line: {line.strip()}")
-        if records[-1]["seconds"] < 0 or records[-1]["transients"] < 0 or records[-1]["operating_points"] < 0:
+        if records[-1]["seconds"] < 0 or records[-1]["transients"] < 0 or records[-1]["operating_points"] < 0 \
+                or (records[-1]["cpu_seconds"] or 0) < 0:
             raise JournalError(f"{path}:{number}: a count or time below zero: {line.strip()}")
     return records
 
@@ -64,12 +67,16 @@ def summary(records):
     stages = {}
     for one in records:
         stage = stages.setdefault(one["stage"], {"processes": 0, "transients": 0, "operating_points": 0,
-                                                 "ngspice_s": 0.0, "solver_s": 0.0, "solves": 0})
+                                                 "ngspice_s": 0.0, "cpu_s": 0.0, "cpu_runs": 0, "solver_s": 0.0,
+                                                 "solves": 0})
         if one["tool"] == "ngspice":
             stage["processes"] += 1
             stage["transients"] += one["transients"]
             stage["operating_points"] += one["operating_points"]
             stage["ngspice_s"] += one["seconds"]
+            if one["cpu_seconds"] is not None:
+                stage["cpu_s"] += one["cpu_seconds"]
+                stage["cpu_runs"] += one["transients"] + one["operating_points"]
         elif one["tool"] == "cp-sat":
             stage["solves"] += 1
             stage["solver_s"] += one["seconds"]
@@ -79,14 +86,18 @@ def summary(records):
 
 
 def lines(stages):
-    out = ["| stage | ngspice processes | transients | operating points | mean time per run on one core (s) | "
-           "ngspice time (s) | solver time (s) |", "| --- | --- | --- | --- | --- | --- | --- |"]
+    """Return the journal's table. The CPU time of a run is that of its own single-threaded process, so it is its
+    time on one core whatever else shared the machine; the wall time includes the wait for a core."""
+    out = ["| stage | ngspice processes | transients | operating points | mean CPU time per run (s) | "
+           "mean wall time per run (s) | ngspice CPU time (s) | solver time (s) |",
+           "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     for name, stage in stages.items():
         runs = stage["transients"] + stage["operating_points"]
-        mean = f"{stage['ngspice_s'] / runs:.2f}" if runs else "none"
+        wall = f"{stage['ngspice_s'] / runs:.2f}" if runs else "none"
+        cpu = f"{stage['cpu_s'] / stage['cpu_runs']:.2f}" if stage["cpu_runs"] else "none"
         solver = f"{stage['solver_s']:.1f}" if stage["solves"] else "none"
-        out.append(f"| {name} | {stage['processes']} | {stage['transients']} | {stage['operating_points']} | {mean} | "
-                   f"{stage['ngspice_s']:.1f} | {solver} |")
+        out.append(f"| {name} | {stage['processes']} | {stage['transients']} | {stage['operating_points']} | {cpu} | "
+                   f"{wall} | {stage['cpu_s']:.1f} | {solver} |")
     return out
 
 

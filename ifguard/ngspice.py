@@ -113,20 +113,32 @@ def run(deck, folder, timeout=TIMEOUT):
     deck_path = folder / "deck.sp"
     deck_path.write_text("\n".join(deck) + "\n")
     env = dict(os.environ, HOME=str(folder.resolve()), OMP_NUM_THREADS="1")
-    started = time.time()
+    started, cpu, killed = time.time(), None, threading.Event()
+
+    # Wait for the process itself, so that its own CPU time can be journalled
     try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
-                                capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not on PATH")
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice took longer than {timeout} s in {folder}")
+        with open(folder / "stdout.txt", "w") as out, open(folder / "stderr.txt", "w") as err:
+            try:
+                process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, env=env, stdout=out,
+                                           stderr=err, text=True)
+            except FileNotFoundError:
+                raise SimulationError("ngspice is not on PATH")
+            timer = threading.Timer(timeout, lambda: (killed.set(), process.kill()))
+            timer.start()
+            try:
+                _, status, usage = os.wait4(process.pid, 0)
+            finally:
+                timer.cancel()
+            process.returncode = os.waitstatus_to_exitcode(status)
+            cpu = usage.ru_utime + usage.ru_stime
     finally:
-        journal.record("ngspice", time.time() - started, *journal.analyses(deck), detail=folder)
-    log = result.stdout + result.stderr
+        journal.record("ngspice", time.time() - started, *journal.analyses(deck), cpu=cpu, detail=folder)
+    if killed.is_set():
+        raise SimulationError(f"ngspice took longer than {timeout} s in {folder}")
+    log = (folder / "stdout.txt").read_text() + (folder / "stderr.txt").read_text()
     (folder / "ngspice.log").write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode} in {folder}: {first_fatal(log)}")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited with {process.returncode} in {folder}: {first_fatal(log)}")
     fatal = first_fatal(log)
     if fatal:
         raise SimulationError(f"ngspice reported '{fatal}' in {folder}")
@@ -266,9 +278,18 @@ class Session:
         """Run a command that prints 'name = number' lines and return the named values."""
         return read_printed("\n".join(self.command(text)), names)
 
+    def cpu(self):
+        """Return the CPU time of the live process in seconds, from /proc, or None where it cannot be read."""
+        try:
+            fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+            return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+        except (OSError, IndexError, ValueError):
+            return None
+
     def close(self):
         if self.started is not None:
-            journal.record("ngspice", time.time() - self.started, *self.analyses, detail=self.folder)
+            cpu = self.cpu() if self.process.poll() is None else None
+            journal.record("ngspice", time.time() - self.started, *self.analyses, cpu=cpu, detail=self.folder)
             self.started = None
         if self.process.poll() is None:
             try:

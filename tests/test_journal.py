@@ -18,18 +18,21 @@ def test_record_and_summary(tmp_path, monkeypatch):
     path = tmp_path / "journal.tsv"
     monkeypatch.setenv("IFGUARD_JOURNAL", str(path))
     monkeypatch.setenv("IFGUARD_STAGE", "characterise")
-    journal.record("ngspice", 3.0, 2, 1, detail="a\tfolder")
-    journal.record("ngspice", 1.5, 1, 0)
+    journal.record("ngspice", 3.0, 2, 1, cpu=2.0, detail="a\tfolder")
+    journal.record("ngspice", 1.5, 1, 0, cpu=1.0)
+    journal.record("ngspice", 0.5, 0, 1)
     monkeypatch.setenv("IFGUARD_STAGE", "generate")
     journal.record("cp-sat", 0.8, detail="confirm")
     stages = journal.summary(journal.read(path))
     print(f"journal: {stages}", flush=True)
-    assert stages["characterise"]["transients"] == 3 and stages["characterise"]["operating_points"] == 1
-    assert stages["characterise"]["ngspice_s"] == pytest.approx(4.5)
+    assert stages["characterise"]["transients"] == 3 and stages["characterise"]["operating_points"] == 2
+    assert stages["characterise"]["ngspice_s"] == pytest.approx(5.0)
+    assert stages["characterise"]["cpu_s"] == pytest.approx(3.0) and stages["characterise"]["cpu_runs"] == 4
     assert stages["generate"]["solver_s"] == pytest.approx(0.8) and stages["generate"]["processes"] == 0
     lines = journal.lines(stages)
-    assert "| characterise | 2 | 3 | 1 | 1.12 | 4.5 | none |" in lines
-    assert "| generate | 0 | 0 | 0 | none | 0.0 | 0.8 |" in lines
+    # CPU time over the runs whose CPU time is known, wall time over every run
+    assert "| characterise | 3 | 3 | 2 | 0.75 | 1.00 | 3.0 | none |" in lines
+    assert "| generate | 0 | 0 | 0 | none | none | 0.0 | 0.8 |" in lines
 
 
 def test_ngspice_run_is_counted(tmp_path, monkeypatch):
@@ -44,7 +47,7 @@ def test_ngspice_run_is_counted(tmp_path, monkeypatch):
     (one,) = journal.read(path)
     print(f"journal: {one}", flush=True)
     assert (one["stage"], one["tool"], one["transients"], one["operating_points"]) == ("pytest", "ngspice", 2, 1)
-    assert one["seconds"] > 0
+    assert 0 < one["cpu_seconds"] <= one["seconds"] + 0.05
 
 
 def test_nothing_is_written_without_a_journal(tmp_path, monkeypatch):
@@ -55,9 +58,10 @@ def test_nothing_is_written_without_a_journal(tmp_path, monkeypatch):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("generate\tcp-sat\t0\t0\tfast\tconfirm\n", "unreadable line"),
-    ("generate\tcp-sat\t0\t0\n", "unreadable line"),
-    ("pytest\tngspice\t-1\t0\t1.0\t\n", "below zero"),
+    ("generate\tcp-sat\t0\t0\tfast\tnone\tconfirm\n", "unreadable line"),
+    ("generate\tcp-sat\t0\t0\t1.0\tconfirm\n", "unreadable line"),
+    ("pytest\tngspice\t-1\t0\t1.0\t1.0\t\n", "below zero"),
+    ("pytest\tngspice\t1\t0\t1.0\t-0.5\t\n", "below zero"),
 ])
 def test_garbled_journal_fails(tmp_path, text, message):
     path = tmp_path / "journal.tsv"
@@ -68,7 +72,7 @@ def test_garbled_journal_fails(tmp_path, text, message):
 
 def test_unknown_tool_fails(tmp_path):
     path = tmp_path / "journal.tsv"
-    path.write_text("pytest\tnotool\t1\t0\t1.0\t\n")
+    path.write_text("pytest\tnotool\t1\t0\t1.0\tnone\t\n")
     with pytest.raises(JournalError, match="unknown tool 'notool'"):
         journal.summary(journal.read(path))
 
