@@ -125,7 +125,7 @@ block-kit:
 	@cp build/block_kit/results/ihp-sg13g2/ifg_block/base/6_final.odb build/block_kit/results/ihp-sg13g2/ifg_block/base/6_final.gds build/block_kit/
 
 test: all
-	@$(call timed,$(PYTHON) -m pytest -q tests,pytest)
+	@$(call timed,$(PYTHON) -m pytest -q -n $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))') --dist loadgroup tests,pytest)
 	@$(MAKE) --no-print-directory taps
 	@$(MAKE) --no-print-directory hardening
 	@$(call timed,$(PYTHON) -m ifguard.density report --out build/reports/density.md,density)

@@ -532,3 +532,67 @@ plan and are kept here in the project's words.
        a dogleg, and ``test_cycle_with_no_column_for_a_dogleg_fails_naming_its_nets`` fails the
        same pair with no column for one, naming both nets. The plan of the drawn cell has 10
        doglegs.
+
+Fourth review: wave 1 measured, and the wave 2 plan
+---------------------------------------------------
+
+Wave 1 was measured from a fresh clone and read against the wave 2 plan (tie and fill cells, the
+DICE latch and the reset flip-flop, and their cost in CI). These findings changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 38
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M4.1
+     - On one bench with sg13g2_dfrbpq_1 (typ, the datasheet's point) ifg_dice_dff_1 loads CLK
+       with 38.0 fF against 3.3 fF and D with 20.7 fF against 2.1 fF, and the latch and the reset
+       flip-flop would inherit that sizing.
+     - high
+     - One sizing of the DICE family, chosen on the extracted flip-flop before the new cells are
+       drawn, with CLK at most 15 fF and D at most 8 fF as the goal.
+     - Open: no sizing sweep has run (``aim:dice_input_load``).
+   * - M4.2
+     - At 1000 fC on a master node from 200 ps before to 50 ps after CLK rising, with D opposite,
+       Q arrived 0.62 to 1.44 ns after the edge against 175 and 224 ps unstruck, and the study
+       reports no such figure.
+     - medium
+     - The study reports the longest Q delay after a strike across CLK rising at typ and slow, and
+       the user guide states it.
+     - Open: the bench does not report the figure yet (``seu:q_delay_after_strike``).
+   * - W4.1
+     - Wave 1 plus about 310 s, 700 s and 900 s of solve, characterisation and bench for each new
+       DICE cell gives about 6860 s of CI on 2 cores, over the 55 minute budget.
+     - high
+     - Committed wiring plans confirmed from their hint, datasheets that quote the upset and FO4
+       reports, and cheaper simulation held to the slower settings' figures: strike runs that
+       start from the reference's node voltages at a 5 ps step, strikes only in the senses that a
+       node's diffusions allow, and setup, hold and pulse width bisections that start from the
+       committed Liberty's value.
+     - ``tests/test_settings.py`` holds one setup bisection and two strike series to the slower
+       settings, and ``reports/ci-time.md`` gives the measured stage times and the wave 2
+       projection. A projected stage over its budget stays an aim row of ``signoff/pending``.
+   * - W4.2
+     - A shared-enable patch of the latch or a shared-reset patch of the reset flip-flop makes
+       the committed wiring plan stale, so its fault copy must solve, draw, extract and strike
+       again, and a placement that does not route crashes the build.
+     - medium
+     - Both are pytest cases on the schematic that apply the patch to a copy, strike the shared
+       node (the cell must flip) and run the description's check (it must refuse the shared
+       node).
+     - Open: ifg_dice_lat_1 and ifg_dice_dffr_1 are not built (``case:lat_shared_enable`` and
+       ``case:dffr_shared_reset``).
+   * - W4.3
+     - Struck in the plan's sense, a tie's gate node with only n+ diffusion was pulled up to
+       9.83 V at 1000 fC, so the tie bench could not tell a driven output from an undriven one.
+     - medium
+     - Every strike follows the senses that the node's diffusions allow, for the DICE cells too,
+       and the tie is a four-device chain with no second output device.
+     - ``tests/test_seu.py``::``test_strike_senses_follow_the_diffusions`` (an NMOS stack node
+       is only pulled down, a PMOS one only up, an output both ways) and
+       ``tests/test_upset.py``::``test_sweep_leaves_out_the_strikes_that_the_diffusions_cannot_collect``.
+       The tie cells are not built (``cell:ifg_tiehi``, ``cell:ifg_tielo``).

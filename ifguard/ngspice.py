@@ -210,6 +210,17 @@ def read_printed(log, names):
     return found
 
 
+# Phases of a session's CPU time, by the first word of each command
+PHASES = ("load", "operating point", "transient", "output", "setting")
+PHASE_WORDS = {"op": "operating point", "tran": "transient", "wrdata": "output", "meas": "output",
+               "print": "output", "let": "output", "rusage": "output"}
+
+
+def phase_of(text):
+    words = text.split()
+    return PHASE_WORDS.get(words[0].lower() if words else "", "setting")
+
+
 class Session:
     """One ngspice process in pipe mode, driven a command at a time, so that its models load once for many runs.
 
@@ -237,16 +248,19 @@ class Session:
         self.lines = queue.Queue()
         self.reader = threading.Thread(target=self.read, daemon=True)
         self.reader.start()
-        self.command("set num_threads=1")
+        self.phases = {phase: 0.0 for phase in PHASES}
+        self.command("set num_threads=1", phase="load")
 
     def read(self):
         for line in self.process.stdout:
             self.lines.put(line)
         self.lines.put(None)
 
-    def command(self, text):
-        """Run one command; return its output lines."""
+    def command(self, text, phase=None):
+        """Run one command; return its output lines. Its CPU time is added to its phase, by default that of its
+        first word."""
         self.count += 1
+        before = self.cpu() or 0.0
         for index, found in enumerate(journal.analyses(text.splitlines())):
             self.analyses[index] += found
         marker = f"ifguard_done_{self.count}"
@@ -269,6 +283,7 @@ class Session:
             if line.strip() == marker:
                 break
             lines.append(line.rstrip("\n"))
+        self.phases[phase or phase_of(text)] += max(0.0, (self.cpu() or before) - before)
         fatal = first_fatal("\n".join(lines))
         if fatal:
             raise SimulationError(f"ngspice reported '{fatal}' on '{text}' in {self.folder}")

@@ -23,9 +23,12 @@ HIGH, LOW = 0.8, 0.2        # logic levels as shares of VDD
 EDGE = 50e-12               # CLK and D edges
 RECOVER = 3e-9              # time from the strike to the read
 MAX_STEP = 2e-12
+LEAD = 20e-12               # a run that starts from the reference's state begins this long before its strike
 CHARGES = (20e-15, 100e-15, 1000e-15)
 CLK_FALL_DELAYS = (0.0, 100e-12, 300e-12, 600e-12)
 TIME_TOLERANCE = 1e-14      # a waveform may end this much before its window and still cover it
+SETTLE_WINDOW = 200e-12     # a struck node must hold still over this time before the read
+SETTLED = 0.01              # to within this share of VDD
 
 
 class StrikeError(RuntimeError):
@@ -53,6 +56,32 @@ class Cell:
     def node_ref(self, node):
         """Return the node's name in the top level of a deck."""
         return node.lower() if node in self.ports else f"xdut.{self.aliases.get(node, node).lower()}"
+
+    def diffusions(self, node):
+        """Return the kinds of diffusion on node, from the drains and sources of the subcircuit's transistors: "n"
+        for n+ in the substrate, "p" for p+ in NWell."""
+        net = self.aliases.get(node, node).lower()
+        found = set()
+        seen = False
+        for drain, gate, source, model in transistors(self.text.splitlines()[1:-1], "X"):
+            if net in (drain, gate, source):
+                seen = True
+            if net in (drain, source):
+                if "nmos" in model:
+                    found.add("n")
+                elif "pmos" in model:
+                    found.add("p")
+                else:
+                    raise StrikeError(f"{self.name}: transistor model {model} on {node} is neither nmos nor pmos")
+        if not seen:
+            raise StrikeError(f"{self.name}: no transistor of the netlist reaches node {node}")
+        return found
+
+
+def possible(cell, node, sense):
+    """Return whether a strike of sense can happen on node: a pull-down (+1) collects at n+ diffusion in the
+    substrate, a pull-up (-1) at p+ diffusion in NWell."""
+    return ("n" if sense > 0 else "p") in cell.diffusions(node)
 
 
 def read_subckt(path, cell):
@@ -218,6 +247,59 @@ class Run:
         raise StrikeError(f"unknown run kind {self.kind}")
 
 
+@dataclass(frozen=True)
+class Steps:
+    """How a strike run steps through time: the solver's largest step, and whether the run begins LEAD before the
+    strike from the reference run's node voltages there, instead of from the stimulus's first edges."""
+    max_step: float
+    from_state: bool
+
+
+SLOW_STEPS = Steps(MAX_STEP, False)
+STEPS = Steps(5e-12, True)
+
+
+def shifted(points, start, what):
+    """Return waveform points as seen from start, which becomes time 0: the level there, then every later change."""
+    level, later = points[0][1], []
+    for when, value in points[1:]:
+        if when + EDGE <= start:
+            level = value
+        elif when > start:
+            later.append((when - start, value))
+        else:
+            raise StrikeError(f"{what}: an edge at {when * 1e9:.4g} ns is under way at {start * 1e9:.4g} ns, where the "
+                              "run starts from the reference's state")
+    return [(0.0, level)] + later
+
+
+def initial_state(path, cell, what):
+    """Return the .ic lines of the cell's nodes and Q from a file that ngspice's wrnodev wrote; the driven inputs
+    and supplies are left to their sources."""
+    path = Path(path)
+    if not path.is_file():
+        raise StrikeError(f"{what}: ngspice wrote no node voltages {path}")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        words = line.replace("=", " = ").split()
+        try:
+            if len(words) != 4 or words[0] != ".ic" or words[2] != "=" or not words[1].startswith("v("):
+                raise ValueError
+            name, value = words[1][2:-1], float(words[3])
+        except ValueError:
+            raise StrikeError(f"{what}: {path}:{number}: unreadable line: {line.strip()}")
+        if not math.isfinite(value):
+            raise StrikeError(f"{what}: {path}:{number}: {name} is not a finite voltage")
+        if name.startswith("xdut.") or name == "q":
+            found[name] = value
+    missing = [node for node in cell.storage if cell.node_ref(node) not in found]
+    if missing:
+        raise StrikeError(f"{what}: {path} holds no voltage of {', '.join(missing)}")
+    return [f".ic v({name})={value:.9g}" for name, value in sorted(found.items())]
+
+
 def pwl(points, vdd):
     """Return a PWL of level changes at the given times, each edge EDGE long."""
     values = [0.0, points[0][1] * vdd]
@@ -268,19 +350,26 @@ def bench(cell, corner, title, netlist, clk, data, head=None):
     return lines
 
 
-def deck(cell, corner, run, netlist, node=None, sense=1, charges=(0.0,), head=None):
-    """Return a deck of one run: the stimulus, and one transient for each charge on node."""
+def deck(cell, corner, run, netlist, node=None, sense=1, charges=(0.0,), head=None, snapshot=None):
+    """Return a deck of one run: the stimulus, and one transient for each charge on node. With snapshot, the
+    node voltages at that time are written to initial.txt."""
     clk, data, strike, end, _ = run.stimulus()
     title = f"{cell.name} {run.name}" + (f" strike on {node}" if node else " reference")
     lines = bench(cell, corner, title, netlist, clk, data, head=list(head) if head else None) + [".param q=0"]
     lines.append(strike_source(cell.node_ref(node) if node else "strike_open", sense, strike))
     if not node:
         lines.append("rstrike strike_open 0 1k")
-    watched = [probe(cell, name) for name in (cell.nodes + ["Q"] if not node else cell.storage)] + ["v(clk)"]
+    names = cell.nodes + ["Q"] if not node else cell.storage + [node] * (node not in cell.storage)
+    watched = [probe(cell, name) for name in names] + ["v(clk)"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for number, charge in enumerate(charges):
-        lines += [f"alterparam q = {charge:.6g}", "reset", f"tran {MAX_STEP / 4:g} {end:.6g} 0 {MAX_STEP:g}",
-                  f"wrdata strike_{number}.txt {' '.join(watched)}", "destroy all"]
+        lines += [f"alterparam q = {charge:.6g}", "reset"]
+        # Run to the snapshot first, since a stop and resume reads as an interrupted run in the log
+        if snapshot is not None:
+            lines += [f"tran {MAX_STEP / 4:g} {snapshot:.9g} 0 {MAX_STEP:g}", "wrnodev initial.txt", "destroy all",
+                      "reset"]
+        lines.append(f"tran {MAX_STEP / 4:g} {end:.6g} 0 {MAX_STEP:g}")
+        lines += [f"wrdata strike_{number}.txt {' '.join(watched)}", "destroy all"]
     lines += ["quit", ".endc", ".end"]
     return lines, watched, strike, end
 
@@ -307,6 +396,14 @@ class Outcome:
     q_wrong: float = None       # seconds that Q spends past VDD/2 on the wrong side, for runs that hold Q
     q_excursion: float = None   # Q's largest move towards the wrong side, as a share of VDD
     clock_to_q: float = None    # from CLK rising to Q's last edge, for edge runs that take the new bit
+
+
+def drift(times, values, end):
+    """Return how far values move within SETTLE_WINDOW before end: their greatest less their least there."""
+    inside = [value for when, value in zip(times, values) if when >= end - SETTLE_WINDOW - TIME_TOLERANCE]
+    if len(inside) < 2:
+        raise measure.MeasureError(f"fewer than two samples in the last {SETTLE_WINDOW * 1e12:.0f} ps before the read")
+    return max(inside) - min(inside)
 
 
 def check_window(times, values, start, stop, what):
@@ -381,12 +478,15 @@ def q_figures(cell, corner, run, data, strike, end):
     return {"q_wrong": wrong, "q_excursion": excursion}
 
 
-def reference(cell, corner, run, folder, netlist, head=None):
+def reference(cell, corner, run, folder, netlist, head=None, snapshot=False):
     """Run the stimulus with no strike; return the voltage of every node at the strike, the read state and the Q
-    figures. head replaces the deck's header, as in bench."""
+    figures. head replaces the deck's header, as in bench. With snapshot, the node voltages LEAD before the strike
+    are kept in initial.txt, for runs that start there."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    lines, watched, strike, end = deck(cell, corner, run, netlist, head=head)
+    (folder / "initial.txt").unlink(missing_ok=True)
+    start = run.stimulus()[2] - LEAD if snapshot else None
+    lines, watched, strike, end = deck(cell, corner, run, netlist, head=head, snapshot=start)
     try:
         ngspice.run(lines, folder)
         data = ngspice.read_table(folder / "strike_0.txt", watched)
@@ -419,15 +519,24 @@ def strike_node(cell, corner, run, node, sense, state, folder, netlist, charges)
     except SimulationError as error:
         raise StrikeError(f"{cell.name} {run.name} strike on {node} at "
                           f"{', '.join(f'{c * 1e15:g}' for c in charges)} fC: {error}")
-    return [outcome_of(cell, corner, run, node, charge, folder / f"strike_{number}.txt", watched, state, strike, end)
-            for number, charge in enumerate(charges)]
+    return [outcome_of(cell, corner, run, node, charge, folder / f"strike_{number}.txt", watched, state, strike, end,
+                       [node]) for number, charge in enumerate(charges)]
 
 
-def outcome_of(cell, corner, run, node, charge, table, watched, state, strike, end):
-    """Read one strike's table: the stored state against the reference's, and the Q figures."""
-    what = f"{cell.name} {run.name} strike on {node} at {charge * 1e15:.4g} fC"
+def outcome_of(cell, corner, run, node, charge, table, watched, state, strike, end, struck=()):
+    """Read one strike's table: the stored state against the reference's, and the Q figures. The run must reach
+    the read, and every struck node must have settled there."""
+    what = f"{cell.name} {run.name} at {corner.name}, {corner.temp:g} C, strike on {node} at {charge * 1e15:.4g} fC"
     try:
         data = ngspice.read_table(table, watched)
+        if data["time"][-1] < end - TIME_TOLERANCE:
+            raise measure.MeasureError(f"the run ends at {data['time'][-1] * 1e9:.4g} ns, before the read at "
+                                       f"{end * 1e9:.4g} ns")
+        for name in struck:
+            moved = drift(data["time"], data[probe(cell, name)], end)
+            if moved > SETTLED * corner.vdd:
+                raise measure.MeasureError(f"{name} has not settled by the read: it moves {moved * 1e3:.1f} mV in "
+                                           f"the last {SETTLE_WINDOW * 1e12:.0f} ps")
         read = {name: level(data[probe(cell, name)][-1], corner.vdd, f"{what}: {name}") for name in cell.storage}
         figures = q_figures(cell, corner, run, data, strike, end)
     except (SimulationError, measure.MeasureError) as error:
@@ -475,13 +584,20 @@ def sweep(cell, corner, workers, charges=CHARGES, pairs=None, folder=None):
         references = dict(zip([run.name for run, _ in pairs],
                               pool.map(lambda pair: reference(cell, corner, pair[0], folder / pair[0].name / "reference",
                                                               netlist), pairs)))
-        jobs = []
+        jobs, barred = [], 0
         for run, nodes in pairs:
             at_strike, state, _ = references[run.name]
             for node in nodes:
-                jobs.append((run, node, sense_of(cell, corner, run, node, at_strike, state), state))
+                sense = sense_of(cell, corner, run, node, at_strike, state)
+
+                # Leave out a strike that the node's diffusions cannot collect
+                if possible(cell, node, sense):
+                    jobs.append((run, node, sense, state))
+                else:
+                    barred += 1
         print(f"seu: {cell.name} at {corner.process} {corner.temp:g} C: {len(jobs)} ngspice processes, "
-              f"{len(jobs) * len(charges)} strikes", flush=True)
+              f"{len(jobs) * len(charges)} strikes, {barred} left out as their node lacks the diffusion of the sense",
+              flush=True)
 
         def one(job):
             run, node, sense, state = job

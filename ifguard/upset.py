@@ -22,6 +22,7 @@ ROOM = 27.0
 FALL_DELAYS = (100e-12, 300e-12)
 GRID_DELAYS = (0.0, 100e-12, 300e-12, 600e-12)
 BISECT = 0.02
+BISECT_STEPS = 10           # between two charges of the series 2% takes 7; below the first, 9 reach a tenth of it
 OUTPUT_NODES = ("Q", "QNA", "QNB", "QPA", "QPB")     # a cell cannot mask a strike on its own output stage
 KIT_EXTRACTED = Path("build/extracted/kit")
 KIT_STORAGE = {"sg13g2_dlhq_1": ("qint", "qint_b"), "sg13g2_dfrbpq_1": ("net6", "net4", "net5", "net2")}
@@ -34,33 +35,45 @@ RULES = Path("rules/hardening.json")
 class Striker:
     """One ngspice process that strikes one node, or a pair, of one run with one charge after another."""
 
-    def __init__(self, cell, corner, run, nodes, senses, state, folder, head):
+    def __init__(self, cell, corner, run, nodes, senses, state, folder, head, initial=None, steps=seu.STEPS):
         clk, data, self.strike_at, self.end, _ = run.stimulus()
-        self.cell, self.corner, self.run, self.nodes, self.state = cell, corner, run, nodes, state
+        self.cell, self.corner, self.run, self.nodes, self.state, self.steps = cell, corner, run, nodes, state, steps
         title = f"{cell.name} {run.name} strike on {' and '.join(nodes)}"
+
+        # Begin just before the strike, from the reference's node voltages there
+        if steps.from_state:
+            if not initial:
+                raise StrikeError(f"{title}: no node voltages of the reference to start from")
+            start = self.strike_at - seu.LEAD
+            clk, data = (seu.shifted(points, start, f"{title}, {name}") for name, points in (("CLK", clk), ("D", data)))
+            self.strike_at, self.end = seu.LEAD, self.end - start
         lines = seu.bench(cell, corner, title, None, clk, data, head=list(head)) + [".param q=0"]
+        if steps.from_state:
+            lines += initial
         for number, (node, sense) in enumerate(zip(nodes, senses)):
             lines.append(seu.strike_source(cell.node_ref(node), sense, self.strike_at).replace("bstrike", f"bstrike{number}", 1))
         lines.append(".end")
-        self.watched = [seu.probe(cell, name) for name in cell.storage] + ["v(clk)"]
+        struck = [node for node in nodes if node not in cell.storage]
+        self.watched = [seu.probe(cell, name) for name in cell.storage + struck] + ["v(clk)"]
         self.folder = Path(folder)
         self.session = ngspice.Session(lines, folder)
         self.session.command("set wr_singlescale")
         self.session.command("set wr_vecnames")
 
     def strike(self, charge):
-        what = f"{self.cell.name} {self.run.name} strike on {' and '.join(self.nodes)} at {charge * 1e15:.4g} fC"
+        what = (f"{self.cell.name} {self.run.name} at {self.corner.name}, {self.corner.temp:g} C, strike on "
+                f"{' and '.join(self.nodes)} at {charge * 1e15:.4g} fC")
         table = self.folder / "strike.txt"
         table.unlink(missing_ok=True)
         try:
             self.session.command(f"alterparam q = {charge:.6g}")
             self.session.command("reset")
-            self.session.command(f"tran {seu.MAX_STEP / 4:g} {self.end:.6g} 0 {seu.MAX_STEP:g}")
+            self.session.command(f"tran {self.steps.max_step / 4:g} {self.end:.6g} 0 {self.steps.max_step:g}")
             self.session.command(f"wrdata strike.txt {' '.join(self.watched)}")
         except SimulationError as error:
             raise StrikeError(f"{what}: {error}")
         outcome = seu.outcome_of(self.cell, self.corner, self.run, "+".join(self.nodes), charge, table, self.watched,
-                                 self.state, self.strike_at, self.end)
+                                 self.state, self.strike_at, self.end, self.nodes)
         try:
             self.session.command("destroy all")
         except SimulationError as error:
@@ -71,17 +84,22 @@ class Striker:
         self.session.close()
 
 
-def bisect(flips, low, high, share=BISECT):
-    """Return the least charge that flips, to share of itself: low keeps, high flips."""
+def bisect(flips, low, high, share=BISECT, steps=BISECT_STEPS):
+    """Return the least charge that flips, to share of itself: low keeps, high flips. A bisection that has not
+    closed in steps fails."""
     if not low < high:
         raise StrikeError(f"bisection needs a kept charge under a flipping one, not {low:g} and {high:g}")
-    while high - low > share * high:
+    for _ in range(steps):
+        if high - low <= share * high:
+            return high
         middle = (low + high) / 2
         if flips(middle):
             high = middle
         else:
             low = middle
-    return high
+    if high - low <= share * high:
+        return high
+    raise StrikeError(f"bisection did not close to {share:.0%} in {steps} steps: {low:g} keeps, {high:g} flips")
 
 
 @dataclass
@@ -97,6 +115,7 @@ class Series:
     qcrit: float = None         # least flipping charge, to 2%; None where nothing flipped in the range
     counted: bool = True
     undecided: str = None       # why a grid series stopped with a node between the levels
+    impossible: str = None      # why no strike of the series can happen: its node lacks the diffusion of its sense
 
     @property
     def flipped(self):
@@ -107,14 +126,15 @@ class Series:
         return max((o.q_wrong or 0.0 for o in self.outcomes), default=0.0)
 
 
-def strike_series(cell, corner, run, nodes, senses, state, folder, head, charges, kind, counted=True):
+def strike_series(cell, corner, run, nodes, senses, state, folder, head, charges, kind, counted=True, initial=None,
+                  steps=seu.STEPS):
     """Strike with rising charges until one flips; bisect below it. Return the Series."""
     series = Series(cell.name, list(nodes), run.name, kind, run.bit, corner.temp, corner.name, counted=counted)
     for node in nodes:
         if not cell.has(node):
             raise StrikeError(f"{cell.name} {run.name}: node {node} is not in the netlist "
                               f"(charges {charges[0] * 1e15:g} to {charges[-1] * 1e15:g} fC)")
-    striker = Striker(cell, corner, run, nodes, senses, state, folder, head)
+    striker = Striker(cell, corner, run, nodes, senses, state, folder, head, initial, steps)
     try:
         kept = 0.0
         for charge in charges:
@@ -125,7 +145,11 @@ def strike_series(cell, corner, run, nodes, senses, state, folder, head, charges
                     trial = striker.strike(value)
                     series.outcomes.append(trial)
                     return trial.flipped
-                series.qcrit = bisect(flips, kept, charge)
+                try:
+                    series.qcrit = bisect(flips, kept, charge)
+                except StrikeError as error:
+                    raise StrikeError(f"{cell.name} {run.name} at {corner.name}, {corner.temp:g} C, strike on "
+                                      f"{' and '.join(nodes)}: {error}")
                 break
             kept = charge
     finally:
@@ -155,10 +179,13 @@ def kit_cells(folder=KIT_EXTRACTED):
     return cells
 
 
-def reference(cell, corner, run, folder, head):
-    """Run the stimulus with no strike; return the node levels at the strike and the stored state."""
-    at_strike, state, _ = seu.reference(cell, corner, run, folder, None, head=head)
-    return at_strike, state
+def reference(cell, corner, run, folder, head, steps=seu.STEPS):
+    """Run the stimulus with no strike; return the node levels at the strike, the stored state, and the .ic lines
+    that strike runs start from where steps say so."""
+    at_strike, state, _ = seu.reference(cell, corner, run, folder, None, head=head, snapshot=steps.from_state)
+    what = f"{cell.name} {run.name} at {corner.name}, {corner.temp:g} C"
+    initial = seu.initial_state(Path(folder) / "initial.txt", cell, what) if steps.from_state else None
+    return at_strike, state, initial
 
 
 def study_jobs(cell, temp, grid=False):
@@ -227,11 +254,12 @@ def nearest(pairs, node):
 
 # The sweep
 
-def sweep(jobs, corner, head, folder, workers, label, keep_going=False):
+def sweep(jobs, corner, head, folder, workers, label, keep_going=False, steps=seu.STEPS):
     """Run every job's reference once, then one series per job; return the series.
 
-    keep_going records a series whose strike leaves a node between the levels as undecided and goes on, for the
-    grid outside CI; the sign-off bench fails on it.
+    A series whose sense the node's diffusions do not allow is returned as impossible, with no strike. keep_going
+    records a series whose strike leaves a node between the levels as undecided and goes on, for the grid outside
+    CI; the sign-off bench fails on it.
     """
     folder = Path(folder)
     references = {}
@@ -239,15 +267,24 @@ def sweep(jobs, corner, head, folder, workers, label, keep_going=False):
 
     def one_reference(key):
         cell, run = runs[key]
-        return key, reference(cell, corner, run, folder / cell.name / run.name / "reference", head)
+        return key, reference(cell, corner, run, folder / cell.name / run.name / "reference", head, steps)
 
     def one_series(job):
         kind, cell, run, nodes, charges, counted = job
-        at_strike, state = references[(cell.name, run.name)]
+        at_strike, state, initial = references[(cell.name, run.name)]
         senses = [seu.sense_of(cell, corner, run, node, at_strike, state) for node in nodes]
+
+        # Leave out a strike that the node's diffusions cannot collect
+        barred = [f"{node} has no {'n+' if sense > 0 else 'p+'} diffusion to be pulled {'down' if sense > 0 else 'up'}"
+                  for node, sense in zip(nodes, senses) if not seu.possible(cell, node, sense)]
+        if barred:
+            print(f"{label}: {cell.name} {run.name} {'+'.join(nodes)}: not struck, {'; '.join(barred)}", flush=True)
+            return Series(cell.name, list(nodes), run.name, kind, run.bit, corner.temp, corner.name, counted=False,
+                          impossible="; ".join(barred))
         try:
             series = strike_series(cell, corner, run, nodes, senses, state,
-                                   folder / cell.name / run.name / "+".join(nodes), head, charges, kind, counted)
+                                   folder / cell.name / run.name / "+".join(nodes), head, charges, kind, counted,
+                                   initial, steps)
         except StrikeError as error:
             if not keep_going:
                 raise
@@ -411,18 +448,23 @@ def report(args):
              "spaced in log) in one ngspice process, reads every storage node and Q after each strike, and stops at",
              "the first flip. Where a point flips, bisection to 2% gives the critical charge. The pulse is",
              "Q (exp(-t/200 ps) - exp(-t/20 ps)) / 180 ps, against the node's level at the strike, with 1 fF on Q.",
+             "A node is struck only in a sense that its diffusions in the extracted netlist allow: down where it has",
+             "n+ diffusion in the substrate, up where it has p+ diffusion in NWell. A series that would need the other",
+             "sense is left out and listed as not struck.",
              "Q and the inner nodes of its C-element (QNA, QNB, QPA, QPB) are struck and reported, but not counted,",
              "because no cell can mask a strike on its own output stage.", "",
              "## Sign-off figures", "",
-             "| corner | temperature (C) | series | strikes | single-node flips | least critical charge | "
+             "| corner | temperature (C) | series | not struck | strikes | single-node flips | least critical charge | "
              "longest Q glitch after a storage strike (ps) | time (s) | command |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for run in dice:
         single = [s for s in run["series"] if len(s["nodes"]) == 1]
+        barred = sum(1 for s in single if s.get("impossible"))
         values = run["figures"]
-        lines.append(f"| {run['corner']} | {run['temp']:g} | {len(single)} | {sum(len(s['outcomes']) for s in single)} | "
-                     f"{values['single_node_flips']} | {values['qcrit_single_min_fC']:g} fC | "
-                     f"{values['q_glitch_storage_ps']:g} | {run['seconds']:g} | `{run['command']}` under signoff run |")
+        lines.append(f"| {run['corner']} | {run['temp']:g} | {len(single) - barred} | {barred} | "
+                     f"{sum(len(s['outcomes']) for s in single)} | {values['single_node_flips']} | "
+                     f"{values['qcrit_single_min_fC']:g} fC | {values['q_glitch_storage_ps']:g} | {run['seconds']:g} | "
+                     f"`{run['command']}` under signoff run |")
 
     # Storage nodes beside their spacings
     lines += ["", "## Storage nodes", "",
@@ -451,8 +493,10 @@ def report(args):
         for run in room:
             for s in run["series"]:
                 if s["kind"] in kinds:
+                    result = (f"not struck: {s['impossible']}" if s.get("impossible") else
+                              fc(s["qcrit"]) if s["qcrit"] else "kept at both")
                     lines.append(f"| {s['nodes'][0]} | {s['run'].rsplit('_bit', 1)[0]} | {s['bit']} | "
-                                 f"{'yes' if s['counted'] else 'no'} | {fc(s['qcrit']) if s['qcrit'] else 'kept at both'} |")
+                                 f"{'yes' if s['counted'] else 'no'} | {result} |")
 
     # Two-node strikes
     lines += ["", "## Two-node strikes", ""]
@@ -488,12 +532,14 @@ def report(args):
               "Every run above at 8 charges, with CLK falling 0, 100, 300 and 600 ps after the strike starts, on the",
               "netlist in build/extracted.", ""]
     if grids:
-        lines += ["| corner | temperature (C) | series | single-node flips | undecided | least critical charge | "
-                  "longest Q glitch after a storage strike (ps) | time (s) | command |",
-                  "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+        lines += ["| corner | temperature (C) | series | not struck | single-node flips | undecided | "
+                  "least critical charge | longest Q glitch after a storage strike (ps) | time (s) | command |",
+                  "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
         for run in sorted(grids, key=lambda run: (run["corner"], run["temp"])):
             values = run["figures"]
-            lines.append(f"| {run['corner']} | {run['temp']:g} | {len(run['series'])} | {values['single_node_flips']} | "
+            barred = sum(1 for s in run["series"] if s.get("impossible"))
+            lines.append(f"| {run['corner']} | {run['temp']:g} | {len(run['series']) - barred} | {barred} | "
+                         f"{values['single_node_flips']} | "
                          f"{values.get('undecided', 0)} | {values['qcrit_single_min_fC']:g} fC | "
                          f"{values['q_glitch_storage_ps']:g} | {run['seconds']:g} | `{run['command']}` |")
         flips = [(run, s) for run in grids for s in run["series"] if s["qcrit"] is not None]

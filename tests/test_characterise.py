@@ -92,6 +92,42 @@ def test_bisection_without_a_boundary_fails(outcome):
         measure.bisect(lambda value: outcome, 0.0, 1.0, steps=4)
 
 
+@pytest.mark.parametrize("boundary", [0.0004, 1.37, 3.7, 5.0, 9.9996])
+@pytest.mark.parametrize("guess", [0.5, 3.6, 3.8, 9.5])
+def test_bisection_near_a_guess_gives_what_bisection_gives(boundary, guess):
+    calls = []
+
+    def passes(value):
+        calls.append(value)
+        return value >= boundary
+
+    plain = measure.bisect(passes, 0.0, 10.0, steps=14)
+    plain_calls, calls[:] = len(calls), []
+    near = measure.bisect_near(passes, 0.0, 10.0, 14, guess, depth=8)
+    print(f"bisect near {guess}: boundary {boundary}, {len(calls)} evaluations against {plain_calls}", flush=True)
+    assert near == plain
+    assert len(set(calls)) == len(calls)
+
+
+def test_bisection_near_a_good_guess_runs_less():
+    calls = []
+    near = measure.bisect_near(lambda value: calls.append(value) or value >= 3.7, 0.0, 10.0, 14, 3.71, depth=8)
+    print(f"bisect near 3.71: {len(calls)} evaluations against 16", flush=True)
+    assert near == measure.bisect(lambda value: value >= 3.7, 0.0, 10.0, 14)
+    assert len(calls) == 2 + 14 - 8
+
+
+@pytest.mark.parametrize("outcome", [True, False])
+def test_bisection_near_a_guess_without_a_boundary_fails(outcome):
+    with pytest.raises(MeasureError, match="no boundary"):
+        measure.bisect_near(lambda value: outcome, 0.0, 1.0, 4, 0.5, depth=2)
+
+
+def test_bisection_near_a_guess_in_the_other_order_gives_what_bisection_gives():
+    near = measure.bisect_near(lambda value: value <= 3.7, 0.0, 10.0, 14, 3.7, depth=8)
+    assert near == measure.bisect(lambda value: value <= 3.7, 0.0, 10.0, 14)
+
+
 def synthetic_edge(rising_output, load, leakage_amps=1e-9, cin=5e-15):
     """Return wrdata columns of an inverter edge whose supply only charges the load, plus a steady leakage."""
     times, step, response = rc_step(not rising_output)

@@ -16,6 +16,9 @@ TOP = "ifg_density_block"
 SIDE_UM = 806
 DRC_TIMEOUT = 600
 
+# Keep the module on one xdist worker, so that the density deck of its module fixture runs once
+pytestmark = pytest.mark.xdist_group("density_deck")
+
 # What each block must show, and what it shows today
 BLOCKS = {
     "ifg_buf_4": {"must_pass": ("AFil.g1", "AFil.g3"), "expected": ("GFil.g",)},

@@ -156,3 +156,72 @@ def test_clock_to_q_against_a_plain_measure(tmp_path):
     measured = ngspice.read_printed(ngspice.run(plain_deck(corner, lines), tmp_path), ["clock_to_q"])["clock_to_q"]
     print(f"clock to Q: plain measure {measured * 1e12:.1f} ps, Liberty {expected * 1e12:.1f} ps", flush=True)
     assert measured == pytest.approx(expected, rel=0.02, abs=2e-12)
+
+
+# Bisections that start from the committed Liberty's value
+
+# Without a value the bisection runs both ends and 8 halvings; a value that holds needs the ends of the last
+# bracket only, and one that has moved costs at most two runs for each of the 8 levels it climbs
+@pytest.mark.parametrize("committed, most", [(None, 10), (125e-12, 2), (160e-12, 18), (90e-12, 18)],
+                         ids=["no value", "value that holds", "value 35 ps high", "value 35 ps low"])
+def test_bisection_from_a_committed_value_finds_the_same_result(committed, most):
+    plain_bench, run = fake_bench(123.4e-12)
+    point = Point("setup", "rise", 0, 1)
+    plain = sequential.bisect_point(plain_bench, point, run, 0.0, 100e-12 + 100e-12, 8)
+    bench, run = fake_bench(123.4e-12)
+    value = plain if committed == 125e-12 else committed
+    found = sequential.bisect_point(bench, point, run, 0.0, 200e-12, 8, committed=value)
+    print(f"bisection from {value}: {found * 1e12:.3f} ps in {bench.runs} runs, {plain_bench.runs} without it",
+          flush=True)
+    assert found == plain
+    assert bench.runs <= most
+
+
+def test_bisection_from_a_committed_value_outside_the_bracket_widens_as_before():
+    plain_bench, run = fake_bench(230e-12)
+    plain = sequential.bisect_point(plain_bench, Point("setup", "rise", 1, 1), run, 0.0, 100e-12, 7)
+    bench, run = fake_bench(230e-12)
+    found = sequential.bisect_point(bench, Point("setup", "rise", 1, 1), run, 0.0, 100e-12, 7, committed=plain)
+    print(f"widened bisection: {bench.runs} runs from the committed value, {plain_bench.runs} without", flush=True)
+    assert found == plain and bench.runs < plain_bench.runs
+
+
+def test_bisection_from_a_committed_value_with_too_few_steps_fails():
+    bench, run = fake_bench(50e-12)
+    with pytest.raises(SequentialError, match="wider than 1 ps after 3 steps"):
+        sequential.bisect_point(bench, Point("setup", "fall", 1, 1), run, 0.0, 100e-12, 3, committed=52e-12)
+
+
+TYPICAL = SimpleNamespace(name="typ_1p20V_25C")
+
+
+def test_hints_read_the_committed_tables():
+    found = sequential.hints(CELL, TYPICAL, ROOT / "lib")
+    print(f"hints: {sorted(found)}", flush=True)
+    assert sorted(found) == [("high", "high"), ("hold", "fall"), ("hold", "rise"), ("low", "low"),
+                             ("setup", "fall"), ("setup", "rise")]
+    assert all(len(row) == 3 for row in found[("setup", "rise")]) and len(found[("high", "high")]) == 3
+    assert 10e-12 < found[("setup", "rise")][0][0] < 1e-9
+
+
+def test_missing_committed_liberty_gives_no_hints(tmp_path):
+    assert sequential.hints(CELL, TYPICAL, tmp_path) == {}
+
+
+def test_garbled_committed_liberty_fails(tmp_path):
+    text = (ROOT / "lib" / "ifguard_typ_1p20V_25C.lib").read_text()
+    (tmp_path / "ifguard_typ_1p20V_25C.lib").write_text(text[: len(text) // 2])
+    with pytest.raises(SequentialError, match="ifg_dice_dff_1 typ_1p20V_25C: committed Liberty"):
+        sequential.hints(CELL, TYPICAL, tmp_path)
+
+
+def test_committed_table_of_the_wrong_width_fails(tmp_path):
+    # Cut the first setup table to two rows of its three
+    text = (ROOT / "lib" / "ifguard_typ_1p20V_25C.lib").read_text()
+    start = text.index("values (", text.index("timing_type : setup_rising;"))
+    stop = text.index(");", start)
+    rows = text[start:stop].split("\n")
+    cut = "\n".join(rows[:2] + [rows[2].replace(", \\", " \\")] + rows[4:])
+    (tmp_path / "ifguard_typ_1p20V_25C.lib").write_text(text[:start] + cut + text[stop:])
+    with pytest.raises(SequentialError, match="rows do not fit its index|is not 3 wide"):
+        sequential.hints(CELL, TYPICAL, tmp_path)

@@ -54,10 +54,13 @@ def tiny_cell(folder):
 HELD = {"HIGH": 1, "LOW": 0, "Q": 1}
 
 
-def held_output(high=1.2, low=0.0, q=1.2, stop=4.6e-9, columns="v(high) v(low) v(q) v(clk)"):
-    """Return wrdata text of the tiny cell through a hold_clk_high run, its nodes moving to the given ends."""
+def held_output(high=1.2, low=0.0, q=1.2, stop=4.6e-9, columns="v(high) v(low) v(q) v(xdut.inner) v(clk)",
+                inner=0.0):
+    """Return wrdata text of the tiny cell through a hold_clk_high run, its nodes moving to the given ends; the struck
+    node INNER moves to inner over the last 100 ps."""
     rows = [f" time {columns}"]
-    for when, values in ((0.0, (1.2, 0.0, 1.2, 1.2)), (1.6e-9, (1.2, 0.0, 1.2, 1.2)), (stop, (high, low, q, 1.2))):
+    for when, values in ((0.0, (1.2, 0.0, 1.2, 0.0, 1.2)), (1.6e-9, (1.2, 0.0, 1.2, 0.0, 1.2)),
+                         (stop - 0.1e-9, (high, low, q, 0.0, 1.2)), (stop, (high, low, q, inner, 1.2))):
         rows.append(f" {when:.6g} " + " ".join(f"{value:.6g}" for value in values[:len(columns.split())]))
     return "\n".join(rows) + "\n"
 
@@ -120,7 +123,7 @@ def fake_output(text):
 
 def test_garbled_output_names_node_and_charge(tmp_path, monkeypatch):
     cell = tiny_cell(tmp_path)
-    garbled = held_output().replace(" 4.6e-09 1.2 0 1.2 1.2", " 4.6e-09 1.2 0.0O 1.2 1.2")
+    garbled = held_output().replace(" 4.6e-09 1.2 0 1.2 0 1.2", " 4.6e-09 1.2 0.0O 1.2 0 1.2")
     monkeypatch.setattr(ngspice, "run", fake_output(garbled))
     with pytest.raises(StrikeError, match="strike on INNER at 1000 fC: .*unreadable line"):
         seu.strike_node(cell, CORNER, seu.Run("hold_clk_high", 1), "INNER", 1, HELD, tmp_path,
@@ -137,20 +140,36 @@ def test_unreadable_state_names_node_and_charge(tmp_path, monkeypatch):
 
 def test_output_without_q_names_node_and_charge(tmp_path, monkeypatch):
     cell = tiny_cell(tmp_path)
-    monkeypatch.setattr(ngspice, "run", fake_output(held_output(columns="v(high) v(low) v(clk)")))
+    monkeypatch.setattr(ngspice, "run", fake_output(held_output(columns="v(high) v(low) v(xdut.inner) v(clk)")))
     with pytest.raises(StrikeError, match=r"strike on INNER at 100 fC: .*header .* is not time v\(high\) v\(low\) v\(q\)"):
         seu.strike_node(cell, CORNER, seu.Run("hold_clk_high", 1), "INNER", 1, HELD, tmp_path,
                         tmp_path / "n.sp", (100e-15,))
 
 
-def test_output_that_ends_before_the_window_names_node_and_charge(tmp_path, monkeypatch):
-    # The window of a hold run ends 3 ns after the strike at 1.6 ns
+def test_output_that_ends_before_the_read_names_corner_node_and_charge(tmp_path, monkeypatch):
+    # A hold run reads its state 3 ns after the strike at 1.6 ns
     cell = tiny_cell(tmp_path)
     monkeypatch.setattr(ngspice, "run", fake_output(held_output(stop=4.5e-9)))
-    with pytest.raises(StrikeError, match="strike on INNER at 1000 fC: Q: the waveform covers 0 to 4.5 ns, "
-                                          "not the window 1.6 to 4.6 ns"):
+    with pytest.raises(StrikeError, match="tiny hold_clk_high_bit1 at typ_1p20V_25C, 27 C, strike on INNER at 1000 fC: "
+                                          "the run ends at 4.5 ns, before the read at 4.6 ns"):
         seu.strike_node(cell, CORNER, seu.Run("hold_clk_high", 1), "INNER", 1, HELD, tmp_path,
                         tmp_path / "n.sp", (1000e-15,))
+
+
+@pytest.mark.parametrize("inner, fails", [(0.011, False), (0.013, True)])
+def test_struck_node_that_has_not_settled_by_the_read_fails(tmp_path, monkeypatch, inner, fails):
+    # A struck node may move 1% of the 1.2 V supply, 12 mV, over the last 200 ps
+    cell = tiny_cell(tmp_path)
+    monkeypatch.setattr(ngspice, "run", fake_output(held_output(inner=inner)))
+    strike = lambda: seu.strike_node(cell, CORNER, seu.Run("hold_clk_high", 1), "INNER", 1, HELD, tmp_path,
+                                     tmp_path / "n.sp", (1000e-15,))
+    if fails:
+        with pytest.raises(StrikeError, match="at typ_1p20V_25C, 27 C, strike on INNER at 1000 fC: INNER has not "
+                                              "settled by the read: it moves 13.0 mV in the last 200 ps"):
+            strike()
+    else:
+        [outcome] = strike()
+        assert not outcome.flipped
 
 
 @pytest.mark.parametrize("first, second", [(1, 0), (0, 1)])
@@ -331,3 +350,87 @@ def test_extracted_netlist_without_a_struck_node_fails_naming_it(tmp_path):
 def test_missing_extracted_netlist_fails(tmp_path):
     with pytest.raises(StrikeError, match="missing extracted netlist"):
         seu.extracted_cell(tmp_path / "none.spice")
+
+
+# Strike senses from the diffusions of the netlist
+
+def stacked_cell():
+    path = Path(__file__).parent / "cases" / "stacked_inverter.cdl"
+    text, ports, nodes = seu.spice_of_cdl(seu.read_subckt(path, "stacked_inverter"), "stacked_inverter")
+    return seu.Cell("stacked_inverter", ports, nodes, text, ["Y"], [], [])
+
+
+@pytest.mark.parametrize("node, down, up", [("Y", True, True), ("NMID", True, False), ("PMID", False, True)])
+def test_strike_senses_follow_the_diffusions(node, down, up):
+    # A pull-down needs n+ diffusion in the substrate, a pull-up p+ diffusion in NWell
+    cell = stacked_cell()
+    print(f"senses: {node} has {sorted(cell.diffusions(node))}", flush=True)
+    assert (seu.possible(cell, node, 1), seu.possible(cell, node, -1)) == (down, up)
+
+
+def test_gate_only_net_takes_no_strike():
+    cell = stacked_cell()
+    assert cell.diffusions("A") == set()
+    assert not seu.possible(cell, "A", 1) and not seu.possible(cell, "A", -1)
+
+
+def test_node_that_no_transistor_reaches_fails():
+    with pytest.raises(StrikeError, match="no transistor of the netlist reaches node NOSUCH"):
+        seu.possible(stacked_cell(), "NOSUCH", 1)
+
+
+def test_transistor_of_neither_kind_fails():
+    cell = stacked_cell()
+    cell.text = cell.text.replace("sg13_lv_nmos", "nokit_mosvar", 1)
+    with pytest.raises(StrikeError, match="transistor model nokit_mosvar on Y is neither nmos nor pmos"):
+        cell.diffusions("Y")
+
+
+def test_extracted_write_stack_nodes_have_one_diffusion():
+    # Read the extracted flip-flop: storage nodes have both kinds, a write stack node one
+    cell = seu.extracted_cell()
+    for node in cell.master + cell.slave:
+        assert cell.diffusions(node) == {"n", "p"}, node
+    assert cell.diffusions("MWN0") == {"n"} and cell.diffusions("MWP0") == {"p"}
+
+
+# Runs that start from the reference's state
+
+def test_shifted_waveform_starts_at_its_level_there():
+    points = [(0.0, 0), (1.0e-9, 1), (2.5e-9 + 50e-12, 0)]
+    assert seu.shifted(points, 2.48e-9, "CLK") == [(0.0, 1), (pytest.approx(70e-12), 0)]
+
+
+def test_shifted_waveform_refuses_an_edge_under_way():
+    with pytest.raises(StrikeError, match="CLK: an edge at 1 ns is under way at 1.02 ns"):
+        seu.shifted([(0.0, 0), (1.0e-9, 1)], 1.02e-9, "CLK")
+
+
+def write_initial(folder, lines):
+    path = folder / "initial.txt"
+    path.write_text("* Intermediate Transient Solution\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def test_initial_state_keeps_the_cell_and_q(tmp_path):
+    # Leave the driven ports and the supplies to their sources
+    cell = seu.Cell("tiny", ["HIGH", "LOW", "Q", "VDD", "VSS"], ["INNER"], "", ["INNER", "Q"], [], [])
+    lines = [".ic v(high) = 1.2", ".ic v(low) = 0", ".ic v(q) = 1.19", ".ic v(xdut.inner) = 0.01", ".ic v(vdd) = 1.2"]
+    found = seu.initial_state(write_initial(tmp_path, lines), cell, "case")
+    assert found == [".ic v(q)=1.19", ".ic v(xdut.inner)=0.01"]
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([".ic v(q) = 1.1x"], "unreadable line: .ic v\\(q\\) = 1.1x"),
+    ([".ic q = 1.1"], "unreadable line"),
+    ([".ic v(xdut.inner) = 0.0"], "holds no voltage of Q"),
+    ([".ic v(q) = nan"], "q is not a finite voltage")])
+def test_garbled_initial_state_fails(tmp_path, lines, message):
+    cell = seu.Cell("tiny", ["Q"], ["INNER"], "", ["Q"], [], [])
+    with pytest.raises(StrikeError, match=f"case: .*{message}"):
+        seu.initial_state(write_initial(tmp_path, lines), cell, "case")
+
+
+def test_missing_initial_state_fails(tmp_path):
+    with pytest.raises(StrikeError, match="case: ngspice wrote no node voltages"):
+        seu.initial_state(tmp_path / "initial.txt", seu.Cell("tiny", ["Q"], [], "", ["Q"], [], []), "case")

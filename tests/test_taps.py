@@ -13,6 +13,9 @@ from ifguard.taps import MATCH, MISMATCH, TapCheckError, check_cell, judge, ring
 
 ACTIV, PSD, SUBSTRATE, TEXT = (1, 0), (14, 0), (40, 0), (63, 0)
 
+# Keep the module on one xdist worker, so that the LVS runs of its module fixture are made once
+pytestmark = pytest.mark.xdist_group("taps")
+
 
 def schematic(cell):
     return ROOT / "cells" / cell / f"{cell}.cdl"

@@ -320,9 +320,12 @@ def run_flop(job, folder, setup):
             return sequential.clock_row(bench, job.slew_index, slews, loads)
         if job.kind == "constraint":
             kind, edge = job.name.split("_")
-            return sequential.constraint_table(bench, kind, edge)
+            hint = sequential.hints(job.cell, job.corner).get((kind, edge))
+            return sequential.constraint_table(bench, kind, edge, hint)
         if job.kind == "pulse":
-            return sequential.pulse_table(bench, job.name.split("_")[1])
+            level = job.name.split("_")[1]
+            hint = sequential.hints(job.cell, job.corner).get((level, level))
+            return sequential.pulse_table(bench, level, hint)
         return sequential.data_runs(bench, slews)
     finally:
         bench.close()

@@ -86,6 +86,51 @@ def bisect(passes, low, high, steps):
     return (low, high) if low_passes else (high, low)
 
 
+def bisect_near(passes, low, high, steps, guess, depth):
+    """Return what bisect returns for outcomes that pass above a boundary and fail below it, in fewer runs where
+    guess lies near the boundary.
+
+    The search starts at the interval of bisect's own halvings, depth steps down, that holds guess, and climbs
+    through the larger intervals that hold it until one has a failing low end and a passing high end. From there it
+    halves as bisect would, so that every value it runs is one that bisect could run. Where no interval brackets the
+    boundary that way, bisect itself runs, on the outcomes already known.
+    """
+    known = {}
+
+    def outcome(value):
+        if value not in known:
+            known[value] = passes(value)
+        return known[value]
+
+    # Leave a guess outside the bracket to bisect, whose two ends then tell that the bracket misses
+    if not min(low, high) < guess < max(low, high):
+        return bisect(outcome, low, high, steps)
+
+    # Halve towards guess, keeping every interval on the way
+    intervals = [(low, high)]
+    for _ in range(max(0, min(depth, steps))):
+        a, b = intervals[-1]
+        middle = 0.5 * (a + b)
+        intervals.append((a, middle) if guess < middle else (middle, b))
+
+    # Climb until an interval fails at its low end and passes at its high end
+    for level in range(len(intervals) - 1, -1, -1):
+        a, b = intervals[level]
+        if outcome(b) and not outcome(a):
+            break
+    else:
+        return bisect(outcome, low, high, steps)
+
+    # Halve the rest of the way
+    for _ in range(steps - level):
+        middle = 0.5 * (a + b)
+        if outcome(middle):
+            b = middle
+        else:
+            a = middle
+    return b, a
+
+
 def finite(value, what):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{what} is not a finite number: {value}")

@@ -2,9 +2,10 @@
 
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 from .. import ngspice
-from . import measure
+from . import liberty, measure
 
 # Flip-flops: clock, data and output pins; the output takes the data at the clock's rising edge
 FLOPS = {"ifg_dice_dff_1": ("CLK", "D", "Q")}
@@ -28,6 +29,53 @@ NEAR = 50e-12               # half bracket from a neighbour's result, plus half 
 
 class SequentialError(RuntimeError):
     pass
+
+
+COMMITTED = Path("lib")
+
+
+def hints(cell, corner, folder=COMMITTED):
+    """Return the setup, hold and pulse width tables of the cell in the committed Liberty of the corner, in
+    seconds, keyed as (kind, edge). They are only guesses for the bisections, which find the same values without
+    them, so a Liberty or cell that is not there yet gives none."""
+    path = Path(folder) / f"ifguard_{corner.name}.lib"
+    if not path.is_file():
+        print(f"characterise: {cell} {corner.name}: no committed {path}, so the bisections start without guesses",
+              flush=True)
+        return {}
+    try:
+        group = liberty.read(path).cell(cell)
+    except liberty.LibertyError as error:
+        raise SequentialError(f"{cell} {corner.name}: committed Liberty: {error}")
+    if group is None:
+        print(f"characterise: {cell} {corner.name}: {path} has no cell {cell}, so the bisections start without guesses",
+              flush=True)
+        return {}
+    found = {}
+    kinds = {"setup_rising": "setup", "hold_rising": "hold", "min_pulse_width": "pulse"}
+    for pin in group.children("pin"):
+        for timing in pin.children("timing"):
+            kind = kinds.get(timing.attributes.get("timing_type"))
+            if kind is None:
+                continue
+            for table in timing.groups:
+                edge = {"rise_constraint": "rise", "fall_constraint": "fall"}.get(table.kind)
+                if edge is None:
+                    continue
+                try:
+                    values = liberty.Table.of(table).values
+                except liberty.LibertyError as error:
+                    raise SequentialError(f"{cell} {corner.name}: committed Liberty {path}: {error}")
+                seconds = [[value * 1e-9 for value in row] for row in values]
+                size = len(CONSTRAINT_SLEWS)
+                if len(seconds[0]) != size or (kind != "pulse" and len(seconds) != size):
+                    raise SequentialError(f"{cell} {corner.name}: committed Liberty {path}: "
+                                          f"{timing.attributes.get('timing_type')} {table.kind} is not {size} wide")
+                if kind == "pulse":
+                    found[("high" if edge == "rise" else "low", "high" if edge == "rise" else "low")] = seconds[0]
+                else:
+                    found[(kind, edge)] = seconds
+    return found
 
 
 @dataclass
@@ -202,15 +250,28 @@ def pulse_run(bench, point, width):
 WIDENINGS = 2               # times that a bracket which misses its answer grows fourfold before the table fails
 
 
-def bisect_point(bench, point, run, low, high, steps, widenings=WIDENINGS):
+def bisect_point(bench, point, run, low, high, steps, widenings=WIDENINGS, committed=None):
     """Find the least passing value of point between low and high in a fixed count of steps, to RESOLUTION.
 
-    A bracket whose ends both pass or both fail grows fourfold about its centre, at most widenings times.
+    A bracket whose ends both pass or both fail grows fourfold about its centre, at most widenings times. Where the
+    committed Liberty's value is given, each bisection starts from its last bracket that would hold that value,
+    which gives the same result in two runs while the value still holds and in more where it has moved.
     """
     where = f"{bench.corner.name}: {point.label}"
+    known = {}
+
+    def passes(value):
+        if value not in known:
+            known[value] = run(bench, point, value)
+        return known[value]
+
     for attempt in range(widenings + 1):
         try:
-            passing, failing = measure.bisect(lambda value: run(bench, point, value), low, high, steps)
+            if committed is None or not low < high:
+                passing, failing = measure.bisect(passes, low, high, steps)
+            else:
+                guess = committed - GUARD - (high - low) / 2 ** steps / 2
+                passing, failing = measure.bisect_near(passes, low, high, steps, guess, steps)
             break
         except measure.MeasureError as error:
             if attempt == widenings:
@@ -248,11 +309,12 @@ def bracket(previous, point):
     return low, high, steps_for(high - low)
 
 
-def constraint_table(bench, kind, edge):
+def constraint_table(bench, kind, edge, hint=None):
     """Fill one 3 by 3 table of setup or hold, each point from its neighbour's result; return the points.
 
     Where the row above is known, the point is expected to move from its left neighbour as the row above moved,
-    and its bracket is NEAR on either side of that.
+    and its bracket is NEAR on either side of that. A hint, the table of the committed Liberty, gives each
+    bisection its guess.
     """
     points = {}
     for data_index in range(len(CONSTRAINT_SLEWS)):
@@ -266,18 +328,21 @@ def constraint_table(bench, kind, edge):
                 steps = steps_for(high - low)
             else:
                 low, high, steps = bracket(previous, point)
-            point.value = bisect_point(bench, point, constraint_run, low, high, steps)
+            committed = hint[data_index][clock_index] if hint else None
+            point.value = bisect_point(bench, point, constraint_run, low, high, steps, committed=committed)
             points[(data_index, clock_index)] = point
     return [[points[(i, j)].value for j in range(len(CONSTRAINT_SLEWS))] for i in range(len(CONSTRAINT_SLEWS))]
 
 
-def pulse_table(bench, level):
-    """Fill the least pulse width of CLK at each clock slew, each from its neighbour's result."""
+def pulse_table(bench, level, hint=None):
+    """Fill the least pulse width of CLK at each clock slew, each from its neighbour's result, with the committed
+    Liberty's row as the guesses where it is given."""
     values, previous = [], None
     for clock_index in range(len(CONSTRAINT_SLEWS)):
         point = Point(level, level, 0, clock_index)
         low, high, steps = bracket(previous, point)
-        point.value = bisect_point(bench, point, pulse_run, low, high, steps)
+        committed = hint[clock_index] if hint else None
+        point.value = bisect_point(bench, point, pulse_run, low, high, steps, committed=committed)
         values.append(point.value)
         previous = point
     return values

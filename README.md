@@ -34,7 +34,9 @@ Two commands do everything on a fresh machine:
     make test     # build, run the project's tests, then `signoff run signoff/ifguard.toml`
 
 `make test` runs pytest, the tap check, the hardening deck, the density measurement and then the sign-off, and fails
-when any of them fails. The sign-off is the `signoff` command, which this project needs and does
+when any of them fails. Pytest runs one pytest-xdist worker for each core that the process may use,
+and keeps the tests of the tap check and of the density deck each on one worker, so that their
+costly fixtures run once. The sign-off is the `signoff` command, which this project needs and does
 not provide. Only a run whose last line reads `SIGNOFF PASS` is signed off. Today the run ends in `SIGNOFF OPEN`, because every item that fails is
 on the pending list, and no release may be cut while `signoff/pending` holds a row.
 
@@ -168,8 +170,18 @@ Sign-off runs the upset study of ifg_dice_dff_1 as its bench `seu_dice_dff_1`
 (`benches/seu_dice_dff_1.sh`, which runs `python -m ifguard.upset bench`) on the netlist that
 `signoff extract` writes. The bench strikes one node at a time with the double-exponential pulse
 of `ifguard/seu.py` (20 ps rise, 200 ps fall, carrying exactly the charge), against the node's
-level at the strike. One ngspice process runs each series of rising charges, reads every storage
-node and Q after each strike, stops at the first flip and bisects below it to 2%.
+level at the strike, and only in a sense that the node's diffusions in the extracted netlist allow:
+down where it has n+ diffusion (an NMOS drain or source), up where it has p+ diffusion (a PMOS drain
+or source). A write stack node between two NMOS is therefore never pulled up, and such a series is
+listed as not struck. One ngspice process runs each series of rising charges, reads every storage
+node and Q after each strike, stops at the first flip and bisects below it to 2% in at most 10
+steps. Each reference run without a strike writes the node voltages 20 ps before the strike, and
+every strike run starts there from those voltages, with a largest step of 5 ps. The strike run
+must reach the read 3 ns after the strike, and the struck node must move less than 1% of VDD in
+the last 200 ps before it, or the bench fails naming the cell, corner, run and charge.
+`tests/test_settings.py` holds a strike series of sg13g2_dfrbpq_1 that flips and one of
+ifg_dice_dff_1 that keeps to the same outcomes and critical charge as full runs from time 0 with a
+2 ps step.
 
 | runs | nodes | charges | temperatures |
 | --- | --- | --- | --- |
@@ -238,13 +250,15 @@ through a pipe.
 | setup and hold | 3 data slews by 3 clock slews (18.6, 516.4 and 2507.4 ps), by bisection to 1 ps on whether Q takes the new bit, or keeps the old one, 0.8 ns after the edge; a Q between 20% and 80% of VDD counts as not taken; 2 ps are added to the bisected value |
 | least pulse width | CLK high and CLK low at the 3 clock slews, by the same bisection on whether Q takes D |
 | bisection | from the first grid point in a 1.6 ns bracket, then from the neighbour's result, moved where the row above moved, a bracket that misses grows fourfold at most twice; a fixed count of steps, and a table that cannot bracket its answer fails naming the corner and grid point |
+| committed values | each bisection starts at the last bracket that would hold the value of the committed Liberty in `lib/`, and climbs to larger brackets of the same halvings until one fails at its low end and passes at its high end; it runs only values that the plain bisection could run, so it finds the same result, in two runs where the value still holds |
 | pin capacitance | charge over swing of CLK from the clock-to-Q runs and of D with CLK low and high |
 | energy of edges that move no output | CLK rising and falling with D equal to Q, and D in each clock level |
 | leakage | an operating point of each of the 8 states of CLK, D and Q, seeded with the levels of the stored bit; a transient cannot give it, since the stack nodes between two off transistors settle through leakage for microseconds |
 
 `tests/test_sequential.py` checks one setup figure against a plain ngspice deck that sweeps the data
 edge in 5 ps steps, and one clock-to-Q figure against a plain `meas`, both on the extracted
-netlist.
+netlist. `tests/test_settings.py` bisects one setup figure with and without the committed value
+and holds the two within 0.5% or 0.5 ps.
 
 `make model` writes one Verilog module per cell. Every specify delay is the typical corner's table
 entry at an input slew of 96.6 ps and the second load of the cell's grid, and the file names that
