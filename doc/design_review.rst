@@ -94,10 +94,10 @@ Findings of the first review
        sign-off bench ``seu_dice_dff_1``. One ngspice process covers a table row with one
        thread. The budget is set for 2 cores.
      - ``reports/ci-time.md``, the stage times of a real ``.ci/run`` on 2 cores, which now runs
-       the block flow in ``make test`` and the upset study in ``signoff run``. The stages over
-       their budget stand in ``signoff/pending`` as ``aim:generate_time``,
-       ``aim:characterise_time`` and ``aim:pytest_time``. ``.ci/run`` prints the time of each
-       stage and of the whole run, and no check fails a run that is over the limit.
+       the block flow in ``make test`` and the upset study in ``signoff run``. The datasheet
+       stage, over its wave 2 budget, stands in ``signoff/pending`` as ``aim:datasheet_time``.
+       ``.ci/run`` prints the time of each stage and of the whole run, and no check fails a run
+       that is over the limit.
    * - R7
      - Rings drawn as plain psd and nsd give no ptap1 or ntap1, yet sign-off's LVS matches,
        because it treats both as wires.
@@ -575,7 +575,8 @@ DICE latch and the reset flip-flop, and their cost in CI). These findings change
        committed Liberty's value.
      - ``tests/test_settings.py`` holds one setup bisection and two strike series to the slower
        settings, and ``reports/ci-time.md`` gives the measured stage times and the wave 2
-       projection. A projected stage over its budget stays an aim row of ``signoff/pending``.
+       projection. The projection is over the budget in characterisation and in the whole, and
+       both stay open (``aim:wave2_characterise_time`` and ``aim:wave2_ci_time``).
    * - W4.2
      - A shared-enable patch of the latch or a shared-reset patch of the reset flip-flop makes
        the committed wiring plan stale, so its fault copy must solve, draw, extract and strike

@@ -120,7 +120,10 @@ pair that a rule names. It also shows the runs of the kit's own DRC and, for eac
 because the kit's deck ignores them. The project's own rules HR.lu.a and HR.lu.b enforce them
 instead.
 
-``reports/seu.md`` comes from the sign-off run of the upset study. For each storage node it gives
+``reports/seu.md`` comes from the sign-off run of the upset study. A node is struck only in the
+senses that its diffusions allow: down where it has n+ diffusion, up where it has p+ diffusion. A
+write stack node between two NMOS is never pulled up, so the report lists such a run as not struck
+and counts these runs for each temperature. For each storage node it gives
 the critical charge, or "none up to 1000 fC" where no strike in the range flipped the bit, beside
 the node's distance to its same-bit partner and to its N to P partner. It then gives the other
 internal nodes, the strikes with CLK falling, the kit's latch and flip-flop as the reference, and
