@@ -71,8 +71,8 @@ Placing the cells in a block
 ``build/platform/ifguard-sg13g2/`` from the views that you built. Point the flow at it with
 ``PLATFORM=ifguard-sg13g2`` and ``PLATFORM_DIR`` set to that folder, as ``make block`` does for
 the example in ``block/``. The platform uses only ifguard cells: ifg_buf_4 as the minimum buffer,
-the ABC driver and the clock buffer, ifg_tap as the tap cell and ifg_fill_1 as the fill. There
-are no tie cells yet, so your design must hold no constant, and the platform sets
+the ABC driver and the clock buffer, ifg_tap as the tap cell and ifg_fill_4, then ifg_fill_1, as
+the fill. There are no tie cells yet, so your design must hold no constant, and the platform sets
 ``SKIP_REPAIR_TIE_FANOUT``. The rows must not be mixed with kit cells, whose rows are 3.78 um high.
 
 The power grid may drop its via stacks from the straps onto the Metal1 rails anywhere along a row.
@@ -93,9 +93,10 @@ the SG13G2 Layout Rules outside the hardened rows:
 
 - GFil.g, at least 15% GatPoly over the chip. The cells carry 0 to 16% GatPoly
   (``reports/density.md``).
-- AFil.g and AFil.g2, at least 35% Activ over the chip and 25% in any 800 by 800 um window. A
-  large area filled with ifg_fill_1 alone has only 14.29% Activ, so keep large empty core areas
-  out of the rows, or fill them with Activ filler outside the rows.
+- AFil.g and AFil.g2, at least 35% Activ over the chip and 25% in any 800 by 800 um window.
+  ifg_fill_4 carries 45.30% Activ, and the platform fills a row with it before ifg_fill_1 (14.29%),
+  so a large area of the platform's fill meets both. If your own flow fills with ifg_fill_1 alone,
+  keep large empty core areas out of the rows, or fill them with Activ filler outside the rows.
 
 The cells themselves stay under 55% Activ, so no mix of cells and fill breaks AFil.g1 or AFil.g3.
 
@@ -135,7 +136,7 @@ What is not signed off yet
 --------------------------
 
 ``signoff/pending`` lists every open item. Today the wave 2 cells (the DICE latch, the flip-flop
-with reset, tie cells and a wider fill) are not drawn. The kit does not apply the tightened latch-up
+with reset and the tie cells) are not drawn. The kit does not apply the tightened latch-up
 values. One strike in the full grid at slow and -40 C stayed undecided, on the layout before the
 flip-flop's Metal2 kept out of the rails' bands, and the grid has not run on today's layout. Some
 CI stages are over their time budgets, and ifg_dice_dff_1 is 3.09 times the area of

@@ -1,7 +1,7 @@
 """ifguard cell generators"""
 
 from .dice import ifg_dice_dff_1
-from .layout import Layout, frame, gate, head, snap
+from .layout import Layout, Rect, frame, gate, head, snap, strap
 
 
 def track_x(layout, index):
@@ -146,11 +146,42 @@ def ifg_fill_1(template):
     return frame(Layout("ifg_fill_1", 1, template, lef_class="CORE SPACER"), sides=False)
 
 
+def fill_plate(template, width):
+    """Return the p+ plate of ifg_fill_4 as (x0, y0, x1, y1): the bottom and middle p+ bars widened into the open
+    NMOS band between them, one Metal2 pitch in from the device edge on either side."""
+    t = template
+    x0 = snap(t.device_x_min + t.site_width / 4)
+    return x0, t.bottom_bar[1], snap(width - x0), t.pbar[0]
+
+
+def ifg_fill_4(template):
+    layout = frame(Layout("ifg_fill_4", 4, template, lef_class="CORE SPACER"))
+    t = layout.template
+
+    # Fill the open NMOS band with a p+ plate that joins the two p+ bars, for the Activ that fill alone lacks
+    x0, y0, x1, y1 = fill_plate(t, layout.width)
+    layout.add("ptap", x0, y0, x1, y1)
+    layout.plate = (x0, x1)
+
+    # Strap the rails on the two inner site centres too, so that a block of fill keeps ifg_fill_1's Metal1 density
+    for site in (1, 2):
+        strap(layout, snap((site + 0.5) * t.site_width - t.contact / 2))
+
+    # Cover the whole p+ band with pSD, and leave the n+ band without the PFET island that it has no use for
+    strip = t.strip_half
+    for name in ("bottom bar", "middle bar", "left strip", "right strip", "PFET island"):
+        layout.psd.pop(name)
+    layout.psd["p band"] = Rect(-strip, t.bottom_bar[0] - t.psd_over_ptap, layout.width + strip,
+                                t.pbar[1] + t.psd_over_ptap)
+    return layout
+
+
 GENERATORS = {
     "ifg_inv_2": ifg_inv_2,
     "ifg_buf_4": ifg_buf_4,
     "ifg_tap": ifg_tap,
     "ifg_fill_1": ifg_fill_1,
+    "ifg_fill_4": ifg_fill_4,
     "ifg_dice_dff_1": ifg_dice_dff_1,
 }
 

@@ -52,6 +52,7 @@ class Layout:
     texts: list = field(default_factory=list)      # (text, x, y) on TEXT
     lef_class: str = "CORE"
     closed_rings: bool = True                      # False where the side bars are left to the neighbours
+    plate: tuple = None                            # (x0, x1) of a p+ plate across the p+ ring's hole
 
     @property
     def width(self):
@@ -135,11 +136,7 @@ def frame(layout, sides=True):
     else:
         straps = [t.strap_x, width - t.strap_x - t.contact]
     for x0 in straps:
-        x1 = x0 + t.contact
-        pc = layout.add("ptapc", x0, pbar[0] + t.contact_in_activ, x1, pbar[0] + t.contact_in_activ + t.contact)
-        nc = layout.add("nsc", x0, nbar[0] + t.contact_in_activ, x1, nbar[0] + t.contact_in_activ + t.contact)
-        layout.add("m1", x0, 0, x1, pc.y1 + t.m1_endcap)
-        layout.add("m1", x0, nc.y0 - t.m1_endcap, x1, t.height)
+        strap(layout, x0)
 
     # pSD as the template's named rectangles
     strip = t.strip_half
@@ -163,6 +160,17 @@ def frame(layout, sides=True):
     if not sides:
         layout.texts.append(("sub!", snap(width / 2), snap((pbar[0] + pbar[1]) / 2)))
     return layout
+
+
+def strap(layout, x0):
+    """Strap VSS to the p+ middle bar and VDD to the n+ middle bar on Metal1, one contact wide from x0."""
+    t = layout.template
+    pbar, nbar = t.pbar, t.nbar
+    x1 = x0 + t.contact
+    pc = layout.add("ptapc", x0, pbar[0] + t.contact_in_activ, x1, pbar[0] + t.contact_in_activ + t.contact)
+    nc = layout.add("nsc", x0, nbar[0] + t.contact_in_activ, x1, nbar[0] + t.contact_in_activ + t.contact)
+    layout.add("m1", x0, 0, x1, pc.y1 + t.m1_endcap)
+    layout.add("m1", x0, nc.y0 - t.m1_endcap, x1, t.height)
 
 
 def gate(layout, band, x0):

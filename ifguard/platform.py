@@ -24,7 +24,7 @@ ROLES = {
     "ABC_DRIVER_CELL": "ifg_buf_4",
     "CTS_BUF_LIST": "ifg_buf_4",
     "TAP_CELL_NAME": "ifg_tap",
-    "FILL_CELLS": "ifg_fill_1",
+    "FILL_CELLS": "ifg_fill_4 ifg_fill_1",
 }
 
 # Tie cells of wave 2, not drawn yet: the block holds no constant, so synthesis inserts none, and one that it
@@ -142,7 +142,7 @@ def config(cells, roles=ROLES):
               "export PWR_NETS_VOLTAGES ?= VDD 1.2",
               "export GND_NETS_VOLTAGES ?= VSS 0.0",
               "export IR_DROP_LAYER ?= Metal1",
-              "export DONT_USE_CELLS += ifg_tap ifg_fill_1"]
+              "export DONT_USE_CELLS += ifg_tap ifg_fill_4 ifg_fill_1"]
     lines += [f"export {key} = {value}" for key, value in roles.items()]
     lines += [f"export {key} = {value}" for key, value in TIES.items()]
     return "\n".join(lines) + "\n"

@@ -109,8 +109,9 @@ class Template:
     def pmos_width(self):
         return round(self.pmos_top - self.pmos_bottom, 3)
 
-    def ring(self, band, width, sides=True):
-        """Return the area (um2) and perimeter (um) of a cell's p+ or n+ ring Activ, as the kit's LVS gives its tap."""
+    def ring(self, band, width, sides=True, plate=None):
+        """Return the area (um2) and perimeter (um) of a cell's p+ or n+ ring Activ, as the kit's LVS gives its tap.
+        plate (x0, x1) is a plate that joins the ring's two bars across its whole hole, splitting the hole in two."""
         if band == "p":
             outer, inner = (self.bottom_bar[0], self.pbar[1]), (self.bottom_bar[1], self.pbar[0])
         elif band == "n":
@@ -123,6 +124,16 @@ class Template:
             hole_width, hole_height = width - 2 * self.half_bar, inner[1] - inner[0]
             area = width * (outer[1] - outer[0]) - hole_width * hole_height
             perimeter = 2 * (width + outer[1] - outer[0]) + 2 * (hole_width + hole_height)
+
+            # Fill the middle of the hole, which leaves a hole on either side of the plate
+            if plate is not None:
+                left, right = plate[0] - self.half_bar, width - self.half_bar - plate[1]
+                if not (0 < left and 0 < right):
+                    raise TemplateError(f"a plate from {plate[0]} to {plate[1]} um leaves no hole in a ring {width} um wide")
+                area += (plate[1] - plate[0]) * hole_height
+                perimeter += 2 * hole_height - 2 * (plate[1] - plate[0])
+        elif plate is not None:
+            raise TemplateError("a plate needs a closed ring")
         else:
             area = 2 * width * self.bar
             perimeter = 2 * 2 * (width + self.bar)

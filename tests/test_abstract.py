@@ -83,7 +83,8 @@ def test_site_lef(tmp_path):
 
 
 # The class a flow reads to place taps and fill apart from the netlist
-CLASSES = [("ifg_inv_2", "CORE"), ("ifg_buf_4", "CORE"), ("ifg_tap", "CORE WELLTAP"), ("ifg_fill_1", "CORE SPACER")]
+CLASSES = [("ifg_inv_2", "CORE"), ("ifg_buf_4", "CORE"), ("ifg_tap", "CORE WELLTAP"), ("ifg_fill_1", "CORE SPACER"),
+           ("ifg_fill_4", "CORE SPACER")]
 
 
 @pytest.mark.parametrize("cell, lef_class", CLASSES)

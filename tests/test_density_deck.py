@@ -23,26 +23,40 @@ pytestmark = pytest.mark.xdist_group("density_deck")
 BLOCKS = {
     "ifg_buf_4": {"must_pass": ("AFil.g1", "AFil.g3"), "expected": ("GFil.g",)},
     "ifg_fill_1": {"must_pass": ("AFil.g2",), "expected": ("GFil.g",)},
+    "platform fill": {"must_pass": ("AFil.g", "AFil.g2", "M1.j"), "expected": ("GFil.g",)},
 }
+
+# The platform's fill cells, widest first, as the flow fills a row
+PLATFORM_FILL = ("ifg_fill_4", "ifg_fill_1")
 
 
 def place_block(built, cell, path):
-    """Fill SIDE_UM by SIDE_UM with cell, every other row flipped so that rows share rails."""
+    """Fill SIDE_UM by SIDE_UM with cell, or with the platform's fill cells where cell is "platform fill", every
+    other row flipped so that rows share rails."""
     layout = db.Layout()
     layout.dbu = 0.001
-    layout.read(str(built[cell]["gds"]))
-    source = layout.cell(cell)
-    width = round(built[cell]["layout"].width / layout.dbu)
-    height = round(built[cell]["layout"].template.height / layout.dbu)
-    columns = SIDE_UM * 1000 // width + 1
+    names = PLATFORM_FILL if cell == "platform fill" else (cell,)
+    for name in names:
+        layout.read(str(built[name]["gds"]))
+    height = round(built[names[0]]["layout"].template.height / layout.dbu)
     rows = SIDE_UM * 1000 // height + 1
+
+    # Fill each row with the widest cell first, then the narrower ones past SIDE_UM
+    pieces, x = [], 0
+    for name in names:
+        width = round(built[name]["layout"].width / layout.dbu)
+        count = (SIDE_UM * 1000 - x) // width + (1 if name == names[-1] else 0)
+        pieces.append((layout.cell(name), width, x, count))
+        x += width * count
 
     top = layout.create_cell(TOP)
     for row in range(rows):
-        trans = db.Trans(db.Trans.R0, 0, row * height) if row % 2 == 0 else db.Trans(db.Trans.M0, 0, (row + 1) * height)
-        top.insert(db.CellInstArray(source.cell_index(), trans, db.Vector(width, 0), db.Vector(0, 0), columns, 1))
+        for source, width, x0, count in pieces:
+            trans = (db.Trans(db.Trans.R0, x0, row * height) if row % 2 == 0 else
+                     db.Trans(db.Trans.M0, x0, (row + 1) * height))
+            top.insert(db.CellInstArray(source.cell_index(), trans, db.Vector(width, 0), db.Vector(0, 0), count, 1))
     layout.write(str(path))
-    return columns * rows, top.bbox(), layout.dbu
+    return sum(count for *_, count in pieces) * rows, top.bbox(), layout.dbu
 
 
 def run_density(gds, run_dir):
@@ -64,11 +78,11 @@ def blocks(built, tmp_path_factory):
     folder = tmp_path_factory.mktemp("density")
 
     def one(cell):
-        gds = folder / f"{cell}_block.gds"
+        gds = folder / f"{cell.replace(' ', '_')}_block.gds"
         count, bbox, dbu = place_block(built, cell, gds)
         print(f"density deck: {count} {cell} in {bbox.width() * dbu:.1f} by {bbox.height() * dbu:.1f} um", flush=True)
         started = time.time()
-        run_dir = folder / cell
+        run_dir = folder / cell.replace(" ", "_")
         result = run_density(gds, run_dir)
         print(f"density deck: {cell} exited {result.returncode} after {time.time() - started:.1f} s", flush=True)
         return cell, (result, run_dir)
@@ -92,8 +106,14 @@ def test_densest_cell_keeps_activ_maxima(blocks):
     assert set(BLOCKS["ifg_buf_4"]["expected"]) <= found, "GFil.g passed inside the rows, so the deck or the block is not what it seems"
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss density:fill_block_activ_min: ifg_fill_1 is 14.29% Activ, "
-                                        "so a window of fill alone is under AFil.g2 (25%)")
+@pytest.mark.xfail(strict=True, reason="ifg_fill_1 is 14.29% Activ, so a window of it alone is under AFil.g2 (25%); "
+                                        "the platform fills a row with ifg_fill_4 first")
 def test_fill_block_keeps_activ_minimum(blocks):
     found = categories(blocks, "ifg_fill_1")
     assert not found & set(BLOCKS["ifg_fill_1"]["must_pass"]), f"ifg_fill_1 block breaks {sorted(found)}"
+
+
+def test_platform_fill_block_keeps_activ_minimum(blocks):
+    found = categories(blocks, "platform fill")
+    assert not found & set(BLOCKS["platform fill"]["must_pass"]), f"a block of the platform's fill breaks {sorted(found)}"
+    assert set(BLOCKS["platform fill"]["expected"]) <= found, "GFil.g passed in a block of fill, which holds no GatPoly"

@@ -19,12 +19,13 @@ DECKS = ("main", "sg13g2_maximal")
 
 # Cells of a row from left to right, as (cell, mirrored about the y axis)
 ROW = [("ifg_fill_1", False), ("ifg_inv_2", False), ("ifg_fill_1", False), ("ifg_inv_2", True), ("ifg_fill_1", False),
-       ("ifg_buf_4", False), ("ifg_buf_4", True), ("ifg_fill_1", False)]
+       ("ifg_buf_4", False), ("ifg_buf_4", True), ("ifg_fill_4", False), ("ifg_fill_1", False), ("ifg_fill_4", True),
+       ("ifg_fill_1", False)]
 
 # Each side of ifg_dice_dff_1, upright and mirrored, against each side of every cell
 DFF = "ifg_dice_dff_1"
 DFF_ROW = [("ifg_tap", False)]
-for other in ("ifg_tap", "ifg_inv_2", "ifg_buf_4", "ifg_fill_1", DFF):
+for other in ("ifg_tap", "ifg_inv_2", "ifg_buf_4", "ifg_fill_1", "ifg_fill_4", DFF):
     DFF_ROW += [(DFF, False), (other, False), (DFF, True), (other, True)]
 DFF_ROW += [(DFF, False), ("ifg_tap", False)]
 ROWS = {"ends_in_fill": ROW, "dff_beside_every_cell": DFF_ROW}

@@ -65,13 +65,13 @@ def ring_width(cell):
     """Return the width and the closed-ring flag of the cell's layout, or of its plan before it is drawn."""
     if cell in GENERATORS:
         layout = GENERATORS[cell](TEMPLATE)
-        return layout.width, layout.closed_rings
-    return PLANNED_SITES[cell] * TEMPLATE.site_width, True
+        return layout.width, layout.closed_rings, layout.plate
+    return PLANNED_SITES[cell] * TEMPLATE.site_width, True, None
 
 
 @pytest.mark.parametrize("cell", SCHEMATICS)
 def test_rings_are_tap_devices(cell):
-    width, closed = ring_width(cell)
+    width, closed, plate = ring_width(cell)
     lines = read_cdl(cell)
     print(f"schematic: {cell}, {len(lines)} device lines", flush=True)
 
@@ -87,7 +87,7 @@ def test_rings_are_tap_devices(cell):
 
         # Take area and perimeter from the row template
         given = dict(param.split("=", 1) for param in params)
-        area, perimeter = TEMPLATE.ring(band, width, closed)
+        area, perimeter = TEMPLATE.ring(band, width, closed, plate if band == "p" else None)
         assert value(given["A"]) == pytest.approx(area * 1e-12, rel=1e-9), f"{cell}: {name} A={given['A']}, template {area} um2"
         assert value(given["P"]) == pytest.approx(perimeter * 1e-6, rel=1e-9), f"{cell}: {name} P={given['P']}, template {perimeter} um"
 

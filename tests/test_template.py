@@ -175,3 +175,18 @@ def test_off_grid_value_fails():
     template = TEMPLATE.with_values(nmos_bottom=0.4825)
     with pytest.raises(TemplateError, match=r"nmos_bottom = 0\.4825 is off the 0\.005 um grid"):
         template.check()
+
+
+def test_plated_ring_by_hand():
+    # The p+ ring of ifg_fill_4: 1.92 by 2.97 um, less two holes of 0.33 by 2.37 um beside a plate 0.96 um wide
+    area, perimeter = TEMPLATE.ring("p", 1.92, True, (0.48, 1.44))
+    assert area == pytest.approx(1.92 * 2.97 - 2 * 0.33 * 2.37)
+    assert perimeter == pytest.approx(2 * (1.92 + 2.97) + 2 * 2 * (0.33 + 2.37))
+
+
+@pytest.mark.parametrize("plate, sides, message", [((0.10, 1.44), True, "leaves no hole"),
+                                                   ((0.48, 1.80), True, "leaves no hole"),
+                                                   ((0.48, 1.44), False, "needs a closed ring")])
+def test_plate_that_leaves_no_hole_fails(plate, sides, message):
+    with pytest.raises(TemplateError, match=message):
+        TEMPLATE.ring("p", 1.92, sides, plate)

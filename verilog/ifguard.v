@@ -38,6 +38,10 @@ endmodule
 module ifg_fill_1 ();
 endmodule
 
+// ifg_fill_4: it has no logic
+module ifg_fill_4 ();
+endmodule
+
 module ifg_inv_2 (Y, A);
   output Y;
   input A;

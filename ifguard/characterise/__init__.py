@@ -27,6 +27,7 @@ LOGIC = {
 NO_LOGIC = {
     "ifg_tap": "it has no logic",
     "ifg_fill_1": "it has no logic",
+    "ifg_fill_4": "it has no logic",
 }
 
 # Stimulus timing

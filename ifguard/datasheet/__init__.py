@@ -25,6 +25,8 @@ FUNCTIONS = {
     "ifg_dice_dff_1": "Q takes D at the rising edge of CLK. The state is held in two DICE loops, master and slave, "
                       "of four nodes each, and Q is driven by a C-element of two slave nodes.",
     "ifg_fill_1": "No logic. It fills one site and carries the guard ring bars across it.",
+    "ifg_fill_4": "No logic. It fills four sites with closed guard rings, and a p+ plate joins its two p+ bars, "
+                  "so that a block of the platform's fill meets the Activ minima (reports/density.md).",
     "ifg_tap": "No logic. It ties the ring's ptap to VSS and its ntap to VDD at the ends of a row and wherever the "
                "tap distance calls for it.",
 }

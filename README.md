@@ -13,6 +13,7 @@ latches and flip-flops. The layouts are generated from Python sources alone and 
 | ifg_buf_4 | X = A | 7 | drawn and characterised; every drawn check, logic, liberty and arcs pass in sign-off; the kit's LVS matches |
 | ifg_tap | well and substrate ties, LEF `CLASS CORE WELLTAP` | 2 | drawn; drc, abutment, lvs, pex and lef pass in sign-off; the kit's LVS matches; no logic, so no Liberty |
 | ifg_fill_1 | filler, one site, LEF `CLASS CORE SPACER` | 1 | drawn; drc, abutment, lvs, pex and lef pass in sign-off; the kit's LVS matches; no logic, so no Liberty |
+| ifg_fill_4 | filler, four sites, closed rings and a p+ plate, LEF `CLASS CORE SPACER` | 4 | drawn; the kit's DRC, the hardening deck and the kit's LVS pass; no logic, so no Liberty |
 | ifg_dice_dff_1 | DICE flip-flop, rising edge, Q | 50 | drawn and characterised; every drawn check, logic, liberty and arcs pass in sign-off; the kit's LVS matches |
 
 The circuit and layout of ifg_dice_dff_1 are described in `doc/dice_dff.rst`. Its wiring is planned
@@ -204,7 +205,7 @@ outside CI, and `make reports` writes `reports/seu.md` from the last sign-off ru
 `make platform` writes an OpenROAD-flow-scripts platform into `build/platform/ifguard-sg13g2/`
 from the built LEF, Liberty, GDS and CDL, with the site IfgSite, Metal1 tracks at 0.42 um and
 Metal2 tracks at 0.48 um from the template, Metal1 rails on the 6.30 um rows, ifg_tap as the tap
-cell and ifg_fill_1 as the fill. It takes from the kit's ihp-sg13g2 platform only the files that
+cell and ifg_fill_4, then ifg_fill_1, as the fill. It takes from the kit's ihp-sg13g2 platform only the files that
 name no cell (the tech LEF, layer RC, routing adjustments, KLayout maps and fill rules), and it
 fails on a cell named for the flow that is not one of the library's. There are no tie cells yet,
 so `SKIP_REPAIR_TIE_FANOUT` is set and the block holds no constant. `make block` runs the flow on
@@ -264,10 +265,10 @@ and holds the two within 0.5% or 0.5 ps.
 entry at an input slew of 96.6 ps and the second load of the cell's grid, and the file names that
 point above each delay. The flip-flop's module stores D at the rising edge of CLK and carries
 `$setuphold` and `$width` checks read from its tables at data and clock slews of 96.6 ps, between
-their grid points. ifg_tap and ifg_fill_1 have no logic and no Liberty. The bench
+their grid points. ifg_tap, ifg_fill_1 and ifg_fill_4 have no logic and no Liberty. The bench
 `benches/no_logic_leakage.sp` stands in for their logic and arcs checks, and sign-off holds the
 supply leakage of each to at most 1 pW at both corners. Their extracted netlists hold only a wiring
-capacitor, so both read 0 pW.
+capacitor, so each reads 0 pW.
 
 `reports/characterisation.md` lists the run counts and times, and the delay, slew, input
 capacitance, leakage and area of ifg_inv_2 and ifg_buf_4 beside sg13g2_inv_2 and sg13g2_buf_4.
@@ -276,7 +277,11 @@ capacitance, leakage and area of ifg_inv_2 and ifg_buf_4 beside sg13g2_inv_2 and
 
 Guard rings are Activ, so every cell is held to at most 55% Activ (AFil.g1 of the SG13G2 Layout
 Rules). No mix of cells and fill can then break AFil.g1 or AFil.g3 in a block. ifg_fill_1
-continues the four ring bars and leaves its middle open. `reports/density.md` lists the Activ and
+continues the four ring bars and leaves its middle open, at 14.29% Activ. ifg_fill_4 closes its
+rings and joins its two p+ bars with a plate 0.96 um wide over its open NMOS band, at 45.30%
+Activ (`reports/density.md`), and straps its rails on all four site centres, so that a block of fill keeps the Metal1 of
+ifg_fill_1. The platform fills a row with ifg_fill_4 first, and the kit's density deck finds
+AFil.g and AFil.g2 met on an 806 um block filled that way (`tests/test_density_deck.py`). `reports/density.md` lists the Activ and
 GatPoly coverage of every cell beside its nearest kit cell. GatPoly stays well under GFil.g (at
 least 15%) inside the rows, where the rings leave no room for GatPoly filler, so you must meet
 GFil.g elsewhere on the chip.
