@@ -177,7 +177,7 @@ def test_off_grid_value_fails():
         template.check()
 
 
-def test_plated_ring_by_hand():
+def test_plated_ring_area_and_perimeter_from_its_holes():
     # The p+ ring of ifg_fill_4: 1.92 by 2.97 um, less two holes of 0.33 by 2.37 um beside a plate 0.96 um wide
     area, perimeter = TEMPLATE.ring("p", 1.92, True, (0.48, 1.44))
     assert area == pytest.approx(1.92 * 2.97 - 2 * 0.33 * 2.37)

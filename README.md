@@ -13,7 +13,7 @@ latches and flip-flops. The layouts are generated from Python sources alone and 
 | ifg_buf_4 | X = A | 7 | drawn and characterised; every drawn check, logic, liberty and arcs pass in sign-off; the kit's LVS matches |
 | ifg_tap | well and substrate ties, LEF `CLASS CORE WELLTAP` | 2 | drawn; drc, abutment, lvs, pex and lef pass in sign-off; the kit's LVS matches; no logic, so no Liberty |
 | ifg_fill_1 | filler, one site, LEF `CLASS CORE SPACER` | 1 | drawn; drc, abutment, lvs, pex and lef pass in sign-off; the kit's LVS matches; no logic, so no Liberty |
-| ifg_fill_4 | filler, four sites, closed rings and a p+ plate, LEF `CLASS CORE SPACER` | 4 | drawn; the kit's DRC, the hardening deck and the kit's LVS pass; no logic, so no Liberty |
+| ifg_fill_4 | filler, four sites, closed rings and a p+ plate, LEF `CLASS CORE SPACER` | 4 | drawn; drc, abutment, lvs, pex, lef and its leakage row pass in sign-off; the kit's LVS matches; no logic, so no Liberty |
 | ifg_dice_dff_1 | DICE flip-flop, rising edge, Q | 50 | drawn and characterised; every drawn check, logic, liberty and arcs pass in sign-off; the kit's LVS matches |
 
 The circuit and layout of ifg_dice_dff_1 are described in `doc/dice_dff.rst`. Its wiring is planned
