@@ -3,10 +3,10 @@
 import re
 from pathlib import Path
 
+from .fo4 import LABELS, REPORT as FO4_REPORT
+
 SEU_REPORT = Path("reports/seu.md")
-FO4_REPORT = Path("reports/fo4.md")
-FO4_SOURCES = (("simulated", "simulated"), ("liberty", "Liberty, interpolated"),
-               ("dense", "denser load grid, interpolated"))
+FO4_SOURCES = tuple((key, LABELS[key]) for key in ("simulated", "liberty", "dense"))
 
 
 class QuoteError(RuntimeError):
