@@ -596,4 +596,6 @@ DICE latch and the reset flip-flop, and their cost in CI). These findings change
      - ``tests/test_seu.py``::``test_strike_senses_follow_the_diffusions`` (an NMOS stack node
        is only pulled down, a PMOS one only up, an output both ways) and
        ``tests/test_upset.py``::``test_sweep_leaves_out_the_strikes_that_the_diffusions_cannot_collect``.
-       The tie cells are not built (``cell:ifg_tiehi``, ``cell:ifg_tielo``).
+       The tie benches ``seu_tiehi`` and ``seu_tielo`` in sign-off, and ``tests/test_tiestrike.py``
+       (senses read from n+, p+ and mixed nodes, the excursion against a plain deck, 0 and 1 ps
+       past VDD/2, a missing node, an undriven output).

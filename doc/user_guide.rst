@@ -72,8 +72,8 @@ Placing the cells in a block
 ``PLATFORM=ifguard-sg13g2`` and ``PLATFORM_DIR`` set to that folder, as ``make block`` does for
 the example in ``block/``. The platform uses only ifguard cells: ifg_buf_4 as the minimum buffer,
 the ABC driver and the clock buffer, ifg_tap as the tap cell and ifg_fill_4, then ifg_fill_1, as
-the fill. There are no tie cells yet, so your design must hold no constant, and the platform sets
-``SKIP_REPAIR_TIE_FANOUT``. The rows must not be mixed with kit cells, whose rows are 3.78 um high.
+the fill, and ifg_tiehi (L_HI) and ifg_tielo (L_LO) as the tie cells that carry your design's
+constants. The rows must not be mixed with kit cells, whose rows are 3.78 um high.
 
 The power grid may drop its via stacks from the straps onto the Metal1 rails anywhere along a row.
 Inside the cells, Metal2 stays at least 0.355 um from each rail's centre, so that the Metal2 of a
@@ -111,6 +111,29 @@ five cells' tap devices. Write one merged ptap1 and one ntap1 for each band in y
 schematic, with the area and perimeter of the drawn rings. Sign-off's own LVS treats taps as wires
 and is not affected.
 
+Tie cells
+~~~~~~~~~
+
+Connect a constant to L_HI of ifg_tiehi or L_LO of ifg_tielo, never to a rail, as the flow does
+through the platform. Each tie is a chain of four devices. A diode-connected device sets the first
+node, and every later node is driven by one device type only: in ifg_tiehi, n1 and n3 are held low
+by NMOS drains and n2 and L_HI high by PMOS drains, and ifg_tielo is the mirror of it. A strike on
+n+ diffusion in the substrate can only pull its node down, and one on p+ diffusion in NWell can only
+pull it up, so every strike pushes its node the way that keeps the next device on. The output
+carries only the diffusion of its own value, so no strike reaches it that drives it the wrong way.
+What moves the output is coupling from a struck internal node through the output device's
+gate-to-drain capacitance, and the output device pulls it straight back.
+
+The sign-off benches ``seu_tiehi`` and ``seu_tielo`` strike every node at 20 and 1000 fC at typ
+and 27 C on the extracted netlist, in the senses that its diffusions allow, with 1 fF and 1.2 pF
+(the smallest and largest load of the Liberty grid) on the output. In the run of
+``signoff sim`` on the tie cells of commit {commit}, the output never came past VDD/2 (0 ps in
+every run). Its largest move towards the wrong value was 9.28% of VDD on L_HI (1000 fC pulling n3
+down, 1 fF) and 6.69% on L_LO (1000 fC pulling n3 up, 1 fF), and under 0.05% at 1.2 pF. The bench
+reports the move and sets no limit on it, because it is coupling and not a wrong value. The
+datasheets give each tie's leakage and the current that its output gives when held 10% of VDD from
+its value, beside sg13g2_tiehi and sg13g2_tielo on the same bench.
+
 Reading the reports
 -------------------
 
@@ -135,8 +158,8 @@ when it was read. It is not a pass.
 What is not signed off yet
 --------------------------
 
-``signoff/pending`` lists every open item. Today the wave 2 cells (the DICE latch, the flip-flop
-with reset and the tie cells) are not drawn. The kit does not apply the tightened latch-up
+``signoff/pending`` lists every open item. Today two wave 2 cells, the DICE latch and the flip-flop
+with reset, are not drawn. The kit does not apply the tightened latch-up
 values. One strike in the full grid at slow and -40 C stayed undecided, on the layout before the
 flip-flop's Metal2 kept out of the rails' bands, and the grid has not run on today's layout. Some
 CI stages are over their time budgets, and ifg_dice_dff_1 is 3.09 times the area of

@@ -39,6 +39,8 @@ KIT_CELLS = {
     "ifg_dice_dff_1": KitCell("sg13g2_dfrbpq_1", {"CLK": "CLK", "D": "D", "Q": "Q"}, {"RESET_B": "1'b1"}),
     "ifg_buf_4": KitCell("sg13g2_buf_4", {"A": "A", "X": "X"}),
     "ifg_inv_2": KitCell("sg13g2_inv_2", {"A": "A", "Y": "Y"}),
+    "ifg_tiehi": KitCell("sg13g2_tiehi", {"L_HI": "L_HI"}),
+    "ifg_tielo": KitCell("sg13g2_tielo", {"L_LO": "L_LO"}),
 }
 
 # Runs of the comparison: name -> (platform, command that makes it)

@@ -176,12 +176,142 @@ def ifg_fill_4(template):
     return layout
 
 
+# Output, its value and the sizes of the four devices of each tie, in um. The diode's band holds the chain's first
+# and third nodes, the other band its second node and the output.
+TIES = {
+    "ifg_tiehi": {"output": "L_HI", "value": 1, "diode": "n",
+                  "widths": {"MN0": 0.42, "MP0": 0.60, "MN1": 0.60, "MP1": 1.00}},
+    "ifg_tielo": {"output": "L_LO", "value": 0, "diode": "p",
+                  "widths": {"MP0": 0.60, "MN0": 0.42, "MP1": 0.60, "MN1": 0.80}},
+}
+
+
+def tie_device(layout, band, x_drain, x_source, x_gate, width):
+    """Paint one device at the band's outer edge and its gate; return its Activ's (y0, y1). The Activ runs from the
+    drain contact's far side past the source column's middle, and at least Act.c past the gate, so that two devices
+    sharing the source column join in one piece with a step where their widths differ."""
+    t = layout.template
+    reach = t.contact / 2 + t.contact_in_activ
+    y0, y1 = (t.nmos_bottom, t.nmos_bottom + width) if band == "n" else (t.pmos_top - width, t.pmos_top)
+    if x_drain < x_source:
+        x0, x1 = x_drain - reach, max(x_source, x_gate + t.gate_length + t.source_extension)
+    else:
+        x0, x1 = min(x_source, x_gate - t.source_extension), x_drain + reach
+    layout.add("ndiff" if band == "n" else "pdiff", x0, y0, x1, y1)
+    gate(layout, band, x_gate)
+    return y0, y1
+
+
+def tie(template, name):
+    """Draw a tie: a chain of four devices on five sites, each band's two devices sharing their rail source.
+
+    Columns from the left: x_a holds the first node (the diode's drain and the heads of both first gates) and the
+    other band's first drain; x_s the rail sources; x_b the diode band's second drain, the second node's head and
+    the output; x_c the third node's way to the other band's second head.
+    """
+    spec = TIES[name]
+    layout = frame(Layout(name, 5, template))
+    t = layout.template
+    half = t.contact / 2
+    endcap = t.m1_endcap
+    diode = spec["diode"]
+    other = "p" if diode == "n" else "n"
+    widths = spec["widths"]
+
+    # Place the columns one contacted gate pitch apart, and x_c one Metal1 space past the pads on x_b
+    x_a = snap(t.device_x_min + t.contact_in_activ + half)
+    g0 = snap(x_a + half + t.contact_to_gate)
+    x_s = snap(g0 + t.gate_length + t.contact_to_gate + half)
+    g1 = snap(x_s + half + t.contact_to_gate)
+    x_b = snap(g1 + t.gate_length + t.contact_to_gate + half)
+    x_c = snap(x_b + t.contact + t.m1_space)
+    if x_c + half + t.m1_space > layout.width - t.strap_x - t.contact:
+        raise ValueError(f"{name}: the third node's column does not clear the right strap")
+
+    # Draw each band's two devices around their shared rail source
+    drains = {}
+    for band, kind in (("n", "ndc"), ("p", "pdc")):
+        spans = [tie_device(layout, band, x_a, x_s, g0, widths[f"M{band.upper()}0"]),
+                 tie_device(layout, band, x_b, x_s, g1, widths[f"M{band.upper()}1"])]
+        drains[band] = [layout.contacts(kind, x, y0 + t.contact_in_activ, y1 - t.contact_in_activ)
+                        for x, (y0, y1) in zip((x_a, x_b), spans)]
+
+        # Contact the source over the narrower device, which both devices' Activ covers
+        y0, y1 = min(spans, key=lambda span: span[1] - span[0])
+        source = layout.contacts(kind, x_s, y0 + t.contact_in_activ, y1 - t.contact_in_activ)
+        if band == "n":
+            layout.add("m1", x_s - half, 0, x_s + half, source[-1].y1 + endcap)
+        else:
+            layout.add("m1", x_s - half, source[0].y0 - endcap, x_s + half, t.height)
+
+    cut_rects = [rect for kind, rect in layout.paint if kind in ("ndc", "pdc")]
+
+    # Head the first gates on x_a in both bands, the diode band's second gate on x_b and the other band's on x_c
+    heads = {diode: (head(layout, diode, x_a, g0, g0 + t.gate_length),
+                     head(layout, diode, x_b, g1, g1 + t.gate_length)),
+             other: (head(layout, other, x_a, g0, g0 + t.gate_length),
+                     head(layout, other, x_c, g1, g1 + t.gate_length))}
+    cut_rects += [rect for pair in heads.values() for rect in pair]
+
+    def wire(x0, x1, a, b):
+        """Paint Metal1 from x0 to x1 over two shapes and the span between them, with the endcap past a contact."""
+        y0, y1 = min(a, b, key=lambda rect: rect.y0), max(a, b, key=lambda rect: rect.y1)
+        return layout.add("m1", x0 - half, y0.y0 - (endcap if y0 in cut_rects else 0), x1 + half,
+                          y1.y1 + (endcap if y1 in cut_rects else 0))
+
+    def inner(cuts, band):
+        """Return the contact of a column nearest the middle of the cell."""
+        return cuts[-1] if band == "n" else cuts[0]
+
+    def outer(cuts, band):
+        return cuts[0] if band == "n" else cuts[-1]
+
+    # Run the first node from the diode's drain along x_a through both first heads
+    wire(x_a, x_a, outer(drains[diode][0], diode), heads[other][0])
+
+    # Run the second node from the other band's first drain to a jog one Metal1 space past that band's heads,
+    # across to x_b, and along x_b to the diode band's second head
+    pad = heads[other][0]
+    step = endcap + t.m1_space
+    if other == "p":
+        jog = layout.add("m1", x_a - half, pad.y1 + step, x_b + half, pad.y1 + step + t.contact)
+    else:
+        jog = layout.add("m1", x_a - half, pad.y0 - step - t.contact, x_b + half, pad.y0 - step)
+    wire(x_a, x_a, outer(drains[other][0], other), jog)
+    wire(x_b, x_b, heads[diode][1], jog)
+
+    # Run the third node from the diode band's second drain across to x_c and along it to the other band's
+    # second head
+    cuts = drains[diode][1]
+    wire(x_b, x_b, cuts[0], cuts[-1])
+    wire(x_b, x_c, inner(cuts, diode), inner(cuts, diode))
+    wire(x_c, x_c, inner(cuts, diode), heads[other][1])
+
+    # Join the other band's second drain to an output pin on the nearest Metal2 track
+    cuts = drains[other][1]
+    wire(x_b, x_b, cuts[0], cuts[-1])
+    x_pin = track_x(layout, round((x_b - t.m2_offset) / t.m2_pitch))
+    pin = layout.add("m1", x_pin - t.pin_width / 2, cuts[0].y0 - endcap, x_pin + t.pin_width / 2, cuts[-1].y1 + endcap)
+    layout.port(spec["output"], "m1", pin, "output")
+    return layout
+
+
+def ifg_tiehi(template):
+    return tie(template, "ifg_tiehi")
+
+
+def ifg_tielo(template):
+    return tie(template, "ifg_tielo")
+
+
 GENERATORS = {
     "ifg_inv_2": ifg_inv_2,
     "ifg_buf_4": ifg_buf_4,
     "ifg_tap": ifg_tap,
     "ifg_fill_1": ifg_fill_1,
     "ifg_fill_4": ifg_fill_4,
+    "ifg_tiehi": ifg_tiehi,
+    "ifg_tielo": ifg_tielo,
     "ifg_dice_dff_1": ifg_dice_dff_1,
 }
 

@@ -25,11 +25,9 @@ ROLES = {
     "CTS_BUF_LIST": "ifg_buf_4",
     "TAP_CELL_NAME": "ifg_tap",
     "FILL_CELLS": "ifg_fill_4 ifg_fill_1",
+    "TIEHI_CELL_AND_PORT": "ifg_tiehi L_HI",
+    "TIELO_CELL_AND_PORT": "ifg_tielo L_LO",
 }
-
-# Tie cells of wave 2, not drawn yet: the block holds no constant, so synthesis inserts none, and one that it
-# inserted would stop the flow at floorplan for want of its master
-TIES = {"TIEHI_CELL_AND_PORT": "ifg_tiehi L_HI", "TIELO_CELL_AND_PORT": "ifg_tielo L_LO"}
 
 # Upper routing tracks as the kit platform sets them
 UPPER_TRACKS = (("Metal3", 0.0, 0.48), ("Metal4", 0.0, 0.42), ("Metal5", 0.0, 0.48), ("TopMetal1", 1.46, 2.28),
@@ -56,10 +54,10 @@ def role_cells(roles):
     return cells
 
 
-def check_cells(roles, library, planned=()):
-    """Fail on a cell named for the flow that is neither built nor a planned cell of the library."""
+def check_cells(roles, library):
+    """Fail on a cell named for the flow that the library does not build."""
     for cell in role_cells(roles):
-        if cell not in library and cell not in planned:
+        if cell not in library:
             raise PlatformError(f"{cell}, named for the flow, is not a cell of the library ({', '.join(library)})")
 
 
@@ -124,7 +122,6 @@ def config(cells, roles=ROLES):
               "export CDL_FILE = $(PLATFORM_DIR)/cdl/ifguard.cdl",
               "export LATCH_MAP_FILE = $(PLATFORM_DIR)/cells_latch.v",
               "export CLKGATE_MAP_FILE = $(PLATFORM_DIR)/cells_clkgate.v",
-              "export SKIP_REPAIR_TIE_FANOUT = 1",
               "export ABC_LOAD_IN_FF = 6.0",
               "export PLACE_SITE = IfgSite",
               "export IO_PLACER_V ?= Metal2",
@@ -144,7 +141,6 @@ def config(cells, roles=ROLES):
               "export IR_DROP_LAYER ?= Metal1",
               "export DONT_USE_CELLS += ifg_tap ifg_fill_4 ifg_fill_1"]
     lines += [f"export {key} = {value}" for key, value in roles.items()]
-    lines += [f"export {key} = {value}" for key, value in TIES.items()]
     return "\n".join(lines) + "\n"
 
 
@@ -156,9 +152,7 @@ def kit_cell_names(home):
 
 def generate(cells, build=Path("build"), out=OUT, roles=ROLES):
     """Write the platform into out from the built views and the kit platform's cell-free files."""
-    from .sources import KIT_NEIGHBOURS
     check_cells(roles, cells)
-    check_cells(TIES, cells, [cell for cell in KIT_NEIGHBOURS if cell.startswith("ifg_")])
     home = flow_home()
     if out.exists():
         shutil.rmtree(out)

@@ -35,6 +35,7 @@ class Template:
     endcap: float = 0.18          # Gat.c
     poly_to_activ: float = 0.07   # Gat.d
     activ_space: float = 0.21     # Act.b
+    source_extension: float = 0.23  # Act.c, Activ past a gate where two widths meet
     m1_width: float = 0.16        # M1.a
     m1_space: float = 0.18        # M1.b
     m1_endcap: float = 0.05       # M1.c1
@@ -159,6 +160,7 @@ class Template:
         yield "Gat.c", self.endcap, 0.18, "min"
         yield "Gat.d", self.poly_to_activ, 0.07, "min"
         yield "Act.b", self.activ_space, 0.21, "min"
+        yield "Act.c", self.source_extension, 0.23, "min"
         yield "M1.a", self.m1_width, 0.16, "min"
         yield "M1.b", self.m1_space, 0.18, "min"
         yield "M1.c1", self.m1_endcap, 0.05, "min"

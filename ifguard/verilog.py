@@ -125,6 +125,8 @@ def module(cell, group):
     inputs = [pin for pin in pins if pin.attributes.get("direction") == "input"]
     if not outputs:
         raise ModelError(f"{cell}: its Liberty group has no output pin")
+    if not inputs:
+        return constant_module(cell, outputs)
     names = [pin.name for pin in outputs] + [pin.name for pin in inputs]
     lines = [f"module {cell} ({', '.join(names)});"]
     lines += [f"  output {pin.name};" for pin in outputs]
@@ -150,6 +152,20 @@ def module(cell, group):
             lines.append(f"    if ({expression(condition)}) {path}" if condition else f"    {path}")
     lines += ["  endspecify", "endmodule", ""]
     return lines
+
+
+def constant_module(cell, outputs):
+    """Return the Verilog lines of a tie, whose outputs are constants with no delay."""
+    lines = [f"module {cell} ({', '.join(pin.name for pin in outputs)});"]
+    lines += [f"  output {pin.name};" for pin in outputs]
+    lines.append("")
+    for pin in outputs:
+        function = pin.attributes.get("function", "").strip('"')
+        if function not in ("0", "1"):
+            raise ModelError(f"{cell}: output {pin.name} has no input to depend on, and its function {function!r} "
+                             "is not the constant 0 or 1")
+        lines.append(f"  assign {pin.name} = 1'b{function};")
+    return lines + ["endmodule", ""]
 
 
 def write(cells, liberty_path, out=OUT):

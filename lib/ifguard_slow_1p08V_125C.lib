@@ -520,4 +520,22 @@ library (ifguard_slow_1p08V_125C) {
       fall_capacitance_range (0.00578941, 0.0057904);
     }
   }
+  cell (ifg_tiehi) {
+    area : 15.12;
+    cell_leakage_power : 10.2319;
+    pin (L_HI) {
+      direction : "output";
+      function : "1";
+      max_capacitance : 1.2;
+    }
+  }
+  cell (ifg_tielo) {
+    area : 15.12;
+    cell_leakage_power : 8.82516;
+    pin (L_LO) {
+      direction : "output";
+      function : "0";
+      max_capacitance : 1.2;
+    }
+  }
 }

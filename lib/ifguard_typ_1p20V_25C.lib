@@ -520,4 +520,22 @@ library (ifguard_typ_1p20V_25C) {
       fall_capacitance_range (0.00600858, 0.00601006);
     }
   }
+  cell (ifg_tiehi) {
+    area : 15.12;
+    cell_leakage_power : 41.7845;
+    pin (L_HI) {
+      direction : "output";
+      function : "1";
+      max_capacitance : 1.2;
+    }
+  }
+  cell (ifg_tielo) {
+    area : 15.12;
+    cell_leakage_power : 44.6374;
+    pin (L_LO) {
+      direction : "output";
+      function : "0";
+      max_capacitance : 1.2;
+    }
+  }
 }

@@ -78,8 +78,8 @@ def test_mapping_matches_kit_lef():
 
 def test_unmapped_cell_fails(tmp_path):
     netlist = tmp_path / "unmapped.v"
-    netlist.write_text(TINY.read_text().replace("ifg_buf_4 u_q", "ifg_tiehi u_q"))
-    with pytest.raises(BlockError, match=r"u_q \(ifg_tiehi\): ifg_tiehi has no kit cell"):
+    netlist.write_text(TINY.read_text().replace("ifg_buf_4 u_q", "ifg_nokit_1 u_q"))
+    with pytest.raises(BlockError, match=r"u_q \(ifg_nokit_1\): ifg_nokit_1 has no kit cell"):
         write_kit(netlist, tmp_path / "out.v", kit_lef())
     assert not (tmp_path / "out.v").exists()
 

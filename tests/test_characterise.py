@@ -8,7 +8,7 @@ import pytest
 from conftest import CASES, ROOT
 import ifguard.characterise as characterise
 from ifguard import ngspice
-from ifguard.characterise import Arc, CharacteriseError, measure
+from ifguard.characterise import Arc, CharacteriseError, Job, liberty, measure
 from ifguard.characterise.measure import MeasureError
 from ifguard.ngspice import Corner, CornerError, SimulationError
 
@@ -298,3 +298,51 @@ def test_fatal_log_lines():
     assert ngspice.first_fatal("Error on line 4 or its substitute:\n") != ""
     assert ngspice.first_fatal("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n") != ""
     assert ngspice.first_fatal("Note: No compatibility mode selected!\nngspice-45 done\n") == ""
+
+
+def test_tie_liberty_holds_its_constant_area_and_one_leakage(monkeypatch):
+    monkeypatch.setattr(characterise, "cell_area", lambda cell: 15.12)
+    job = Job("ifg_tiehi", CORNER, "leakage", "leakage", result={(): 2.5e-12})
+    cell = characterise.assemble_constant("ifg_tiehi", CORNER, [job], 1.2)
+    text = "\n".join(liberty.cell_lines(cell))
+    print(text, flush=True)
+    group = liberty.parse("library (case) {\n" + text + "\n}\n").cell("ifg_tiehi")
+    pin = group.child("pin", "L_HI")
+    assert pin.attributes["function"].strip('"') == "1" and pin.attributes["direction"].strip('"') == "output"
+    assert float(group.attributes["cell_leakage_power"]) == pytest.approx(2.5)
+    assert float(group.attributes["area"]) == pytest.approx(15.12)
+    assert not group.children("leakage_power") and not pin.children("timing")
+
+
+def test_tie_without_its_leakage_run_fails():
+    with pytest.raises(CharacteriseError, match="ifg_tielo typ_1p20V_25C: 0 leakage runs"):
+        characterise.assemble_constant("ifg_tielo", CORNER, [], 1.2)
+
+
+def test_tie_with_an_input_fails(tmp_path, monkeypatch):
+    folder = tmp_path / "cells" / "ifg_tiehi"
+    folder.mkdir(parents=True)
+    (folder / "ifg_tiehi.cdl").write_text(".SUBCKT ifg_tiehi A L_HI VDD VSS\n*.PININFO A:I L_HI:O VDD:B VSS:B\n"
+                                          ".ENDS\n")
+    (tmp_path / "extracted").mkdir()
+    (tmp_path / "extracted" / "ifg_tiehi.spice").write_text(".subckt ifg_tiehi A L_HI VDD VSS\n.ends\n")
+    monkeypatch.setattr(characterise, "BUILD", tmp_path)
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(CharacteriseError, match="ifg_tiehi: schematic pins .* are not the tie's one output L_HI"):
+        characterise.plan(["ifg_tiehi"], [CORNER])
+
+
+def test_tie_leakage_against_the_datasheet_bench(tmp_path):
+    # Sign-off simulates no arc of a tie, so its Liberty leakage is held to a second deck here
+    from ifguard.datasheet import bench
+    netlist = ROOT / "build" / "extracted" / "ifg_tiehi.spice"
+    if not netlist.is_file():
+        pytest.fail(f"missing {netlist}; run make extract")
+    job = Job("ifg_tiehi", CORNER, "leakage", "leakage")
+    ports = characterise.ports_of(netlist, "ifg_tiehi")
+    (tmp_path / "liberty").mkdir()
+    watts = characterise.run_leakage(job, tmp_path / "liberty", netlist, ports, [])[()]
+    figures = bench.tie_point("ifg_tiehi", CORNER, netlist, "L_HI", 1, tmp_path / "bench")
+    print(f"ifg_tiehi leakage: characteriser {watts * 1e12:.3f} pW, datasheet bench {figures['leakage']:.3f} pW",
+          flush=True)
+    assert watts * 1e12 == pytest.approx(figures["leakage"], rel=0.01)

@@ -112,3 +112,36 @@ def test_plot_of_nothing_fails(tmp_path):
     with pytest.raises(PlotError, match="4 loads and 3 delays"):
         plot.write_plot(tmp_path / "broken.svg", "ifg_inv_2", broken)
     assert not (tmp_path / "empty.svg").exists()
+
+
+KIT_TIEHI = ROOT / "build/extracted/kit/sg13g2_tiehi.spice"
+
+
+def test_kit_tie_current_against_a_plain_deck(tmp_path):
+    corner = typical()
+    if not KIT_TIEHI.is_file():
+        pytest.fail(f"missing {KIT_TIEHI}; run make extract")
+
+    # Sweep the output in a plain deck, and read the bench's one point against it
+    models = ngspice.kit_root()
+    deck = (CASES / "tie_output_current.sp").read_text().format(
+        osdi=models / "osdi", models=models / "models", netlist=KIT_TIEHI.resolve())
+    (tmp_path / "hand").mkdir()
+    hand = ngspice.read_printed(ngspice.run(deck.splitlines(), tmp_path / "hand"), ["held"])["held"]
+    figures = bench.tie_point("sg13g2_tiehi", corner, KIT_TIEHI, "L_HI", 1, tmp_path / "bench")
+    print(f"sg13g2_tiehi at 90% of VDD: bench {figures['current']:.3f} uA, plain deck {hand * 1e6:.3f} uA; "
+          f"leakage {figures['leakage']:.2f} pW", flush=True)
+    assert figures["current"] == pytest.approx(hand * 1e6, rel=0.01)
+    assert figures["leakage"] > 0
+
+
+def test_tie_of_the_wrong_value_fails(tmp_path):
+    if not KIT_TIEHI.is_file():
+        pytest.fail(f"missing {KIT_TIEHI}; run make extract")
+    with pytest.raises(BenchError, match="sg13g2_tiehi typ_1p20V_25C current: .* is not above zero"):
+        bench.tie_point("sg13g2_tiehi", typical(), KIT_TIEHI, "L_HI", 0, tmp_path)
+
+
+def test_tie_value_that_is_no_level_fails(tmp_path):
+    with pytest.raises(BenchError, match="a tie's value is 0 or 1, not 2"):
+        bench.tie_point("sg13g2_tiehi", typical(), KIT_TIEHI, "L_HI", 2, tmp_path)

@@ -30,6 +30,7 @@ CASES = [
     ("endcap", 0.18, 0.175, "Gat.c"),
     ("poly_to_activ", 0.07, 0.065, "Gat.d"),
     ("activ_space", 0.21, 0.205, "Act.b"),
+    ("source_extension", 0.23, 0.225, "Act.c"),
     ("m1_width", 0.16, 0.155, "M1.a"),
     ("m1_space", 0.18, 0.175, "M1.b"),
     ("m1_endcap", 0.05, 0.045, "M1.c1"),

@@ -92,3 +92,30 @@ def test_table_that_does_not_fit_its_index_fails(tmp_path):
     group = liberty.read(lib).cell("ifg_inv_2").child("pin", "Y").child("timing").child("cell_rise")
     with pytest.raises(LibertyError, match="do not fit"):
         liberty.Table.of(group)
+
+
+def tie_library(path, function):
+    path.write_text(f"""library (ifguard_case) {{
+  cell (ifg_tiehi) {{
+    area : 15.12;
+    cell_leakage_power : 1.5;
+    pin (L_HI) {{
+      direction : "output";
+      function : "{function}";
+    }}
+  }}
+}}
+""")
+    return path
+
+
+@pytest.mark.parametrize("function, value", [("1", "1'b1"), ("0", "1'b0")])
+def test_tie_is_a_constant_with_no_delay(tmp_path, function, value):
+    text = verilog.write(["ifg_tiehi"], tie_library(tmp_path / "case.lib", function), tmp_path / "ifguard.v").read_text()
+    print(text, flush=True)
+    assert f"assign L_HI = {value};" in text and "endspecify" not in text
+
+
+def test_output_of_no_input_that_is_no_constant_fails(tmp_path):
+    with pytest.raises(verilog.ModelError, match="ifg_tiehi: output L_HI has no input to depend on"):
+        verilog.write(["ifg_tiehi"], tie_library(tmp_path / "case.lib", "A"), tmp_path / "ifguard.v")

@@ -57,3 +57,15 @@ endmodule
 // ifg_tap: it has no logic
 module ifg_tap ();
 endmodule
+
+module ifg_tiehi (L_HI);
+  output L_HI;
+
+  assign L_HI = 1'b1;
+endmodule
+
+module ifg_tielo (L_LO);
+  output L_LO;
+
+  assign L_LO = 1'b0;
+endmodule

@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import ngspice
+from ..cells import TIES
 from ..ngspice import LIMITS, Corner, read_corners
 from ..sources import KIT_NEIGHBOURS
 from . import liberty, measure, sequential
@@ -22,6 +23,9 @@ LOGIC = {
     "ifg_inv_2": {"Y": "!A"},
     "ifg_buf_4": {"X": "A"},
 }
+
+# Constant outputs of the tie cells, which have no input and no arc
+CONSTANT = {cell: {tie["output"]: str(tie["value"])} for cell, tie in TIES.items()}
 
 # Cells with no logic, and why they have no Liberty
 NO_LOGIC = {
@@ -359,8 +363,24 @@ def plan(cells, corners):
                                                "flop": True}
                 jobs += flop_jobs(cell, corner, slews)
             continue
+        if cell in CONSTANT:
+            netlist = netlist_of(cell)
+            ports = ports_of(netlist, cell)
+            inputs, outputs = read_pins(cell)
+            if inputs or sorted(outputs) != sorted(CONSTANT[cell]):
+                raise CharacteriseError(f"{cell}: schematic pins {inputs + outputs} are not the tie's one output "
+                                        f"{', '.join(CONSTANT[cell])}")
+            missing = [name for name in outputs + ["VDD", "VSS"] if name not in ports]
+            if missing:
+                raise CharacteriseError(f"{cell}: {netlist} has no port {', '.join(missing)}")
+            for corner in corners:
+                setups[(cell, corner.name)] = {"netlist": netlist, "ports": ports, "inputs": [], "outputs": outputs,
+                                               "constant": True}
+                jobs.append(Job(cell, corner, "leakage", "leakage"))
+            continue
         if cell not in LOGIC:
-            raise CharacteriseError(f"{cell}: neither a logic cell nor a cell with no logic; add it to LOGIC or NO_LOGIC")
+            raise CharacteriseError(f"{cell}: neither a logic cell nor a cell with no logic; add it to LOGIC, CONSTANT "
+                                    "or NO_LOGIC")
         netlist = netlist_of(cell)
         ports = ports_of(netlist, cell)
         inputs, outputs = read_pins(cell)
@@ -458,6 +478,17 @@ def assemble(cell, corner, jobs, setup):
     return {"name": cell, "area": cell_area(cell), "leakage": leakage, "outputs": outputs, "inputs": inputs}
 
 
+def assemble_constant(cell, corner, jobs, max_capacitance):
+    """Return the Liberty dict of a tie at one corner: its area, its one leakage state and its constant output."""
+    leakage = [job for job in jobs if job.cell == cell and job.corner.name == corner.name and job.kind == "leakage"]
+    if len(leakage) != 1 or list(leakage[0].result) != [()]:
+        raise CharacteriseError(f"{cell} {corner.name}: {len(leakage)} leakage runs of one state, not one")
+    outputs = {pin: {"function": function, "max_capacitance": max_capacitance, "arcs": []}
+               for pin, function in CONSTANT[cell].items()}
+    return {"name": cell, "area": cell_area(cell), "leakage": [("", leakage[0].result[()] * 1e12)],
+            "outputs": outputs, "inputs": {}}
+
+
 def library_name(corner):
     return corner.lib.stem
 
@@ -466,11 +497,16 @@ def write_libraries(cells, corners, jobs, setups, command):
     written = []
     for corner in corners:
         assembled = []
+        grids = [setup for (cell, name), setup in setups.items() if name == corner.name and "loads" in setup]
+        if not grids:
+            raise CharacteriseError(f"{corner.name}: no cell with a table grid, whose loads the library's templates take")
         for cell in cells:
             setup = setups.get((cell, corner.name))
             if setup is None:
                 continue
-            if setup.get("flop"):
+            if setup.get("constant"):
+                assembled.append(assemble_constant(cell, corner, jobs, grids[0]["loads"][-1]))
+            elif setup.get("flop"):
                 try:
                     assembled.append(sequential.assemble(cell, corner, jobs, setup, cell_area(cell), CAPACITANCE_POINT))
                 except sequential.SequentialError as error:
@@ -479,8 +515,8 @@ def write_libraries(cells, corners, jobs, setups, command):
                 assembled.append(assemble(cell, corner, jobs, setup))
         if not assembled:
             raise CharacteriseError(f"{corner.name}: no logic cell to write")
-        first = setups[(assembled[0]["name"], corner.name)]
-        text = liberty.library_text(library_name(corner), corner, assembled, first["slews"], first["loads"], command)
+        text = liberty.library_text(library_name(corner), corner, assembled, grids[0]["slews"], grids[0]["loads"],
+                                    command)
         corner.lib.parent.mkdir(parents=True, exist_ok=True)
         corner.lib.write_text(text)
 

@@ -287,8 +287,10 @@ def cell_lines(cell):
     lines = [f"  cell ({cell['name']}) {{",
              f"    area : {number(cell['area'])};",
              f"    cell_leakage_power : {number(sum(v for _, v in cell['leakage']) / len(cell['leakage']))};"]
+    # Give a cell of one state its cell_leakage_power alone
     for when, value in cell["leakage"]:
-        lines += ["    leakage_power () {", f"      value : {number(value)};", f'      when : "{when}";', "    }"]
+        if when:
+            lines += ["    leakage_power () {", f"      value : {number(value)};", f'      when : "{when}";', "    }"]
     for pin, output in cell["outputs"].items():
         lines += [f"    pin ({pin}) {{", '      direction : "output";', f'      function : "{output["function"]}";',
                   f"      max_capacitance : {number(output['max_capacitance'])};"]
@@ -343,8 +345,10 @@ def flop_lines(cell):
     lines = [f"  cell ({cell['name']}) {{",
              f"    area : {number(cell['area'])};",
              f"    cell_leakage_power : {number(sum(v for _, v in cell['leakage']) / len(cell['leakage']))};"]
+    # Give a cell of one state its cell_leakage_power alone
     for when, value in cell["leakage"]:
-        lines += ["    leakage_power () {", f"      value : {number(value)};", f'      when : "{when}";', "    }"]
+        if when:
+            lines += ["    leakage_power () {", f"      value : {number(value)};", f'      when : "{when}";', "    }"]
     lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{clock}";', f'      next_state : "{data}";', "    }"]
 
     # Output: clock to Q and its energy

@@ -27,6 +27,12 @@ FUNCTIONS = {
     "ifg_fill_1": "No logic. It fills one site and carries the guard ring bars across it.",
     "ifg_fill_4": "No logic. It fills four sites with closed guard rings, and a p+ plate joins its two p+ bars, "
                   "so that a block of the platform's fill meets the Activ minima (reports/density.md).",
+    "ifg_tiehi": "L_HI = 1. A chain of four devices, started by a diode-connected NMOS, holds L_HI high through "
+                 "one PMOS. No gate connects to a rail, and every node is held by the diffusion type whose strike "
+                 "pushes it the way that it already is.",
+    "ifg_tielo": "L_LO = 0. A chain of four devices, started by a diode-connected PMOS, holds L_LO low through "
+                 "one NMOS. No gate connects to a rail, and every node is held by the diffusion type whose strike "
+                 "pushes it the way that it already is.",
     "ifg_tap": "No logic. It ties the ring's ptap to VSS and its ntap to VDD at the ends of a row and wherever the "
                "tap distance calls for it.",
 }
@@ -41,6 +47,10 @@ COMB_ROWS = [
     ("rise_energy", "energy, output rising", "fJ", 1e3),
     ("fall_energy", "energy, output falling", "fJ", 1e3),
     ("leakage", "leakage, mean of the states", "pW", 1.0),
+]
+TIE_ROWS = [
+    ("leakage", "leakage", "pW", 1.0),
+    ("current", "output current, held 10% of VDD from its value", "uA", 1.0),
 ]
 FLOP_ROWS = [
     ("cell_rise", "clock to Q, Q rising", "ps", 1e3),
@@ -75,6 +85,8 @@ class Page:
     points: dict = field(default_factory=dict)      # corner -> (slew ns, load pF, constraint slew ns)
     figures: dict = field(default_factory=dict)     # corner -> {key: (ours, kit bench, kit Liberty)}
     upset: dict = None                              # storage node figures of the flip-flop, from the upset report
+    tie: dict = None                                # corner -> {key: (ours bench, ours Liberty, kit bench,
+                                                    # kit Liberty)} of a tie
     fo4: dict = None                                # FO4 rows of each corner, from the FO4 report
     plot: str = None                                # file name of the delay plot
 
@@ -325,6 +337,9 @@ def render(page, corners, sources):
         lines += table(["figure", page.cell, f"{page.kit}, kit bench", f"{page.kit}, kit Liberty",
                         "ratio to kit bench"], rows)
 
+    if page.tie:
+        lines += tie_lines(page, corners)
+
     if page.plot:
         lines += heading("Delay against load", "-")
         lines += [f".. image:: {page.plot}", "",
@@ -340,6 +355,24 @@ def render(page, corners, sources):
     lines += heading("Runs", "-")
     lines += [f"- {source}" for source in sources]
     return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def tie_lines(page, corners):
+    """Return the figures of a tie beside its kit cell, both through one bench, at each corner."""
+    lines = []
+    for corner in corners:
+        lines += heading(f"Figures at {corner}", "-")
+        lines += [f"Both cells ran through the same bench: an operating point with the output at its own rail for "
+                  f"the leakage, and one with the output held 10% of VDD away from its value for the current that "
+                  f"it gives. The ratio is taken between the two bench columns.", ""]
+        rows = []
+        for key, label, unit, scale in TIE_ROWS:
+            ours, ours_lib, bench, kit = page.tie[corner][key]
+            rows.append([f"{label}, {unit}"] + [number(None if value is None else value * scale)
+                                                for value in (ours, ours_lib, bench, kit)] + [ratio(ours, bench)])
+        lines += table(["figure", f"{page.cell}, bench", f"{page.cell}, Liberty", f"{page.kit}, kit bench",
+                        f"{page.kit}, kit Liberty", "ratio to kit bench"], rows)
+    return lines
 
 
 def fo4_lines(page):

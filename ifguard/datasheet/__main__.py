@@ -7,12 +7,12 @@ from concurrent.futures import ThreadPoolExecutor
 
 from .. import ngspice, upset
 from ..cells import GENERATORS
-from ..characterise import LOGIC, pick_corners
+from ..characterise import CONSTANT, LOGIC, pick_corners
 from ..characterise.sequential import FLOPS
 from ..dice import LOOPS
 from ..ngspice import CornerError
 from ..sources import KIT_NEIGHBOURS
-from . import (BUILD, COMMAND, CONSTRAINT_SLEW, KIT_NETLISTS, OUT, DatasheetError, Page, kit_library,
+from . import (BUILD, COMMAND, CONSTRAINT_SLEW, KIT_NETLISTS, OUT, DatasheetError, Page, attribute, kit_library,
                kit_liberty_figures, kit_liberty_path, lef_facts, liberty_figures, library, point_of, render, shown)
 from . import bench, plot, quoted
 from .fo4 import COMMAND as FO4_COMMAND
@@ -51,6 +51,15 @@ def simulations(cells, corners, pages):
     runs = []
     for cell in cells:
         kit = KIT_NEIGHBOURS.get(cell)
+        if cell in CONSTANT:
+            (output, function), = CONSTANT[cell].items()
+            for corner in corners:
+                folder = BUILD / "datasheets" / cell / corner.name
+                for who, name, is_kit in (("ours", cell, False), ("kit", kit, True)):
+                    runs.append(((cell, corner.name, who), lambda name=name, is_kit=is_kit, corner=corner,
+                                 folder=folder, who=who, output=output, value=int(function): bench.tie_point(
+                                     name, corner, netlist(name, is_kit), output, value, folder / who)))
+            continue
         if cell not in LOGIC and cell not in FLOPS:
             continue
         for corner in corners:
@@ -117,6 +126,23 @@ def build(cells, corners, workers):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         results = dict(pool.map(run, runs))
 
+    # Collect each tie's figures beside the kit's
+    for cell, page in pages.items():
+        if cell not in CONSTANT:
+            continue
+        page.tie = {}
+        for corner in corners:
+            ours = libraries[corner.name].cell(cell)
+            theirs = kit_libraries[corner.name].cell(page.kit)
+            if ours is None or theirs is None:
+                raise DatasheetError(f"{cell}: leakage: {cell if ours is None else page.kit} is not in the Liberty of "
+                                     f"{corner.name}")
+            leakage = [attribute(group, "cell_leakage_power", name, "leakage")
+                       for group, name in ((ours, cell), (theirs, page.kit))]
+            mine, kit = results[(cell, corner.name, "ours")], results[(cell, corner.name, "kit")]
+            page.tie[corner.name] = {"leakage": (mine["leakage"], leakage[0], kit["leakage"], leakage[1]),
+                                     "current": (mine["current"], None, kit["current"], None)}
+
     # Collect each corner's figures beside the kit's
     for cell, page in pages.items():
         if not page.points:
@@ -159,6 +185,13 @@ def build(cells, corners, workers):
 def page_sources(page, corners):
     """Return the runs that made a page's figures."""
     lines = [f"Area and pins: build/lef/{page.cell}.lef (make abstract)."]
+    if page.tie:
+        lines += [f"{page.cell} leakage, Liberty: {corner.lib} (make characterise)." for corner in corners]
+        lines.append(f"Both bench columns: build/extracted/{page.cell}.spice and build/extracted/kit/{page.kit}.spice "
+                     f"(make extract, by signoff extract) through the tie bench of ifguard/datasheet/bench.py, in "
+                     f"{COMMAND}.")
+        lines += [f"{page.kit}, kit Liberty: {shown(kit_liberty_path(corner))}." for corner in corners]
+        return lines
     if not page.points:
         return lines
     lines += [f"{page.cell} figures: {corner.lib} (make characterise)." for corner in corners]

@@ -17,6 +17,9 @@ SENSES = ("positive_unate", "negative_unate")
 # Q's load in setup, hold and pulse runs, the first load of every kit index, as the characteriser sets it
 CONSTRAINT_LOAD = 0.001
 
+# Share of VDD by which a tie's output is held away from its value, for the current that it gives
+HOLD_SHARE = 0.1
+
 # Inputs of kit cells held inactive
 TIES = {"sg13g2_dfrbpq_1": {"RESET_B": 1}}
 
@@ -162,6 +165,41 @@ def comb_point(cell, corner, netlist, inputs, output, sense, slew_ns, load_pf, f
     states = results["leakage"]
     figures["leakage"] = sum(watts * 1e12 for watts in states.values()) / len(states)
     return checked(cell, corner, figures)
+
+
+def tie_deck(cell, corner, netlist, ports, output, value):
+    """Return a deck that prints a tie's leakage with its output at its own rail, and the current that the output
+    gives, positive towards its value, when held HOLD_SHARE of VDD away from it."""
+    vdd = corner.vdd
+    rail = vdd if value else 0.0
+    held = vdd * (1 - HOLD_SHARE) if value else vdd * HOLD_SHARE
+    sense = 1 if value else -1
+    lines = ngspice.header(f"{cell} tie, {corner.name}", corner, netlist)
+    lines += [f"xdut {' '.join(name.lower() for name in ports)} {cell}", f"vvdd vdd 0 {vdd}", "vvss vss 0 0",
+              f"vout {output.lower()} 0 {rail}", ".control", "set num_threads=1", "op",
+              f"let leakage = -({vdd} * i(vvdd) + {rail} * i(vout))", "print leakage",
+              f"alter vout dc = {held:.6g}", "op", f"let current = {sense} * i(vout)", "print current",
+              "quit", ".endc", ".end"]
+    return lines
+
+
+def tie_point(cell, corner, netlist, output, value, folder, journal=None):
+    """Return the leakage (pW) of a tie and its output current (uA) held HOLD_SHARE of VDD from its value, from
+    one ngspice process."""
+    if value not in (0, 1):
+        raise BenchError(f"{cell} {corner.name} every figure: a tie's value is 0 or 1, not {value!r}")
+    ports = ports_checked(cell, corner, netlist, (output,), {})
+
+    def run(where):
+        log = ngspice.run(tie_deck(cell, corner, netlist, ports, output, value), where)
+        return ngspice.read_printed(log, ["leakage", "current"])
+
+    printed = run_tasks(cell, corner, [Task("tie", ("leakage", "output current"), run)], folder, 1, journal)["tie"]
+    figures = checked(cell, corner, {"leakage": printed["leakage"] * 1e12, "current": printed["current"] * 1e6})
+    for name, value in figures.items():
+        if value <= 0:
+            raise BenchError(f"{cell} {corner.name} {name}: {value:.4g} is not above zero")
+    return figures
 
 
 def netlist_nodes(netlist):

@@ -1,0 +1,2 @@
+#!/bin/sh
+exec "${PYTHON_EXE:-python3}" -m ifguard.tiestrike bench

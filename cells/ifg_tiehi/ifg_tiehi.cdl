@@ -1,0 +1,13 @@
+* ifg_tiehi constant 1
+.SUBCKT ifg_tiehi L_HI VDD VSS
+*.PININFO L_HI:O VDD:B VSS:B
+* A chain of four devices started by a diode-connected NMOS. Each node is held by one device type, whose
+* diffusion a strike can only push the way the node already is: n1 and n3 low on n+, n2 and L_HI high on p+
+MN0 n1 n1 VSS sub sg13_lv_nmos w=0.42u l=0.13u ng=1
+MP0 n2 n1 VDD well sg13_lv_pmos w=0.6u l=0.13u ng=1
+MN1 n3 n2 VSS sub sg13_lv_nmos w=0.6u l=0.13u ng=1
+MP1 L_HI n3 VDD well sg13_lv_pmos w=1.0u l=0.13u ng=1
+* Guard rings as the kit's tap devices, area and perimeter from the row template's closed rings of five sites
+RPRING VSS sub ptap1 A=2.151p P=19.68u
+RNRING VDD well ntap1 A=2.205p P=20.4u
+.ENDS ifg_tiehi

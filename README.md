@@ -14,12 +14,14 @@ latches and flip-flops. The layouts are generated from Python sources alone and 
 | ifg_tap | well and substrate ties, LEF `CLASS CORE WELLTAP` | 2 | drawn; drc, abutment, lvs, pex and lef pass in sign-off; the kit's LVS matches; no logic, so no Liberty |
 | ifg_fill_1 | filler, one site, LEF `CLASS CORE SPACER` | 1 | drawn; drc, abutment, lvs, pex and lef pass in sign-off; the kit's LVS matches; no logic, so no Liberty |
 | ifg_fill_4 | filler, four sites, closed rings and a p+ plate, LEF `CLASS CORE SPACER` | 4 | drawn; drc, abutment, lvs, pex, lef and its leakage row pass in sign-off; the kit's LVS matches; no logic, so no Liberty |
+| ifg_tiehi | constant 1 on L_HI, a chain of four devices started by a diode-connected NMOS | 5 | drawn and characterised (area, leakage); see signoff/pending for the checks that sign-off runs on it |
+| ifg_tielo | constant 0 on L_LO, a chain of four devices started by a diode-connected PMOS | 5 | drawn and characterised (area, leakage); see signoff/pending for the checks that sign-off runs on it |
 | ifg_dice_dff_1 | DICE flip-flop, rising edge, Q | 50 | drawn and characterised; every drawn check, logic, liberty and arcs pass in sign-off; the kit's LVS matches |
 
 The circuit and layout of ifg_dice_dff_1 are described in `doc/dice_dff.rst`. Its wiring is planned
 as a whole by a CP-SAT model, and the plan is committed beside its generator (section Building and
-testing). The wave 2 cells are not
-drawn yet. Each open item is listed in `signoff/pending`, with every check, view, study and fault
+testing). Of the wave 2 cells, the DICE latch and the flip-flop with reset are not drawn yet.
+Each open item is listed in `signoff/pending`, with every check, view, study and fault
 that is still open.
 
 You read how to build the library, place it in a block and read its reports in
@@ -207,8 +209,9 @@ from the built LEF, Liberty, GDS and CDL, with the site IfgSite, Metal1 tracks a
 Metal2 tracks at 0.48 um from the template, Metal1 rails on the 6.30 um rows, ifg_tap as the tap
 cell and ifg_fill_4, then ifg_fill_1, as the fill. It takes from the kit's ihp-sg13g2 platform only the files that
 name no cell (the tech LEF, layer RC, routing adjustments, KLayout maps and fill rules), and it
-fails on a cell named for the flow that is not one of the library's. There are no tie cells yet,
-so `SKIP_REPAIR_TIE_FANOUT` is set and the block holds no constant. `make block` runs the flow on
+fails on a cell named for the flow that is not one of the library's. ifg_tiehi and ifg_tielo are
+its tie cells (`TIEHI_CELL_AND_PORT`, `TIELO_CELL_AND_PORT`), so the flow maps constants to them and
+repairs their fanout. `make block` runs the flow on
 `block/` (an 8-bit Johnson counter and an 8-bit shift register of ifg_dice_dff_1, ifg_inv_2 and
 ifg_buf_4) to its final GDS in `build/block/`, with `NUM_CORES` from `nproc` and `OR_SEED=1`, and
 `make test` runs it before sign-off, whose `routed` check runs the kit's DRC and sign-off's own LVS on it.
