@@ -1,9 +1,10 @@
-// ifguard wave 1 block: an 8-bit Johnson counter and an 8-bit shift register, written as cells
-module ifg_block (clk, din, count, dout);
+// ifguard block: an 8-bit Johnson counter and an 8-bit shift register, written as cells, and a block code
+module ifg_block (clk, din, count, dout, code);
   input clk;
   input din;
   output [7:0] count;
   output dout;
+  output [1:0] code;
 
   wire [7:0] johnson;
   wire [7:0] shift;
@@ -40,4 +41,7 @@ module ifg_block (clk, din, count, dout);
   ifg_buf_4 u_count_6 (.A(johnson[6]), .X(count[6]));
   ifg_buf_4 u_count_7 (.A(johnson[7]), .X(count[7]));
   ifg_buf_4 u_dout (.A(shift[7]), .X(dout));
+
+  // Block code, a constant that synthesis maps to the platform's tie cells
+  assign code = 2'b10;
 endmodule

@@ -78,14 +78,16 @@ Findings of the first review
      - A wave 1 block with reset or constants needs wave 2 cells, and the kit platform names kit
        cells.
      - high
-     - The wave 1 block is a Johnson counter and shift register with no reset or constants, and
-       the generated platform names only ifguard cells.
+     - The wave 1 block was a Johnson counter and shift register with no reset or constants, and
+       the generated platform names only ifguard cells. Since the tie cells landed, the platform
+       names them, and the block carries a 2-bit constant code that synthesis maps to them.
      - ``tests/test_platform.py``::``test_platform_names_no_kit_cell`` finds none of the kit's
        cells in the generated config.mk or Tcl, and ``test_cell_of_another_kit_fails`` fails the
        generator on a cell nokit_buf_4 named for the flow. ``make test`` routes ``block/`` with
        the generated platform in the block flow (``make block-flow``, which ``make block`` also
        uses), and the ``routed`` check of ``signoff run`` runs the kit's DRC deck and sign-off's
-       LVS on it. ``block/ifg_block.v`` holds no reset and no constant, and no test checks that.
+       LVS on it, and fails it unless the block holds every row cell, the ties too.
+       ``block/ifg_block.v`` holds no reset.
    * - R6
      - The stages added up to more than the CI limit, hardening and the upset study ran twice, and
        ngspice took two cores per run.

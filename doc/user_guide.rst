@@ -126,9 +126,9 @@ gate-to-drain capacitance, and the output device pulls it straight back.
 
 The sign-off benches ``seu_tiehi`` and ``seu_tielo`` strike every node at 20 and 1000 fC at typ
 and 27 C on the extracted netlist, in the senses that its diffusions allow, with 1 fF and 1.2 pF
-(the smallest and largest load of the Liberty grid) on the output. In the run of
-``signoff sim`` on the tie cells of commit {commit}, the output never came past VDD/2 (0 ps in
-every run). Its largest move towards the wrong value was 9.28% of VDD on L_HI (1000 fC pulling n3
+(the smallest and largest load of the Liberty grid) on the output. In the sign-off run of
+``.ci/run`` on a clean clone of commit 2e97881, the output never came past VDD/2 (0 ps in every
+run). Its largest move towards the wrong value was 9.28% of VDD on L_HI (1000 fC pulling n3
 down, 1 fF) and 6.69% on L_LO (1000 fC pulling n3 up, 1 fF), and under 0.05% at 1.2 pF. The bench
 reports the move and sets no limit on it, because it is coupling and not a wrong value. The
 datasheets give each tie's leakage and the current that its output gives when held 10% of VDD from

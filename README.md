@@ -14,8 +14,8 @@ latches and flip-flops. The layouts are generated from Python sources alone and 
 | ifg_tap | well and substrate ties, LEF `CLASS CORE WELLTAP` | 2 | drawn; drc, abutment, lvs, pex and lef pass in sign-off; the kit's LVS matches; no logic, so no Liberty |
 | ifg_fill_1 | filler, one site, LEF `CLASS CORE SPACER` | 1 | drawn; drc, abutment, lvs, pex and lef pass in sign-off; the kit's LVS matches; no logic, so no Liberty |
 | ifg_fill_4 | filler, four sites, closed rings and a p+ plate, LEF `CLASS CORE SPACER` | 4 | drawn; drc, abutment, lvs, pex, lef and its leakage row pass in sign-off; the kit's LVS matches; no logic, so no Liberty |
-| ifg_tiehi | constant 1 on L_HI, a chain of four devices started by a diode-connected NMOS | 5 | drawn and characterised (area, leakage); see signoff/pending for the checks that sign-off runs on it |
-| ifg_tielo | constant 0 on L_LO, a chain of four devices started by a diode-connected PMOS | 5 | drawn and characterised (area, leakage); see signoff/pending for the checks that sign-off runs on it |
+| ifg_tiehi | constant 1 on L_HI, a chain of four devices started by a diode-connected NMOS | 5 | drawn and characterised (area, leakage); every drawn check, logic, liberty and its strike rows pass in sign-off, which simulates no arc of a tie, so a test holds its Liberty leakage to a second deck; the kit's LVS matches |
+| ifg_tielo | constant 0 on L_LO, a chain of four devices started by a diode-connected PMOS | 5 | drawn and characterised (area, leakage); every drawn check, logic, liberty and its strike rows pass in sign-off, which simulates no arc of a tie, so a test holds its Liberty leakage to a second deck; the kit's LVS matches |
 | ifg_dice_dff_1 | DICE flip-flop, rising edge, Q | 50 | drawn and characterised; every drawn check, logic, liberty and arcs pass in sign-off; the kit's LVS matches |
 
 The circuit and layout of ifg_dice_dff_1 are described in `doc/dice_dff.rst`. Its wiring is planned
@@ -213,7 +213,7 @@ fails on a cell named for the flow that is not one of the library's. ifg_tiehi a
 its tie cells (`TIEHI_CELL_AND_PORT`, `TIELO_CELL_AND_PORT`), so the flow maps constants to them and
 repairs their fanout. `make block` runs the flow on
 `block/` (an 8-bit Johnson counter and an 8-bit shift register of ifg_dice_dff_1, ifg_inv_2 and
-ifg_buf_4) to its final GDS in `build/block/`, with `NUM_CORES` from `nproc` and `OR_SEED=1`, and
+ifg_buf_4, and a 2-bit constant code that synthesis maps to ifg_tiehi and ifg_tielo) to its final GDS in `build/block/`, with `NUM_CORES` from `nproc` and `OR_SEED=1`, and
 `make test` runs it before sign-off, whose `routed` check runs the kit's DRC and sign-off's own LVS on it.
 `make block-kit` runs the same function mapped to sg13g2_dfrbpq_1, sg13g2_inv_2 and sg13g2_buf_4
 on the stock ihp-sg13g2 platform into `build/block_kit/`, and `python -m ifguard.block report`
