@@ -4,6 +4,9 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIG := signoff/ifguard.toml
 
+# The DICE flip-flop that the strike targets below run on
+DFF := ifg_dice_dff_1
+
 # Journal of every ngspice process and solve, by stage; a copy of the project keeps its own
 export IFGUARD_JOURNAL := $(CURDIR)/build/journal.tsv
 
@@ -58,7 +61,7 @@ reports: all
 	@$(call timed,$(PYTHON) -m ifguard.characterise.report,characterisation report)
 	@$(MAKE) --no-print-directory hardening
 	@$(call timed,$(PYTHON) -m ifguard.hardening report,hardening report)
-	@$(call timed,$(PYTHON) -m ifguard.upset report,seu report)
+	@$(call timed,$(PYTHON) -m ifguard.upset report $(DFF),seu report)
 	@$(MAKE) --no-print-directory block-flow block-kit
 	@$(call timed,$(PYTHON) -m ifguard.block report,block report)
 
@@ -76,25 +79,25 @@ tightened:
 
 # Strike every node of the flip-flop's schematic and of the kit's, into doc/dice_dff_strikes.rst; CI does not run it
 seu-schematic: check-env
-	@$(call timed,$(PYTHON) -m ifguard.seu schematic,seu-schematic)
+	@$(call timed,$(PYTHON) -m ifguard.seu schematic $(DFF) --out doc/dice_dff_strikes.rst,seu-schematic)
 
 # Strike every node of the flip-flop's extracted netlist, into doc/dice_dff_strikes_extracted.rst; CI does not run it
 seu-extracted: extract
-	@$(call timed,$(PYTHON) -m ifguard.seu extracted,seu-extracted)
+	@$(call timed,$(PYTHON) -m ifguard.seu extracted $(DFF) --out doc/dice_dff_strikes_extracted.rst,seu-extracted)
 
 # Strike the flip-flop's schematic with both output stages, into doc/dice_dff_stages.rst; CI does not run it
 seu-stages: check-env
-	@$(call timed,$(PYTHON) -m ifguard.seu stages,seu-stages)
+	@$(call timed,$(PYTHON) -m ifguard.seu stages $(DFF) --old tests/cases/ifg_dice_dff_1_q_inverter.cdl --out doc/dice_dff_stages.rst,seu-stages)
 
 # Strike the extracted flip-flop over the study's full grid, typical and slow, into build/seu/grid; CI does not run it
 seu-corners: extract
-	@$(call timed,$(PYTHON) -m ifguard.upset grid --process tt --temps -40 27 125,seu-corners typ)
-	@$(call timed,$(PYTHON) -m ifguard.upset grid --process ss --temps -40 27 125,seu-corners slow)
+	@$(call timed,$(PYTHON) -m ifguard.upset grid $(DFF) --process tt --temps -40 27 125,seu-corners typ)
+	@$(call timed,$(PYTHON) -m ifguard.upset grid $(DFF) --process ss --temps -40 27 125,seu-corners slow)
 
 # The same grid at 150 C, typical and slow; CI does not run it
 seu-150: extract
-	@$(call timed,$(PYTHON) -m ifguard.upset grid --process tt --temps 150,seu-150 typ)
-	@$(call timed,$(PYTHON) -m ifguard.upset grid --process ss --temps 150,seu-150 slow)
+	@$(call timed,$(PYTHON) -m ifguard.upset grid $(DFF) --process tt --temps 150,seu-150 typ)
+	@$(call timed,$(PYTHON) -m ifguard.upset grid $(DFF) --process ss --temps 150,seu-150 slow)
 
 # Write the OpenROAD-flow-scripts platform of the library into build/platform
 platform: all

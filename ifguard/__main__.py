@@ -61,7 +61,7 @@ def abstract(cells):
         print(f"abstract: {cell} -> {path}", flush=True)
 
 
-# Kit cells that the upset study strikes beside ifg_dice_dff_1, and those that the datasheets run through the
+# Kit cells that the upset study strikes beside the DICE cells, and those that the datasheets run through the
 # characterisation bench beside the library's cells
 KIT_REFERENCE = ("sg13g2_dfrbpq_1", "sg13g2_dlhq_1")
 KIT_DATASHEET = ("sg13g2_inv_2", "sg13g2_buf_4", "sg13g2_tiehi", "sg13g2_tielo")

@@ -1,6 +1,9 @@
 """ifguard cell generators"""
 
-from .dice import ifg_dice_dff_1
+from functools import partial
+
+from .dice import dice_cell
+from .dicecells import CELLS as DICE_CELLS
 from .layout import Layout, Rect, frame, gate, head, snap, strap
 
 
@@ -312,8 +315,10 @@ GENERATORS = {
     "ifg_fill_4": ifg_fill_4,
     "ifg_tiehi": ifg_tiehi,
     "ifg_tielo": ifg_tielo,
-    "ifg_dice_dff_1": ifg_dice_dff_1,
 }
 
+# Each DICE cell is drawn from its description by the one generator of the family
+GENERATORS.update({name: partial(dice_cell, cell=cell) for name, cell in DICE_CELLS.items()})
+
 # Cells whose wiring is planned by the CP-SAT model and committed beside their generator
-PLANNED = ("ifg_dice_dff_1",)
+PLANNED = tuple(DICE_CELLS)

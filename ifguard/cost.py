@@ -7,11 +7,16 @@ import time
 from pathlib import Path
 
 from . import ngspice, seu, upset
-from .characterise import CharacteriseError, kit_index, netlist_of, ports_of
+from .dicecells import CELLS as DICE_CELLS
+from .characterise import CharacteriseError, netlist_of, ports_of
 from .characterise import sequential
+from .libtables import TableError, kit_index
 
 WORK = Path("build/cost")
-CELL = "ifg_dice_dff_1"
+
+# The first flip-flop of the DICE family, whose runs the costs are of
+FLOP = next(cell for cell in DICE_CELLS.values() if cell.kind == "flop")
+CELL = FLOP.name
 COUNTS = ("Transient timepoints", "Accepted timepoints", "Rejected timepoints", "Transient iterations",
           "Total analysis time (seconds)", "Transient analysis time", "Transient load time")
 USAGE = re.compile(r"^\s*(?P<name>[A-Za-z][A-Za-z ()-]*?)\s*=\s*(?P<value>[-+0-9.eE]+)\s*$")
@@ -76,19 +81,21 @@ def setup_trial(folder):
 
 
 def strike(folder, steps=seu.STEPS):
-    """Return the row of one 1000 fC strike on M0 of the extracted flip-flop holding 0 with CLK high, at 27 C."""
+    """Return the row of one 1000 fC strike on the first master node of the extracted flip-flop holding 0 with CLK
+    high, at 27 C."""
     base = typical_corner()
     corner = ngspice.Corner(base.name, base.process, base.vdd, upset.ROOM, base.lib)
-    cell = seu.extracted_cell()
-    head = ngspice.header(f"{CELL} cost of a strike", corner, seu.EXTRACTED)
+    cell = seu.extracted_cell(FLOP)
+    node = FLOP.role("master")[0]
+    head = ngspice.header(f"{CELL} cost of a strike", corner, seu.extracted_path(FLOP))
     run = seu.Run("hold_clk_high", 0)
     at_strike, state, initial = upset.reference(cell, corner, run, folder / "reference", head, steps)
     started = time.time()
-    striker = upset.Striker(cell, corner, run, ["M0"], [seu.sense_of(cell, corner, run, "M0", at_strike, state)],
+    striker = upset.Striker(cell, corner, run, [node], [seu.sense_of(cell, corner, run, node, at_strike, state)],
                             state, folder / "strike", head, initial, steps)
     start = "from the reference's state" if steps.from_state else "from time 0"
     try:
-        return measured(f"signoff bench: {CELL} strike on M0, {run.name}, {corner.name} at 27 C, {start}, "
+        return measured(f"signoff bench: {CELL} strike on {node}, {run.name}, {corner.name} at 27 C, {start}, "
                         f"{steps.max_step * 1e12:g} ps step", striker.session, started,
                         lambda: striker.strike(1000e-15))
     finally:
@@ -118,8 +125,8 @@ def main(argv=None):
                           ("strike", strike)):
             print(f"cost: {name} run", flush=True)
             rows.append(run(args.work / name.replace(" ", "_")))
-    except (CostError, CharacteriseError, ngspice.SimulationError, ngspice.CornerError, seu.StrikeError, sequential.SequentialError,
-            OSError) as error:
+    except (CostError, CharacteriseError, TableError, ngspice.SimulationError, ngspice.CornerError, seu.StrikeError,
+            sequential.SequentialError, OSError) as error:
         print(f"cost: FAILED: {error}", file=sys.stderr, flush=True)
         return 1
     print("\n".join(table(rows)), flush=True)

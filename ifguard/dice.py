@@ -1,4 +1,4 @@
-"""DICE flip-flop layout"""
+"""DICE cell layout"""
 
 import math
 from dataclasses import dataclass, field
@@ -7,19 +7,14 @@ from .layout import Layout, Rect, frame, snap
 from .plans import PlanError, plan_of
 from .trunks import END as WIRE_END, RAIL_KEEP, V1_PAD, WIRE, Channel, Terminal, check, shapes
 
-# Storage nodes of the two loops, in loop order
-LOOPS = (("M0", "M1", "M2", "M3"), ("S0", "S1", "S2", "S3"))
 SAME_BIT_SPACE = 2.50           # HR.dice.a
 NP_PAIR_SPACE = 2.50            # HR.dice.b
 
 # Diffusion pieces along a strip, in um
 END = 0.34                      # Cnt.c 0.07 + contact + Cnt.f 0.11
 INNER = 0.38                    # Cnt.f + contact + Cnt.f
-STACK = 0.38                    # as wide as a contacted region, so that heads fit either side of a riser
-OUTPUT_STACK = 0.55             # two grid steps more, so that the S3 heads beside Q clear its pin column
 GAP = 0.21                      # Act.b between strips
 PULL_BACK = 0.07                # Gat.d from a short gate to its taller neighbour's diffusion
-FIRST_INSET = 0.085             # keeps CKB0's drains far enough from the edge to reach the first Metal2 column
 
 # Rows of the flip-flop, in um; contacts and heads sit on the routing grid
 N_CONTACT_Y = 0.68              # Cnt.c above nmos_bottom
@@ -61,88 +56,29 @@ class Region:
     rects: list = field(default_factory=list)
 
 
-def group(index):
-    """Return the N and P sequences of group index: its local clock, master node Mi and slave node S(-i)."""
-    i = index
-    j = (-i) % 4
-    data = "D" if i % 2 == 0 else f"MD{i}"
-    master, slave = f"M{i}", f"S{j}"
-    clock = f"CKB{i}"
-
-    def sequence(band):
-        n = band == "n"
-        keeper_gate = f"M{(i + 1) % 4}" if n else f"M{(i - 1) % 4}"
-        slave_keeper_gate = f"S{(j + 1) % 4}" if n else f"S{(j - 1) % 4}"
-        write = 0.84 if n else 1.2
-        clock_inverter = 0.42 if n else 0.64
-        rail = "VSS" if n else "VDD"
-        letter = "N" if n else "P"
-        items = [
-            ("d", clock),
-            ("g", "CLK", clock_inverter, f"M{letter}C{i}"),
-            ("d", rail),
-            ("g", data, write, f"M{letter}MW{i}"),
-            ("d", f"M{'WN' if n else 'WP'}{i}"),
-            ("g", clock if n else "CLK", write, f"M{letter}ME{i}"),
-            ("d", master),
-            ("g", keeper_gate, 0.42, f"M{letter}MK{i}"),
-            ("d", rail),
-            ("g", slave_keeper_gate, 0.42, f"M{letter}SK{j}"),
-            ("d", slave),
-            ("g", "CLK" if n else clock, write, f"M{letter}SE{j}"),
-            ("d", f"S{'WN' if n else 'WP'}{j}"),
-            ("g", master, write, f"M{letter}SW{j}"),
-            ("d", rail),
-        ]
-        if i % 2:
-            items += [("g", "D", 0.42 if n else 0.64, f"M{letter}MD{i}"), ("d", data)]
-        return items
-
-    return sequence("n"), sequence("p")
-
-
-def output_stage():
-    """Return the N and P sequences of the C-element of S1 and S3, two stacks mirrored about the Q drain."""
-    def sequence(band):
-        n = band == "n"
-        rail, letter, width, inner = ("VSS", "N", 0.8, "QN") if n else ("VDD", "P", 1.2, "QP")
-        return [("d", rail), ("g", "S1", width, f"M{letter}Q1A"), ("d", f"{inner}A"), ("g", "S3", width, f"M{letter}Q3A"),
-                ("d", "Q"), ("g", "S3", width, f"M{letter}Q3B"), ("d", f"{inner}B"), ("g", "S1", width, f"M{letter}Q1B"),
-                ("d", rail)]
-
-    return sequence("n"), sequence("p")
-
-
-STACK_NETS = ("MWN", "MWP", "SWN", "SWP", "QN", "QP")
-
-
-def is_stack(net):
-    return net.startswith(STACK_NETS)
-
-
 def on_grid(value):
     return round(math.ceil(round(value / STEP, 6)) * STEP, 3)
 
 
-def place(template, groups, extra=None):
-    """Place both strips of every group and the output stage; return devices, regions and the width used.
+def place(template, cell, extra=None):
+    """Place both bands of every strip of the cell, its output stage last; return devices, regions and the width
+    used.
 
     extra maps (strip, position) of an inner region to width added on its gate's side of the contact.
     """
     extra = extra or {}
-    strips = [group(index) for index in groups] + [output_stage()]
+    stacks = cell.stacks
     devices, regions = [], []
-    x = template.device_x_min + FIRST_INSET
-    for strip, (n_items, p_items) in enumerate(strips):
+    x = template.device_x_min + cell.first_inset
+    for strip, description in enumerate(cell.strips):
+        n_items, p_items = description.items("n"), description.items("p")
         if [item[0] for item in n_items] != [item[0] for item in p_items]:
-            raise DiceError("the N and P sequences of a strip differ in shape")
+            raise DiceError(f"{cell.name}: the N and P sequences of strip {description.name} differ in shape")
         for position, (n_item, p_item) in enumerate(zip(n_items, p_items)):
             last = position == len(n_items) - 1
             if n_item[0] == "d":
-                if n_item[1].startswith(("QN", "QP")):
-                    width = OUTPUT_STACK
-                elif is_stack(n_item[1]):
-                    width = STACK
+                if n_item[1] in stacks:
+                    width = description.stack_width
                 elif position == 0 or last:
                     width = END
                 else:
@@ -236,14 +172,14 @@ def shape_regions(devices, regions, template):
                     region.rects.append(Rect(x0, top - height, x1, top))
 
 
-def storage_regions(regions):
+def storage_regions(regions, loops):
     """Return {(node, band): [Rect]}, the drain diffusion of every storage node, failing on a missing node."""
     found = {}
     for region in regions:
-        if any(region.net in loop for loop in LOOPS):
+        if any(region.net in loop.nodes for loop in loops):
             found.setdefault((region.net, region.band), []).extend(region.rects)
-    for loop in LOOPS:
-        for node in loop:
+    for loop in loops:
+        for node in loop.nodes:
             for band in "np":
                 if (node, band) not in found:
                     raise DiceError(f"storage node {node} has no {'N' if band == 'n' else 'P'} drain in the placement")
@@ -260,21 +196,22 @@ def spacing(first, second):
     return min(rect_distance(a, b) for a in first for b in second)
 
 
-def dice_pairs():
+def dice_pairs(loops):
     """Yield (rule, node a, band a, node b, band b) for every pair that HR.dice.a and HR.dice.b name."""
-    for loop in LOOPS:
-        for index, node in enumerate(loop):
-            same_bit = loop[(index + 2) % 4]
+    for loop in loops:
+        nodes = loop.nodes
+        for index, node in enumerate(nodes):
+            same_bit = nodes[(index + 2) % 4]
             if index < 2:
                 for band in "np":
                     yield "HR.dice.a", node, band, same_bit, band
-            yield "HR.dice.b", node, "n", loop[(index - 1) % 4], "p"
+            yield "HR.dice.b", node, "n", nodes[(index - 1) % 4], "p"
 
 
-def check_spacing(drains, same_bit=SAME_BIT_SPACE, np_pair=NP_PAIR_SPACE):
+def check_spacing(drains, loops, same_bit=SAME_BIT_SPACE, np_pair=NP_PAIR_SPACE):
     """Return [(rule, a, b, distance)] for every pair, or raise naming the first pair under its spacing."""
     measured = []
-    for rule, node_a, band_a, node_b, band_b in dice_pairs():
+    for rule, node_a, band_a, node_b, band_b in dice_pairs(loops):
         distance = round(spacing(drains[(node_a, band_a)], drains[(node_b, band_b)]), 4)
         bound = same_bit if rule == "HR.dice.a" else np_pair
         label_a = f"{'N' if band_a == 'n' else 'P'} drain of {node_a}"
@@ -285,37 +222,38 @@ def check_spacing(drains, same_bit=SAME_BIT_SPACE, np_pair=NP_PAIR_SPACE):
     return measured
 
 
-def floorplan(t, groups, sites, width):
-    """Place the strips, spread the spare width, put Q on a track and give every gate its head.
+def floorplan(t, cell, width):
+    """Place the strips, spread the spare width, put the output on a track and give every gate its head.
 
     Where a head finds no room, the inner region left of its gate grows by two grid steps and all is placed again.
     """
     extra_width = {}
+    stacks = cell.stacks
     for _ in range(40):
-        devices, regions, used = place(t, groups, extra_width)
+        devices, regions, used = place(t, cell, extra_width)
         if used > width + 1e-9:
-            raise DiceError(f"the strips need {used:.3f} um, over the {width:.3f} um of {sites} sites")
-        spread(devices, regions, (width - used) / (len(groups) + 1))
+            raise DiceError(f"{cell.name}: the strips need {used:.3f} um, over the {width:.3f} um of {cell.sites} sites")
+        spread(devices, regions, (width - used) / len(cell.strips))
         snap_strips(devices, regions, t)
-        q_x = place_output(devices, regions, t, sites, width)
+        q_x = place_output(devices, regions, t, cell, width)
 
         # Keep heads an M1 riser's space from every drain that must cross its head row
         clear = {band: [(q_x, 0.425)] for band in "np"}
         for region in regions:
-            if region.net not in ("VSS", "VDD", "Q") and not is_stack(region.net):
+            if region.net not in ("VSS", "VDD", cell.output) and region.net not in stacks:
                 clear[region.band].append((contact_x(devices, region, t), RISER_CLEAR))
         try:
             solve_heads(devices, t, width, fixed=clear)
             return devices, regions, q_x
         except NoHeadRoom as error:
             inner = [r for r in regions if r.band == error.device.band and r.x1 <= error.device.x0 + 1e-9
-                     and r.key and not is_stack(r.net)]
+                     and r.key and r.net not in stacks]
             inner = [r for r in inner if any(abs(d.x0 + t.gate_length - r.x0) < 1e-6 for d in devices if d.band == r.band)]
             if not inner:
                 raise
             key = max(inner, key=lambda r: r.x0).key
             extra_width[key] = round(extra_width.get(key, 0.0) + 2 * STEP, 3)
-    raise DiceError("no head placement after 40 widenings")
+    raise DiceError(f"{cell.name}: no head placement after 40 widenings")
 
 
 def move_strip(devices, regions, start, stop, move):
@@ -334,11 +272,12 @@ def spread(devices, regions, extra):
             move_strip(devices, regions, start, stop, on_grid(index * extra - 1e-9) if index * extra > STEP else 0.0)
 
 
-def place_output(devices, regions, t, sites, width):
-    """Move the output strip right until Q sits on the last Metal2 track that keeps the strip inside the cell
-    and clear of the right strap; return Q's x."""
+def place_output(devices, regions, t, cell, width):
+    """Move the output strip right until the output sits on the last Metal2 track that keeps the strip inside
+    the cell and clear of the right strap; return the output's x."""
+    sites = cell.sites
     start, stop = strip_bounds(devices, regions)[-1]
-    q_region = next(r for r in regions if r.net == "Q" and r.band == "n")
+    q_region = next(r for r in regions if r.net == cell.output and r.band == "n")
     q_x = contact_x(devices, q_region, t)
     limit = min(width - t.strap_x - t.contact - t.m1_space - t.pin_width / 2,
                 q_x + width - t.device_x_min - stop)
@@ -346,7 +285,8 @@ def place_output(devices, regions, t, sites, width):
     lowest = q_x - (start - previous - GAP)
     tracks = [k for k in range(sites) if lowest - 1e-9 <= t.m2_offset + k * t.m2_pitch <= limit + 1e-9]
     if not tracks:
-        raise DiceError(f"no Metal2 track for Q between the last strip and the right edge of {sites} sites")
+        raise DiceError(f"{cell.name}: no Metal2 track for {cell.output} between the last strip and the right edge "
+                        f"of {sites} sites")
     move = round(t.m2_offset + max(tracks) * t.m2_pitch - q_x, 3)
     move_strip(devices, regions, start, stop, move)
     return contact_x(devices, q_region, t)
@@ -356,7 +296,6 @@ def place_output(devices, regions, t, sites, width):
 # Via1 pad and M1.b clear of its neighbours
 ROWS = {"dn": N_CONTACT_Y, "g1": 1.22, "g2": 1.75, "hn": N_HEAD_Y, "g3": 2.80, "g4": 3.32, "hp": P_HEAD_Y,
         "g5": 4.42, "g6": 5.02, "dp": P_CONTACT_Y}
-PIN_NETS = ("CLK", "D")
 JOG_REACH = 0.60                # along a row from a contact to its Metal2 column
 MAGIC_VIA_BORDER = 0.005        # the border of Magic's squares-grid rule for VIA1 and VIA2
 
@@ -377,9 +316,9 @@ def drain_name(region, x):
     return f"{region.net}_{region.band}_{x:.3f}"
 
 
-def channel_of(devices, regions, q_x, template, width):
+def channel_of(devices, regions, q_x, template, width, cell):
     """Return the routing channel of a placement: every head and drain terminal, the Metal2 columns, the Metal3
-    tracks and the Metal1 that the frame, the rails and Q already take."""
+    tracks and the Metal1 that the frame, the rails and the output already take."""
     t = template
     half = t.contact / 2
     terminals = [Terminal(d.gate, "h" + d.band, d.head_x, d.name, head_places(d, t, width),
@@ -387,12 +326,13 @@ def channel_of(devices, regions, q_x, template, width):
     strap_top = t.pbar[0] + t.contact_in_activ + t.contact + t.m1_endcap
     strap_bottom = t.nbar[0] + t.contact_in_activ - t.m1_endcap
     fixed = [("rail", 0, t.vss_rail[0], width, t.vss_rail[1]), ("rail", 0, t.vdd_rail[0], width, t.vdd_rail[1]),
-             ("Q", q_x - t.pin_width / 2, N_CONTACT_Y - half - t.m1_endcap, q_x + t.pin_width / 2,
+             (cell.output, q_x - t.pin_width / 2, N_CONTACT_Y - half - t.m1_endcap, q_x + t.pin_width / 2,
               P_CONTACT_Y + half + t.m1_endcap)]
     for x0 in (t.strap_x, width - t.strap_x - t.contact):
         fixed += [("rail", x0, 0, x0 + t.contact, strap_top), ("rail", x0, strap_bottom, x0 + t.contact, t.height)]
+    stacks = cell.stacks
     for region in regions:
-        if is_stack(region.net) or region.net == "Q":
+        if region.net in stacks or region.net == cell.output:
             continue
         x = contact_x(devices, region, t)
         if region.net == "VSS":
@@ -407,22 +347,28 @@ def channel_of(devices, regions, q_x, template, width):
                if clear - 1e-9 <= t.m2_offset + k * t.m2_pitch <= width - clear + 1e-9]
     tracks = [round(k * t.m1_pitch, 3) for k in range(1, t.tracks)]
     keep = ((-RAIL_KEEP, RAIL_KEEP), (t.height - RAIL_KEEP, t.height + RAIL_KEEP))
-    return Channel(width, dict(ROWS), columns, tracks, terminals, fixed, PIN_NETS, reach=JOG_REACH, keep=keep)
+    return Channel(width, dict(ROWS), columns, tracks, terminals, fixed, tuple(cell.inputs), reach=JOG_REACH,
+                   keep=keep)
 
 
-def ifg_dice_dff_1(template, sites=50, groups=(0, 1, 2, 3), log=print):
-    layout = frame(Layout("ifg_dice_dff_1", sites, template))
+def dice_cell(template, cell, log=print):
+    """Draw a DICE cell from its description: place its strips, plan its wires and draw both."""
+    layout = frame(Layout(cell.name, cell.sites, template))
     t = layout.template
     width = layout.width
     half = t.contact / 2
+    stacks = cell.stacks
 
-    devices, regions, q_x = floorplan(t, groups, sites, width)
+    devices, regions, q_x = floorplan(t, cell, width)
     shape_regions(devices, regions, t)
-    drains = storage_regions(regions)
-    check_spacing(drains)
+    drains = storage_regions(regions, cell.loops)
+    try:
+        check_spacing(drains, cell.loops)
+    except DiceError as error:
+        raise DiceError(f"{cell.name}: {error}")
 
     # Plan every wire before drawing one, and check the plan
-    channel = channel_of(devices, regions, q_x, t, width)
+    channel = channel_of(devices, regions, q_x, t, width, cell)
     try:
         plan = plan_of(layout.name, channel, log)
     except PlanError as error:
@@ -458,7 +404,7 @@ def ifg_dice_dff_1(template, sites=50, groups=(0, 1, 2, 3), log=print):
 
     # Drain contacts; rails get stubs
     for region in regions:
-        if is_stack(region.net):
+        if region.net in stacks:
             continue
         n = region.band == "n"
         x = contact_x(devices, region, t)
@@ -469,7 +415,7 @@ def ifg_dice_dff_1(template, sites=50, groups=(0, 1, 2, 3), log=print):
         elif region.net == "VDD":
             layout.add("m1", x - half, y - half - t.m1_endcap, x + half, t.height)
 
-    # Q pin column over both drains
+    # Output pin column over both drains
     q_pin = layout.add("m1", q_x - t.pin_width / 2, N_CONTACT_Y - half - t.m1_endcap, q_x + t.pin_width / 2,
                        P_CONTACT_Y + half + t.m1_endcap)
 
@@ -479,27 +425,26 @@ def ifg_dice_dff_1(template, sites=50, groups=(0, 1, 2, 3), log=print):
         # Magic writes one cut inside a via box with a border of 5 nm, so each box is the cut and that border
         border = MAGIC_VIA_BORDER if kind.startswith("via") else 0.0
         for net, box in drawn[kind]:
-            if kind == "m1" and net in ("rail", "Q"):
+            if kind == "m1" and net in ("rail", cell.output):
                 continue
             layout.add(kind, box.left / 1000 - border, box.bottom / 1000 - border, box.right / 1000 + border,
                        box.top / 1000 + border)
 
-    # Pins in the schematic's order: the inputs on their Metal2 pieces, then Q
-    for name in PIN_NETS:
+    # Pins in the schematic's order: the inputs on their Metal2 pieces, then the output
+    for name in cell.inputs:
         x, y0, y1 = plan.pins[name]
         rect = Rect(x - WIRE / 2, y0 - WIRE_END, x + WIRE / 2, y1 + WIRE_END)
         layout.port(name, "m2", rect, "input")
-    layout.port("Q", "m1", q_pin, "output")
+    layout.port(cell.output, "m1", q_pin, "output")
 
     # Name the storage nodes on their N drain pads
-    for loop in LOOPS:
-        for node in loop:
-            found = [r for r in regions if r.net == node and r.band == "n"]
-            if len(found) != 1:
-                raise DiceError(f"storage node {node} has {len(found)} N drains; its label needs exactly one")
-            x = contact_x(devices, found[0], t)
-            layout.labels.append((node, "m1", Rect(x - half, N_CONTACT_Y - half, x + half, N_CONTACT_Y + half)))
-    check_labels(layout)
+    for node in cell.storage:
+        found = [r for r in regions if r.net == node and r.band == "n"]
+        if len(found) != 1:
+            raise DiceError(f"{cell.name}: storage node {node} has {len(found)} N drains; its label needs exactly one")
+        x = contact_x(devices, found[0], t)
+        layout.labels.append((node, "m1", Rect(x - half, N_CONTACT_Y - half, x + half, N_CONTACT_Y + half)))
+    check_labels(layout, cell.loops)
 
     layout.devices = devices
     layout.drains = drains
@@ -536,11 +481,11 @@ def snap_strips(devices, regions, template):
         move_strip(devices, regions, start, stop, round(on_grid(first_contact) - first_contact, 3))
 
 
-def check_labels(layout):
+def check_labels(layout, loops):
     """Fail on a storage node label that is missing or given twice."""
     names = [text for text, _, _ in layout.labels]
-    for loop in LOOPS:
-        for node in loop:
+    for loop in loops:
+        for node in loop.nodes:
             count = names.count(node)
             if count == 0:
                 raise DiceError(f"storage node {node} has no label")

@@ -5,17 +5,19 @@ import json
 import shutil
 import subprocess
 import sys
+import textwrap
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import dice
+from .dicecells import CELLS as DICE_CELLS
 from .kitdrc import (TABLES, TIGHTENED, KitDrcError, KitRun, check_tightened, judge_states, listed_misses, read_json_rules,
                      read_report, run_kit_drc, tightened_states)
 from .ngspice import cores
 from .rows import RowError, place_rows
 from .sources import SourceError, commit
+from .template import TEMPLATE
 
 DECK = Path("rules/hardening.drc")
 RULES = Path("rules/hardening.json")
@@ -24,8 +26,11 @@ TIMEOUT = 300
 CATEGORIES = ("HR.dice.a", "HR.dice.b", "HR.ring.a", "HR.ring.b", "HR.lu.a", "HR.lu.b")
 ROW_TOP = "ifg_hardening_row"
 
+# The fault of each DICE cell that plants HR.dice.a
+PLANTED = {"ifg_dice_dff_1": "tests/faults/dff_same_bit_spacing.patch"}
+
 # Storage loops of each DICE cell, by the prefix of their node labels
-DICE_LOOPS = {"ifg_dice_dff_1": tuple(loop[0][:-1] for loop in dice.LOOPS)}
+DICE_LOOPS = {name: tuple(loop.nodes[0][:-1] for loop in cell.loops) for name, cell in DICE_CELLS.items()}
 
 
 class HardeningError(RuntimeError):
@@ -56,7 +61,7 @@ def dice_loops(cells):
     """Return the loops of every DICE cell among cells, failing on a DICE cell whose loops are not known."""
     unknown = [cell for cell in cells if cell.startswith("ifg_dice_") and cell not in DICE_LOOPS]
     if unknown:
-        raise HardeningError(f"no storage loops known for {', '.join(unknown)}; add them to DICE_LOOPS")
+        raise HardeningError(f"no storage loops known for {', '.join(unknown)}; describe them in ifguard/dicecells.py")
     return {cell: DICE_LOOPS[cell] for cell in cells if cell in DICE_LOOPS}
 
 
@@ -322,18 +327,25 @@ def report(summary=WORK / "summary.json", out=Path("reports/hardening.md"), rule
     ]
     for (cell, rule, pair), value in sorted(least_pairs(runs).items(), key=lambda item: (item[0][0], item[0][1], item[1])):
         lines.append(f"| {cell} | {rule} | {pair} | {value:.3f} |")
+    for name, cell in sorted(DICE_CELLS.items()):
+        widths = {band: max(item[2] for strip in cell.strips for item in strip.items(band) if item[0] == "g")
+                  for band in "np"}
+        n_top, p_bottom = TEMPLATE.nmos_bottom + widths["n"], TEMPLATE.pmos_top - widths["p"]
+        lines += [""] + textwrap.wrap(
+            f"The drains of {name} lie in two bands, N from y = {TEMPLATE.nmos_bottom:.2f} to {n_top:.2f} um and P "
+            f"from {p_bottom:.2f} to {TEMPLATE.pmos_top:.2f} um, so no N drain comes within {p_bottom - n_top:.2f} um "
+            "of a P drain. HR.dice.b therefore cannot be broken by moving drains of this cell, and no fault plants "
+            "it. The deck's own cases at 2.495 and 2.505 um in `tests/test_hardening.py` cover the rule.", 100,
+            break_on_hyphens=False)
+        if name in PLANTED:
+            first, _, third, _ = cell.loops[0].nodes
+            lines += [""] + textwrap.wrap(
+                f"HR.dice.a is planted in {name} by `{PLANTED[name]}`, which sign-off's faults check runs. Its "
+                "same-bit partners sit in groups 9.735 um apart. Six placements that put groups 0 and 2 side by side "
+                "were tried, and the wiring model found no plan for any of them, so the patch joins an N+ Activ strip "
+                f"below the gate ends to {third}'s N drain, with a finger 2.495 um from {first}'s N drain.", 100,
+                break_on_hyphens=False)
     lines += [
-        "",
-        "The drains of ifg_dice_dff_1 lie in two bands, N from y = 0.48 to 1.32 um and P from 4.62 to",
-        "5.82 um, so no N drain comes within 3.30 um of a P drain. HR.dice.b therefore cannot be broken by",
-        "moving drains of this cell, and no fault plants it. The deck's own cases at 2.495 and 2.505 um in",
-        "`tests/test_hardening.py` cover the rule.",
-        "",
-        "HR.dice.a is planted in ifg_dice_dff_1 by `tests/faults/dff_same_bit_spacing.patch`, which sign-off's",
-        "faults check runs. Its same-bit partners sit in groups 9.735 um apart. Six placements that put",
-        "groups 0 and 2 side by side were tried, and the wiring model found no plan for any of them, so the",
-        "patch joins an N+ Activ strip below the gate ends to M2's N drain, with a finger 2.495 um from",
-        "M0's N drain.",
         "",
         "The full table of every node pair of both kinds, for the upset study, is in",
         "build/hardening/summary.json after `make hardening`.",

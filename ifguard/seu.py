@@ -9,8 +9,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ngspice
-from .characterise import kit_index, measure
+from . import ngspice, waves
+from .dicecells import CELLS as DICE_CELLS
+from .libtables import TableError, kit_index
 from .ngspice import Corner, CornerError, SimulationError, read_corners
 
 # Double-exponential pulse of the plan's upset study, carrying exactly Q
@@ -43,12 +44,15 @@ class Cell:
     ports: list
     nodes: list             # internal nodes, as written
     text: str               # the subcircuit, ready for ngspice
-    storage: list           # nodes read after a strike, with Q
-    master: list            # master storage nodes
+    storage: list           # nodes read after a strike, with the output
+    master: list            # master storage nodes, or those of a latch
     slave: list             # slave storage nodes
     ties: dict = field(default_factory=dict)    # other inputs held at a level, 0 or 1
     aliases: dict = field(default_factory=dict) # schematic node -> its name in the netlist, where they differ
     clock: str = "CLK"                          # the pin that the CLK waveform drives
+    data: str = "D"                             # the pin that the D waveform drives
+    output: str = "Q"                           # the output read after a strike
+    grid: str = None                            # the DICE cell whose Liberty grid gives the output's load
 
     def has(self, node):
         return node.lower() in {name.lower() for name in self.nodes + self.ports}
@@ -134,24 +138,33 @@ def spice_of_cdl(lines, cell):
     return "\n".join(out) + "\n", ports, internal
 
 
-OWN_CDL = Path("cells/ifg_dice_dff_1/ifg_dice_dff_1.cdl")
+def described(name):
+    """Return the description of a DICE cell, failing on a cell that has none."""
+    if name not in DICE_CELLS:
+        raise StrikeError(f"{name} is not a DICE cell; the DICE cells are {', '.join(sorted(DICE_CELLS))}")
+    return DICE_CELLS[name]
 
 
-def own_cell(path=OWN_CDL):
-    cell = "ifg_dice_dff_1"
-    text, ports, nodes = spice_of_cdl(read_subckt(path, cell), cell)
-    master = [f"M{i}" for i in range(4)]
-    slave = [f"S{i}" for i in range(4)]
-    return Cell(cell, ports, nodes, text, master + slave + ["Q"], master, slave)
+def own_cell(description, path=None):
+    """Return a DICE cell from its CDL schematic (or the CDL at path), with the loops and pins of its description."""
+    name = description.name
+    text, ports, nodes = spice_of_cdl(read_subckt(path or description.cdl, name), name)
+    master = description.role("master") + description.role("latch")
+    return Cell(name, ports, nodes, text, description.storage + [description.output], master,
+                description.role("slave"), clock=description.clock, data=description.data,
+                output=description.output, grid=name)
 
 
-EXTRACTED = Path("build/extracted/ifg_dice_dff_1.spice")
+def extracted_path(description):
+    return Path("build/extracted") / f"{description.name}.spice"
 
 
-def extracted_cell(path=EXTRACTED, schematic=OWN_CDL):
-    """Return ifg_dice_dff_1 from the netlist that signoff extract writes, with the schematic's storage nodes and
+def extracted_cell(description, path=None, schematic=None):
+    """Return a DICE cell from the netlist that signoff extract writes, with the schematic's storage nodes and
     every internal node of the schematic that the strike runs name; fail naming a node that the netlist lacks."""
-    own = own_cell(schematic)
+    path = path or extracted_path(description)
+    schematic = schematic or description.cdl
+    own = own_cell(description, schematic)
     if not Path(path).is_file():
         raise StrikeError(f"{own.name}: missing extracted netlist {path}; run make extract")
     lines = read_subckt(path, own.name)
@@ -177,7 +190,7 @@ def extracted_cell(path=EXTRACTED, schematic=OWN_CDL):
         raise StrikeError(f"{own.name}: {path} lacks the node{'s' if len(missing) > 1 else ''} {', '.join(missing)}, "
                           "which the strike runs name")
     return Cell(own.name, own.ports, own.nodes, "\n".join(lines) + "\n", own.storage, own.master, own.slave,
-                aliases=aliases)
+                aliases=aliases, clock=own.clock, data=own.data, output=own.output, grid=own.grid)
 
 
 def transistors(lines, prefix):
@@ -201,13 +214,14 @@ def sides(devices):
     return found
 
 
-def kit_cell():
+def kit_cell(grid):
+    """Return the kit's flip-flop, its output loaded as that of the DICE cell grid."""
     cell = "sg13g2_dfrbpq_1"
     path = Path(os.environ.get("PDK_ROOT", "")) / KIT_CDL
     text, ports, nodes = spice_of_cdl(read_subckt(path, cell), cell)
     # Master net6 and net4, slave net5 and net2, read as the kit's CDL connects them
     return Cell(cell, ports, nodes, text, ["net6", "net4", "net5", "net2", "Q"], ["net6", "net4"], ["net5", "net2"],
-                ties={"RESET_B": 1})
+                ties={"RESET_B": 1}, grid=grid)
 
 
 # Runs
@@ -330,20 +344,26 @@ def probe(cell, node):
     return f"v({cell.node_ref(node)})"
 
 
-def load_of(corner):
-    """Return the smallest load of the flip-flop's Liberty grid at the corner, in farads."""
-    return kit_index("ifg_dice_dff_1", corner)[1][0] * 1e-12
+def load_of(cell, corner):
+    """Return the smallest load of the Liberty grid of the cell's DICE cell at the corner, in farads."""
+    if cell.grid is None:
+        raise StrikeError(f"{cell.name}: no DICE cell names the Liberty grid of its output's load")
+    try:
+        return kit_index(cell.grid, corner)[1][0] * 1e-12
+    except TableError as error:
+        raise StrikeError(str(error))
 
 
 def bench(cell, corner, title, netlist, clk, data, head=None):
-    """Return the deck's header, the cell, its supplies, CLK, D, the held inputs and the load on Q.
+    """Return the deck's header, the cell, its supplies, clock, data, the held inputs and the load on the output.
 
     head replaces the header, for a deck that includes sign-off's header and netlist.
     """
     vdd = corner.vdd
+    data_pin, output = cell.data.lower(), cell.output.lower()
     lines = head or ngspice.header(title, corner, netlist)
     lines += [instance(cell), f"vvdd vdd 0 {vdd}", "vvss vss 0 0", f"vclk clk 0 pwl({pwl(clk, vdd)})",
-              f"vd d 0 pwl({pwl(data, vdd)})", f"cq q 0 {load_of(corner):.6g}"]
+              f"v{data_pin} {data_pin} 0 pwl({pwl(data, vdd)})", f"c{output} {output} 0 {load_of(cell, corner):.6g}"]
     if cell.clock != "CLK":
         lines.append(f"v{cell.clock.lower()} {cell.clock.lower()} clk 0")
     lines += [f"v{pin.lower()} {pin.lower()} 0 {held * vdd}" for pin, held in cell.ties.items()]
@@ -359,7 +379,7 @@ def deck(cell, corner, run, netlist, node=None, sense=1, charges=(0.0,), head=No
     lines.append(strike_source(cell.node_ref(node) if node else "strike_open", sense, strike))
     if not node:
         lines.append("rstrike strike_open 0 1k")
-    names = cell.nodes + ["Q"] if not node else cell.storage + [node] * (node not in cell.storage)
+    names = cell.nodes + [cell.output] if not node else cell.storage + [node] * (node not in cell.storage)
     watched = [probe(cell, name) for name in names] + ["v(clk)"]
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for number, charge in enumerate(charges):
@@ -402,21 +422,21 @@ def drift(times, values, end):
     """Return how far values move within SETTLE_WINDOW before end: their greatest less their least there."""
     inside = [value for when, value in zip(times, values) if when >= end - SETTLE_WINDOW - TIME_TOLERANCE]
     if len(inside) < 2:
-        raise measure.MeasureError(f"fewer than two samples in the last {SETTLE_WINDOW * 1e12:.0f} ps before the read")
+        raise waves.MeasureError(f"fewer than two samples in the last {SETTLE_WINDOW * 1e12:.0f} ps before the read")
     return max(inside) - min(inside)
 
 
 def check_window(times, values, start, stop, what):
     """Fail unless the waveform is readable and covers start to stop."""
     if len(times) != len(values) or len(times) < 2:
-        raise measure.MeasureError(f"{what}: {len(times)} times and {len(values)} values, not two or more of each")
+        raise waves.MeasureError(f"{what}: {len(times)} times and {len(values)} values, not two or more of each")
     if not all(math.isfinite(value) for value in list(times) + list(values)):
-        raise measure.MeasureError(f"{what}: a sample is not a finite number")
+        raise waves.MeasureError(f"{what}: a sample is not a finite number")
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise measure.MeasureError(f"{what}: the times do not rise")
+        raise waves.MeasureError(f"{what}: the times do not rise")
     if times[0] > start + TIME_TOLERANCE or times[-1] < stop - TIME_TOLERANCE:
-        raise measure.MeasureError(f"{what}: the waveform covers {times[0] * 1e9:.4g} to {times[-1] * 1e9:.4g} ns, "
-                                   f"not the window {start * 1e9:.4g} to {stop * 1e9:.4g} ns")
+        raise waves.MeasureError(f"{what}: the waveform covers {times[0] * 1e9:.4g} to {times[-1] * 1e9:.4g} ns, "
+                                 f"not the window {start * 1e9:.4g} to {stop * 1e9:.4g} ns")
 
 
 def wrong_time(times, values, vdd, expected, start, stop, what="Q"):
@@ -456,22 +476,22 @@ def clock_to_q(times, clk, q, vdd, start, stop, new):
     """
     check_window(times, clk, start, stop, "CLK")
     check_window(times, q, start, stop, "Q")
-    rising = [when for when, sense in measure.crossings(times, clk, vdd / 2) if sense > 0 and start <= when <= stop]
+    rising = [when for when, sense in waves.crossings(times, clk, vdd / 2) if sense > 0 and start <= when <= stop]
     if not rising:
-        raise measure.MeasureError("CLK does not rise between the strike and the end of the window")
+        raise waves.MeasureError("CLK does not rise between the strike and the end of the window")
     towards = 1 if new else -1
-    edges = [when for when, sense in measure.crossings(times, q, vdd / 2) if sense == towards and start <= when <= stop]
+    edges = [when for when, sense in waves.crossings(times, q, vdd / 2) if sense == towards and start <= when <= stop]
     if not edges:
-        raise measure.MeasureError(f"Q does not cross to {new} within the window")
+        raise waves.MeasureError(f"Q does not cross to {new} within the window")
     return edges[-1] - rising[0]
 
 
 def q_figures(cell, corner, run, data, strike, end):
     """Return the Q figures of one run: wrong time and excursion where Q must hold, clock to Q where it must change."""
     _, _, _, _, expected = run.stimulus()
-    times, q = data["time"], data[probe(cell, "Q")]
+    times, q = data["time"], data[probe(cell, cell.output)]
     if run.kind == "edge":
-        if level(q[-1], corner.vdd, "Q") != expected:
+        if level(q[-1], corner.vdd, cell.output) != expected:
             return {}
         return {"clock_to_q": clock_to_q(times, data["v(clk)"], q, corner.vdd, strike, end, expected)}
     wrong, excursion = wrong_time(times, q, corner.vdd, expected, strike, strike + RECOVER)
@@ -493,16 +513,16 @@ def reference(cell, corner, run, folder, netlist, head=None, snapshot=False):
     except SimulationError as error:
         raise StrikeError(f"{cell.name} {run.name} reference: {error}")
     index = next(i for i, t in enumerate(data["time"]) if t >= strike)
-    at_strike = {name: data[probe(cell, name)][index] for name in cell.nodes + ["Q"]}
+    at_strike = {name: data[probe(cell, name)][index] for name in cell.nodes + [cell.output]}
     state = {name: level(data[probe(cell, name)][-1], corner.vdd, f"{cell.name} {run.name} reference: {name}")
              for name in cell.storage}
     expected = run.stimulus()[4]
-    if state["Q"] != expected:
-        raise StrikeError(f"{cell.name} {run.name} reference: Q ends at {state['Q']}, not {expected}; "
+    if state[cell.output] != expected:
+        raise StrikeError(f"{cell.name} {run.name} reference: {cell.output} ends at {state[cell.output]}, not {expected}; "
                           "the stimulus does not store what the run needs")
     try:
         figures = q_figures(cell, corner, run, data, strike, end)
-    except measure.MeasureError as error:
+    except waves.MeasureError as error:
         raise StrikeError(f"{cell.name} {run.name} reference: {error}")
     return at_strike, state, figures
 
@@ -530,16 +550,16 @@ def outcome_of(cell, corner, run, node, charge, table, watched, state, strike, e
     try:
         data = ngspice.read_table(table, watched)
         if data["time"][-1] < end - TIME_TOLERANCE:
-            raise measure.MeasureError(f"the run ends at {data['time'][-1] * 1e9:.4g} ns, before the read at "
-                                       f"{end * 1e9:.4g} ns")
+            raise waves.MeasureError(f"the run ends at {data['time'][-1] * 1e9:.4g} ns, before the read at "
+                                     f"{end * 1e9:.4g} ns")
         for name in struck:
             moved = drift(data["time"], data[probe(cell, name)], end)
             if moved > SETTLED * corner.vdd:
-                raise measure.MeasureError(f"{name} has not settled by the read: it moves {moved * 1e3:.1f} mV in "
-                                           f"the last {SETTLE_WINDOW * 1e12:.0f} ps")
+                raise waves.MeasureError(f"{name} has not settled by the read: it moves {moved * 1e3:.1f} mV in "
+                                         f"the last {SETTLE_WINDOW * 1e12:.0f} ps")
         read = {name: level(data[probe(cell, name)][-1], corner.vdd, f"{what}: {name}") for name in cell.storage}
         figures = q_figures(cell, corner, run, data, strike, end)
-    except (SimulationError, measure.MeasureError) as error:
+    except (SimulationError, waves.MeasureError) as error:
         raise StrikeError(f"{what}: {error}")
     wrong = [name for name in cell.storage if read[name] != state[name]]
     return Outcome(cell.name, node, run.name, run.bit, charge, bool(wrong), wrong, **figures)
@@ -549,7 +569,7 @@ def plan(cell, nodes=None, fall_runs=True):
     """Return (run, nodes) pairs: every node in both clock phases while the cell holds its bit, every node across
     CLK rising with D opposite, and master nodes with CLK falling during recovery. nodes narrows the list."""
     storage = cell.master + cell.slave
-    every = storage + [node for node in cell.nodes if node not in storage] + ["Q"]
+    every = storage + [node for node in cell.nodes if node not in storage] + [cell.output]
     if nodes is not None:
         every = [node for node in every if node in nodes]
     pairs = []
@@ -621,25 +641,27 @@ def capture(cell, corner, folder, netlist):
     """Simulate three rising edges; return the clock-to-Q delay of each, or fail if Q is wrong anywhere."""
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corner.vdd
+    output = probe(cell, cell.output)
     lines = bench(cell, corner, f"{cell.name} capture at {corner.name}", netlist, CAPTURE_CLK, CAPTURE_D)
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran {MAX_STEP / 4:g} 6.2e-9 0 {MAX_STEP:g}", "wrdata capture.txt v(clk) v(q)", "quit", ".endc", ".end"]
+              f"tran {MAX_STEP / 4:g} 6.2e-9 0 {MAX_STEP:g}", f"wrdata capture.txt v(clk) {output}", "quit", ".endc",
+              ".end"]
     ngspice.run(lines, folder)
-    data = ngspice.read_table(folder / "capture.txt", ["v(clk)", "v(q)"])
+    data = ngspice.read_table(folder / "capture.txt", ["v(clk)", output])
     times = data["time"]
 
     # Read Q before each edge and after it
     for when, expected in CAPTURE_READS:
         index = next(i for i, t in enumerate(times) if t >= when)
-        value = level(data["v(q)"][index], vdd, f"{cell.name} capture at {corner.name}: Q at {when * 1e9:g} ns")
+        value = level(data[output][index], vdd, f"{cell.name} capture at {corner.name}: Q at {when * 1e9:g} ns")
         if expected is not None and value != expected:
             raise StrikeError(f"{cell.name} capture at {corner.name}: Q is {value} at {when * 1e9:g} ns, not {expected}")
 
     # Time each rising CLK edge to the Q edge that follows it
     delays = []
     for edge_time, _ in [point for point in CAPTURE_CLK if point[1] == 1]:
-        clk = [t for t, sense in measure.crossings(times, data["v(clk)"], vdd / 2) if sense > 0 and t >= edge_time]
-        q = [(t, sense) for t, sense in measure.crossings(times, data["v(q)"], vdd / 2) if t >= clk[0]]
+        clk = [t for t, sense in waves.crossings(times, data["v(clk)"], vdd / 2) if sense > 0 and t >= edge_time]
+        q = [(t, sense) for t, sense in waves.crossings(times, data[output], vdd / 2) if t >= clk[0]]
         if not q or q[0][0] > edge_time + 0.9e-9:
             raise StrikeError(f"{cell.name} capture at {corner.name}: Q does not move after CLK rises at "
                               f"{edge_time * 1e9:g} ns")
@@ -717,7 +739,8 @@ def slow_corner():
 def schematic(args):
     corner = typical_corner()
     started = time.time()
-    own, kit = own_cell(args.cdl), kit_cell()
+    description = described(args.cell)
+    own, kit = own_cell(description, args.cdl), kit_cell(description.name)
     results, references = {}, {}
     for cell in (own, kit):
         results[cell.name], references[cell.name] = sweep(cell, corner, args.jobs)
@@ -729,7 +752,7 @@ def schematic(args):
                    if not any(o.flipped and match(o, kit) for o in results[kit.name])]
 
     # Write the tables for the user guide
-    load = load_of(corner)
+    load = load_of(own, corner)
     lines = [f".. Generated by make seu-schematic (python -m ifguard.seu schematic) at {corner.process}, "
              f"{corner.vdd} V, {corner.temp:g} C, {load * 1e15:g} fF on Q, on the CDL schematics; do not edit.", ""]
     for cell in (own, kit):
@@ -779,13 +802,14 @@ def stage_figures(cell, outcomes, references):
 def stages(args):
     """Strike both output stages on every node while holding and across CLK rising, at typ and slow, and write
     the two side by side with their clock to Q."""
-    stages = [("C-element of S1 and S3", own_cell(args.cdl)), ("inverter of S1", own_cell(args.old))]
+    description = described(args.cell)
+    stages = [("C-element", own_cell(description, args.cdl)), ("inverter", own_cell(description, args.old))]
     corners = [typical_corner(), slow_corner()]
     lines = [f".. Generated by python -m ifguard.seu stages from {args.cdl.as_posix()} and {args.old.as_posix()}; "
              "do not edit.", ""]
     verdicts = []
     for corner in corners:
-        load = load_of(corner)
+        load = load_of(stages[0][1], corner)
         found = {}
         for label, cell in stages:
             folder = BUILD / "stages" / ("c_element" if label.startswith("C") else "inverter") / corner.name
@@ -840,7 +864,8 @@ EXTRACTED_CHARGES = (20e-15, 1000e-15)
 def extracted(args):
     """Strike every node of the extracted flip-flop, as the schematic run does, at 20 and 1000 fC."""
     corner = typical_corner()
-    cell = extracted_cell()
+    description = described(args.cell)
+    cell = extracted_cell(description)
     started = time.time()
     found, references = sweep(cell, corner, args.jobs, EXTRACTED_CHARGES, folder=BUILD / "extracted")
     seconds = time.time() - started
@@ -850,7 +875,8 @@ def extracted(args):
                 default=0.0)
     base = edge_reference(references)
     lines = [f".. Generated by make seu-extracted (python -m ifguard.seu extracted) at {corner.process}, {corner.vdd} V, "
-             f"{corner.temp:g} C, {load_of(corner) * 1e15:g} fF on Q, on {EXTRACTED.as_posix()}; do not edit.", "",
+             f"{corner.temp:g} C, {load_of(cell, corner) * 1e15:g} fF on Q, on {extracted_path(description).as_posix()}; "
+             "do not edit.", "",
              f"{cell.name}, extracted: {len(found)} strikes, {len(flips)} of them flip the stored bit. {len(stored)} "
              f"strikes on a storage node leave Q past VDD/2 on the wrong side while the cell holds, and Q moves at most "
              f"{100 * worst:.0f}% of VDD towards it. With no strike, CLK to Q in the edge runs is {ps(base[0])} ps "
@@ -869,7 +895,8 @@ def extracted(args):
 
 
 def capture_corners(args):
-    cell = own_cell(args.cdl) if args.cell == "own" else kit_cell()
+    description = described(args.cell)
+    cell = own_cell(description, args.cdl) if not args.kit else kit_cell(description.name)
     folder = BUILD / cell.name / "capture"
     netlist = folder / f"{cell.name}.spice"
     folder.mkdir(parents=True, exist_ok=True)
@@ -877,7 +904,7 @@ def capture_corners(args):
     for corner in read_corners():
         delays = capture(cell, corner, folder / corner.name, netlist)
         text = ", ".join(f"{edge} {delay * 1e12:.1f} ps" for edge, delay in delays)
-        print(f"capture: {cell.name} {corner.name}, {load_of(corner) * 1e15:g} fF on Q: D taken at every rising CLK "
+        print(f"capture: {cell.name} {corner.name}, {load_of(cell, corner) * 1e15:g} fF on Q: D taken at every rising CLK "
               f"edge; clock to Q {text}", flush=True)
     return 0
 
@@ -885,26 +912,30 @@ def capture_corners(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ifguard.seu")
     commands = parser.add_subparsers(dest="command", required=True)
-    run = commands.add_parser("schematic", help="strike every internal node of ifg_dice_dff_1 and sg13g2_dfrbpq_1")
+    run = commands.add_parser("schematic", help="strike every internal node of a DICE cell and the kit's flip-flop")
+    run.add_argument("cell", help="a DICE cell")
     run.add_argument("--jobs", type=int, default=ngspice.cores())
-    run.add_argument("--cdl", type=Path, default=OWN_CDL)
-    run.add_argument("--out", type=Path, default=Path("doc/dice_dff_strikes.rst"))
-    check = commands.add_parser("capture", help="simulate ifg_dice_dff_1 taking D at rising CLK, typical and slow")
-    check.add_argument("--cell", choices=["own", "kit"], default="own")
-    check.add_argument("--cdl", type=Path, default=OWN_CDL)
-    drawn = commands.add_parser("extracted", help="strike every internal node of the extracted ifg_dice_dff_1")
+    run.add_argument("--cdl", type=Path, help="default: the cell's own CDL")
+    run.add_argument("--out", type=Path, required=True)
+    check = commands.add_parser("capture", help="simulate a DICE cell taking D at rising CLK, typical and slow")
+    check.add_argument("cell", help="a DICE cell")
+    check.add_argument("--kit", action="store_true", help="the kit's flip-flop in its place")
+    check.add_argument("--cdl", type=Path, help="default: the cell's own CDL")
+    drawn = commands.add_parser("extracted", help="strike every internal node of an extracted DICE cell")
+    drawn.add_argument("cell", help="a DICE cell")
     drawn.add_argument("--jobs", type=int, default=ngspice.cores())
-    drawn.add_argument("--out", type=Path, default=Path("doc/dice_dff_strikes_extracted.rst"))
-    compare = commands.add_parser("stages", help="strike two output stages of ifg_dice_dff_1 side by side")
+    drawn.add_argument("--out", type=Path, required=True)
+    compare = commands.add_parser("stages", help="strike two output stages of a DICE cell side by side")
+    compare.add_argument("cell", help="a DICE cell")
     compare.add_argument("--jobs", type=int, default=ngspice.cores())
-    compare.add_argument("--cdl", type=Path, default=OWN_CDL)
-    compare.add_argument("--old", type=Path, default=Path("tests/cases/ifg_dice_dff_1_q_inverter.cdl"))
-    compare.add_argument("--out", type=Path, default=Path("doc/dice_dff_stages.rst"))
+    compare.add_argument("--cdl", type=Path, help="the C-element's schematic; default: the cell's own CDL")
+    compare.add_argument("--old", type=Path, required=True, help="the schematic with the other output stage")
+    compare.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)
     try:
         return {"capture": capture_corners, "schematic": schematic, "stages": stages,
                 "extracted": extracted}[args.command](args)
-    except (StrikeError, SimulationError, CornerError, measure.MeasureError) as error:
+    except (StrikeError, SimulationError, CornerError, waves.MeasureError) as error:
         print(f"seu: FAILED: {error}", file=sys.stderr, flush=True)
         return 1
 

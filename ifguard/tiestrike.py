@@ -11,9 +11,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from . import ngspice, seu
+from . import liberty, ngspice, seu, waves
 from .cells import TIES
-from .characterise import liberty, measure
 from .ngspice import Corner, CornerError, SimulationError, read_corners
 from .seu import StrikeError
 
@@ -157,7 +156,7 @@ def judge(times, values, vdd, value, start, what):
     share of vdd, from the strike at start to the end of the run."""
     try:
         return seu.wrong_time(times, values, vdd, value, start, start + seu.RECOVER, what)
-    except measure.MeasureError as error:
+    except waves.MeasureError as error:
         raise StrikeError(str(error))
 
 

@@ -1,4 +1,4 @@
-"""Upset study of ifg_dice_dff_1"""
+"""Upset study of the DICE cells"""
 
 import argparse
 import json
@@ -9,8 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import ngspice, seu
-from .characterise import measure
+from . import ngspice, seu, waves
 from .ngspice import Corner, CornerError, SimulationError, read_corners
 from .seu import Cell, Run, StrikeError
 
@@ -23,7 +22,6 @@ FALL_DELAYS = (100e-12, 300e-12)
 GRID_DELAYS = (0.0, 100e-12, 300e-12, 600e-12)
 BISECT = 0.02
 BISECT_STEPS = 10           # between two charges of the series 2% takes 7; below the first, 9 reach a tenth of it
-OUTPUT_NODES = ("Q", "QNA", "QNB", "QPA", "QPB")     # a cell cannot mask a strike on its own output stage
 KIT_EXTRACTED = Path("build/extracted/kit")
 KIT_STORAGE = {"sg13g2_dlhq_1": ("qint", "qint_b"), "sg13g2_dfrbpq_1": ("net6", "net4", "net5", "net2")}
 HARDENING = Path("build/hardening/summary.json")
@@ -159,8 +157,9 @@ def strike_series(cell, corner, run, nodes, senses, state, folder, head, charges
 
 # Cells and their runs
 
-def kit_cells(folder=KIT_EXTRACTED):
-    """Return the kit's latch and flip-flop from the netlists that signoff extract writes."""
+def kit_cells(grid, folder=KIT_EXTRACTED):
+    """Return the kit's latch and flip-flop from the netlists that signoff extract writes, their outputs loaded as
+    that of the DICE cell grid."""
     cells = []
     for name, storage, master, slave, ties, clock in (
             ("sg13g2_dlhq_1", list(KIT_STORAGE["sg13g2_dlhq_1"]), ["qint", "qint_b"], [], {}, "GATE"),
@@ -175,7 +174,7 @@ def kit_cells(folder=KIT_EXTRACTED):
         if missing:
             raise StrikeError(f"{name}: {path} lacks the node {', '.join(missing)}")
         cells.append(Cell(name, ports, nodes, "\n".join(lines) + "\n", storage + ["Q"], master, slave, ties=ties,
-                          clock=clock))
+                          clock=clock, grid=grid))
     return cells
 
 
@@ -197,7 +196,7 @@ def study_jobs(cell, temp, grid=False):
         jobs += [("storage holding", Run("hold_clk_low", bit), [node], charges) for node in cell.slave]
     if temp != ROOM and not grid:
         return jobs
-    others = [node for node in cell.nodes if node not in cell.master + cell.slave] + ["Q"]
+    others = [node for node in cell.nodes if node not in cell.master + cell.slave] + [cell.output]
     pair_charges = charges if grid else PAIR_CHARGES
     for bit in (0, 1):
         for name in ("hold_clk_high", "hold_clk_low", "edge"):
@@ -319,8 +318,25 @@ def figures(series, kit_series):
     return out
 
 
+def bench_name(description):
+    return "seu_" + description.name.removeprefix("ifg_")
+
+
+def subckt_name(netlist):
+    """Return the name on the first .subckt line of a netlist."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise StrikeError(f"missing netlist {path}")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            return words[1]
+    raise StrikeError(f"{path} holds no .subckt line")
+
+
 def bench(args):
-    """Run the sign-off bench seu_dice_dff_1 at the corner and temperature that sign-off sets."""
+    """Run the sign-off bench of the DICE cell in sign-off's netlist at the corner and temperature that sign-off
+    sets."""
     try:
         header, netlist, folder = (Path(os.environ[name]) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
         corner_name, temp = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"])
@@ -333,14 +349,17 @@ def bench(args):
         raise StrikeError(f"corner {corner_name} is not in the limits file")
     base = corners[corner_name]
     corner = Corner(base.name, base.process, base.vdd, temp, base.lib)
-    cell = seu.extracted_cell(netlist)
+    description = seu.described(subckt_name(netlist))
+    cell = seu.extracted_cell(description, netlist)
+    label = bench_name(description)
     started = time.time()
-    result = {"corner": corner.name, "temp": temp, "netlist": str(netlist), "command": args.command_line}
+    result = {"cell": cell.name, "corner": corner.name, "temp": temp, "netlist": str(netlist),
+              "command": args.command_line}
 
     # The study's temperatures strike the DICE cell; the corner's own temperature runs the kit reference
     if temp in STUDY_TEMPS:
         head = ngspice.signoff_header(f"{cell.name} strike", header, [netlist])
-        jobs = [(kind, cell, run, nodes, charges, nodes[0] not in OUTPUT_NODES)
+        jobs = [(kind, cell, run, nodes, charges, nodes[0] not in description.stage_nodes)
                 for kind, run, nodes, charges in study_jobs(cell, temp)]
         pairs = []
         if temp == ROOM:
@@ -352,21 +371,21 @@ def bench(args):
                     if runs[a].name == runs[b].name:
                         pairs.append(("two-node", cell, runs[a], [a, b], CHARGES, True))
             result["close_pairs"] = [{"rule": rule, "a": a, "b": b, "um": um} for rule, a, b, um in close]
-        print(f"seu_dice_dff_1: {cell.name} at {corner.name}, {temp:g} C: {len(jobs)} series of single-node strikes, "
+        print(f"{label}: {cell.name} at {corner.name}, {temp:g} C: {len(jobs)} series of single-node strikes, "
               f"{len(pairs)} of two-node strikes", flush=True)
-        found = sweep(jobs + pairs, corner, head, folder / "dice", args.jobs, "seu_dice_dff_1")
+        found = sweep(jobs + pairs, corner, head, folder / "dice", args.jobs, label)
         single = [s for s in found if len(s.nodes) == 1]
         values = figures(single, None)
         if temp == ROOM:
             values["two_node_flips"] = sum(1 for s in found if len(s.nodes) == 2 and s.flipped)
         result["series"] = [asdict(s) for s in found]
     else:
-        kits = kit_cells()
+        kits = kit_cells(cell.name)
         head = ngspice.signoff_header("kit reference strike", header,
                                       [netlist] + [KIT_EXTRACTED / f"{kit.name}.spice" for kit in kits])
         jobs = [(kind, kit, run, nodes, CHARGES, True) for kind, kit, run, nodes in kit_jobs(kits)]
-        print(f"seu_dice_dff_1: kit reference at {corner.name}, {temp:g} C: {len(jobs)} series", flush=True)
-        found = sweep(jobs, corner, head, folder / "kit", args.jobs, "seu_dice_dff_1 kit")
+        print(f"{label}: kit reference at {corner.name}, {temp:g} C: {len(jobs)} series", flush=True)
+        found = sweep(jobs, corner, head, folder / "kit", args.jobs, f"{label} kit")
         values = figures([], found)
         values = {"kit_reference_misses": values["kit_reference_misses"]}
         result["kit_series"] = [asdict(s) for s in found]
@@ -385,21 +404,24 @@ def grid(args):
     if args.process not in corners:
         raise StrikeError(f"no {args.process} corner in the limits file")
     base = corners[args.process]
-    cell = seu.extracted_cell()
+    description = seu.described(args.cell)
+    netlist = seu.extracted_path(description)
+    cell = seu.extracted_cell(description)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for temp in args.temps:
         corner = Corner(base.name, base.process, base.vdd, temp, base.lib)
         started = time.time()
-        head = ngspice.header(f"{cell.name} strike", corner, seu.EXTRACTED)
-        jobs = [(kind, cell, run, nodes, charges, nodes[0] not in OUTPUT_NODES)
+        head = ngspice.header(f"{cell.name} strike", corner, netlist)
+        jobs = [(kind, cell, run, nodes, charges, nodes[0] not in description.stage_nodes)
                 for kind, run, nodes, charges in study_jobs(cell, temp, grid=True)]
         label = f"seu grid {corner.name} {temp:g} C"
         print(f"{label}: {len(jobs)} series of up to {len(CHARGES)} charges", flush=True)
         found = sweep(jobs, corner, head, out / f"{corner.name}_{temp:g}C", args.jobs, label, keep_going=True)
         values = figures(found, None)
         values["undecided"] = sum(1 for s in found if s.undecided)
-        result = {"corner": corner.name, "temp": temp, "netlist": str(seu.EXTRACTED), "command": args.command_line,
+        result = {"cell": cell.name, "corner": corner.name, "temp": temp, "netlist": str(netlist),
+                  "command": args.command_line,
                   "figures": values, "series": [asdict(s) for s in found],
                   "seconds": round(time.time() - started, 1)}
         (out / f"{corner.name}_{temp:g}C.json").write_text(json.dumps(result, indent=1) + "\n")
@@ -407,7 +429,7 @@ def grid(args):
     return 0
 
 
-SIGNOFF_RUNS = Path("build/signoff/ifguard/spec/seu_dice_dff_1")
+SIGNOFF_RUNS = Path("build/signoff/ifguard/spec")
 GRID = Path("build/seu/grid")
 
 
@@ -427,13 +449,17 @@ def read_study(path):
 
 
 def report(args):
-    """Write reports/seu.md from the last sign-off run of seu_dice_dff_1 and the grid runs."""
+    """Write reports/seu.md from the last sign-off run of a DICE cell's bench and the grid runs."""
     from .sources import SourceError, commit
-    runs = [read_study(path) for path in sorted(Path(args.signoff).glob("*/study.json"))]
+    description = seu.described(args.cell)
+    label = bench_name(description)
+    signoff = Path(args.signoff or SIGNOFF_RUNS / label)
+    stage = [node for node in description.stage_nodes if node != description.output]
+    runs = [read_study(path) for path in sorted(signoff.glob("*/study.json"))]
     dice = sorted((run for run in runs if "series" in run), key=lambda run: run["temp"])
     kit = [run for run in runs if "kit_series" in run]
     if not dice or not kit:
-        raise StrikeError(f"no study.json of both kinds under {args.signoff}; run make test, whose signoff run writes them")
+        raise StrikeError(f"no study.json of both kinds under {signoff}; run make test, whose signoff run writes them")
     grids = [read_study(path) for path in sorted(Path(args.grid).glob("*.json"))]
     try:
         revision = commit()
@@ -441,9 +467,9 @@ def report(args):
         raise StrikeError(str(error))
     spacing = next((run["spacing"] for run in dice if "spacing" in run), [])
 
-    lines = [f"Generated by `make reports` from the last `signoff run` of bench seu_dice_dff_1 and the grid runs in "
+    lines = [f"Generated by `make reports` from the last `signoff run` of bench {label} and the grid runs in "
              f"build/seu/grid, whose commands the last table names, on commit {revision}. Do not edit.", "",
-             "# Upset study of ifg_dice_dff_1", "",
+             f"# Upset study of {description.name}", "",
              "Each series strikes one node of the extracted cell with rising charges (1 to 1000 fC, 8 points evenly",
              "spaced in log) in one ngspice process, reads every storage node and Q after each strike, and stops at",
              "the first flip. Where a point flips, bisection to 2% gives the critical charge. The pulse is",
@@ -451,7 +477,8 @@ def report(args):
              "A node is struck only in a sense that its diffusions in the extracted netlist allow: down where it has",
              "n+ diffusion in the substrate, up where it has p+ diffusion in NWell. A series that would need the other",
              "sense is left out and listed as not struck.",
-             "Q and the inner nodes of its C-element (QNA, QNB, QPA, QPB) are struck and reported, but not counted,",
+             f"{description.output} and the inner nodes of its C-element ({', '.join(stage)}) are struck and reported, "
+             "but not counted,",
              "because no cell can mask a strike on its own output stage.", "",
              "## Sign-off figures", "",
              "| corner | temperature (C) | series | not struck | strikes | single-node flips | least critical charge | "
@@ -562,23 +589,26 @@ def report(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ifguard.upset")
     commands = parser.add_subparsers(dest="command", required=True)
-    run = commands.add_parser("bench", help="the sign-off bench seu_dice_dff_1, under signoff run")
+    run = commands.add_parser("bench", help="the sign-off bench of a DICE cell, under signoff run")
     run.add_argument("--jobs", type=int, default=ngspice.cores())
     full = commands.add_parser("grid", help="every run at 8 charges and 4 CLK falling times, outside CI")
+    full.add_argument("cell", help="a DICE cell")
     full.add_argument("--process", choices=["tt", "ss"], required=True)
     full.add_argument("--temps", type=float, nargs="+", required=True)
     full.add_argument("--jobs", type=int, default=ngspice.cores())
     full.add_argument("--out", default="build/seu/grid")
     written = commands.add_parser("report", help="write reports/seu.md")
-    written.add_argument("--signoff", default=str(SIGNOFF_RUNS))
+    written.add_argument("cell", help="a DICE cell")
+    written.add_argument("--signoff", help="the folder of its sign-off bench's runs; default: under "
+                                           f"{SIGNOFF_RUNS.as_posix()}")
     written.add_argument("--grid", default=str(GRID))
     written.add_argument("--out", default="reports/seu.md")
     args = parser.parse_args(argv)
     args.command_line = "python -m ifguard.upset " + " ".join(argv if argv is not None else sys.argv[1:])
     try:
         return {"bench": bench, "grid": grid, "report": report}[args.command](args)
-    except (StrikeError, SimulationError, CornerError, measure.MeasureError) as error:
-        print(f"seu_dice_dff_1: FAILED: {error}", file=sys.stderr, flush=True)
+    except (StrikeError, SimulationError, CornerError, waves.MeasureError) as error:
+        print(f"upset: FAILED: {error}", file=sys.stderr, flush=True)
         return 1
 
 

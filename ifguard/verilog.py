@@ -8,7 +8,7 @@ from pathlib import Path
 from .cells import GENERATORS
 from .characterise import NO_LOGIC
 from .ngspice import CornerError, read_corners
-from .characterise.liberty import LibertyError, Table, read
+from .liberty import LibertyError, Table, read
 
 OUT = Path("build/verilog/ifguard.v")
 COMMAND = "make model (python -m ifguard.verilog)"

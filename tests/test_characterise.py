@@ -7,9 +7,10 @@ import pytest
 
 from conftest import CASES, ROOT
 import ifguard.characterise as characterise
-from ifguard import ngspice
-from ifguard.characterise import Arc, CharacteriseError, Job, liberty, measure
-from ifguard.characterise.measure import MeasureError
+from ifguard import ngspice, waves
+from ifguard.characterise import Arc, CharacteriseError, Job, liberty
+from ifguard.liberty import parse
+from ifguard.waves import MeasureError
 from ifguard.ngspice import Corner, CornerError, SimulationError
 
 VDD = 1.2
@@ -32,8 +33,8 @@ def rc_step(rising, samples=20000, start=100e-12, span=12 * RC):
 def test_rc_step_delay_and_slew_by_hand(rising):
     times, step, response = rc_step(rising)
     sense = 1 if rising else -1
-    delay = measure.delay(times, step, response, VDD, sense, sense)
-    slew = measure.slew(times, response, VDD, sense)
+    delay = waves.delay(times, step, response, VDD, sense, sense)
+    slew = waves.slew(times, response, VDD, sense)
     print(f"rc step {'rise' if rising else 'fall'}: delay {delay / RC:.4f} RC, slew {slew / RC:.4f} RC", flush=True)
 
     # 50% at ln 2 RC, 20% to 80% over ln 4 RC
@@ -46,9 +47,9 @@ def test_rc_step_delay_and_slew_by_hand(rising):
 def test_edge_of_the_wrong_sense_is_refused():
     times, step, response = rc_step(True)
     with pytest.raises(MeasureError, match="never crosses .* falling"):
-        measure.slew(times, response, VDD, -1)
+        waves.slew(times, response, VDD, -1)
     with pytest.raises(MeasureError, match="output never crosses"):
-        measure.delay(times, step, response, VDD, 1, -1)
+        waves.delay(times, step, response, VDD, 1, -1)
 
 
 @pytest.mark.parametrize("glitch_first", [True, False])
@@ -56,17 +57,17 @@ def test_last_crossing_is_the_later_edge(glitch_first):
     # Two rising crossings of 0.6 V, 100 ps apart, with the output dipping between them
     times = [0, 100e-12, 200e-12, 300e-12, 400e-12]
     values = [0.0, 1.2, 0.0, 1.2, 1.2] if glitch_first else [0.0, 0.0, 0.0, 1.2, 1.2]
-    crossing = measure.last_crossing(times, values, 0.6, 1, "output")
+    crossing = waves.last_crossing(times, values, 0.6, 1, "output")
     print(f"last crossing: {crossing * 1e12:.1f} ps", flush=True)
     assert crossing == pytest.approx(250e-12)
 
 
 def test_integral_by_hand():
     times = [0.0, 1.0, 3.0]
-    assert measure.integral(times, [2.0, 2.0, 4.0]) == pytest.approx(2.0 + 6.0)
-    assert measure.integral(times, [2.0, 2.0, 4.0], start=1.0) == pytest.approx(6.0)
+    assert waves.integral(times, [2.0, 2.0, 4.0]) == pytest.approx(2.0 + 6.0)
+    assert waves.integral(times, [2.0, 2.0, 4.0], start=1.0) == pytest.approx(6.0)
     with pytest.raises(MeasureError):
-        measure.integral(times, [1.0, 2.0])
+        waves.integral(times, [1.0, 2.0])
 
 
 @pytest.mark.parametrize("passes_high", [True, False], ids=["fails-then-passes", "passes-then-fails"])
@@ -78,7 +79,7 @@ def test_bisection_in_both_orders(passes_high):
         calls.append(value)
         return value >= boundary if passes_high else value <= boundary
 
-    pass_side, fail_side = measure.bisect(passes, 0.0, 10.0, steps=14)
+    pass_side, fail_side = waves.bisect(passes, 0.0, 10.0, steps=14)
     print(f"bisect: pass at {pass_side:.5f}, fail at {fail_side:.5f}, {len(calls)} evaluations", flush=True)
     assert len(calls) == 16
     assert abs(pass_side - fail_side) == pytest.approx(10.0 / 2 ** 14)
@@ -89,7 +90,7 @@ def test_bisection_in_both_orders(passes_high):
 @pytest.mark.parametrize("outcome", [True, False])
 def test_bisection_without_a_boundary_fails(outcome):
     with pytest.raises(MeasureError, match="no boundary"):
-        measure.bisect(lambda value: outcome, 0.0, 1.0, steps=4)
+        waves.bisect(lambda value: outcome, 0.0, 1.0, steps=4)
 
 
 @pytest.mark.parametrize("boundary", [0.0004, 1.37, 3.7, 5.0, 9.9996])
@@ -101,9 +102,9 @@ def test_bisection_near_a_guess_gives_what_bisection_gives(boundary, guess):
         calls.append(value)
         return value >= boundary
 
-    plain = measure.bisect(passes, 0.0, 10.0, steps=14)
+    plain = waves.bisect(passes, 0.0, 10.0, steps=14)
     plain_calls, calls[:] = len(calls), []
-    near = measure.bisect_near(passes, 0.0, 10.0, 14, guess, depth=8)
+    near = waves.bisect_near(passes, 0.0, 10.0, 14, guess, depth=8)
     print(f"bisect near {guess}: boundary {boundary}, {len(calls)} evaluations against {plain_calls}", flush=True)
     assert near == plain
     assert len(set(calls)) == len(calls)
@@ -111,21 +112,21 @@ def test_bisection_near_a_guess_gives_what_bisection_gives(boundary, guess):
 
 def test_bisection_near_a_good_guess_runs_less():
     calls = []
-    near = measure.bisect_near(lambda value: calls.append(value) or value >= 3.7, 0.0, 10.0, 14, 3.71, depth=8)
+    near = waves.bisect_near(lambda value: calls.append(value) or value >= 3.7, 0.0, 10.0, 14, 3.71, depth=8)
     print(f"bisect near 3.71: {len(calls)} evaluations against 16", flush=True)
-    assert near == measure.bisect(lambda value: value >= 3.7, 0.0, 10.0, 14)
+    assert near == waves.bisect(lambda value: value >= 3.7, 0.0, 10.0, 14)
     assert len(calls) == 2 + 14 - 8
 
 
 @pytest.mark.parametrize("outcome", [True, False])
 def test_bisection_near_a_guess_without_a_boundary_fails(outcome):
     with pytest.raises(MeasureError, match="no boundary"):
-        measure.bisect_near(lambda value: outcome, 0.0, 1.0, 4, 0.5, depth=2)
+        waves.bisect_near(lambda value: outcome, 0.0, 1.0, 4, 0.5, depth=2)
 
 
 def test_bisection_near_a_guess_in_the_other_order_gives_what_bisection_gives():
-    near = measure.bisect_near(lambda value: value <= 3.7, 0.0, 10.0, 14, 3.7, depth=8)
-    assert near == measure.bisect(lambda value: value <= 3.7, 0.0, 10.0, 14)
+    near = waves.bisect_near(lambda value: value <= 3.7, 0.0, 10.0, 14, 3.7, depth=8)
+    assert near == waves.bisect(lambda value: value <= 3.7, 0.0, 10.0, 14)
 
 
 def synthetic_edge(rising_output, load, leakage_amps=1e-9, cin=5e-15):
@@ -306,7 +307,7 @@ def test_tie_liberty_holds_its_constant_area_and_one_leakage(monkeypatch):
     cell = characterise.assemble_constant("ifg_tiehi", CORNER, [job], 1.2)
     text = "\n".join(liberty.cell_lines(cell))
     print(text, flush=True)
-    group = liberty.parse("library (case) {\n" + text + "\n}\n").cell("ifg_tiehi")
+    group = parse("library (case) {\n" + text + "\n}\n").cell("ifg_tiehi")
     pin = group.child("pin", "L_HI")
     assert pin.attributes["function"].strip('"') == "1" and pin.attributes["direction"].strip('"') == "output"
     assert float(group.attributes["cell_leakage_power"]) == pytest.approx(2.5)

@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from ifguard import datasheet
-from ifguard.characterise.liberty import Table, read
+from ifguard import datasheet, libtables
+from ifguard.characterise.sequential import FLOPS
+from ifguard.liberty import Table, read
 from ifguard.datasheet import DatasheetError, Page
 from ifguard.datasheet import __main__ as generator
 
@@ -25,7 +26,7 @@ def inverter_page(library, bench=None, kit=None):
     slew, load = datasheet.point_of(library, "ifg_inv_2", "Y", "A", "combinational")
     ours = datasheet.comb_figures(library, "ifg_inv_2", slew, load)
     page = Page("ifg_inv_2", "sg13g2_inv_2", 12.096, 1.92, 6.3, kit_area=9.07)
-    page.points[CORNER] = (slew, load, datasheet.CONSTRAINT_SLEW)
+    page.points[CORNER] = (slew, load, libtables.CONSTRAINT_SLEW)
     page.figures[CORNER] = {key: (value, (bench or {}).get(key), None if kit is None else kit.get(key))
                             for key, value in ours.items()}
     return page, ours
@@ -36,7 +37,7 @@ def test_figure_equals_its_liberty_value_at_the_point(library):
     group = library.cell("ifg_inv_2").child("pin", "Y").child("timing").child("cell_rise")
     table = Table.of(group)
     slew, load, _ = page.points[CORNER]
-    expected = table.values[datasheet.POINT[0]][datasheet.POINT[1]]
+    expected = table.values[libtables.POINT[0]][libtables.POINT[1]]
     print(f"datasheet: ifg_inv_2 cell_rise at {slew} ns, {load} pF: {ours['cell_rise']} against {expected}", flush=True)
     assert (slew, load) == (table.index_1[1], table.index_2[1])
     assert ours["cell_rise"] == expected
@@ -76,7 +77,7 @@ def test_cell_with_no_liberty_entry_fails_naming_it(library):
     with pytest.raises(DatasheetError, match="ifg_nowhere: every figure: the cell is not in the Liberty"):
         datasheet.comb_figures(library, "ifg_nowhere", 0.0966, 0.0234)
     with pytest.raises(DatasheetError, match="ifg_nowhere: every figure"):
-        datasheet.flop_figures(library, "ifg_nowhere", 0.0966, 0.0234, 0.0186)
+        datasheet.flop_figures(library, "ifg_nowhere", FLOPS["ifg_dice_dff_1"], 0.0966, 0.0234, 0.0186)
 
 
 def test_missing_table_fails_naming_the_figure(tmp_path):

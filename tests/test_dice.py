@@ -8,6 +8,7 @@ import pytest
 
 from ifguard import dice
 from ifguard.dice import STEP
+from ifguard.dicecells import DFF
 from ifguard.layout import Layout, Rect
 from ifguard.template import TEMPLATE
 
@@ -18,8 +19,8 @@ SITES = 50
 def far_drains():
     """Return drains of every storage node, each a 0.3 um square, all at least 10 um from each other."""
     drains = {}
-    for loop_index, loop in enumerate(dice.LOOPS):
-        for index, node in enumerate(loop):
+    for loop_index, loop in enumerate(DFF.loops):
+        for index, node in enumerate(loop.nodes):
             for band_index, band in enumerate("np"):
                 x = 20.0 * (loop_index * 4 + index)
                 y = 40.0 * band_index
@@ -49,7 +50,7 @@ def cdl_devices():
 @pytest.fixture(scope="module")
 def placed():
     print(f"placing ifg_dice_dff_1 on {SITES} sites", flush=True)
-    devices, regions, q_x = dice.floorplan(TEMPLATE, (0, 1, 2, 3), SITES, round(SITES * TEMPLATE.site_width, 3))
+    devices, regions, q_x = dice.floorplan(TEMPLATE, DFF, round(SITES * TEMPLATE.site_width, 3))
     dice.shape_regions(devices, regions, TEMPLATE)
     return devices, regions
 
@@ -60,10 +61,10 @@ def test_same_bit_spacing_limit(pair, side):
     node, near, band = pair
     drains = far_drains()
     put(drains, node, band, near, band, 2.505, side)
-    dice.check_spacing(drains)
+    dice.check_spacing(drains, DFF.loops)
     put(drains, node, band, near, band, 2.495, side)
     with pytest.raises(dice.DiceError, match=rf"HR\.dice\.a: .*drain of ({node}|{near}) and .*drain of ({node}|{near}) are 2\.495 um"):
-        dice.check_spacing(drains)
+        dice.check_spacing(drains, DFF.loops)
 
 
 @pytest.mark.parametrize("side", [1, -1])
@@ -72,40 +73,40 @@ def test_np_pair_spacing_limit(pair, side):
     node, before = pair
     drains = far_drains()
     put(drains, node, "n", before, "p", 2.505, side)
-    dice.check_spacing(drains)
+    dice.check_spacing(drains, DFF.loops)
     put(drains, node, "n", before, "p", 2.495, side)
     with pytest.raises(dice.DiceError, match=rf"HR\.dice\.b: N drain of {node} and P drain of {before} are 2\.495 um"):
-        dice.check_spacing(drains)
+        dice.check_spacing(drains, DFF.loops)
 
 
 def test_np_pair_rule_names_only_the_previous_node():
     # The P drain of X(i+1) always recovers, so it may sit close
     drains = far_drains()
     put(drains, "M1", "n", "M2", "p", 0.5, 1)
-    dice.check_spacing(drains)
+    dice.check_spacing(drains, DFF.loops)
 
 
 def test_missing_storage_drain_fails(placed):
     _, regions = placed
     kept = [region for region in regions if not (region.net == "S3" and region.band == "p")]
     with pytest.raises(dice.DiceError, match="storage node S3 has no P drain"):
-        dice.storage_regions(kept)
+        dice.storage_regions(kept, DFF.loops)
 
 
 @pytest.mark.parametrize("labels, message", [
-    ([node for loop in dice.LOOPS for node in loop if node != "M2"], "storage node M2 has no label"),
-    ([node for loop in dice.LOOPS for node in loop] + ["S1"], "storage node S1 is labelled 2 times"),
+    ([node for node in DFF.storage if node != "M2"], "storage node M2 has no label"),
+    (DFF.storage + ["S1"], "storage node S1 is labelled 2 times"),
 ])
 def test_bad_labels_fail(labels, message):
     layout = Layout("ifg_dice_dff_1", SITES, TEMPLATE)
     layout.labels = [(text, "m1", Rect(0, 0, 0.16, 0.16)) for text in labels]
     with pytest.raises(dice.DiceError, match=message):
-        dice.check_labels(layout)
+        dice.check_labels(layout, DFF.loops)
 
 
 def test_placement_meets_both_spacings(placed):
     _, regions = placed
-    measured = dice.check_spacing(dice.storage_regions(regions))
+    measured = dice.check_spacing(dice.storage_regions(regions, DFF.loops), DFF.loops)
     print("placement spacings:", ", ".join(f"{a} to {b} {d:.2f} um" for _, a, b, d in measured))
     assert len(measured) == 16
 
@@ -126,7 +127,7 @@ def test_placement_follows_the_schematic(placed):
 def test_placed_contacts_and_heads_sit_on_the_routing_grid(placed):
     devices, regions = placed
     for region in regions:
-        if region.net not in ("VSS", "VDD", "Q") and not dice.is_stack(region.net):
+        if region.net not in ("VSS", "VDD", "Q") and region.net not in DFF.stacks:
             x = dice.contact_x(devices, region, TEMPLATE)
             assert abs(x / STEP - round(x / STEP)) < 1e-6, (region.net, x)
     for device in devices:

@@ -8,7 +8,7 @@ import subprocess
 import pytest
 
 from conftest import CASES, ROOT
-from ifguard.characterise.liberty import Table
+from ifguard.liberty import Table
 from ifguard.datasheet import fo4
 from ifguard.datasheet.fo4 import Fo4Error
 

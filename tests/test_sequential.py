@@ -9,7 +9,7 @@ from conftest import ROOT
 import ifguard.characterise as characterise
 from ifguard import ngspice
 from ifguard.characterise import sequential
-from ifguard.characterise.liberty import Table, read
+from ifguard.liberty import Table, read
 from ifguard.characterise.sequential import Point, SequentialError
 
 CELL = "ifg_dice_dff_1"

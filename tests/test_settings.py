@@ -6,7 +6,9 @@ import pytest
 
 from conftest import ROOT
 from ifguard import ngspice, seu, upset
-from ifguard.characterise import kit_index, netlist_of, ports_of, sequential
+from ifguard.dicecells import DFF
+from ifguard.characterise import netlist_of, ports_of, sequential
+from ifguard.libtables import kit_index
 from ifguard.seu import Run
 
 CELL = "ifg_dice_dff_1"
@@ -64,7 +66,7 @@ def test_setup_bisection_from_the_committed_value_matches_the_plain_one(tmp_path
 
 
 def kit_flop():
-    return next(cell for cell in upset.kit_cells() if cell.name == "sg13g2_dfrbpq_1")
+    return next(cell for cell in upset.kit_cells("ifg_dice_dff_1") if cell.name == "sg13g2_dfrbpq_1")
 
 
 @pytest.mark.parametrize("which, node, run, charges", [
@@ -77,8 +79,8 @@ def test_strike_series_from_the_reference_state_matches_the_full_run(tmp_path, w
         cell, corner = kit_flop(), typical()
         netlists = [upset.KIT_EXTRACTED / f"{cell.name}.spice"]
     else:
-        cell, corner = seu.extracted_cell(), typical(upset.ROOM)
-        netlists = [seu.EXTRACTED]
+        cell, corner = seu.extracted_cell(DFF), typical(upset.ROOM)
+        netlists = [seu.extracted_path(DFF)]
     head = ngspice.header(f"{cell.name} settings", corner, netlists[0])
     found = {}
     for name, steps in (("slow", seu.SLOW_STEPS), ("fast", seu.STEPS)):

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from ifguard import ngspice, seu
-from ifguard.characterise import measure
+from ifguard import ngspice, seu, waves
+from ifguard.dicecells import DFF
 from ifguard.ngspice import Corner, SimulationError, read_corners
 from ifguard.seu import StrikeError
 
@@ -37,7 +37,7 @@ def test_source_integral_in_ngspice(tmp_path):
               f"tran 0.05p {stop:g} 0 0.2p", "wrdata pulse.txt i(vammeter)", "quit", ".endc", ".end"]
     ngspice.run(lines, tmp_path)
     data = ngspice.read_table(tmp_path / "pulse.txt", ["i(vammeter)"])
-    moved = measure.integral(data["time"], data["i(vammeter)"])
+    moved = waves.integral(data["time"], data["i(vammeter)"])
     expected = charge * seu.pulse_charge(stop - start)
     print(f"strike source: {moved * 1e15:.4f} fC through the source, {expected * 1e15:.4f} fC from the closed form", flush=True)
     assert moved == pytest.approx(expected, rel=0.005)
@@ -48,7 +48,8 @@ def tiny_cell(folder):
     """Return a cell with one node held at 1 through 100 kohm, one held at 0, and Q held at 1."""
     text = (".subckt tiny HIGH LOW Q VDD VSS\nrhigh HIGH VDD 100k\nrlow LOW VSS 100k\nrq Q VDD 100k\n"
             "rinner INNER VSS 1meg\n.ends tiny\n")
-    return seu.Cell("tiny", ["HIGH", "LOW", "Q", "VDD", "VSS"], ["INNER"], text, ["HIGH", "LOW", "Q"], [], [])
+    return seu.Cell("tiny", ["HIGH", "LOW", "Q", "VDD", "VSS"], ["INNER"], text, ["HIGH", "LOW", "Q"], [], [],
+                    grid="ifg_dice_dff_1")
 
 
 HELD = {"HIGH": 1, "LOW": 0, "Q": 1}
@@ -244,7 +245,7 @@ def test_excursion_outside_the_window_is_not_counted():
 ], ids=["unequal", "one sample", "nan", "times fall", "ends early", "starts late"])
 def test_garbled_or_short_waveform_fails(change, message):
     times, values = change(*trapezoid(0.0, 1.2, 2.5e-9, 500e-12))
-    with pytest.raises(measure.MeasureError, match=message):
+    with pytest.raises(waves.MeasureError, match=message):
         seu.wrong_time(times, values, 1.2, 0, 1.6e-9, 4.6e-9)
 
 
@@ -285,7 +286,7 @@ def test_clock_to_q_with_q_moving_the_wrong_way_fails():
     times = [index * 5e-12 for index in range(1001)]
     clk = ramp_at(times, 2.575e-9, True)
     q = ramp_at(times, 2.7e-9, False)
-    with pytest.raises(measure.MeasureError, match="Q does not cross to 1"):
+    with pytest.raises(waves.MeasureError, match="Q does not cross to 1"):
         seu.clock_to_q(times, clk, q, 1.2, 2.5e-9, 5e-9, 1)
 
 
@@ -304,7 +305,7 @@ def test_unexpected_cdl_line_fails():
 
 
 def test_every_node_of_the_flip_flop_is_planned():
-    cell = seu.own_cell()
+    cell = seu.own_cell(DFF)
     planned = {node for _, nodes in seu.plan(cell) for node in nodes}
     assert planned == set(cell.nodes) | {"Q"}
     assert {f"M{i}" for i in range(4)} | {f"S{i}" for i in range(4)} <= planned
@@ -312,7 +313,7 @@ def test_every_node_of_the_flip_flop_is_planned():
 
 @pytest.mark.parametrize("corner", read_corners(), ids=lambda corner: corner.name)
 def test_flip_flop_takes_d_at_rising_clk(tmp_path, corner):
-    cell = seu.own_cell()
+    cell = seu.own_cell(DFF)
     netlist = tmp_path / "cell.spice"
     netlist.write_text(cell.text)
     delays = seu.capture(cell, corner, tmp_path, netlist)
@@ -326,7 +327,7 @@ def test_flip_flop_takes_d_at_rising_clk(tmp_path, corner):
 
 def extracted_copy(tmp_path, edit):
     """Write the schematic as a flat netlist of the kind that signoff extract writes, changed by edit."""
-    cell = seu.own_cell()
+    cell = seu.own_cell(DFF)
     lines = [line for line in cell.text.splitlines() if not line.startswith("V")]
     lines = [line.replace(" sub ", " VSS ").replace(" well ", " VDD ") for line in lines]
     path = tmp_path / "ifg_dice_dff_1.spice"
@@ -336,7 +337,7 @@ def extracted_copy(tmp_path, edit):
 
 def test_extracted_node_named_by_place_is_found_by_its_devices(tmp_path):
     path = extracted_copy(tmp_path, lambda lines: [line.replace(" QPA ", " net_1_2_3_4 ") for line in lines])
-    cell = seu.extracted_cell(path)
+    cell = seu.extracted_cell(DFF, path)
     assert cell.aliases == {"QPA": "net_1_2_3_4"}
     assert cell.node_ref("QPA") == "xdut.net_1_2_3_4"
 
@@ -344,12 +345,12 @@ def test_extracted_node_named_by_place_is_found_by_its_devices(tmp_path):
 def test_extracted_netlist_without_a_struck_node_fails_naming_it(tmp_path):
     path = extracted_copy(tmp_path, lambda lines: [line for line in lines if " CKB2 " not in line + " "])
     with pytest.raises(StrikeError, match="lacks the node CKB2, which the strike runs name"):
-        seu.extracted_cell(path)
+        seu.extracted_cell(DFF, path)
 
 
 def test_missing_extracted_netlist_fails(tmp_path):
     with pytest.raises(StrikeError, match="missing extracted netlist"):
-        seu.extracted_cell(tmp_path / "none.spice")
+        seu.extracted_cell(DFF, tmp_path / "none.spice")
 
 
 # Strike senses from the diffusions of the netlist
@@ -357,7 +358,7 @@ def test_missing_extracted_netlist_fails(tmp_path):
 def stacked_cell():
     path = Path(__file__).parent / "cases" / "stacked_inverter.cdl"
     text, ports, nodes = seu.spice_of_cdl(seu.read_subckt(path, "stacked_inverter"), "stacked_inverter")
-    return seu.Cell("stacked_inverter", ports, nodes, text, ["Y"], [], [])
+    return seu.Cell("stacked_inverter", ports, nodes, text, ["Y"], [], [], grid="ifg_dice_dff_1")
 
 
 @pytest.mark.parametrize("node, down, up", [("Y", True, True), ("NMID", True, False), ("PMID", False, True)])
@@ -388,7 +389,7 @@ def test_transistor_of_neither_kind_fails():
 
 def test_extracted_write_stack_nodes_have_one_diffusion():
     # Read the extracted flip-flop: storage nodes have both kinds, a write stack node one
-    cell = seu.extracted_cell()
+    cell = seu.extracted_cell(DFF)
     for node in cell.master + cell.slave:
         assert cell.diffusions(node) == {"n", "p"}, node
     assert cell.diffusions("MWN0") == {"n"} and cell.diffusions("MWP0") == {"p"}

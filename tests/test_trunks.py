@@ -3,6 +3,7 @@
 import pytest
 
 from ifguard import dice, trunks
+from ifguard.dicecells import DFF
 from ifguard.template import TEMPLATE
 from ifguard.trunks import Channel, Plan, Terminal, TrunkError
 
@@ -102,8 +103,8 @@ def test_model_keeps_via2_off_the_tracks_in_both_rail_bands():
 def test_demand_of_the_placement_at_one_cut():
     sites = 50
     width = round(sites * TEMPLATE.site_width, 3)
-    devices, regions, q_x = dice.floorplan(TEMPLATE, (0, 1, 2, 3), sites, width)
-    channel = dice.channel_of(devices, regions, q_x, TEMPLATE, width)
+    devices, regions, q_x = dice.floorplan(TEMPLATE, DFF, width)
+    channel = dice.channel_of(devices, regions, q_x, TEMPLATE, width, DFF)
     lines, _ = trunks.demand(channel)
 
     # Between group 1 and group 2 the crossing nets were counted from the CDL and the group order: CLK and D reach

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from ifguard import ngspice, seu, upset
+from ifguard.dicecells import DFF
 from ifguard.seu import Cell, Run, StrikeError
 
 CASES = Path(__file__).parent / "cases"
@@ -73,7 +74,7 @@ def test_strike_source_moves_a_bare_capacitor_by_half_the_supply(tmp_path):
 
 def weak_cell():
     text, ports, nodes = seu.spice_of_cdl(seu.read_subckt(CASES / "weak_dff.cdl", "weak_dff"), "weak_dff")
-    return Cell("weak_dff", ports, nodes, text, ["MA", "SA", "Q"], ["MA"], ["SA"])
+    return Cell("weak_dff", ports, nodes, text, ["MA", "SA", "Q"], ["MA"], ["SA"], grid="ifg_dice_dff_1")
 
 
 @pytest.mark.parametrize("bit", [0, 1])
@@ -103,7 +104,7 @@ def test_node_missing_from_the_netlist_fails(tmp_path):
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(StrikeError, match="missing extracted netlist"):
-        seu.extracted_cell(tmp_path / "none.spice")
+        seu.extracted_cell(DFF, tmp_path / "none.spice")
 
 
 def test_garbled_simulator_output_fails(tmp_path, monkeypatch):
@@ -152,7 +153,7 @@ def test_report_of_a_small_study(tmp_path):
         (tmp_path / folder).mkdir(parents=True)
         (tmp_path / folder / name).write_text(json.dumps(data))
     out = tmp_path / "seu.md"
-    assert upset.main(["report", "--signoff", str(tmp_path / "signoff"), "--grid", str(tmp_path / "grid"),
+    assert upset.main(["report", "ifg_dice_dff_1", "--signoff", str(tmp_path / "signoff"), "--grid", str(tmp_path / "grid"),
                        "--out", str(out)]) == 0
     text = out.read_text()
     assert "| M0 | hold_clk_high | 0 | 27 | typ_1p20V_25C | none up to 1000 fC | 9.735 | none | 0 |" in text
@@ -163,7 +164,7 @@ def test_report_of_a_small_study(tmp_path):
 
 
 def test_report_without_a_signoff_run_fails(tmp_path):
-    assert upset.main(["report", "--signoff", str(tmp_path), "--grid", str(tmp_path), "--out",
+    assert upset.main(["report", "ifg_dice_dff_1", "--signoff", str(tmp_path), "--grid", str(tmp_path), "--out",
                        str(tmp_path / "seu.md")]) == 1
 
 
@@ -171,7 +172,7 @@ def test_sweep_leaves_out_the_strikes_that_the_diffusions_cannot_collect(tmp_pat
     # Strike the stack nodes of a clocked-inverter write in both stored values: each holds one level in one of them
     path = CASES / "weak_dff_stacked.cdl"
     text, ports, nodes = seu.spice_of_cdl(seu.read_subckt(path, "weak_dff_stacked"), "weak_dff_stacked")
-    cell = Cell("weak_dff_stacked", ports, nodes, text, ["MA", "SA", "Q"], ["MA"], ["SA"])
+    cell = Cell("weak_dff_stacked", ports, nodes, text, ["MA", "SA", "Q"], ["MA"], ["SA"], grid="ifg_dice_dff_1")
     corner = seu.typical_corner()
     netlist = tmp_path / "weak_dff_stacked.spice"
     netlist.write_text(cell.text)

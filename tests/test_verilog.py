@@ -5,8 +5,8 @@ import re
 import pytest
 
 from ifguard import verilog
-from ifguard.characterise import liberty
-from ifguard.characterise.liberty import LibertyError
+from ifguard import liberty
+from ifguard.liberty import LibertyError
 
 INDEX_1 = [0.01, 0.1, 1.0]
 INDEX_2 = [0.001, 0.01, 0.1]

@@ -1,7 +1,6 @@
 """ifguard characteriser"""
 
 import itertools
-import os
 import re
 import shutil
 import time
@@ -9,14 +8,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import ngspice
+from .. import ngspice, waves
 from ..cells import TIES
+from ..dicecells import CELLS as DICE_CELLS
+from ..libtables import TableError, kit_index
 from ..ngspice import LIMITS, Corner, read_corners
-from ..sources import KIT_NEIGHBOURS
-from . import liberty, measure, sequential
+from . import liberty, sequential
 
 BUILD = Path("build")
-KIT_LIBERTY = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 
 # Output functions of the logic cells, in Liberty syntax
 LOGIC = {
@@ -141,20 +140,12 @@ def arcs_of(cell, inputs, outputs):
     return arcs
 
 
-def kit_index(cell, corner):
-    """Return the slew and load index of the cell's nearest kit cell in the kit's Liberty of the corner."""
-    kit_cell = KIT_NEIGHBOURS.get(cell)
-    if not kit_cell:
-        raise CharacteriseError(f"{cell}: no nearest kit cell to take the index values from")
-    path = Path(os.environ.get("PDK_ROOT", "")) / KIT_LIBERTY.format(corner=corner.name)
-    library = liberty.read_cached(path)
-    group = library.cell(kit_cell)
-    if group is None:
-        raise CharacteriseError(f"{cell}: {kit_cell} is not in {path}")
-    table = group.first_table("cell_rise")
-    if table is None:
-        raise CharacteriseError(f"{cell}: {kit_cell} has no cell_rise table in {path}")
-    return table.index_1, table.index_2
+def index_of(cell, corner):
+    """Return the slew and load index of the cell's nearest kit cell at the corner."""
+    try:
+        return kit_index(cell, corner)
+    except TableError as error:
+        raise CharacteriseError(str(error))
 
 
 def ports_of(netlist, cell):
@@ -217,19 +208,19 @@ def measure_edge(data, arc, corner, load, rising):
     in_sense = 1 if rising else -1
     out_sense = in_sense if arc.sense == "positive_unate" else -in_sense
     target = vdd if out_sense > 0 else 0.0
-    if not measure.settled(data[out], target, vdd):
-        raise measure.MeasureError(f"output ends at {data[out][-1]:.4g} V, not within 2% of {target} V; "
-                                   "the transient stopped before it settled")
-    delay = measure.delay(times, data[pin], data[out], vdd, in_sense, out_sense)
-    slew = measure.slew(times, data[out], vdd, out_sense)
+    if not waves.settled(data[out], target, vdd):
+        raise waves.MeasureError(f"output ends at {data[out][-1]:.4g} V, not within 2% of {target} V; "
+                                 "the transient stopped before it settled")
+    delay = waves.delay(times, data[pin], data[out], vdd, in_sense, out_sense)
+    slew = waves.slew(times, data[out], vdd, out_sense)
 
     # Supply energy less leakage before and after the input edge, and less the load's CV2 on a rise
     power = [-vdd * current for current in data["i(vvdd)"]]
-    middle = measure.last_crossing(times, data[pin], 0.5 * vdd, in_sense, "input")
-    supply = measure.integral(times, power)
+    middle = waves.last_crossing(times, data[pin], 0.5 * vdd, in_sense, "input")
+    supply = waves.integral(times, power)
     leakage = power[0] * middle + power[-1] * (times[-1] - middle)
     energy = supply - leakage - (load * 1e-12 * vdd * vdd if out_sense > 0 else 0.0)
-    charge = measure.integral(times, [-current for current in data["i(vin)"]])
+    charge = waves.integral(times, [-current for current in data["i(vin)"]])
     return {"delay": delay, "slew": slew, "energy": energy, "capacitance": abs(charge) / vdd,
             "out_sense": out_sense}
 
@@ -243,8 +234,8 @@ def run_row(job, folder, netlist, ports, slews, loads):
             data = ngspice.read_table(folder / f"{edge}_{index}.txt", columns)
             try:
                 result[(edge, index)] = measure_edge(data, job.arc, job.corner, load, rising)
-            except measure.MeasureError as error:
-                raise measure.MeasureError(f"input {edge}, load {load} pF: {error}")
+            except waves.MeasureError as error:
+                raise waves.MeasureError(f"input {edge}, load {load} pF: {error}")
     return result
 
 
@@ -279,9 +270,9 @@ def run_leakage(job, folder, netlist, ports, inputs):
     printed = ngspice.read_printed(log, [f"leakage_{number}" for number in range(len(states))])
     result = {}
     for number, state in enumerate(states):
-        value = measure.finite(printed[f"leakage_{number}"], f"leakage of state {number}")
+        value = waves.finite(printed[f"leakage_{number}"], f"leakage of state {number}")
         if value <= 0:
-            raise measure.MeasureError(f"leakage of state {state} is {value} W, not above zero")
+            raise waves.MeasureError(f"leakage of state {state} is {value} W, not above zero")
         result[tuple(sorted(state.items()))] = value
     return result
 
@@ -304,7 +295,7 @@ def execute(job, setup):
             job.result = run_leakage(job, folder, setup["netlist"], setup["ports"], setup["inputs"])
         else:
             job.result = run_flop(job, folder, setup)
-    except (ngspice.SimulationError, measure.MeasureError, sequential.SequentialError, OSError) as error:
+    except (ngspice.SimulationError, waves.MeasureError, sequential.SequentialError, OSError) as error:
         what = job.arc.label if job.arc else job.kind
         job.error = f"{job.cell} {job.corner.name} {what}: {error}"
     job.seconds = time.time() - started
@@ -351,6 +342,9 @@ def plan(cells, corners):
     for cell in cells:
         if cell in NO_LOGIC:
             continue
+        if cell in DICE_CELLS and cell not in sequential.FLOPS:
+            raise CharacteriseError(f"{cell}: a DICE cell of kind {DICE_CELLS[cell].kind}, for which the characteriser "
+                                    "has no benches")
         if cell in sequential.FLOPS:
             netlist = netlist_of(cell)
             ports = ports_of(netlist, cell)
@@ -358,7 +352,7 @@ def plan(cells, corners):
             if missing:
                 raise CharacteriseError(f"{cell}: {netlist} has no port {', '.join(missing)}")
             for corner in corners:
-                slews, loads = kit_index(cell, corner)
+                slews, loads = index_of(cell, corner)
                 setups[(cell, corner.name)] = {"netlist": netlist, "ports": ports, "slews": slews, "loads": loads,
                                                "flop": True}
                 jobs += flop_jobs(cell, corner, slews)
@@ -389,7 +383,7 @@ def plan(cells, corners):
             raise CharacteriseError(f"{cell}: {netlist} has no port {', '.join(missing)}")
         arcs = arcs_of(cell, inputs, outputs)
         for corner in corners:
-            slews, loads = kit_index(cell, corner)
+            slews, loads = index_of(cell, corner)
             setups[(cell, corner.name)] = {"netlist": netlist, "ports": ports, "inputs": inputs, "outputs": outputs,
                                            "arcs": arcs, "slews": slews, "loads": loads}
             jobs.append(Job(cell, corner, "leakage", "leakage"))
@@ -432,8 +426,8 @@ def when_of(state):
 def input_capacitance(points):
     """Return the capacitance quoted at CAPACITANCE_POINT, averaged over arcs, and the least and greatest of all."""
     try:
-        return measure.quoted(points, CAPACITANCE_POINT, "input capacitance")
-    except measure.MeasureError as error:
+        return waves.quoted(points, CAPACITANCE_POINT, "input capacitance")
+    except waves.MeasureError as error:
         raise CharacteriseError(str(error))
 
 

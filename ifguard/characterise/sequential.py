@@ -4,11 +4,11 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import ngspice
-from . import liberty, measure
+from .. import liberty, ngspice, waves
+from ..dicecells import CELLS as DICE_CELLS
 
 # Flip-flops: clock, data and output pins; the output takes the data at the clock's rising edge
-FLOPS = {"ifg_dice_dff_1": ("CLK", "D", "Q")}
+FLOPS = {name: (cell.clock, cell.data, cell.output) for name, cell in DICE_CELLS.items() if cell.kind == "flop"}
 
 # Index of the setup, hold and pulse width tables: the ends and the middle of the kit's constraint index, in ns
 CONSTRAINT_SLEWS = (0.0186, 0.51636, 2.5074)
@@ -268,12 +268,12 @@ def bisect_point(bench, point, run, low, high, steps, widenings=WIDENINGS, commi
     for attempt in range(widenings + 1):
         try:
             if committed is None or not low < high:
-                passing, failing = measure.bisect(passes, low, high, steps)
+                passing, failing = waves.bisect(passes, low, high, steps)
             else:
                 guess = committed - GUARD - (high - low) / 2 ** steps / 2
-                passing, failing = measure.bisect_near(passes, low, high, steps, guess, steps)
+                passing, failing = waves.bisect_near(passes, low, high, steps, guess, steps)
             break
-        except measure.MeasureError as error:
+        except waves.MeasureError as error:
             if attempt == widenings:
                 raise SequentialError(f"{where}: {error}, after {widenings} widenings")
             centre, half = (low + high) / 2, 2 * (high - low)
@@ -355,7 +355,7 @@ def window_energy(times, power, start, stop):
     since an end that still carries the current of an earlier edge shows more than leakage."""
     first = power[next(i for i, time in enumerate(times) if time >= start)]
     last = power[max(i for i, time in enumerate(times) if time <= stop)]
-    return measure.integral(times, power, start, stop) - min(first, last) * (stop - start)
+    return waves.integral(times, power, start, stop) - min(first, last) * (stop - start)
 
 
 def clock_row(bench, slew_index, slews, loads):
@@ -377,17 +377,17 @@ def clock_row(bench, slew_index, slews, loads):
             data_table = run_table(bench, clock, data, end, columns, f"row{slew_index}_{out}_{index}", load)
             times = data_table["time"]
             try:
-                delay = measure.delay(times, data_table[columns[0]], data_table[columns[1]], vdd, 1,
-                                      1 if new else -1)
-                slew = measure.slew(times, data_table[columns[1]], vdd, 1 if new else -1)
-            except measure.MeasureError as error:
+                delay = waves.delay(times, data_table[columns[0]], data_table[columns[1]], vdd, 1,
+                                    1 if new else -1)
+                slew = waves.slew(times, data_table[columns[1]], vdd, 1 if new else -1)
+            except waves.MeasureError as error:
                 raise SequentialError(f"clock slew {slews[slew_index]} ns, load {load} pF, Q {out}: {error}")
-            if not measure.settled(data_table[columns[1]], vdd * new, vdd):
+            if not waves.settled(data_table[columns[1]], vdd * new, vdd):
                 raise SequentialError(f"clock slew {slews[slew_index]} ns, load {load} pF: Q does not settle {out}")
             power = [-vdd * current for current in data_table["i(vvdd)"]]
             start = at - rc / 2 - 20e-12
             energy = window_energy(times, power, start, end) - (load * 1e-12 * vdd * vdd if new else 0.0)
-            charge = measure.integral(times, [-current for current in data_table[columns[2]]], start, at + rc / 2 + 20e-12)
+            charge = waves.integral(times, [-current for current in data_table[columns[2]]], start, at + rc / 2 + 20e-12)
             result[(out, index)] = {"delay": delay, "slew": slew, "energy": energy, "capacitance": abs(charge) / vdd}
 
     # Q stays: the energy of a rising and of a falling CLK edge that move no output
@@ -445,24 +445,14 @@ def data_runs(bench, slews):
                 times = table["time"]
                 power = [-vdd * current for current in table["i(vvdd)"]]
                 start = at - rd / 2 - 20e-12
-                charge = measure.integral(times, [-current for current in table[columns[1]]], start, end)
+                charge = waves.integral(times, [-current for current in table[columns[1]]], start, end)
                 result[(clock_level, out, index)] = {"energy": window_energy(times, power, start, end),
                                                      "capacitance": abs(charge) / vdd}
     return result
 
 
-def dice_state(clock, data, q):
-    """Return the level of every storage, clock and data node of ifg_dice_dff_1 in one state, as its schematic
-    stores them: the master follows D while CLK is low and holds Q's bit while CLK is high."""
-    master = (1 - data, data) if clock == 0 else (1 - q, q)
-    levels = {f"CKB{i}": 1 - clock for i in range(4)}
-    levels.update({"MD1": 1 - data, "MD3": 1 - data})
-    levels.update({"M0": master[0], "M2": master[0], "M1": master[1], "M3": master[1]})
-    levels.update({"S0": q, "S2": q, "S1": 1 - q, "S3": 1 - q})
-    return levels
-
-
-STATES = {"ifg_dice_dff_1": dice_state}
+# Levels of every storage node and follower of each DICE cell in one state of its clock, data and output
+STATES = {name: cell.levels for name, cell in DICE_CELLS.items()}
 
 
 def leakage_runs(cell, corner, netlist, ports, folder, pins=None, state_of=None, ties=None):
@@ -541,8 +531,8 @@ def assemble(cell, corner, jobs, setup, area, quote_point):
     # Pin capacitance at the quoted point, with its range over the table
     def quoted(points):
         try:
-            return measure.quoted(points, quote_point, f"{cell} {corner.name}")
-        except measure.MeasureError as error:
+            return waves.quoted(points, quote_point, f"{cell} {corner.name}")
+        except waves.MeasureError as error:
             raise SequentialError(str(error))
 
     clock_cap, clock_range = quoted(clock_charge["rise"])

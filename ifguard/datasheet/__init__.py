@@ -1,23 +1,21 @@
 """Datasheets"""
 
+import functools
 import math
 import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..characterise import KIT_LIBERTY
-from ..characterise.liberty import LibertyError, Table, read_cached
+from .. import libtables
 from ..characterise.sequential import FLOPS
+from ..libtables import TableError
+from ..sources import KIT_NEIGHBOURS
 
 BUILD = Path("build")
 OUT = BUILD / "doc" / "datasheets"
 KIT_NETLISTS = BUILD / "extracted" / "kit"
 COMMAND = "make datasheets (python -m ifguard.datasheet)"
-
-# Table point of every quoted figure, as (slew index, load index), and the slew of constraints in ns
-POINT = (1, 1)
-CONSTRAINT_SLEW = 0.0186
 
 FUNCTIONS = {
     "ifg_inv_2": "Y = !A, an inverter of drive 2.",
@@ -93,25 +91,24 @@ class Page:
 
 # Liberty
 
-def library(path, what):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"missing {what} {path}")
-    try:
-        return read_cached(path)
-    except LibertyError as error:
-        raise DatasheetError(f"{what} {path}: {error}")
+def checked(function):
+    """Return the reader function raising DatasheetError in place of TableError."""
+    @functools.wraps(function)
+    def call(*args):
+        try:
+            return function(*args)
+        except TableError as error:
+            raise DatasheetError(str(error))
+    return call
 
 
-def kit_liberty_path(corner):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise DatasheetError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
-    return Path(root) / KIT_LIBERTY.format(corner=corner.name)
-
-
-def kit_library(corner):
-    return library(kit_liberty_path(corner), "kit Liberty")
+library = checked(libtables.library)
+kit_liberty_path = checked(libtables.kit_liberty_path)
+kit_library = checked(libtables.kit_library)
+attribute = checked(libtables.attribute)
+point_of = checked(libtables.point_of)
+comb_figures = checked(libtables.comb_figures)
+flop_figures = checked(libtables.flop_figures)
 
 
 def shown(path):
@@ -120,116 +117,20 @@ def shown(path):
     return text.replace(root, "$PDK_ROOT", 1) if root and text.startswith(root) else text
 
 
-def pin_of(group, name, cell, figure):
-    pin = next((pin for pin in group.children("pin") if pin.name == name), None)
-    if pin is None:
-        raise DatasheetError(f"{cell}: {figure}: no pin {name} in the Liberty")
-    return pin
-
-
-def attribute(group, name, cell, figure):
-    try:
-        return float(group.attributes[name])
-    except KeyError:
-        raise DatasheetError(f"{cell}: {figure}: no {name} in the Liberty")
-    except ValueError:
-        raise DatasheetError(f"{cell}: {figure}: {name} {group.attributes[name]!r} is not a number")
-
-
-def table_at(group, kind, x, y, cell, figure):
-    """Return a table's value at a grid point; fail naming the cell and figure."""
-    found = group.child(kind) if group is not None else None
-    if found is None:
-        raise DatasheetError(f"{cell}: {figure}: no {kind} table in the Liberty")
-    try:
-        table = Table.of(found)
-        row = table.index_1.index(x)
-        return table.values[0][row] if not table.index_2 else table.values[row][table.index_2.index(y)]
-    except LibertyError as error:
-        raise DatasheetError(f"{cell}: {figure}: {error}")
-    except ValueError:
-        raise DatasheetError(f"{cell}: {figure}: {x}, {y} is no grid point of {kind}")
-
-
-def timing_of(pin, timing_type, related, cell, figure):
-    for timing in pin.children("timing"):
-        if timing.attributes.get("timing_type", "combinational") == timing_type and \
-                timing.attributes.get("related_pin", "").strip('"') == related:
-            return timing
-    raise DatasheetError(f"{cell}: {figure}: pin {pin.name} has no {timing_type} timing from {related}")
-
-
-def power_of(pin, related):
-    return next((group for group in pin.children("internal_power")
-                 if group.attributes.get("related_pin", "").strip('"') == related), None)
-
-
-def point_of(lib, cell, output, related, timing_type):
-    """Return the slew and load of POINT in the cell's delay table."""
-    group = lib.cell(cell)
-    timing = timing_of(pin_of(group, output, cell, "delay"), timing_type, related, cell, "delay")
-    delay = timing.child("cell_rise")
-    if delay is None:
-        raise DatasheetError(f"{cell}: delay: no cell_rise table in the Liberty")
-    table = Table.of(delay)
-    return table.index_1[POINT[0]], table.index_2[POINT[1]]
-
-
-def comb_figures(lib, cell, slew, load):
-    """Return the figures of a single-input cell at one slew and load, from a Liberty."""
-    group = lib.cell(cell)
-    if group is None:
-        raise DatasheetError(f"{cell}: every figure: the cell is not in the Liberty")
-    inputs = [pin for pin in group.children("pin") if pin.attributes.get("direction", "").strip('"') == "input"]
-    outputs = [pin for pin in group.children("pin") if pin.attributes.get("direction", "").strip('"') == "output"]
-    if len(inputs) != 1 or len(outputs) != 1:
-        raise DatasheetError(f"{cell}: every figure: the datasheet takes one input and one output")
-    source, sink = inputs[0], outputs[0]
-    timing = timing_of(sink, "combinational", source.name, cell, "delay")
-    found = {kind: table_at(timing, kind, slew, load, cell, label)
-             for kind, label in (("cell_rise", "delay"), ("cell_fall", "delay"), ("rise_transition", "slew"),
-                                 ("fall_transition", "slew"))}
-    power = power_of(sink, source.name)
-    if power is None:
-        raise DatasheetError(f"{cell}: energy: {sink.name} has no internal power from {source.name}")
-    found["rise_energy"] = table_at(power, "rise_power", slew, load, cell, "energy")
-    found["fall_energy"] = table_at(power, "fall_power", slew, load, cell, "energy")
-    found["capacitance"] = attribute(source, "capacitance", cell, "input capacitance")
-    found["leakage"] = attribute(group, "cell_leakage_power", cell, "leakage")
-    return found
-
-
-def flop_figures(lib, cell, slew, load, constraint):
-    """Return the figures of a rising-edge flip-flop from a Liberty: clock to Q and its energy at slew and load,
-    setup, hold and pulse widths at the constraint slew."""
-    group = lib.cell(cell)
-    if group is None:
-        raise DatasheetError(f"{cell}: every figure: the cell is not in the Liberty")
-    q, clock, data = (pin_of(group, name, cell, "pins") for name in ("Q", "CLK", "D"))
-    arc = timing_of(q, "rising_edge", "CLK", cell, "clock to Q")
-    found = {kind: table_at(arc, kind, slew, load, cell, "clock to Q") for kind in ("cell_rise", "cell_fall")}
-    power = power_of(q, "CLK")
-    if power is None:
-        raise DatasheetError(f"{cell}: energy: Q has no internal power from CLK")
-    found["energy"] = (table_at(power, "rise_power", slew, load, cell, "energy")
-                       + table_at(power, "fall_power", slew, load, cell, "energy"))
-    for kind, timing_type in (("setup", "setup_rising"), ("hold", "hold_rising")):
-        timing = timing_of(data, timing_type, "CLK", cell, kind)
-        for edge in ("rise", "fall"):
-            found[f"{kind}_{edge}"] = table_at(timing, f"{edge}_constraint", constraint, constraint, cell, kind)
-    pulse = timing_of(clock, "min_pulse_width", "CLK", cell, "pulse width")
-    found["pulse_high"] = table_at(pulse, "rise_constraint", constraint, None, cell, "pulse width")
-    found["pulse_low"] = table_at(pulse, "fall_constraint", constraint, None, cell, "pulse width")
-    found["clock_capacitance"] = attribute(clock, "capacitance", cell, "CLK capacitance")
-    found["data_capacitance"] = attribute(data, "capacitance", cell, "D capacitance")
-    found["leakage"] = attribute(group, "cell_leakage_power", cell, "leakage")
-    return found
+def kit_flop_pins(kit):
+    """Return the clock, data and output pins of the flip-flops whose nearest kit cell is kit, which the kit cell
+    shares."""
+    found = {FLOPS[cell] for cell in FLOPS if KIT_NEIGHBOURS.get(cell) == kit}
+    if len(found) != 1:
+        raise DatasheetError(f"{kit}: every figure: the flip-flops whose kit cell it is give {len(found)} sets of "
+                             "pins, not one")
+    return found.pop()
 
 
 def liberty_figures(lib, cell, point):
     slew, load, constraint = point
     if cell in FLOPS:
-        return flop_figures(lib, cell, slew, load, constraint)
+        return flop_figures(lib, cell, FLOPS[cell], slew, load, constraint)
     return comb_figures(lib, cell, slew, load)
 
 
@@ -238,7 +139,9 @@ def kit_liberty_figures(lib, kit, point, flop):
     if kit is None or lib.cell(kit) is None:
         return None
     slew, load, constraint = point
-    return flop_figures(lib, kit, slew, load, constraint) if flop else comb_figures(lib, kit, slew, load)
+    if flop:
+        return flop_figures(lib, kit, kit_flop_pins(kit), slew, load, constraint)
+    return comb_figures(lib, kit, slew, load)
 
 
 # LEF

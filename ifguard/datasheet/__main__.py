@@ -9,11 +9,12 @@ from .. import ngspice, upset
 from ..cells import GENERATORS
 from ..characterise import CONSTANT, LOGIC, pick_corners
 from ..characterise.sequential import FLOPS
-from ..dice import LOOPS
+from ..dicecells import CELLS as DICE_CELLS
+from ..libtables import CONSTRAINT_SLEW
 from ..ngspice import CornerError
 from ..sources import KIT_NEIGHBOURS
-from . import (BUILD, COMMAND, CONSTRAINT_SLEW, KIT_NETLISTS, OUT, DatasheetError, Page, attribute, kit_library,
-               kit_liberty_figures, kit_liberty_path, lef_facts, liberty_figures, library, point_of, render, shown)
+from . import (BUILD, COMMAND, KIT_NETLISTS, OUT, DatasheetError, Page, attribute, kit_library, kit_liberty_figures,
+               kit_liberty_path, lef_facts, liberty_figures, library, point_of, render, shown)
 from . import bench, plot, quoted
 from .fo4 import COMMAND as FO4_COMMAND
 
@@ -168,7 +169,7 @@ def build(cells, corners, workers):
                 pages[cell].fo4 = quoted.fo4(cell, [corner.name for corner in corners])
             if cell in FLOPS:
                 kit = KIT_NEIGHBOURS[cell]
-                pages[cell].upset = quoted.upset(cell, [node for loop in LOOPS for node in loop], kit,
+                pages[cell].upset = quoted.upset(cell, DICE_CELLS[cell].storage, kit,
                                                  upset.KIT_STORAGE[kit], upset.ROOM)
     except quoted.QuoteError as error:
         raise DatasheetError(str(error))
@@ -202,8 +203,9 @@ def page_sources(page, corners):
         lines.append(f"FO4: quoted from {quoted.FO4_REPORT}, written by {FO4_COMMAND} on commit {page.fo4['run']} "
                      f"from build/extracted/{page.cell}.spice in ngspice and the built Liberty.")
     if page.upset:
+        bench_name = upset.bench_name(DICE_CELLS[page.cell])
         lines.append(f"Strikes: quoted from {quoted.SEU_REPORT}, written by make reports on commit "
-                     f"{page.upset['run']} from the signoff run of bench seu_dice_dff_1 on the extracted "
+                     f"{page.upset['run']} from the signoff run of bench {bench_name} on the extracted "
                      f"{page.cell} and {page.kit}.")
     return lines
 

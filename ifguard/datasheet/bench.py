@@ -8,8 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import characterise, ngspice
-from ..characterise import Arc, CharacteriseError, Job, measure, sequential
+from .. import characterise, ngspice, waves
+from ..characterise import Arc, CharacteriseError, Job, sequential
 from ..characterise.sequential import CONSTRAINT_SLEWS, Point, SequentialError
 
 SENSES = ("positive_unate", "negative_unate")
@@ -69,7 +69,7 @@ def run_tasks(cell, corner, tasks, folder, workers, journal):
         started = time.time()
         try:
             result, error = task.run(where), ""
-        except (ngspice.SimulationError, measure.MeasureError, SequentialError, CharacteriseError, BenchError,
+        except (ngspice.SimulationError, waves.MeasureError, SequentialError, CharacteriseError, BenchError,
                 OSError) as failure:
             result, error = None, f"{cell} {corner.name} {', '.join(task.figures)}: {failure}"
         seconds = time.time() - started

@@ -6,9 +6,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import ngspice
+from .. import libtables, ngspice
 from ..characterise import LOGIC, pick_corners
-from ..characterise.liberty import LibertyError, Table, read_cached
+from ..liberty import Table
+from ..libtables import TableError
 from ..ngspice import CornerError
 from ..sources import SourceError, commit
 from . import bench, number
@@ -40,32 +41,12 @@ def pins_of(cell):
 def read_tables(path, cell, source, output):
     """Return the input capacitance and the delay and slew tables of one arc from a Liberty."""
     try:
-        library = read_cached(path)
-    except LibertyError as error:
-        raise Fo4Error(f"{cell}: FO4: {error}")
-    group = library.cell(cell)
-    if group is None:
-        raise Fo4Error(f"{cell}: FO4: the cell is not in {path}")
-    pins = {pin.name: pin for pin in group.children("pin")}
-    if source not in pins or output not in pins:
-        raise Fo4Error(f"{cell}: FO4: {path} has no pin {source} or {output}")
-    try:
-        capacitance = float(pins[source].attributes["capacitance"])
-    except (KeyError, ValueError):
-        raise Fo4Error(f"{cell}: FO4: pin {source} in {path} has no readable capacitance")
-    timing = next((timing for timing in pins[output].children("timing")
-                   if timing.attributes.get("related_pin", "").strip('"') == source), None)
-    if timing is None:
-        raise Fo4Error(f"{cell}: FO4: pin {output} in {path} has no timing from {source}")
-    tables = {}
-    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        found = timing.child(kind)
-        if found is None:
-            raise Fo4Error(f"{cell}: FO4: no {kind} table in {path}")
-        try:
-            tables[kind] = Table.of(found)
-        except LibertyError as error:
-            raise Fo4Error(f"{cell}: FO4: {path}: {error}")
+        library = libtables.library(path)
+        capacitance = libtables.pin_capacitance(library, cell, source, "FO4")
+        tables = libtables.arc_tables(library, cell, source, output,
+                                      ("cell_rise", "cell_fall", "rise_transition", "fall_transition"), "FO4")
+    except TableError as error:
+        raise Fo4Error(f"{path}: {error}")
     return capacitance, tables
 
 

@@ -8,9 +8,10 @@ import matplotlib.style
 from matplotlib.figure import Figure
 from matplotlib.ticker import FuncFormatter, LogLocator, NullFormatter
 
+from .. import libtables
 from ..characterise import LOGIC
-from ..characterise.liberty import LibertyError, Table, read_cached
 from ..characterise.sequential import FLOPS
+from ..libtables import TableError
 from . import bench
 
 # Fixed text, font and ids, so that a rebuilt SVG equals the committed one byte for byte
@@ -36,33 +37,12 @@ def pins_of(cell):
     return (function.lstrip("!"), output), "negative_unate" if function.startswith("!") else "positive_unate"
 
 
-def delay_timing(library, cell, source, output, where):
-    """Return the timing group of the delay from source to output."""
-    group = library.cell(cell)
-    if group is None:
-        raise PlotError(f"{cell}: delay plot: the cell is not in {where}")
-    pin = next((pin for pin in group.children("pin") if pin.name == output), None)
-    if pin is None:
-        raise PlotError(f"{cell}: delay plot: no pin {output} in {where}")
-    for timing in pin.children("timing"):
-        if timing.attributes.get("related_pin", "").strip('"') == source and \
-                timing.attributes.get("timing_type", "combinational") in ("combinational", "rising_edge"):
-            return timing
-    raise PlotError(f"{cell}: delay plot: pin {output} in {where} has no delay from {source}")
-
-
 def delay_tables(library, cell, source, output, where):
-    timing = delay_timing(library, cell, source, output, where)
-    tables = {}
-    for kind in ("cell_rise", "cell_fall"):
-        found = timing.child(kind)
-        if found is None:
-            raise PlotError(f"{cell}: delay plot: no {kind} table in {where}")
-        try:
-            tables[kind] = Table.of(found)
-        except LibertyError as error:
-            raise PlotError(f"{cell}: delay plot: {where}: {error}")
-    return tables
+    """Return the rise and fall delay tables of the arc from source to output."""
+    try:
+        return libtables.arc_tables(library, cell, source, output, ("cell_rise", "cell_fall"), "delay plot")
+    except TableError as error:
+        raise PlotError(f"{where}: {error}")
 
 
 def sweep_loads(index):
@@ -78,8 +58,8 @@ def sweep_of(cell, name, corner, netlist, slew, folder, journal=None):
     neighbour; return plain data."""
     pins, sense = pins_of(cell)
     try:
-        library = read_cached(corner.lib)
-    except LibertyError as error:
+        library = libtables.library(corner.lib)
+    except TableError as error:
         raise PlotError(f"{cell}: delay plot: {error}")
     loads = sweep_loads(delay_tables(library, cell, pins[0], pins[-1], corner.lib)["cell_rise"].index_2)
     found = bench.sweep(name, corner, netlist, pins, slew, loads, folder, sense=sense, ties=bench.TIES.get(name),

@@ -18,9 +18,16 @@ latches and flip-flops. The layouts are generated from Python sources alone and 
 | ifg_tielo | constant 0 on L_LO, a chain of four devices started by a diode-connected PMOS | 5 | drawn and characterised (area, leakage); every drawn check, logic, liberty and its strike rows pass in sign-off, which simulates no arc of a tie, so a test holds its Liberty leakage to a second deck; the kit's LVS matches |
 | ifg_dice_dff_1 | DICE flip-flop, rising edge, Q | 50 | drawn and characterised; every drawn check, logic, liberty and arcs pass in sign-off; the kit's LVS matches |
 
-The circuit and layout of ifg_dice_dff_1 are described in `doc/dice_dff.rst`. Its wiring is planned
-as a whole by a CP-SAT model, and the plan is committed beside its generator (section Building and
-testing). Of the wave 2 cells, the DICE latch and the flip-flop with reset are not drawn yet.
+The circuit and layout of ifg_dice_dff_1 are described in `doc/dice_dff.rst`. Every DICE cell is a
+description in `ifguard/dicecells.py`: its strips of N and P devices with their gate nets, widths and
+instance names, its output stage, its loops with their storage labels, and its pins. One generator
+places, plans, checks and draws any description, and the strike benches and the characteriser take
+their nodes, pins and runs from it, so a new DICE cell needs its description and its CDL and no code
+of its own. Each description is checked when it is read, and one that names a storage node that no
+strip drives, a loop of other than four nodes, a device too wide for its band, a net that is both a
+storage node and a pin, or two devices of one name fails with the cell and the item. Its wiring is
+planned as a whole by a CP-SAT model, and the plan is committed beside its generator (section
+Building and testing). Of the wave 2 cells, the DICE latch and the flip-flop with reset are not drawn yet.
 Each open item is listed in `signoff/pending`, with every check, view, study and fault
 that is still open.
 
@@ -302,7 +309,7 @@ check of `rules/tightened.json` against the kit's values runs in `make hardening
 
 | folder | holds |
 | --- | --- |
-| `ifguard/` | the template, the layout generators, the Magic runner, the GDS finish, the LEF writer, the tap check, the hardening deck's runner (`hardening.py`), the kit DRC wrapper (`kitdrc.py`), abutted rows (`rows.py`), the density measurement, the ngspice runner and corner reader (`ngspice.py`), the kit paths and report commits (`sources.py`), the flip-flop's placement (`dice.py`) and wiring plan (`trunks.py`), the characteriser, the strike core (`seu.py`), the upset study (`upset.py`), the flow platform (`platform.py`) and the Verilog writer |
+| `ifguard/` | the template, the layout generators, the Magic runner, the GDS finish, the LEF writer, the tap check, the hardening deck's runner (`hardening.py`), the kit DRC wrapper (`kitdrc.py`), abutted rows (`rows.py`), the density measurement, the ngspice runner and corner reader (`ngspice.py`), the kit paths and report commits (`sources.py`), the DICE cell descriptions (`dicecells.py`), the DICE placement (`dice.py`) and wiring plan (`trunks.py`), the characteriser, waveform measurements (`waves.py`), the Liberty reader (`liberty.py`) and its tables of the library and the kit (`libtables.py`), the strike core (`seu.py`), the upset study (`upset.py`), the ties' strike bench (`tiestrike.py`), the flow platform (`platform.py`) and the Verilog writer |
 | `cells/CELL/` | the CDL schematic, written apart from the layout, and the generated Tcl |
 | `lef/`, `lib/`, `verilog/` | committed LEF, Liberty and Verilog views |
 | `benches/` | ngspice decks of the sign-off benches |

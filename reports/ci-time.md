@@ -9,24 +9,31 @@ and a pytest run on four cores, so it shared memory and caches with them. The ru
 the machine to itself but for a few single-core runs of a few seconds. Times are whole seconds of
 wall time.
 
-| stage | 2 cores, 2201d37 | 2 cores, 86263ed | budget on 2 cores, wave 2 |
-| --- | --- | --- | --- |
-| install (apt make and patch, pip requirements) | 6 s | 4 s | 4 min, with generate to extract |
-| generate (5 cells, the committed wiring plan confirmed from its hint) | 8 s | 8 s | |
-| draw, abstract | 3 s | 3 s | |
-| extract (`signoff extract`, 5 cells and 4 kit cells) | 11 s | 10 s | |
-| characterise (3 logic cells, 2 corners) | 1029 s | 450 s | 18 min |
-| model (Verilog) | 1 s | 1 s | |
-| datasheets (kit cells and plots, quoting the FO4 and upset reports) | 148 s | 143 s | 2 min |
-| pytest | 430 s, one worker, 617 tests | 210 s, two workers, 694 tests | 4 min |
-| tap check (kit LVS of 5 cells) | 13 s | 11 s | |
-| hardening (kit DRC and hardening deck, 5 cells and a row) | 25 s | 18 s | |
-| density measurement | 1 s | 1 s | |
-| platform and block flow (`make block-flow`, 2 threads) | 69 s | 59 s | 2 min |
-| signoff run, whole, with six faults | 1370 s | 497 s | 25 min |
-| all of CI | 3114 s | 1415 s | 55 min |
+| stage | 2 cores, 2201d37 | 2 cores, 86263ed | 2 cores, a053837 | budget on 2 cores, wave 2 |
+| --- | --- | --- | --- | --- |
+| install (apt make and patch, pip requirements) | 6 s | 4 s | 4 s | 4 min, with generate to extract |
+| generate (5 cells, 8 from a053837, the committed wiring plan confirmed from its hint) | 8 s | 8 s | 8 s | |
+| draw, abstract | 3 s | 3 s | 4 s | |
+| extract (`signoff extract`, 5 cells and 4 kit cells; 8 and 6 from a053837) | 11 s | 10 s | 15 s | |
+| characterise (3 logic cells, and the ties' leakage from a053837, 2 corners) | 1029 s | 450 s | 464 s | 18 min |
+| model (Verilog) | 1 s | 1 s | 1 s | |
+| datasheets (kit cells and plots, quoting the FO4 and upset reports; the ties' bench from a053837) | 148 s | 143 s | 157 s | 2 min |
+| pytest | 430 s, one worker, 617 tests | 210 s, two workers, 694 tests | 288 s, two workers, 787 tests | 4 min |
+| tap check (kit LVS of 5 cells, 8 from a053837) | 13 s | 11 s | 17 s | |
+| hardening (kit DRC and hardening deck, 5 cells and a row; 8 from a053837) | 25 s | 18 s | 28 s | |
+| density measurement | 1 s | 1 s | 1 s | |
+| platform and block flow (`make block-flow`, 2 threads) | 69 s | 59 s | 73 s | 2 min |
+| signoff run, whole, with six faults | 1370 s | 497 s | 586 s | 25 min |
+| all of CI | 3114 s | 1415 s | 1646 s | 55 min |
 
-Both runs ended in `SIGNOFF OPEN` with 13 checks passed, the spec check open on the rows of
+Commit a053837 adds ifg_fill_4, the tie cells with their strike benches `seu_tiehi` and `seu_tielo`
+(16 ngspice processes in the spec check), the ties' leakage in the characterisation and the ties'
+datasheet bench (8 operating-point runs). During its run the other six cores were busy with a
+refactor's builds, a characterisation on five cores and pytest runs on six, so its times are
+upper bounds. Its pytest stage took 288 s against the 4 minutes of the budget
+(`aim:pytest_time`), and its datasheet stage 157 s against 2 minutes (`aim:datasheet_time`).
+
+All three runs ended in `SIGNOFF OPEN` with 13 checks passed, the spec check open on the rows of
 `signoff/pending` and all six faults caught. Install to extract took 28 s and 25 s, and the wiring
 plan of ifg_dice_dff_1 was confirmed from its hint in 1.1 s and 0.9 s of solver time. In the run of
 86263ed the spec check, which holds the project's strike bench, ended 329 s after sign-off started,
@@ -54,8 +61,14 @@ one core whatever else shared the machine. The wall time includes the wait for a
 | pytest | 86263ed | 41 | 131 | 7 | 0.66 | 91.1 | 2.4 |
 | signoff | 2201d37 | 308 | 1206 | 0 | 1.98 | 2388.7 | none |
 | signoff | 86263ed | 212 | 1052 | 0 | 0.61 | 645.1 | none |
+| generate | a053837 | 0 | 0 | 0 | none | 0.0 | 0.9 |
+| characterise | a053837 | 80 | 838 | 28 | 1.05 | 910.6 | none |
+| datasheets | a053837 | 60 | 486 | 40 | 0.57 | 300.8 | none |
+| pytest | a053837 | 78 | 194 | 14 | 0.48 | 99.8 | 2.8 |
+| signoff | a053837 | 228 | 1084 | 0 | 0.65 | 702.7 | none |
 
-The signoff rows hold the runs of the project's own bench `seu_dice_dff_1` under `signoff run`.
+The signoff rows hold the runs of the project's own benches under `signoff run`: `seu_dice_dff_1`, and from
+a053837 `seu_tiehi` and `seu_tielo` as well.
 The simulations of sign-off's own logic and arcs checks are not journalled, because the command is
 not the project's, and neither are the few ngspice runs that tests start through a plain deck of
 their own.
