@@ -601,3 +601,35 @@ DICE latch and the reset flip-flop, and their cost in CI). These findings change
        The tie benches ``seu_tiehi`` and ``seu_tielo`` in sign-off, and ``tests/test_tiestrike.py``
        (senses read from n+, p+ and mixed nodes, the excursion against a plain deck, 0 and 1 ps
        past VDD/2, a missing node, an undriven output).
+
+Found by a draw of single-edit faults
+-------------------------------------
+
+A draw of single-edit faults in the generators (seed 20261224) found one that only a stale view caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 38
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F5.1
+     - The Metal1 labels of M3 and S1 swapped in the flip-flop's generator. ``make test`` failed
+       only at sign-off's ``rebuilt``, because the committed Tcl was not regenerated, and the
+       hardening deck, both LVS runs and the strike bench passed. After ``make views`` nothing
+       would have failed, while HR.dice.a measured M1 against S1 and S3 against M3 and left the
+       real same-bit pairs unmeasured.
+     - high
+     - ``make taps`` reads, for every storage label of every DICE cell, the layout net that the
+       label names in the kit's ``.lvsdb`` and the schematic net that the cross-reference pairs it
+       with, and fails where the names differ, where the net has no pair or no net carries the
+       label, where a label is given twice or not at all, and, before any label is read, where the
+       kit's LVS did not match.
+     - The fault ``dff_label_swap`` (``tests/faults/dff_label_swap.patch``), caught by ``make
+       taps`` in sign-off's ``faults`` check. ``tests/test_taps.py`` runs the kit's LVS on the
+       flip-flop with its labels swapped, with a label given twice, with a label on a piece of
+       Metal1 of its own, and against a schematic that does not match, and reads a label on a net
+       that the cross-reference does not pair and a garbled ``.lvsdb``.

@@ -1,4 +1,4 @@
-"""Tap check with the kit's LVS"""
+"""Tap and storage label check with the kit's LVS"""
 
 import argparse
 import os
@@ -12,12 +12,16 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .dicecells import CELLS as DICE_CELLS
 from .ngspice import cores
 
 RUN_LVS = "ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py"
 MATCH = "Congratulations! Netlists match."
 MISMATCH = "Netlists don't match"
 TIMEOUT = 300
+
+# Text datatype of the metal layers in the kit's layer map, on which the storage labels sit
+LABEL_DATATYPE = 25
 
 # Each ring: the tap device, the rail it ties, and the transistors whose bodies sit behind it
 RINGS = (("ptap1", "VSS", "sg13_lv_nmos"), ("ntap1", "VDD", "sg13_lv_pmos"))
@@ -32,6 +36,8 @@ class Result:
     cell: str
     matched: bool
     problems: dict = field(default_factory=dict)   # tap model -> what is wrong with its ring
+    labels: dict = field(default_factory=dict)     # storage label -> the schematic net of its layout net
+    label_problems: dict = field(default_factory=dict)  # storage label -> what is wrong with it
 
     @property
     def missing(self):
@@ -132,8 +138,52 @@ def ring_problems(circuit):
     return problems
 
 
-def judge(cell, run_dir, started=None, stem=None):
-    """Judge one finished run of the kit's LVS from its log and result database, which it names after the layout file."""
+def label_counts(gds, cell, names):
+    """Return how many texts of each name the layout's top cell holds on the metal text layers."""
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise TapCheckError(f"{cell}: unreadable layout {gds}: {error}")
+    top = layout.cell(cell)
+    if top is None:
+        raise TapCheckError(f"{cell}: {gds} holds no cell {cell}")
+    counts = {name: 0 for name in names}
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype != LABEL_DATATYPE:
+            continue
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            if shape.text_string in counts:
+                counts[shape.text_string] += 1
+    return counts
+
+
+def label_pairs(cell, lvs, circuit, gds, storage):
+    """Return {label: schematic net} of every storage label that lies on the net of its own name in the schematic,
+    and {label: problem} of every other one."""
+    pairs, problems = {}, {}
+    xref = lvs.xref()
+    for label, count in label_counts(gds, cell, storage).items():
+        if count != 1:
+            problems[label] = f"label {label} is given {count} times" if count else f"storage node {label} has no label"
+            continue
+        net = circuit.net_by_name(label)
+        if net is None:
+            problems[label] = f"label {label} names no net of the extracted layout"
+            continue
+        other = xref.other_net_for(net)
+        if other is None:
+            problems[label] = f"label {label} lies on a net that the schematic has no pair for"
+        elif other.name != label:
+            problems[label] = f"label {label} lies on the net that the schematic names {other.name}"
+        else:
+            pairs[label] = other.name
+    return pairs, problems
+
+
+def judge(cell, run_dir, started=None, stem=None, gds=None):
+    """Judge one finished run of the kit's LVS from its log and result database, which it names after the layout file.
+    The storage labels of a DICE cell are read from gds and held to the schematic nets that the run pairs them with."""
     run_dir = Path(run_dir)
     stem = stem or cell
     matched = verdict(cell, run_dir / f"{stem}.log", started)
@@ -151,12 +201,22 @@ def judge(cell, run_dir, started=None, stem=None):
         if len(pairs) != 1 or pairs[0].status() != db.NetlistCrossReference.Match:
             status = pairs[0].status() if len(pairs) == 1 else "no circuit pair"
             raise TapCheckError(f"{cell}: the log says the netlists match, but the cross-reference says {status}")
-    return Result(cell, matched, ring_problems(circuit))
+    result = Result(cell, matched, ring_problems(circuit))
+
+    # Read the storage labels only on a matched netlist, whose nets the cross-reference pairs
+    if cell in DICE_CELLS:
+        if not matched:
+            result.label_problems["labels"] = "not read, since the kit's LVS did not match"
+        elif gds is None:
+            raise TapCheckError(f"{cell}: no layout given to read the storage labels from")
+        else:
+            result.labels, result.label_problems = label_pairs(cell, lvs, circuit, gds, DICE_CELLS[cell].storage)
+    return result
 
 
 def check_cell(cell, gds, cdl, run_dir):
     started = run_lvs(cell, gds, cdl, run_dir)
-    return judge(cell, run_dir, started, Path(gds).stem)
+    return judge(cell, run_dir, started, Path(gds).stem, gds)
 
 
 def check(cells, gds="build/gds/{cell}.gds", cdl="cells/{cell}/{cell}.cdl", work="build/taps", jobs=None):
@@ -174,6 +234,11 @@ def check(cells, gds="build/gds/{cell}.gds", cdl="cells/{cell}/{cell}.cdl", work
         state = "match" if result.matched else "NO MATCH"
         rings = "; ".join(f"{model}: {problem}" for model, problem in result.problems.items()) or "one tap per ring"
         print(f"taps: {cell}: {state}, {rings} ({time.time() - started:.1f} s)", flush=True)
+        if result.labels:
+            print(f"taps: {cell}: labels on their schematic nets: "
+                  f"{', '.join(f'{label} on {net}' for label, net in result.labels.items())}", flush=True)
+        for label, problem in result.label_problems.items():
+            print(f"taps: {cell}: {problem}", flush=True)
         return result
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -201,13 +266,16 @@ def main(argv=None):
         return 1
     unmatched = [result.cell for result in results if not result.matched]
     missing = [f"{result.cell} {model}" for result in results for model in result.problems]
+    labels = [f"{result.cell}: {problem}" for result in results for problem in result.label_problems.values()]
     print(f"unmatched_cells = {len(unmatched)}")
     print(f"missing_taps = {len(missing)}")
+    print(f"label_faults = {len(labels)}")
 
-    # Fail on either count
-    if unmatched or missing:
+    # Fail on any count
+    if unmatched or missing or labels:
         print(f"taps: FAILED: unmatched cells: {', '.join(unmatched) or 'none'}; "
-              f"rings without exactly one tap: {', '.join(missing) or 'none'}", file=sys.stderr, flush=True)
+              f"rings without exactly one tap: {', '.join(missing) or 'none'}; "
+              f"storage labels: {'; '.join(labels) or 'none off their nets'}", file=sys.stderr, flush=True)
         return 1
     return 0
 

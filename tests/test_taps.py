@@ -9,9 +9,11 @@ import pytest
 
 from conftest import CASES, ROOT
 from ifguard.cells import GENERATORS
-from ifguard.taps import MATCH, MISMATCH, TapCheckError, check_cell, judge, ring_problems, run_lvs
+from ifguard.taps import MATCH, MISMATCH, TapCheckError, check_cell, judge, label_pairs, ring_problems, run_lvs
 
 ACTIV, PSD, SUBSTRATE, TEXT = (1, 0), (14, 0), (40, 0), (63, 0)
+METAL1, METAL1_TEXT = (8, 0), (8, 25)
+DFF = "ifg_dice_dff_1"
 
 # Keep the module on one xdist worker, so that the LVS runs of its module fixture are made once
 pytestmark = pytest.mark.xdist_group("taps")
@@ -47,6 +49,41 @@ def renamed_top(layout, top):
     top.name = "nokit_cell"
 
 
+def labels(layout, top):
+    return [shape for shape in top.shapes(layout.layer(*METAL1_TEXT)).each() if shape.is_text()]
+
+
+def swapped_labels(layout, top):
+    # Give the label of M3 the text S1 and that of S1 the text M3
+    for shape in labels(layout, top):
+        if shape.text_string in ("M3", "S1"):
+            shape.text = db.Text({"M3": "S1", "S1": "M3"}[shape.text_string], shape.text.trans)
+
+
+def second_label(layout, top):
+    # Label S1's pad M3 as well
+    s1 = next(shape for shape in labels(layout, top) if shape.text_string == "S1")
+    top.shapes(layout.layer(*METAL1_TEXT)).insert(db.Text("M3", s1.text.trans))
+
+
+def floating_label(layout, top):
+    # Move the label M3 onto a piece of Metal1 of its own, left of the cell
+    texts = top.shapes(layout.layer(*METAL1_TEXT))
+    texts.erase(next(shape for shape in labels(layout, top) if shape.text_string == "M3"))
+    top.shapes(layout.layer(*METAL1)).insert(db.Box(-3000, 1000, -2000, 1300))
+    texts.insert(db.Text("M3", db.Trans(-2500, 1150)))
+
+
+def wider_keeper(folder):
+    """Write the flip-flop's schematic with one keeper wider than drawn, which the kit's LVS must refuse."""
+    text = schematic(DFF).read_text()
+    old = "MNMK0 M0 M1 VSS sub sg13_lv_nmos w=0.42u"
+    assert old in text
+    path = folder / f"{DFF}_wider_keeper.cdl"
+    path.write_text(text.replace(old, "MNMK0 M0 M1 VSS sub sg13_lv_nmos w=0.5u"))
+    return path
+
+
 @pytest.fixture(scope="module")
 def runs(built, tmp_path_factory):
     """Run the kit's LVS once on every case, in parallel, each in its own folder."""
@@ -57,6 +94,11 @@ def runs(built, tmp_path_factory):
     jobs["two ptap1"] = ("ifg_tap", edit_gds(tap_gds, folder / "two_ptap1.gds", second_ptap), schematic("ifg_tap"))
     jobs["no ptap1"] = ("ifg_tap", edit_gds(tap_gds, folder / "no_ptap1.gds", no_sub_text), schematic("ifg_tap"))
     jobs["no top cell"] = ("ifg_tap", edit_gds(tap_gds, folder / "no_top.gds", renamed_top), schematic("ifg_tap"))
+    dff_gds = built[DFF]["gds"]
+    for name, change in (("labels swapped", swapped_labels), ("label twice", second_label),
+                         ("floating label", floating_label)):
+        jobs[name] = (DFF, edit_gds(dff_gds, folder / f"{name.replace(' ', '_')}.gds", change), schematic(DFF))
+    jobs["dff mismatched"] = (DFF, dff_gds, wider_keeper(folder))
 
     def one(name):
         cell, gds, cdl = jobs[name]
@@ -245,3 +287,77 @@ def test_ring_problems(taps, bodies, ring, words):
         assert problems == {}
     else:
         assert list(problems) == [ring] and words in problems[ring], problems
+
+
+# Storage labels of the DICE cells against the schematic nets that the kit's LVS pairs them with
+
+def test_labels_on_their_schematic_nets(runs):
+    result, _ = runs[DFF]
+    print(f"taps: {DFF}: {result.labels}", flush=True)
+    assert result.labels == {node: node for node in ["M0", "M1", "M2", "M3", "S0", "S1", "S2", "S3"]}
+    assert result.label_problems == {}
+
+
+def test_swapped_labels_fail(runs):
+    result, _ = runs["labels swapped"]
+    assert not isinstance(result, Exception), result
+    assert result.matched, "the swap must leave the kit's LVS matched"
+    assert result.label_problems == {"M3": "label M3 lies on the net that the schematic names S1",
+                                     "S1": "label S1 lies on the net that the schematic names M3"}
+
+
+def test_label_given_twice_fails(runs):
+    result, _ = runs["label twice"]
+    assert not isinstance(result, Exception), result
+    assert result.label_problems.get("M3") == "label M3 is given 2 times", result
+
+
+def test_label_off_every_device_fails(runs):
+    result, _ = runs["floating label"]
+    assert not isinstance(result, Exception), result
+    print(f"taps: floating label: matched {result.matched}, {result.label_problems}", flush=True)
+    assert "M3" in result.label_problems or "labels" in result.label_problems
+    assert "M3" not in result.labels
+
+
+def test_labels_of_a_mismatched_cell_are_not_read(runs):
+    result, _ = runs["dff mismatched"]
+    assert not isinstance(result, Exception), result
+    assert not result.matched and result.labels == {}
+    assert result.label_problems == {"labels": "not read, since the kit's LVS did not match"}
+
+
+class Unpaired:
+    """A result database whose cross-reference pairs no net, standing in for the kit's."""
+
+    def __init__(self, lvs):
+        self.lvs = lvs
+
+    def xref(self):
+        return self
+
+    def other_net_for(self, net):
+        return None
+
+
+def test_label_on_an_unpaired_net_fails(runs, built):
+    _, run_dir = runs[DFF]
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(run_dir / f"{DFF}.lvsdb"))
+    circuit = next(circuit for circuit in lvs.netlist().each_circuit() if circuit.name.lower() == DFF)
+    pairs, problems = label_pairs(DFF, Unpaired(lvs), circuit, built[DFF]["gds"], ["M0", "S2"])
+    assert pairs == {} and problems == {"M0": "label M0 lies on a net that the schematic has no pair for",
+                                        "S2": "label S2 lies on a net that the schematic has no pair for"}
+
+
+def test_dice_cell_without_its_layout_fails(runs, tmp_path):
+    with pytest.raises(TapCheckError, match=f"{DFF}: no layout given to read the storage labels from"):
+        judge(DFF, copy_run(runs, DFF, tmp_path))
+
+
+def test_garbled_lvsdb_of_a_dice_cell_fails(runs, built, tmp_path):
+    copy = copy_run(runs, DFF, tmp_path)
+    text = (copy / f"{DFF}.lvsdb").read_text()
+    (copy / f"{DFF}.lvsdb").write_text(text[: len(text) // 2] + "\nnokit(((\n")
+    with pytest.raises(TapCheckError, match=f"{DFF}: unreadable result database"):
+        judge(DFF, copy, gds=built[DFF]["gds"])

@@ -127,6 +127,15 @@ of its own and not a sign-off bench, because sign-off takes a bench's figures on
 cell's extracted netlist, and this check reads layouts and simulates nothing. The planted psd ring
 of `tests/faults/psd_ring.patch` must fail it, and sign-off's `faults` check runs that patch.
 
+The same run holds every storage label of a DICE cell to the schematic. The hardening deck takes
+each storage node's drains from its Metal1 label, so a label on the wrong net would make HR.dice.a
+measure the wrong pairs. For each label, `make taps` finds the layout net that carries it in the
+`.lvsdb` and the schematic net that the cross-reference pairs with that net, prints the pair, and
+fails where the two names differ, where the net has no pair or no net carries the label, or where a
+label is given twice or not at all. Labels are read only once the kit's LVS has matched the cell.
+The swapped labels of M3 and S1 in `tests/faults/dff_label_swap.patch` must fail it, and sign-off's
+`faults` check runs that patch.
+
 ## Hardening rules
 
 `rules/hardening.drc` is a KLayout Ruby deck of the project's own rules, which nothing in the kit
