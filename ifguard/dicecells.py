@@ -1,6 +1,7 @@
 """DICE cell descriptions"""
 
-from dataclasses import dataclass, field
+import re
+from dataclasses import dataclass, field, replace
 
 from .template import TEMPLATE
 
@@ -109,6 +110,33 @@ class DiceCell:
         for node, (pin, inverted) in self.followers.items():
             found[node] = pins[pin] ^ int(inverted)
         return found
+
+
+def device_class(instance):
+    """Return the class of a device, its instance name up to the first digit (MNMW0 is an MNMW)."""
+    return re.sub(r"\d.*$", "", instance)
+
+
+def resized(cell, widths):
+    """Return the description with every device of each class in widths given that width in um."""
+    unknown = set(widths) - {device_class(item[3]) for strip in cell.strips for band in "np"
+                             for item in strip.items(band) if item[0] == "g"}
+    if unknown:
+        raise DescriptionError(f"{cell.name}: no device of class {', '.join(sorted(unknown))}")
+
+    def band_text(strip, band):
+        tokens = []
+        for token in (strip.n if band == "n" else strip.p).split("|"):
+            words = token.split()
+            if len(words) == 3 and device_class(words[2]) in widths:
+                words[1] = f"{widths[device_class(words[2])]:g}"
+            tokens.append(" ".join(words))
+        return " | ".join(tokens)
+
+    def strip_of(strip):
+        return replace(strip, n=band_text(strip, "n"), p=band_text(strip, "p"))
+
+    return replace(cell, groups=tuple(strip_of(strip) for strip in cell.groups), stage=strip_of(cell.stage))
 
 
 def check(cell, template=TEMPLATE):

@@ -143,3 +143,17 @@ def test_characteriser_takes_its_benches_from_the_kind(monkeypatch):
     with pytest.raises(CharacteriseError, match="ifg_dice_small: a DICE cell of kind latch, for which the "
                                                 "characteriser has no benches"):
         characterise.plan([SMALL.name], [])
+
+
+def test_resized_description_changes_only_the_named_classes():
+    from ifguard.dicecells import device_class, resized
+    smaller = resized(DFF, {"MPME": 0.6, "MNSE": 0.42})
+    before = {item[3]: item[2] for strip in DFF.strips for band in "np" for item in strip.items(band) if item[0] == "g"}
+    after = {item[3]: item[2] for strip in smaller.strips for band in "np" for item in strip.items(band)
+             if item[0] == "g"}
+    changed = {name for name in before if before[name] != after[name]}
+    assert changed == {f"MPME{i}" for i in range(4)} | {f"MNSE{i}" for i in range(4)}
+    assert all(after[name] == {"MPME": 0.6, "MNSE": 0.42}[device_class(name)] for name in changed)
+    check(smaller)
+    with pytest.raises(DescriptionError, match="ifg_dice_dff_1: no device of class MNXX"):
+        resized(DFF, {"MNXX": 0.5})
