@@ -88,6 +88,18 @@ def possible(cell, node, sense):
     return ("n" if sense > 0 else "p") in cell.diffusions(node)
 
 
+def subckt_name(netlist):
+    """Return the name on the first .subckt line of a netlist."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise StrikeError(f"missing netlist {path}")
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            return words[1]
+    raise StrikeError(f"{path} holds no .subckt line")
+
+
 def read_subckt(path, cell):
     """Return the lines of one subcircuit of a CDL file, continuation lines joined."""
     path = Path(path)

@@ -40,18 +40,6 @@ class Strike:
 
 # Netlists
 
-def subckt_name(netlist):
-    """Return the name on the first .subckt line of a netlist."""
-    path = Path(netlist)
-    if not path.is_file():
-        raise StrikeError(f"missing netlist {path}")
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt":
-            return words[1]
-    raise StrikeError(f"{path} holds no .subckt line")
-
-
 def nets_of(lines):
     """Return the nets of a subcircuit's transistors, capacitors and resistors, in lower case."""
     nets = set()
@@ -304,7 +292,7 @@ def bench(args):
         raise StrikeError(f"SIGNOFF_VDD={supply} V, but corner {corner.name} is at {corner.vdd:g} V")
 
     # Take the tie from the netlist
-    name = subckt_name(netlist)
+    name = seu.subckt_name(netlist)
     if name not in TIES:
         raise StrikeError(f"{netlist}: its first subcircuit {name} is not a tie; "
                           f"the ties are {', '.join(sorted(TIES))}")

@@ -322,18 +322,6 @@ def bench_name(description):
     return "seu_" + description.name.removeprefix("ifg_")
 
 
-def subckt_name(netlist):
-    """Return the name on the first .subckt line of a netlist."""
-    path = Path(netlist)
-    if not path.is_file():
-        raise StrikeError(f"missing netlist {path}")
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt":
-            return words[1]
-    raise StrikeError(f"{path} holds no .subckt line")
-
-
 def bench(args):
     """Run the sign-off bench of the DICE cell in sign-off's netlist at the corner and temperature that sign-off
     sets."""
@@ -349,7 +337,7 @@ def bench(args):
         raise StrikeError(f"corner {corner_name} is not in the limits file")
     base = corners[corner_name]
     corner = Corner(base.name, base.process, base.vdd, temp, base.lib)
-    description = seu.described(subckt_name(netlist))
+    description = seu.described(seu.subckt_name(netlist))
     cell = seu.extracted_cell(description, netlist)
     label = bench_name(description)
     started = time.time()
