@@ -157,6 +157,9 @@ def strike_series(cell, corner, run, nodes, senses, state, folder, head, charges
 
 # Cells and their runs
 
+# Master nodes struck with D opposite as CLK rises, whose longest clock to Q is the edge window
+EDGE_WINDOW = "master, across CLK rising"
+
 def kit_cells(grid, folder=KIT_EXTRACTED):
     """Return the kit's latch and flip-flop from the netlists that signoff extract writes, their outputs loaded as
     that of the DICE cell grid."""
@@ -204,6 +207,7 @@ def study_jobs(cell, temp, grid=False):
             jobs += [(kind, Run(name, bit), [node], pair_charges) for node in others]
         for delay in (GRID_DELAYS if grid else FALL_DELAYS):
             jobs += [("master, CLK falling", Run("clk_fall", bit, delay), [node], pair_charges) for node in cell.master]
+        jobs += [(EDGE_WINDOW, Run("edge", bit), [node], pair_charges) for node in cell.master]
     return jobs
 
 
@@ -309,6 +313,9 @@ def figures(series, kit_series):
     out = {"single_node_flips": flips,
            "qcrit_single_min_fC": (least if least is not None else CHARGES[-1]) * 1e15,
            "q_glitch_storage_ps": max((s.q_glitch for s in storage), default=0.0) * 1e12}
+    edge = [o.clock_to_q for s in counted if s.kind == EDGE_WINDOW for o in s.outcomes if o.clock_to_q is not None]
+    if edge:
+        out["edge_window_ps"] = max(edge) * 1e12
     if kit_series is not None:
         kinds = {}
         for s in kit_series:
@@ -512,6 +519,22 @@ def report(args):
                               fc(s["qcrit"]) if s["qcrit"] else "kept at both")
                     lines.append(f"| {s['nodes'][0]} | {s['run'].rsplit('_bit', 1)[0]} | {s['bit']} | "
                                  f"{'yes' if s['counted'] else 'no'} | {result} |")
+
+    # Longest clock to Q after a master strike across CLK rising, from sign-off and from the grid at 27 C
+    lines += ["", "## Edge window", "",
+              "Each master node is struck with D opposite as CLK rises, at 20 and 1000 fC in sign-off and at 8",
+              "charges in the grid. The edge window is the longest time from CLK rising to Q's last edge among these",
+              "strikes. Allow it as the flip-flop's clock to Q in a cycle that a strike may hit.", "",
+              "| corner | temperature (C) | source | edge window (ps) |", "| --- | --- | --- | --- |"]
+    for run in room:
+        window = run["figures"].get("edge_window_ps")
+        lines.append(f"| {run['corner']} | {run['temp']:g} | sign-off | "
+                     f"{'not run' if window is None else f'{window:.0f}'} |")
+    for run in sorted(grids, key=lambda run: (run["corner"], run["temp"])):
+        if run["temp"] == ROOM:
+            window = run["figures"].get("edge_window_ps")
+            lines.append(f"| {run['corner']} | {run['temp']:g} | grid | "
+                         f"{'not run on this build' if window is None else f'{window:.0f}'} |")
 
     # Two-node strikes
     lines += ["", "## Two-node strikes", ""]

@@ -194,3 +194,22 @@ def test_sweep_leaves_out_the_strikes_that_the_diffusions_cannot_collect(tmp_pat
             assert "has no n+ diffusion to be pulled down" in series.impossible or \
                    "has no p+ diffusion to be pulled up" in series.impossible
     assert upset.figures(found, None)["single_node_flips"] == sum(1 for s in found if s.flipped)
+
+
+@pytest.mark.parametrize("order", [(0.9e-9, 0.3e-9), (0.3e-9, 0.9e-9)])
+def test_edge_window_is_the_longest_clock_to_q_after_a_master_strike(order):
+    from ifguard.seu import Outcome
+    series = []
+    for delay in order:
+        s = upset.Series("c", ["M0"], "edge_bit0", upset.EDGE_WINDOW, 0, 27.0, "typ")
+        s.outcomes = [Outcome("c", "M0", "edge_bit0", 0, 20e-15, False, [], clock_to_q=delay),
+                      Outcome("c", "M0", "edge_bit0", 0, 1e-12, False, [], clock_to_q=None)]
+        series.append(s)
+
+    # A clock to Q of another kind of run is not part of the window
+    other = upset.Series("c", ["CKB0"], "edge_bit0", "other node, D opposite, across CLK rising", 0, 27.0, "typ")
+    other.outcomes = [Outcome("c", "CKB0", "edge_bit0", 0, 20e-15, False, [], clock_to_q=5e-9)]
+    values = upset.figures(series + [other], None)
+    print(f"edge window of {order}: {values['edge_window_ps']:.0f} ps", flush=True)
+    assert values["edge_window_ps"] == pytest.approx(900.0)
+    assert "edge_window_ps" not in upset.figures([other], None)
