@@ -557,7 +557,11 @@ DICE latch and the reset flip-flop, and their cost in CI). These findings change
      - high
      - One sizing of the DICE family, chosen on the extracted flip-flop before the new cells are
        drawn, with CLK at most 15 fF and D at most 8 fF as the goal.
-     - Open: no sizing sweep has run (``aim:dice_input_load``).
+     - The sizing study of ``doc/dice_sizing.rst`` (table "Figures of each point", from
+       ``python -m ifguard.sizing``) swept six sizings on the schematic with the drawn wiring and
+       confirmed today's on the extracted cell. The drawn wiring alone puts 20.5 fF on CLK and
+       11.6 fF on D, the smallest sizing reached 32.0 fF and 17.3 fF with slower clock to Q and
+       setup, and today's sizing was kept. Open as ``aim:dice_input_load`` and ``aim:dff_timing``.
    * - M4.2
      - At 1000 fC on a master node from 200 ps before to 50 ps after CLK rising, with D opposite,
        Q arrived 0.62 to 1.44 ns after the edge against 175 and 224 ps unstruck, and the study
@@ -565,7 +569,11 @@ DICE latch and the reset flip-flop, and their cost in CI). These findings change
      - medium
      - The study reports the longest Q delay after a strike across CLK rising at typ and slow, and
        the user guide states it.
-     - Open: the bench does not report the figure yet (``seu:q_delay_after_strike``).
+     - The edge window: the sign-off bench strikes each master node with D opposite 50 ps before
+       CLK rises and prints the longest clock to Q (``dff_edge_window``, reported, no limit), and
+       ``reports/seu.md`` gives it from sign-off and from the grid at typ and slow. The user guide
+       states it. Strikes at other times around the edge are not run.
+       ``tests/test_upset.py``::``test_edge_window_is_the_longest_clock_to_q_after_a_master_strike``.
    * - W4.1
      - Wave 1 plus about 310 s, 700 s and 900 s of solve, characterisation and bench for each new
        DICE cell gives about 6860 s of CI on 2 cores, over the 55 minute budget.

@@ -111,6 +111,18 @@ five cells' tap devices. Write one merged ptap1 and one ntap1 for each band in y
 schematic, with the area and perimeter of the drawn rings. Sign-off's own LVS treats taps as wires
 and is not affected.
 
+Timing a cycle that a strike may hit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A strike on a master node of ifg_dice_dff_1 shortly before CLK rises does not flip the cell, but it
+delays Q: the struck node must recover before the slave takes the new bit. In the grid of ``make
+seu-corners`` on commit bcf855f, with D opposite and the strike 50 ps before CLK rises, Q arrived
+up to 1282 ps after CLK at typ and 27 C and up to 1632 ps at slow and 27 C (1700 ps at slow and
+-40 C), against about 220 ps unstruck at typ. If a path must meet timing in the cycle that a strike
+hits, time it with this edge window as the flip-flop's clock to Q. The study strikes at this one
+time only, so the window can be longer for a strike at another time around the edge.
+``reports/seu.md`` gives the figure from each run.
+
 Tie cells
 ~~~~~~~~~
 

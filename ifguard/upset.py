@@ -522,9 +522,10 @@ def report(args):
 
     # Longest clock to Q after a master strike across CLK rising, from sign-off and from the grid at 27 C
     lines += ["", "## Edge window", "",
-              "Each master node is struck with D opposite as CLK rises, at 20 and 1000 fC in sign-off and at 8",
-              "charges in the grid. The edge window is the longest time from CLK rising to Q's last edge among these",
-              "strikes. Allow it as the flip-flop's clock to Q in a cycle that a strike may hit.", "",
+              "Each master node is struck with D opposite 50 ps before CLK rises, at 20 and 1000 fC in sign-off and",
+              "at 8 charges in the grid. The edge window is the longest time from CLK rising to Q's last edge among",
+              "these strikes. Allow it as the flip-flop's clock to Q in a cycle that a strike may hit. Strikes at",
+              "other times around the edge are not run, so the window can be longer than this.", "",
               "| corner | temperature (C) | source | edge window (ps) |", "| --- | --- | --- | --- |"]
     for run in room:
         window = run["figures"].get("edge_window_ps")

@@ -27,7 +27,9 @@ of its own. Each description is checked when it is read, and one that names a st
 strip drives, a loop of other than four nodes, a device too wide for its band, a net that is both a
 storage node and a pin, or two devices of one name fails with the cell and the item. Its wiring is
 planned as a whole by a CP-SAT model, and the plan is committed beside its generator (section
-Building and testing). Of the wave 2 cells, the DICE latch and the flip-flop with reset are not drawn yet.
+Building and testing). `doc/dice_sizing.rst` gives the family's sizing study (`python -m ifguard.sizing
+sweep` and `confirm`, outside CI): six sizings of ifg_dice_dff_1 on its schematic with the drawn
+wiring, today's confirmed on the extracted cell, beside sg13g2_dfrbpq_1 on the same benches. Of the wave 2 cells, the DICE latch and the flip-flop with reset are not drawn yet.
 Each open item is listed in `signoff/pending`, with every check, view, study and fault
 that is still open.
 
