@@ -120,7 +120,9 @@ seu-corners`` on commit bcf855f, with D opposite and the strike 50 ps before CLK
 up to 1282 ps after CLK at typ and 27 C and up to 1632 ps at slow and 27 C (1700 ps at slow and
 -40 C), against about 220 ps unstruck at typ. If a path must meet timing in the cycle that a strike
 hits, time it with this edge window as the flip-flop's clock to Q. The study strikes at this one
-time only, so the window can be longer for a strike at another time around the edge.
+time only, so the window can be longer for a strike at another time around the edge. At slow, four
+such strikes on M0 and its write stack had not settled 3 ns after the strike, so the window there
+may be longer than the figure given (``seu:grid_undecided``).
 ``reports/seu.md`` gives the figure from each run.
 
 Tie cells
