@@ -5,6 +5,7 @@ from functools import partial
 from .dice import dice_cell
 from .dicecells import CELLS as DICE_CELLS
 from .layout import Layout, Rect, frame, gate, head, snap, strap
+from .tiecells import TIES
 
 
 def track_x(layout, index):
@@ -177,16 +178,6 @@ def ifg_fill_4(template):
     layout.psd["p band"] = Rect(-strip, t.bottom_bar[0] - t.psd_over_ptap, layout.width + strip,
                                 t.pbar[1] + t.psd_over_ptap)
     return layout
-
-
-# Output, its value and the sizes of the four devices of each tie, in um. The diode's band holds the chain's first
-# and third nodes, the other band its second node and the output.
-TIES = {
-    "ifg_tiehi": {"output": "L_HI", "value": 1, "diode": "n",
-                  "widths": {"MN0": 0.42, "MP0": 0.60, "MN1": 0.60, "MP1": 1.00}},
-    "ifg_tielo": {"output": "L_LO", "value": 0, "diode": "p",
-                  "widths": {"MP0": 0.60, "MN0": 0.42, "MP1": 0.60, "MN1": 0.80}},
-}
 
 
 def tie_device(layout, band, x_drain, x_source, x_gate, width):

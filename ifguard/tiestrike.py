@@ -12,7 +12,7 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 from . import liberty, ngspice, seu, waves
-from .cells import TIES
+from .tiecells import TIES
 from .ngspice import Corner, CornerError, SimulationError, read_corners
 from .seu import StrikeError
 

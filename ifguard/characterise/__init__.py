@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import ngspice, waves
-from ..cells import TIES
+from ..tiecells import TIES
 from ..dicecells import CELLS as DICE_CELLS
 from ..libtables import TableError, kit_index
 from ..ngspice import LIMITS, Corner, read_corners
