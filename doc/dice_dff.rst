@@ -229,8 +229,10 @@ Timing
 
 ``make characterise`` characterises the netlist that ``signoff extract`` writes from the drawn cell,
 at both corners, and sign-off's logic, liberty and arcs checks pass on it. The table below sets the
-typical corner beside sg13g2_dfrbpq_1's Liberty (``reports/characterisation.md``). The kit's figures
-come from its own characterisation and are a comparison, not a reference.
+typical corner of the committed Liberty beside sg13g2_dfrbpq_1's Liberty, as the characterisation
+report gives them in its section "Beside the kit at typ_1p20V_25C" (``reports/characterisation.md``,
+made by ``make reports`` from a ``make characterise`` run on commit 452c0dc). The kit's figures come
+from its own characterisation and are a comparison, not a reference.
 
 .. list-table:: typ_1p20V_25C; clock to Q at 96.6 ps and 23.4 fF, constraints at slews of 18.6 ps
    :header-rows: 1
@@ -239,19 +241,19 @@ come from its own characterisation and are a comparison, not a reference.
      - ifg_dice_dff_1
      - sg13g2_dfrbpq_1
    * - clock to Q, Q rising and falling
-     - 296.7 and 324.1 ps
+     - 275.1 and 311.1 ps
      - 259.6 and 246.8 ps
    * - setup, D rising and falling
-     - 124.7 and 155.1 ps
+     - 130.1 and 175.4 ps
      - 112.5 ps
    * - hold, D rising and falling
-     - -116.8 and -142.5 ps
+     - -118.3 and -166 ps
      - -58.7 and -34.2 ps
    * - least pulse width, CLK high and low
-     - 120.2 and 140.7 ps
+     - 114.3 and 152.4 ps
      - 92.6 and 131.1 ps
    * - CLK and D capacitance
-     - 37.8 and 21.9 fF
+     - 38 and 20.71 fF
      - 2.8 and 1.4 fF
    * - leakage, mean of the states
      - 1027 pW
@@ -261,11 +263,19 @@ CLK drives 12 gates and four local clock inverters, and D six gates and two inve
 that span the cell, so each input loads its driver about 14 times as much as the kit cell's. Plan
 the clock tree for it.
 
-Setup and hold nearly cancel: at the fastest slews D must arrive 125 ps before CLK and may change
-117 ps before it. A change of D takes about 120 ps through the clocked inverter of each master node,
-and the master closes on what has arrived when CLK rises, so the cell samples D about 120 ps
-before CLK's 50% point, and the window in which D must be stable is a few picoseconds wide in this
-simulation.
+Setup and hold nearly cancel: at the fastest slews a rising D must arrive 130.1 ps before CLK and
+may change 118.3 ps before it, and a falling D must arrive 175.4 ps before CLK and may change 166 ps
+before it. A change of D passes the clocked inverter of each master node, and the master closes on
+what has arrived when CLK rises, so the cell samples D 118 to 130 ps before CLK's 50% point when D
+rises and 166 to 175 ps before it when D falls. In the Liberty, which adds 2 ps to each bisected
+limit, the window in which D must be stable is 11.8 ps wide for a rising D and 9.4 ps for a falling
+one.
+
+Setup and hold are the limits at which Q, with 1 fF on it, still settles to the right bit within the
+0.8 ns that the characterisation allows after the later of the CLK and D ramps ends; they are not
+the point at which clock to Q has grown by 10%. With D at the setup limit, Q can come as late as the
+end of that window instead of at the table's clock to Q, so leave that margin on a path that starts
+at a flip-flop whose D arrives near its setup.
 
 Layout
 ------

@@ -95,3 +95,21 @@ def test_point_off_the_grid_fails(library):
     _, load = datasheet.point_of(library, "ifg_inv_2", "Y", "A", "combinational")
     with pytest.raises(DatasheetError, match=f"ifg_inv_2: delay: 0.1, {load} is no grid point"):
         datasheet.comb_figures(library, "ifg_inv_2", 0.1, load)
+
+
+def test_flip_flop_page_says_what_setup_and_hold_limit():
+    rows = {key: (0.1, None, None) for key, _, _, _ in datasheet.FLOP_ROWS}
+    flop = Page("ifg_dice_dff_1", "sg13g2_dfrbpq_1", 151.2, 24.0, 6.3, kit_area=48.99)
+    flop.points[CORNER] = (0.0966, 0.0234, 0.0186)
+    flop.figures[CORNER] = rows
+    text = datasheet.render(flop, [CORNER], [])
+    print(f"datasheet: flip-flop note {datasheet.constraint_note(*FLOPS['ifg_dice_dff_1'])[0][:60]}...", flush=True)
+    assert "\n".join(datasheet.constraint_note("CLK", "D", "Q")) in text
+    assert "with 1 fF on it" in text and "within the 0.8 ns" in text
+    assert "after the later of the CLK and D ramps ends" in text
+
+    # Check that a single-input cell's page carries no such note
+    inverter = Page("ifg_inv_2", "sg13g2_inv_2", 12.096, 1.92, 6.3, kit_area=9.07)
+    inverter.points[CORNER] = (0.0966, 0.0234, 0.0186)
+    inverter.figures[CORNER] = {key: (0.1, None, None) for key, _, _, _ in datasheet.COMB_ROWS}
+    assert "Setup and hold are the limits" not in datasheet.render(inverter, [CORNER], [])

@@ -8,7 +8,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import libtables
-from ..characterise.sequential import FLOPS
+from ..characterise.sequential import FLOPS, SETTLE
+from .bench import CONSTRAINT_LOAD
 from ..libtables import TableError
 from ..sources import KIT_NEIGHBOURS
 
@@ -232,6 +233,8 @@ def render(page, corners, sources):
                      f"energy, and data and clock slews of {constraint * 1e3:.4g} ps for setup, hold and pulse widths")
         lines += [f"The figures are quoted at {where}. The kit bench column is {page.kit} run through "
                   f"ifguard's own characterisation bench at the same point, and the ratio is taken against it.", ""]
+        if page.cell in FLOPS:
+            lines += constraint_note(*FLOPS[page.cell])
         rows = []
         for key, label, unit, scale in (FLOP_ROWS if page.cell in FLOPS else COMB_ROWS):
             ours, bench, kit = page.figures[corner][key]
@@ -258,6 +261,16 @@ def render(page, corners, sources):
     lines += heading("Runs", "-")
     lines += [f"- {source}" for source in sources]
     return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def constraint_note(clock, data, output):
+    """Return the note on what a flip-flop's setup and hold limit, and the margin that they leave on clock to Q."""
+    return [f"Setup and hold are the limits at which {output}, with {CONSTRAINT_LOAD * 1e3:g} fF on it, still "
+            f"settles to the right bit within the {SETTLE * 1e9:g} ns that the characterisation allows after the "
+            f"later of the {clock} and {data} ramps ends; they are not the point at which clock to {output} has "
+            f"grown by 10%. With {data} at the setup limit, {output} can come as late as the end of that window "
+            f"instead of at the table's clock to {output}, so leave that margin on a path that starts at a "
+            f"flip-flop whose {data} arrives near its setup.", ""]
 
 
 def tie_lines(page, corners):

@@ -269,8 +269,8 @@ through a pipe.
 | figure | how it is measured |
 | --- | --- |
 | clock to Q, its slew and energy | as above, from CLK's 50% point, on the 7 by 7 grid of sg13g2_dfrbpq_1; a first fast clock edge stores the old bit, and Q settles through its load before the measured edge |
-| setup and hold | 3 data slews by 3 clock slews (18.6, 516.4 and 2507.4 ps), by bisection to 1 ps on whether Q takes the new bit, or keeps the old one, 0.8 ns after the edge; a Q between 20% and 80% of VDD counts as not taken; 2 ps are added to the bisected value |
-| least pulse width | CLK high and CLK low at the 3 clock slews, by the same bisection on whether Q takes D |
+| setup and hold | 3 data slews by 3 clock slews (18.6, 516.4 and 2507.4 ps), with 1 fF on Q, by bisection to 1 ps on whether Q takes the new bit, or keeps the old one, 0.8 ns after the later of the CLK and D ramps ends; a Q between 20% and 80% of VDD counts as not taken; 2 ps are added to the bisected value |
+| least pulse width | CLK high and CLK low at the 3 clock slews, by the same bisection with 1 fF on Q, on whether Q takes D 0.8 ns after the ramp of the pulse's second CLK edge ends |
 | bisection | from the first grid point in a 1.6 ns bracket, then from the neighbour's result, moved where the row above moved, a bracket that misses grows fourfold at most twice; a fixed count of steps, and a table that cannot bracket its answer fails naming the corner and grid point |
 | committed values | each bisection starts at the last bracket that would hold the value of the committed Liberty in `lib/`, and climbs to larger brackets of the same halvings until one fails at its low end and passes at its high end; it runs only values that the plain bisection could run, so it finds the same result, in two runs where the value still holds |
 | pin capacitance | charge over swing of CLK from the clock-to-Q runs and of D with CLK low and high |
